@@ -1,0 +1,117 @@
+# bx336: build the library from source (make) and judge it (make test).
+# Architecture sections 1, 5, 6, 8 and 11. Cells are added to CELLS, and only there.
+
+CELLS    := bx_inv_x1 bx_tie_x1 bx_tap
+CORNERS  := typ_1p20V_25C slow_1p08V_125C
+LIBRARY  := bx336
+
+BUILD    := build
+TEMPLATE := template/$(LIBRARY).toml
+SIGNOFF_CFG := signoff/$(LIBRARY).toml
+
+# Kit and tools. PDK is set for the kit's .spiceinit (the machine's default names another kit).
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+KIT_RULES := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+ORTOOLS_ROOT ?= /opt/or-tools
+NPROC    ?= $(shell nproc)
+SIGNOFF  ?= signoff
+# `make test SIGNOFF_TASKSET=0,1` times signoff on two cores (DR-8).
+SIGNOFF_TASKSET ?=
+SIGNOFF_RUN = $(if $(SIGNOFF_TASKSET),taskset -c $(SIGNOFF_TASKSET) )$(SIGNOFF)
+
+# Python: the venv that .ci/run makes, else the python3 on PATH.
+VENV     := $(BUILD)/venv
+PYTHON   ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+
+# Generator (gen/, CMake).
+GEN_BUILD := $(BUILD)/gen-build
+BXGEN     := $(GEN_BUILD)/bxgen
+CMAKE_FLAGS ?= -DCMAKE_BUILD_TYPE=Release -DCMAKE_PREFIX_PATH=$(ORTOOLS_ROOT)
+
+# Cells drawn from a template primitive rather than from transistors.
+BXGEN_ARGS_bx_tap := --primitive tap
+
+# Per-cell outputs.
+GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF       := $(CELLS:%=$(BUILD)/lef/%.lef)
+REPORTS   := $(CELLS:%=$(BUILD)/gen/%.json)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+CDL       := $(BUILD)/cdl/$(LIBRARY).cdl
+
+# char/char.mk (optional) adds its outputs (Liberty per corner, Verilog) to CHAR_TARGETS
+# and its own tests to CHAR_TESTS. It may use CELLS, CORNERS, LIBRARY, BUILD, PYTHON, EXTRACTED.
+CHAR_TARGETS :=
+CHAR_TESTS   :=
+ifneq ($(wildcard char/char.mk),)
+include char/char.mk
+endif
+
+.DEFAULT_GOAL := all
+.PHONY: all gen cells extract cdl views test clean FORCE
+.DELETE_ON_ERROR:
+
+all: cells extract $(CHAR_TARGETS) cdl
+
+# --- generator --------------------------------------------------------------------------
+# CMake decides what to rebuild; cells are remade only when bxgen itself changed.
+$(GEN_BUILD)/CMakeCache.txt: gen/CMakeLists.txt
+	cmake -S gen -B $(GEN_BUILD) $(CMAKE_FLAGS)
+
+$(BXGEN): $(GEN_BUILD)/CMakeCache.txt FORCE
+	cmake --build $(GEN_BUILD) -j $(NPROC)
+
+gen: $(BXGEN)
+
+# --- cells: layout, LEF, report (one bxgen run writes all three) -------------------------
+define CELL_RULES
+$(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef $(BUILD)/gen/$(1).json &: cells/$(1)/$(1).spice $(TEMPLATE) $(KIT_RULES) $(BXGEN)
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/gen
+	$(BXGEN) --template $(TEMPLATE) --cell cells/$(1)/$(1).spice $(BXGEN_ARGS_$(1)) \
+	  --gds $(BUILD)/gds/$(1).gds --lef $(BUILD)/lef/$(1).lef --report $(BUILD)/gen/$(1).json
+
+$(BUILD)/extracted/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).spice $(SIGNOFF_CFG)
+	@mkdir -p $(BUILD)/extracted
+	$(SIGNOFF) extract --out $(BUILD)/extract-log/$(1) $(SIGNOFF_CFG) $(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+SITE_LEF := $(BUILD)/lef/$(LIBRARY)_site.lef
+$(SITE_LEF): $(TEMPLATE) $(KIT_RULES) $(BXGEN)
+	@mkdir -p $(BUILD)/lef
+	$(BXGEN) --template $(TEMPLATE) --site-lef $@
+
+cells: $(GDS) $(LEF) $(REPORTS) $(SITE_LEF)
+extract: $(EXTRACTED)
+
+# --- CDL from the hand-written netlists (the schematic, never the layout) ----------------
+$(CDL): tools/cdl.py $(foreach c,$(CELLS),cells/$(c)/$(c).spice cells/$(c)/cell.toml)
+	@mkdir -p $(dir $@)
+	$(PYTHON) tools/cdl.py --out $@ $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
+
+cdl: $(CDL)
+
+# --- committed views: copied from build/ on purpose, never written by CI (DR-13) ---------
+VIEW_DIRS := lef:lef lib:lib verilog:v cdl:cdl
+views: all
+	@set -e; for pair in $(VIEW_DIRS); do \
+	  dir=$${pair%%:*}; ext=$${pair##*:}; \
+	  mkdir -p $$dir; rm -f $$dir/*.$$ext; \
+	  set -- $(BUILD)/$$dir/*.$$ext; \
+	  if [ -e "$$1" ]; then cp "$$@" $$dir/; fi; \
+	  n=$$(find $$dir -maxdepth 1 -name "*.$$ext" | wc -l); \
+	  echo "views: $$n file(s) $$dir/*.$$ext from $(BUILD)/$$dir/"; \
+	done
+
+# --- tests and sign-off -------------------------------------------------------------------
+test: all $(CHAR_TESTS)
+	ctest --test-dir $(GEN_BUILD) --output-on-failure
+	$(PYTHON) -m pytest -q tests/
+	$(SIGNOFF_RUN) run $(SIGNOFF_CFG)
+
+clean:
+	rm -rf $(GEN_BUILD) $(BUILD)/gds $(BUILD)/lef $(BUILD)/gen $(BUILD)/extracted \
+	  $(BUILD)/extract-log $(BUILD)/lib $(BUILD)/verilog $(BUILD)/cdl $(BUILD)/signoff
+
+FORCE:

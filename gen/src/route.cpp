@@ -1,0 +1,279 @@
+#include "route.hpp"
+#include <algorithm>
+#include <map>
+#include <optional>
+#include <set>
+
+namespace bx {
+using namespace operations_research::sat;
+
+namespace {
+struct Node { i64 x, y; int j; };
+struct Edge { int a, b; Rect rect; };
+// A Metal1 shape the model reasons about: fixed to one net, or owned through literals.
+struct Shape {
+  Rect rect;
+  std::string fixed_net;                       // non-empty: always drawn, for this net
+  std::map<std::string, BoolVar> own;          // otherwise: drawn for net n when own[n]
+  int edge = -1;                               // grid edge it stands for, if any
+};
+}  // namespace
+
+RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim) {
+  RouteResult res;
+  res.info.stage = "route";
+  const i64 hw = r.nm("M1_a") / 2;
+  const i64 sp = r.nm("M1_b");
+  const i64 W = c.width;
+  // Grid lines: diffusion columns, gate columns, Metal2 pin tracks; a line keeps its Metal1
+  // M1_b/2 from the cell's sides so that abutted cells stay clean.
+  std::set<i64> xs_set;
+  for (i64 x : c.sd_columns) xs_set.insert(x);
+  for (i64 x : c.gate_columns) xs_set.insert(x);
+  std::set<i64> m2x;
+  for (i64 x = t.m2_x0; x < W; x += t.m2_pitch) { xs_set.insert(x); m2x.insert(x); }
+  std::vector<i64> xs;
+  for (i64 x : xs_set)
+    if (x - hw >= sp / 2 && x + hw <= W - sp / 2) xs.push_back(x);
+  const int nx = static_cast<int>(xs.size()), ny = t.track_count + 1;  // rows 0 and track_count are rails
+  auto nid = [&](int i, int j) { return j * nx + i; };
+  std::vector<Node> nodes;
+  for (int j = 0; j < ny; ++j)
+    for (int i = 0; i < nx; ++i) nodes.push_back({xs[i], t.track_y(j), j});
+  std::vector<Edge> edges;
+  for (int j = 1; j < t.track_count; ++j)
+    for (int i = 0; i + 1 < nx; ++i)
+      edges.push_back({nid(i, j), nid(i + 1, j), {xs[i] - hw, t.track_y(j) - hw, xs[i + 1] + hw, t.track_y(j) + hw}});
+  for (int j = 0; j < t.track_count; ++j)
+    for (int i = 0; i < nx; ++i) {
+      i64 y0 = j == 0 ? 0 : t.track_y(j) - hw;
+      i64 y1 = j + 1 == t.track_count ? t.height : t.track_y(j + 1) + hw;
+      edges.push_back({nid(i, j), nid(i, j + 1), {xs[i] - hw, y0, xs[i] + hw, y1}});
+    }
+  // Terminals and the nodes they hold.
+  std::vector<std::string> node_net(nodes.size());
+  std::vector<int> node_term(nodes.size(), -1);
+  std::vector<std::vector<int>> term_nodes(c.terminals.size());
+  for (size_t k = 0; k < c.terminals.size(); ++k) {
+    const auto& T = c.terminals[k];
+    for (size_t v = 0; v < nodes.size(); ++v) {
+      const auto& N = nodes[v];
+      bool on = false;
+      if (T.kind == Terminal::Rail) on = (N.j == 0 && T.net == "VSS") || (N.j == t.track_count && T.net == "VDD");
+      else on = N.x == T.x && gap(rect_c(N.x, N.y, 2 * hw, 2 * hw), T.m1) == 0;
+      if (!on) continue;
+      if (!node_net[v].empty() && node_net[v] != T.net)
+        throw Error("route: node at (" + std::to_string(N.x) + "," + std::to_string(N.y) + ") held by " + node_net[v] + " and " + T.net);
+      node_net[v] = T.net;
+      node_term[v] = static_cast<int>(k);
+      term_nodes[k].push_back(static_cast<int>(v));
+    }
+    if (term_nodes[k].empty())
+      throw Error("route: terminal of " + T.net + " at x=" + std::to_string(T.x) + " reaches no grid node");
+  }
+  // Nets to route: every net with a terminal; signal ports also need access points.
+  std::map<std::string, std::vector<int>> net_terms;
+  for (size_t k = 0; k < c.terminals.size(); ++k) net_terms[c.terminals[k].net].push_back(static_cast<int>(k));
+  for (const auto& p : nl.ports)
+    if (!nl.is_supply(p) && !net_terms.count(p)) throw Error("route: port " + p + " touches no device");
+  std::vector<std::string> nets;
+  for (const auto& [n, ts] : net_terms) nets.push_back(n);
+
+  CpModelBuilder m;
+  std::vector<Shape> shapes;
+  std::vector<std::pair<Rect, BoolVar>> options;  // terminal alternatives and their literals
+  for (const auto& T : c.terminals) {
+    shapes.push_back({T.m1, T.net, {}, -1});
+    std::vector<BoolVar> any;
+    for (const auto& o : T.options) {
+      BoolVar v = m.NewBoolVar();
+      options.push_back({o, v});
+      shapes.push_back({o, "", {{T.net, v}}, -1});
+      any.push_back(v);
+    }
+    if (!any.empty()) m.AddBoolOr(any);
+  }
+  // Edge ownership. An edge whose both ends lie in one terminal is that terminal's own metal.
+  std::vector<std::map<std::string, BoolVar>> use(edges.size());
+  std::vector<std::string> fixed_edge(edges.size());
+  for (size_t e = 0; e < edges.size(); ++e) {
+    const auto& E = edges[e];
+    int ta = node_term[E.a], tb = node_term[E.b];
+    if (ta >= 0 && ta == tb) { fixed_edge[e] = c.terminals[ta].net; continue; }
+    for (const auto& n : nets) {
+      if (!node_net[E.a].empty() && node_net[E.a] != n) continue;
+      if (!node_net[E.b].empty() && node_net[E.b] != n) continue;
+      use[e][n] = m.NewBoolVar();
+    }
+    if (use[e].empty()) continue;
+    Shape s{E.rect, "", use[e], static_cast<int>(e)};
+    shapes.push_back(s);
+    std::vector<BoolVar> us;
+    for (auto& [n, v] : use[e]) us.push_back(v);
+    m.AddAtMostOne(us);
+  }
+  // Access points for signal ports: a Via1 landing pad at a Metal2 track on a pin track.
+  struct Acc { std::string net; int node; BoolVar v; };
+  std::vector<Acc> accs;
+  const i64 padl = via1_pad_long(r), pads = via1_pad_short(r);
+  std::map<std::string, std::map<i64, std::vector<BoolVar>>> acc_by_x;
+  for (const auto& n : nets) {
+    if (nl.is_supply(n) || !nl.is_port(n)) continue;
+    for (int k : t.m1_tracks)
+      for (int i = 0; i < nx; ++i) {
+        if (!m2x.count(xs[i])) continue;
+        int v = nid(i, k);
+        if (!node_net[v].empty() && node_net[v] != n) continue;
+        Rect pr = rect_c(xs[i], t.track_y(k), padl, pads);
+        if (pr.x0 < sp / 2 || pr.x1 > W - sp / 2) continue;
+        BoolVar a = m.NewBoolVar();
+        accs.push_back({n, v, a});
+        acc_by_x[n][xs[i]].push_back(a);
+        Shape s{pr, "", {{n, a}}, -1};
+        shapes.push_back(s);
+      }
+    // At least two access points on distinct Metal2 tracks.
+    LinearExpr distinct;
+    for (auto& [x, v] : acc_by_x[n]) {
+      BoolVar any = m.NewBoolVar();
+      m.AddBoolOr(v).OnlyEnforceIf(any);
+      distinct += any;
+    }
+    m.AddGreaterOrEqual(distinct, 2);
+  }
+  // Flow: one tree per net from its first terminal to every other terminal and access point.
+  std::vector<std::vector<int>> inc(nodes.size());
+  for (size_t e = 0; e < edges.size(); ++e) { inc[edges[e].a].push_back(static_cast<int>(e)); inc[edges[e].b].push_back(static_cast<int>(e)); }
+  for (const auto& n : nets) {
+    const auto& ts = net_terms[n];
+    std::vector<const Acc*> na;
+    for (const auto& a : accs) if (a.net == n) na.push_back(&a);
+    const int cap = static_cast<int>(ts.size() - 1 + na.size());
+    if (cap == 0) continue;
+    std::map<int, LinearExpr> bal;  // inflow - outflow per node
+    for (size_t e = 0; e < edges.size(); ++e) {
+      bool fixed = fixed_edge[e] == n;
+      if (!fixed && !use[e].count(n)) continue;
+      IntVar fab = m.NewIntVar({0, cap}), fba = m.NewIntVar({0, cap});
+      if (!fixed) {
+        BoolVar u = use[e].at(n);
+        m.AddLessOrEqual(fab + fba, cap * LinearExpr(u));
+        m.AddGreaterOrEqual(fab + fba, u);  // no used edge without flow: no dangling stubs
+      }
+      bal[edges[e].b] += fab - fba;
+      bal[edges[e].a] += fba - fab;
+    }
+    // Nodes of one terminal are joined by the terminal's own metal: free arcs along them.
+    for (int k : ts) {
+      const auto& tn = term_nodes[k];
+      for (size_t q = 0; q + 1 < tn.size(); ++q) {
+        IntVar fab = m.NewIntVar({0, cap}), fba = m.NewIntVar({0, cap});
+        bal[tn[q + 1]] += fab - fba;
+        bal[tn[q]] += fba - fab;
+      }
+    }
+    std::map<int, LinearExpr> demand;
+    int root = term_nodes[ts[0]][0];
+    LinearExpr supply = static_cast<int64_t>(ts.size() - 1);
+    for (size_t q = 1; q < ts.size(); ++q) demand[term_nodes[ts[q]][0]] += 1;
+    for (const auto* a : na) { demand[a->node] += a->v; supply += a->v; }
+    demand[root] -= supply;
+    std::set<int> all;
+    for (auto& [v, _] : bal) all.insert(v);
+    for (auto& [v, _] : demand) all.insert(v);
+    for (int v : all) {
+      if (!bal.count(v)) {
+        // An access point or terminal with no usable edge: it cannot be reached.
+        m.AddEquality(demand[v], 0);
+        continue;
+      }
+      m.AddEquality(bal[v], demand.count(v) ? demand[v] : LinearExpr(0));
+    }
+  }
+  // Metal1 conflicts: shapes of two nets closer than M1_b; shapes of one net that neither touch
+  // nor are bridged by a third of its shapes across their gap (a notch or a gap below M1_b).
+  auto own = [&](const Shape& s, const std::string& n) -> std::optional<BoolVar> {
+    if (!s.fixed_net.empty()) return std::nullopt;
+    auto it = s.own.find(n);
+    if (it == s.own.end()) return std::nullopt;
+    return it->second;
+  };
+  auto nets_of = [&](const Shape& s) {
+    std::vector<std::string> v;
+    if (!s.fixed_net.empty()) v.push_back(s.fixed_net);
+    else for (auto& [n, _] : s.own) v.push_back(n);
+    return v;
+  };
+  long long conflicts = 0;
+  for (size_t i = 0; i < shapes.size(); ++i)
+    for (size_t j = i + 1; j < shapes.size(); ++j) {
+      const Shape &A = shapes[i], &B = shapes[j];
+      double d = gap(A.rect, B.rect);
+      if (d >= static_cast<double>(sp)) continue;
+      auto na = nets_of(A), nb = nets_of(B);
+      for (const auto& n1 : na)
+        for (const auto& n2 : nb) {
+          std::vector<BoolVar> cl;
+          auto o1 = own(A, n1), o2 = own(B, n2);
+          if (o1) cl.push_back(o1->Not());
+          if (o2) cl.push_back(o2->Not());
+          if (n1 != n2) {
+            if (cl.empty()) throw Error("route: fixed Metal1 of " + n1 + " and " + n2 + " closer than M1_b");
+            m.AddBoolOr(cl);
+            ++conflicts;
+          } else if (d > 0) {
+            Rect gb = gap_box(A.rect, B.rect);
+            bool fixed_bridge = false;
+            for (const auto& S : shapes) {
+              if (&S == &A || &S == &B || !covers(S.rect, gb)) continue;
+              if (S.fixed_net == n1) { fixed_bridge = true; break; }
+              if (auto o = own(S, n1)) cl.push_back(*o);
+            }
+            if (fixed_bridge) continue;
+            if (cl.empty()) continue;  // two fixed shapes of one net: the placement's own spacing
+            m.AddBoolOr(cl);
+            ++conflicts;
+          }
+        }
+    }
+  // No objective: the search tries "unused" first on every wire, so the first tree it proves
+  // carries no wire that the constraints do not ask for.
+  std::vector<BoolVar> order;
+  for (auto& ue : use) for (auto& [n, v] : ue) order.push_back(v);
+  m.AddDecisionStrategy(order, DecisionStrategyProto::CHOOSE_FIRST, DecisionStrategyProto::SELECT_MIN_VALUE);
+  auto resp = solve(m, lim, res.info);
+  if (resp.status() == CpSolverStatus::INFEASIBLE) return res;
+  if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
+    throw Error("route: solver status " + res.info.status + " (UNKNOWN or a hit limit is a failure); model " +
+                std::to_string(res.info.variables) + " variables, " + std::to_string(res.info.constraints) +
+                " constraints, deterministic time " + std::to_string(res.info.deterministic_time));
+  // A satisfaction model has no objective: FEASIBLE and OPTIMAL mean the same, a proved solution.
+  res.feasible = true;
+  for (size_t e = 0; e < edges.size(); ++e) {
+    std::string n = fixed_edge[e];
+    for (auto& [nn, v] : use[e]) if (SolutionBooleanValue(resp, v)) n = nn;
+    if (n.empty()) continue;
+    c.layers["Metal1"].push_back(edges[e].rect);
+    c.net_m1[n].push_back(edges[e].rect);
+  }
+  for (const auto& T : c.terminals) {
+    if (T.kind == Terminal::Rail) continue;
+    c.layers["Metal1"].push_back(T.m1);
+    c.net_m1[T.net].push_back(T.m1);
+  }
+  for (size_t k = 0, q = 0; k < c.terminals.size(); ++k)
+    for (size_t o = 0; o < c.terminals[k].options.size(); ++o, ++q)
+      if (SolutionBooleanValue(resp, options[q].second)) {
+        c.layers["Metal1"].push_back(options[q].first);
+        c.net_m1[c.terminals[k].net].push_back(options[q].first);
+      }
+  for (const auto& a : accs)
+    if (SolutionBooleanValue(resp, a.v)) res.access[a.net].push_back({nodes[a.node].x, nodes[a.node].y});
+  for (auto& [n, pts] : res.access) {
+    std::sort(pts.begin(), pts.end());
+    c.label_at[n] = pts.front();
+  }
+  (void)conflicts;
+  return res;
+}
+}  // namespace bx

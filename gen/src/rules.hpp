@@ -1,0 +1,49 @@
+// Stage 1, rules: the kit's rule values and layer numbers, read from its tech files
+// (specification S-8; architecture section 2). No rule value is typed into the generator.
+#pragma once
+#include <map>
+#include <string>
+#include "util.hpp"
+
+namespace bx {
+struct GdsLayer { int layer = -1, datatype = -1; };
+
+class Rules {
+ public:
+  // Reads $PDK_ROOT/<kit>/libs.tech/klayout/tech/drc/rule_decks/{sg13g2_tech_default.json,
+  // layers_def.drc} and the kit's .lyp for prBoundary. Throws on any missing or garbled file.
+  static Rules load(const std::string& pdk_root, const std::string& kit);
+  // For tests: rules from given texts.
+  static Rules from_text(const std::string& json_text, const std::string& layers_text,
+                         const std::string& lyp_text);
+
+  // A rule value in nm; throws naming the rule if it is missing or not a number.
+  i64 nm(const std::string& name) const;
+  double um(const std::string& name) const;
+  GdsLayer layer(const std::string& name) const;  // "Activ", "Metal1.pin", "Metal1.text", ...
+  bool has(const std::string& name) const { return values_.count(name) != 0; }
+
+ private:
+  std::map<std::string, double> values_;
+  std::map<std::string, bool> not_number_;
+  std::map<std::string, GdsLayer> layers_;
+};
+
+// Derived pitches, each a named function (architecture section 5, stage 1).
+// Contacted gate pitch: gate, contact-to-gate space, contact, contact-to-gate space.
+i64 contacted_gate_pitch(const Rules& r);
+// Gate centre to the outer edge of its contacted diffusion: Gat_a/2 + Cnt_f + Cnt_a + Cnt_c.
+i64 gate_to_diff_edge(const Rules& r);
+// Gate pitch across a diffusion break: two diffusion edges and the Activ space Act_b.
+i64 diffusion_break_pitch(const Rules& r);
+// GatPoly landing pad for one Cont: Cnt_a + 2 Cnt_d.
+i64 gate_pad(const Rules& r);
+// Least gate-column distance at which two GatPoly pads on one row clear Gat_b.
+i64 gate_pad_pitch(const Rules& r);
+// Least gate-column distance at which the Metal1 over two GatPoly contacts clears M1_b.
+i64 gate_contact_m1_pitch(const Rules& r);
+// Metal1 pad under a Via1 in its short direction: V1_a + 2 V1_c.
+i64 via1_pad_short(const Rules& r);
+// Metal1 pad under a Via1 in its long direction: V1_a + 2 V1_c1.
+i64 via1_pad_long(const Rules& r);
+}  // namespace bx

@@ -1,0 +1,69 @@
+# bx336
+
+An Enable/Disable CMOS Differential Logic (ECDL) cell library and an 8-bit self-timed
+carry-completion adder for IHP SG13G2 (kit `ihp-sg13g2` under `$PDK_ROOT`), after
+*Self-Timed Arithmetic Structures in CMOS Differential Logic*, §6.3.2. Rows are 3.36 um
+high (8 tracks of 0.42 um) on a 0.48 um site, denser than sg13g2_stdcell's 3.78 um. Every
+layout comes from our own generator, every Liberty figure from our own ngspice runs, and
+`signoff` judges the library.
+
+## Two commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the generator (`build/gen-build/bxgen`), draws each cell into `build/gds/`, `build/lef/`, `build/gen/`, extracts it with `signoff extract` into `build/extracted/`, characterises it (Liberty, Verilog) and writes `build/cdl/bx336.cdl` |
+| `make test` | generator unit tests (`ctest`), Python tests (`pytest tests/`), then `signoff run signoff/bx336.toml`, whole; fails when any of them fails |
+
+`make views` copies the generated views from `build/` into the committed `lef/`, `lib/`,
+`verilog/`, `cdl/`; CI never runs it. `make clean` removes what `make` built (not the venv).
+`.ci/run` installs what the build uses, runs both commands, prints step times and
+`signoff/pending`. The cell list is `CELLS` in the `Makefile`, and only there.
+
+## Tools
+
+| tool | version | from |
+|---|---|---|
+| ngspice | 45 | machine image (Debian ships 44.2, which is not used) |
+| KLayout | 0.30 | machine image, or Debian `klayout` |
+| OpenROAD, OpenROAD-flow-scripts | — | machine image; used from the 2-bit slice on (build-order step 4) |
+| CMake, g++ (C++17) | 3.20+, 12 | Debian `cmake`, `g++` |
+| Boost (Boost.Polygon) | 1.83 | Debian `libboost-dev` |
+| OR-Tools (CP-SAT) | as installed | `/opt/or-tools` (CMake package `ortools`) |
+| Python | 3.11+ with `venv` | Debian `python3-venv`; packages pinned in `requirements.txt`, installed into `build/venv` |
+| `signoff` | 1.6 | the sign-off command, on `PATH` |
+
+`signoff run signoff/bx336.toml` ends with one verdict line:
+
+| last line | meaning |
+|---|---|
+| `SIGNOFF PASS` | every check passed; only this is signed off |
+| `SIGNOFF OPEN` | all that failed is listed in `signoff/pending` (exit 0) |
+| `SIGNOFF FAIL` | something failed that is not listed (exit 1); CI fails |
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `template/bx336.toml` | the row template: height, site, tracks, rails, NWell and pSD lines, pin tracks |
+| `gen/` | the generator `bxgen` (C++17, CMake): kit rules, template check, netlist reader, CP-SAT placement and routing, GDS and LEF writers, unit tests |
+| `cells/<cell>/` | one folder per cell: hand-written netlist (the schematic), `cell.toml`, notes, datasheet |
+| `char/` | the characteriser: ngspice benches on `build/extracted/`, writes Liberty and Verilog into `build/` |
+| `tools/` | own tools: `cdl.py` (CDL from the netlists) |
+| `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, copied from `build/` by `make views` |
+| `signoff/` | `bx336.toml` (the sign-off configuration) and `pending` (open items) |
+| `tests/` | Python tests; `cases/` test inputs we write, `fixtures/` files from elsewhere, `faults/` planted-fault patches |
+| `docs/review.md` | each design-review finding and the test or run that covers it |
+| `doc/design_review.rst` | cases of the second review of the plan that held |
+| `build/` | everything generated (ignored by git) |
+
+## Where figures live
+
+| figure | where | made by |
+|---|---|---|
+| cell width, solver status, model size, deterministic time | `build/gen/<cell>.json` | `make` (bxgen) |
+| sign-off figures and verdict | `build/signoff/bx336/report.json` | `make test` (`signoff run`) |
+| step times of a CI run | `.ci/run` output | `.ci/run` |
+| delays, slews, energies per corner | `lib/bx336_<corner>.lib` | `make` then `make views` |
+| per-cell datasheet | `cells/<cell>/` | written from the figures above; each names its run |
+
+Corners: `typ_1p20V_25C` (tt, 1.20 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).
