@@ -84,9 +84,9 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00291312;
-      rise_capacitance : 0.00290933;
-      fall_capacitance : 0.0029169;
+      capacitance : 0.00291072;
+      rise_capacitance : 0.00290694;
+      fall_capacitance : 0.0029145;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0272939, 0.040959, 0.0766631, 0.177879, 0.463254", \
-            "0.0444749, 0.0590025, 0.0947172, 0.196268, 0.481847", \
-            "0.0707711, 0.096963, 0.140212, 0.241804, 0.527592", \
-            "0.106639, 0.153885, 0.232701, 0.360965, 0.64667", \
-            "0.151394, 0.230603, 0.369974, 0.602918, 0.959399" \
+            "0.0270443, 0.0407259, 0.0764224, 0.177639, 0.463012", \
+            "0.0441324, 0.0587547, 0.0944821, 0.196026, 0.481607", \
+            "0.0701639, 0.0965834, 0.139977, 0.241564, 0.527353", \
+            "0.105652, 0.153188, 0.232287, 0.360728, 0.646432", \
+            "0.149765, 0.229451, 0.369248, 0.602508, 0.959163" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0198446, 0.0380649, 0.0883012, 0.232687, 0.641198", \
-            "0.0260185, 0.0406363, 0.088147, 0.232716, 0.641181", \
-            "0.048826, 0.0635179, 0.0977461, 0.232725, 0.641201", \
-            "0.0906486, 0.117485, 0.161084, 0.259855, 0.641205", \
-            "0.167251, 0.216515, 0.297405, 0.426303, 0.708479" \
+            "0.0195847, 0.0376714, 0.087981, 0.232374, 0.640878", \
+            "0.0258758, 0.0403816, 0.0878553, 0.232391, 0.640862", \
+            "0.0483928, 0.0632799, 0.0974631, 0.232406, 0.640879", \
+            "0.0901028, 0.117136, 0.160887, 0.259615, 0.640885", \
+            "0.166215, 0.215827, 0.297009, 0.426077, 0.708223" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0249924, 0.036538, 0.0661886, 0.150642, 0.388913", \
-            "0.041965, 0.0550048, 0.084866, 0.169608, 0.407997", \
-            "0.0687666, 0.092652, 0.131706, 0.216425, 0.454947", \
-            "0.107952, 0.151165, 0.222855, 0.338819, 0.57718", \
-            "0.162797, 0.236828, 0.365134, 0.577256, 0.898963" \
+            "0.0247663, 0.0363352, 0.0659869, 0.150442, 0.388712", \
+            "0.0416692, 0.0548025, 0.0846683, 0.169407, 0.407796", \
+            "0.068228, 0.0923218, 0.131492, 0.216227, 0.454746", \
+            "0.107039, 0.150539, 0.222478, 0.338612, 0.576981", \
+            "0.161257, 0.235738, 0.364462, 0.576882, 0.898761" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0157424, 0.0300047, 0.0691745, 0.182261, 0.502191", \
-            "0.0224334, 0.0330307, 0.0692024, 0.182288, 0.502216", \
-            "0.0437874, 0.0555916, 0.080522, 0.182298, 0.502197", \
-            "0.0842812, 0.106899, 0.142755, 0.214666, 0.502273", \
-            "0.160599, 0.204104, 0.272831, 0.378929, 0.583535" \
+            "0.0153806, 0.029686, 0.0689053, 0.182016, 0.501944", \
+            "0.0223127, 0.0328498, 0.0689668, 0.182034, 0.501966", \
+            "0.0435427, 0.0554605, 0.0803185, 0.182054, 0.501949", \
+            "0.0837998, 0.106556, 0.14259, 0.214487, 0.502023", \
+            "0.159604, 0.203523, 0.272504, 0.378762, 0.583359" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00309516, 0.00323134, 0.00332111, 0.0033696, 0.00338926", \
-            "0.00303178, 0.0031022, 0.00321644, 0.00330899, 0.00335684", \
-            "0.00307374, 0.00309257, 0.00314025, 0.00324836, 0.00333519", \
-            "0.00333389, 0.00326381, 0.00321086, 0.00321345, 0.00328754", \
-            "0.00429128, 0.0040604, 0.00378109, 0.0035166, 0.00337144" \
+            "0.00302802, 0.00316711, 0.0032575, 0.0033061, 0.00332554", \
+            "0.00296928, 0.00303796, 0.00315283, 0.00324549, 0.00329312", \
+            "0.00301071, 0.00303014, 0.00307696, 0.00318496, 0.00327147", \
+            "0.00327336, 0.00320203, 0.00314833, 0.00315049, 0.0032249", \
+            "0.00423436, 0.0040008, 0.00371974, 0.00345417, 0.0033088" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000243075, -0.000132883, -6.39351e-05, -2.79931e-05, -1.36559e-05", \
-            "-0.000369423, -0.000282864, -0.000168377, -8.56749e-05, -4.65717e-05", \
-            "-0.000371691, -0.000342488, -0.000268137, -0.000158395, -8.32488e-05", \
-            "-9.97375e-05, -0.00016909, -0.000218772, -0.000197353, -0.000124323", \
-            "0.000898005, 0.000674821, 0.000391138, 0.000118934, -2.26651e-05" \
+            "-0.000244007, -0.000131738, -6.2329e-05, -2.63048e-05, -1.19763e-05", \
+            "-0.000368212, -0.000281841, -0.000166704, -8.38823e-05, -4.48103e-05", \
+            "-0.000368905, -0.000340208, -0.000266145, -0.000156443, -8.1395e-05", \
+            "-9.50882e-05, -0.000165528, -0.00021601, -0.000195046, -0.000122285", \
+            "0.000906125, 0.000680578, 0.000395144, 0.000121903, -2.02638e-05" \
           );
         }
       }

@@ -84,9 +84,9 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00302961;
-      rise_capacitance : 0.00302543;
-      fall_capacitance : 0.00303378;
+      capacitance : 0.00302723;
+      rise_capacitance : 0.00302307;
+      fall_capacitance : 0.00303139;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0198207, 0.0287359, 0.0514533, 0.116209, 0.29839", \
-            "0.0330005, 0.0455895, 0.0689001, 0.133686, 0.316046", \
-            "0.0499526, 0.0720641, 0.109161, 0.177178, 0.359617", \
-            "0.0716544, 0.108257, 0.172884, 0.282313, 0.473228", \
-            "0.0971995, 0.154783, 0.260523, 0.449741, 0.752638" \
+            "0.0196513, 0.0285856, 0.0513053, 0.116055, 0.298237", \
+            "0.0327124, 0.0454113, 0.0687465, 0.133535, 0.315892", \
+            "0.049459, 0.0717543, 0.108962, 0.177028, 0.359464", \
+            "0.0708857, 0.107724, 0.172538, 0.282116, 0.473077", \
+            "0.0960064, 0.153926, 0.259959, 0.449404, 0.752447" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0144738, 0.0246501, 0.0570349, 0.150341, 0.414695", \
-            "0.0237529, 0.0313214, 0.0580949, 0.150419, 0.414675", \
-            "0.0414547, 0.0544979, 0.077561, 0.153556, 0.414672", \
-            "0.0729734, 0.0966695, 0.136555, 0.204971, 0.421915", \
-            "0.133178, 0.172556, 0.242392, 0.360257, 0.552149" \
+            "0.0143172, 0.02437, 0.0568099, 0.150122, 0.414486", \
+            "0.0236671, 0.0311719, 0.0579234, 0.150211, 0.414471", \
+            "0.0412153, 0.054293, 0.077437, 0.15337, 0.414469", \
+            "0.0725131, 0.096353, 0.136359, 0.204829, 0.421725", \
+            "0.13236, 0.172001, 0.242034, 0.360066, 0.552013" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0181712, 0.0251362, 0.0429132, 0.0934509, 0.235907", \
-            "0.0311153, 0.0420729, 0.0612621, 0.111922, 0.254462", \
-            "0.0494247, 0.0690405, 0.101748, 0.157634, 0.300195", \
-            "0.0751403, 0.108627, 0.166638, 0.262873, 0.419428", \
-            "0.110612, 0.165053, 0.262879, 0.433169, 0.699611" \
+            "0.0180467, 0.025008, 0.042789, 0.0933297, 0.235787", \
+            "0.0308736, 0.0419084, 0.0611429, 0.111803, 0.254342", \
+            "0.0489801, 0.0687481, 0.101575, 0.157516, 0.300075", \
+            "0.0744128, 0.108143, 0.16634, 0.262701, 0.419309", \
+            "0.109508, 0.164248, 0.262361, 0.432868, 0.699446" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0109079, 0.0187781, 0.0419482, 0.109819, 0.30263", \
-            "0.0207938, 0.0251594, 0.0435507, 0.109853, 0.302674", \
-            "0.0367449, 0.0467601, 0.0644513, 0.114891, 0.302662", \
-            "0.0674495, 0.0871256, 0.11885, 0.170696, 0.315213", \
-            "0.128018, 0.162545, 0.220706, 0.314311, 0.458241" \
+            "0.010836, 0.0186182, 0.0417958, 0.10966, 0.302483", \
+            "0.0207171, 0.0250376, 0.0434416, 0.109706, 0.302523", \
+            "0.0365292, 0.0466195, 0.0643722, 0.114767, 0.302513", \
+            "0.0670151, 0.0868449, 0.118679, 0.170598, 0.315086", \
+            "0.127318, 0.162041, 0.22042, 0.314157, 0.458156" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00378351, 0.00392836, 0.00411066, 0.00420906, 0.0042525", \
-            "0.00389707, 0.00381312, 0.00394362, 0.00408858, 0.0041781", \
-            "0.00403501, 0.00399363, 0.00395081, 0.00403025, 0.00414689", \
-            "0.00488155, 0.00466837, 0.00442203, 0.00421779, 0.00416607", \
-            "0.00755684, 0.0070555, 0.00634774, 0.00552706, 0.00483202" \
+            "0.00370653, 0.00384748, 0.00403206, 0.00413058, 0.0041733", \
+            "0.00382199, 0.00373589, 0.00386526, 0.00401022, 0.0041001", \
+            "0.00395764, 0.00391612, 0.00387353, 0.00395225, 0.00406889", \
+            "0.00480924, 0.00459391, 0.00434571, 0.00414051, 0.00408807", \
+            "0.00749088, 0.00698506, 0.00627382, 0.00545086, 0.00475402" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000489756, -0.000367579, -0.000234582, -0.000164503, -0.000135218", \
-            "-0.000568061, -0.000529715, -0.000392443, -0.000260607, -0.000188852", \
-            "-0.000438744, -0.000473041, -0.000453737, -0.000349628, -0.00024282", \
-            "0.000383886, 0.000171351, -6.17993e-05, -0.000220273, -0.000234515", \
-            "0.00304078, 0.00252574, 0.00180063, 0.000991955, 0.000360904" \
+            "-0.000489019, -0.000366815, -0.000232638, -0.0001624, -0.000133132", \
+            "-0.000564278, -0.000527507, -0.000390263, -0.000258328, -0.000186639", \
+            "-0.000434703, -0.000469424, -0.000450791, -0.000347033, -0.000240438", \
+            "0.000392943, 0.00017745, -5.75078e-05, -0.000217006, -0.000231791", \
+            "0.00305574, 0.00253628, 0.00180738, 0.000996424, 0.000364265" \
           );
         }
       }

@@ -39,17 +39,24 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     if (f.w < r.nm("Act_a")) throw Error("place: finger " + f.name + " narrower than Act_a");
     if (f.l < r.nm(f.pmos ? "Gat_a2" : "Gat_a1")) throw Error("place: finger " + f.name + " shorter than the kit's least gate length");
   }
-  const i64 pitch = G(contacted_gate_pitch(r));
-  const i64 brk = G(diffusion_break_pitch(r));
-  const i64 padp = G(gate_pad_pitch(r));          // GatPoly pads clear Gat_b
+  // Distances between gate centres depend on the two gate lengths (the named pitches of
+  // rules.hpp are the minimum-length case): sharing a contacted column, across a diffusion
+  // break, and between GatPoly columns of a PMOS and an NMOS gate.
+  auto pitch_of = [&](int i, int j) { return G(gate_to_contact(r, F[i].l) + gate_to_contact(r, F[j].l)); };
+  auto brk_of = [&](int i, int j) { return G(gate_to_diff_edge(r, F[i].l) + r.nm("Act_b") + gate_to_diff_edge(r, F[j].l)); };
+  auto col_half = [&](int i) { return std::max(gate_pad(r), F[i].l) / 2; };
+  auto padp_of = [&](int i, int j) { return G(col_half(i) + col_half(j) + gate_space(r)); };  // GatPoly pads clear Gat_b
   const i64 padm = G(gate_contact_m1_pitch(r));   // their Metal1 clears M1_b
   // Gate centre to the cell's side: Activ keeps Act_b/2 from it, and PMOS Activ pSD_c (pSD
   // stops at the side).
-  const i64 edge_n = G(gate_to_diff_edge(r) + r.nm("Act_b") / 2);
-  const i64 edge_p = G(gate_to_diff_edge(r) + std::max(r.nm("Act_b") / 2, r.nm("pSD_c")));
-  const i64 edge = std::min(edge_n, edge_p);
+  auto edge_of = [&](int i) {
+    return G(gate_to_diff_edge(r, F[i].l) + (F[i].pmos ? std::max(r.nm("Act_b") / 2, r.nm("pSD_c")) : r.nm("Act_b") / 2));
+  };
+  i64 edge_max = 0, brk_max = 0;
+  for (int i = 0; i < nf; ++i) { edge_max = std::max(edge_max, edge_of(i)); brk_max = std::max(brk_max, brk_of(i, i)); }
+  const i64 edge = edge_max;
   const i64 site = G(t.site_w);
-  const int max_sites = static_cast<int>((nf * brk + 2 * std::max(edge_n, edge_p)) / site + 2);
+  const int max_sites = static_cast<int>((nf * brk_max + 2 * edge_max) / site + 2);
   const int lo_sites = std::max(1, min_sites);
   if (lo_sites > max_sites) throw Error("place: asked for more sites than the model allows");
 
@@ -58,7 +65,7 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
   std::vector<IntVar> x;
   std::vector<BoolVar> flip;
   for (int i = 0; i < nf; ++i) {
-    const i64 e = F[i].pmos ? edge_p : edge_n;
+    const i64 e = edge_of(i);
     x.push_back(m.NewIntVar({e, max_sites * site - e}));
     flip.push_back(m.NewBoolVar());
     m.AddLessOrEqual(x[i] + e, site * sites);
@@ -89,10 +96,10 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
         BoolVar sij = share_var(i, j), sji = share_var(j, i);
         m.AddImplication(sij, before);
         m.AddImplication(sji, before.Not());
-        m.AddEquality(x[j] - x[i], pitch).OnlyEnforceIf({before, sij});
-        m.AddGreaterOrEqual(x[j] - x[i], brk).OnlyEnforceIf({before, sij.Not()});
-        m.AddEquality(x[i] - x[j], pitch).OnlyEnforceIf({before.Not(), sji});
-        m.AddGreaterOrEqual(x[i] - x[j], brk).OnlyEnforceIf({before.Not(), sji.Not()});
+        m.AddEquality(x[j] - x[i], pitch_of(i, j)).OnlyEnforceIf({before, sij});
+        m.AddGreaterOrEqual(x[j] - x[i], brk_of(i, j)).OnlyEnforceIf({before, sij.Not()});
+        m.AddEquality(x[i] - x[j], pitch_of(i, j)).OnlyEnforceIf({before.Not(), sji});
+        m.AddGreaterOrEqual(x[i] - x[j], brk_of(i, j)).OnlyEnforceIf({before.Not(), sji.Not()});
       } else {
         // A PMOS and an NMOS gate share a column only if they share a gate net; otherwise
         // their GatPoly pads in the gap clear Gat_b and the Metal1 over their contacts M1_b.
@@ -109,8 +116,8 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
         std::vector<BoolVar> right = apart, left = apart;
         right.push_back(side);
         left.push_back(side.Not());
-        m.AddGreaterOrEqual(x[j] - x[i], padp).OnlyEnforceIf(right);
-        m.AddGreaterOrEqual(x[i] - x[j], padp).OnlyEnforceIf(left);
+        m.AddGreaterOrEqual(x[j] - x[i], padp_of(i, j)).OnlyEnforceIf(right);
+        m.AddGreaterOrEqual(x[i] - x[j], padp_of(i, j)).OnlyEnforceIf(left);
         m.AddGreaterOrEqual(x[j] - x[i], padm).OnlyEnforceIf(right);
         m.AddGreaterOrEqual(x[i] - x[j], padm).OnlyEnforceIf(left);
       }
@@ -132,7 +139,7 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     std::sort(v.begin(), v.end());
     v.erase(std::unique(v.begin(), v.end()), v.end());
     if (v.size() < 2) continue;
-    IntVar lo = m.NewIntVar({edge, max_sites * site}), hi = m.NewIntVar({edge, max_sites * site});
+    IntVar lo = m.NewIntVar({0, max_sites * site}), hi = m.NewIntVar({0, max_sites * site});
     std::vector<IntVar> xs;
     for (int i : v) xs.push_back(x[i]);
     m.AddMinEquality(lo, xs);

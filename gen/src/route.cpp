@@ -29,7 +29,8 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   // M1_b/2 from the cell's sides so that abutted cells stay clean.
   std::set<i64> xs_set;
   for (i64 x : c.sd_columns) xs_set.insert(x);
-  for (i64 x : c.gate_columns) xs_set.insert(x);
+  for (const auto& T : c.terminals)
+    for (const auto& po : T.pads) xs_set.insert(T.x + po.dx);
   std::set<i64> m2x;
   for (i64 x = t.m2_x0; x < W; x += t.m2_pitch) { xs_set.insert(x); m2x.insert(x); }
   std::vector<i64> xs;
@@ -54,8 +55,17 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   std::vector<std::string> node_net(nodes.size());
   std::vector<int> node_term(nodes.size(), -1);
   std::vector<std::vector<int>> term_nodes(c.terminals.size());
+  auto node_at = [&](i64 x, int j) -> int {
+    for (int i = 0; i < nx; ++i) if (xs[i] == x) return nid(i, j);
+    return -1;
+  };
+  const int V = static_cast<int>(nodes.size());  // gate terminal k has the virtual node V + k
   for (size_t k = 0; k < c.terminals.size(); ++k) {
     const auto& T = c.terminals[k];
+    if (T.kind == Terminal::GatePad) {
+      term_nodes[k].push_back(V + static_cast<int>(k));
+      continue;
+    }
     for (size_t v = 0; v < nodes.size(); ++v) {
       const auto& N = nodes[v];
       bool on = false;
@@ -81,18 +91,50 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
 
   CpModelBuilder m;
   std::vector<Shape> shapes;
-  std::vector<std::pair<Rect, BoolVar>> options;  // terminal alternatives and their literals
-  for (const auto& T : c.terminals) {
-    shapes.push_back({T.m1, T.net, {}, -1});
-    std::vector<BoolVar> any;
-    for (const auto& o : T.options) {
-      BoolVar v = m.NewBoolVar();
-      options.push_back({o, v});
-      shapes.push_back({o, "", {{T.net, v}}, -1});
-      any.push_back(v);
+  // GatPoly contacts: exactly one position per gate, at least one Metal1 endcap at it.
+  struct PadLit { int term; size_t opt; BoolVar v; int node; std::vector<BoolVar> caps; };
+  std::vector<PadLit> padlits;
+  std::vector<Shape> polys;  // GatPoly, for Gat_b between gates of different nets
+  for (size_t k = 0; k < c.terminals.size(); ++k) {
+    const auto& T = c.terminals[k];
+    if (T.kind != Terminal::GatePad) {
+      shapes.push_back({T.m1, T.net, {}, -1});
+      continue;
     }
-    if (!any.empty()) m.AddBoolOr(any);
+    for (const auto& pr : T.poly) polys.push_back({pr, T.net, {}, -1});
+    std::vector<BoolVar> one;
+    for (size_t o = 0; o < T.pads.size(); ++o) {
+      const auto& po = T.pads[o];
+      int v = node_at(T.x + po.dx, t.gate_track);
+      if (v < 0) continue;  // off the usable grid (too near the cell's side)
+      PadLit pl{static_cast<int>(k), o, m.NewBoolVar(), v, {}};
+      shapes.push_back({po.core, "", {{T.net, pl.v}}, -1});
+      polys.push_back({po.poly, "", {{T.net, pl.v}}, -1});
+      for (const auto& ec : po.endcaps) {
+        BoolVar e = m.NewBoolVar();
+        m.AddImplication(e, pl.v);
+        shapes.push_back({ec, "", {{T.net, e}}, -1});
+        pl.caps.push_back(e);
+      }
+      m.AddBoolOr(pl.caps).OnlyEnforceIf(pl.v);
+      one.push_back(pl.v);
+      padlits.push_back(pl);
+    }
+    if (one.empty()) throw Error("route: the gate of " + T.net + " at x=" + std::to_string(T.x) + " has no contact position on the grid");
+    m.AddExactlyOne(one);
   }
+  for (size_t i = 0; i < polys.size(); ++i)
+    for (size_t j = i + 1; j < polys.size(); ++j) {
+      const Shape &A = polys[i], &B = polys[j];
+      std::string na = A.fixed_net.empty() ? A.own.begin()->first : A.fixed_net;
+      std::string nb = B.fixed_net.empty() ? B.own.begin()->first : B.fixed_net;
+      if (na == nb || gap(A.rect, B.rect) >= static_cast<double>(gate_space(r))) continue;
+      std::vector<BoolVar> cl;
+      if (A.fixed_net.empty()) cl.push_back(A.own.begin()->second.Not());
+      if (B.fixed_net.empty()) cl.push_back(B.own.begin()->second.Not());
+      if (cl.empty()) throw Error("route: GatPoly of " + na + " and " + nb + " closer than Gat_b");
+      m.AddBoolOr(cl);
+    }
   // Edge ownership. An edge whose both ends lie in one terminal is that terminal's own metal.
   std::vector<std::map<std::string, BoolVar>> use(edges.size());
   std::vector<std::string> fixed_edge(edges.size());
@@ -162,6 +204,15 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
       }
       bal[edges[e].b] += fab - fba;
       bal[edges[e].a] += fba - fab;
+    }
+    // A gate terminal reaches the grid through the contact position the solver picks.
+    for (const auto& pl : padlits) {
+      if (c.terminals[pl.term].net != n) continue;
+      IntVar fab = m.NewIntVar({0, cap}), fba = m.NewIntVar({0, cap});
+      m.AddLessOrEqual(fab + fba, cap * LinearExpr(pl.v));
+      int sv = V + pl.term;
+      bal[pl.node] += fab - fba;
+      bal[sv] += fba - fab;
     }
     // Nodes of one terminal are joined by the terminal's own metal: free arcs along them.
     for (int k : ts) {
@@ -257,16 +308,24 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
     c.net_m1[n].push_back(edges[e].rect);
   }
   for (const auto& T : c.terminals) {
-    if (T.kind == Terminal::Rail) continue;
+    if (T.kind != Terminal::Strip) continue;
     c.layers["Metal1"].push_back(T.m1);
     c.net_m1[T.net].push_back(T.m1);
   }
-  for (size_t k = 0, q = 0; k < c.terminals.size(); ++k)
-    for (size_t o = 0; o < c.terminals[k].options.size(); ++o, ++q)
-      if (SolutionBooleanValue(resp, options[q].second)) {
-        c.layers["Metal1"].push_back(options[q].first);
-        c.net_m1[c.terminals[k].net].push_back(options[q].first);
+  for (const auto& pl : padlits) {
+    if (!SolutionBooleanValue(resp, pl.v)) continue;
+    const auto& T = c.terminals[pl.term];
+    const auto& po = T.pads[pl.opt];
+    c.layers["GatPoly"].push_back(po.poly);
+    c.layers["Cont"].push_back(po.cont);
+    c.layers["Metal1"].push_back(po.core);
+    c.net_m1[T.net].push_back(po.core);
+    for (size_t e = 0; e < po.endcaps.size(); ++e)
+      if (SolutionBooleanValue(resp, pl.caps[e])) {
+        c.layers["Metal1"].push_back(po.endcaps[e]);
+        c.net_m1[T.net].push_back(po.endcaps[e]);
       }
+  }
   for (const auto& a : accs)
     if (SolutionBooleanValue(resp, a.v)) res.access[a.net].push_back({nodes[a.node].x, nodes[a.node].y});
   for (auto& [n, pts] : res.access) {

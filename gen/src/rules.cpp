@@ -79,10 +79,13 @@ GdsLayer Rules::layer(const std::string& name) const {
 }
 
 i64 contacted_gate_pitch(const Rules& r) { return r.nm("Gat_a") + 2 * r.nm("Cnt_f") + r.nm("Cnt_a"); }
-i64 gate_to_diff_edge(const Rules& r) { return r.nm("Gat_a") / 2 + r.nm("Cnt_f") + r.nm("Cnt_a") + r.nm("Cnt_c"); }
+i64 gate_to_diff_edge(const Rules& r) { return gate_to_diff_edge(r, r.nm("Gat_a")); }
+i64 gate_to_contact(const Rules& r, i64 l) { return l / 2 + r.nm("Cnt_f") + r.nm("Cnt_a") / 2; }
+i64 gate_to_diff_edge(const Rules& r, i64 l) { return l / 2 + r.nm("Cnt_f") + r.nm("Cnt_a") + r.nm("Cnt_c"); }
 i64 diffusion_break_pitch(const Rules& r) { return 2 * gate_to_diff_edge(r) + r.nm("Act_b"); }
 i64 gate_pad(const Rules& r) { return r.nm("Cnt_a") + 2 * r.nm("Cnt_d"); }
-i64 gate_pad_pitch(const Rules& r) { return gate_pad(r) + r.nm("Gat_b"); }
+i64 gate_space(const Rules& r) { return r.nm("Gat_b"); }
+i64 gate_pad_pitch(const Rules& r) { return gate_pad(r) + gate_space(r); }
 i64 gate_contact_m1_pitch(const Rules& r) { return r.nm("Cnt_a") + r.nm("M1_b"); }
 i64 via1_pad_short(const Rules& r) { return r.nm("V1_a") + 2 * r.nm("V1_c"); }
 i64 via1_pad_long(const Rules& r) { return r.nm("V1_a") + 2 * r.nm("V1_c1"); }

@@ -34,11 +34,18 @@ class Rules {
 i64 contacted_gate_pitch(const Rules& r);
 // Gate centre to the outer edge of its contacted diffusion: Gat_a/2 + Cnt_f + Cnt_a + Cnt_c.
 i64 gate_to_diff_edge(const Rules& r);
+// The same for a gate of length l: gate centre to the centre of its diffusion contacts
+// (l/2 + Cnt_f + Cnt_a/2), and to the outer edge of its diffusion.
+i64 gate_to_contact(const Rules& r, i64 l);
+i64 gate_to_diff_edge(const Rules& r, i64 l);
 // Gate pitch across a diffusion break: two diffusion edges and the Activ space Act_b.
 i64 diffusion_break_pitch(const Rules& r);
 // GatPoly landing pad for one Cont: Cnt_a + 2 Cnt_d.
 i64 gate_pad(const Rules& r);
-// Least gate-column distance at which two GatPoly pads on one row clear Gat_b.
+// GatPoly space between two gates: Gat_b. The placement's pad pitch and the router's GatPoly
+// conflicts both take it from here.
+i64 gate_space(const Rules& r);
+// Least gate-column distance at which two minimum GatPoly pads clear gate_space.
 i64 gate_pad_pitch(const Rules& r);
 // Least gate-column distance at which the Metal1 over two GatPoly contacts clears M1_b.
 i64 gate_contact_m1_pitch(const Rules& r);

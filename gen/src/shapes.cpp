@@ -78,8 +78,7 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
   c.name = n.name;
   c.width = p.width;
   const i64 g = r.nm("grid");
-  const i64 pitch = contacted_gate_pitch(r), half = pitch / 2;
-  const i64 edge = gate_to_diff_edge(r);
+
   const i64 a = r.nm("Cnt_a"), enc = r.nm("Cnt_c"), b = r.nm("Cnt_b"), c1 = r.nm("M1_c1");
   const i64 gy = t.track_y(t.gate_track);
   const i64 hw = t.rail_w / 2;
@@ -93,6 +92,7 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
   std::map<std::pair<bool, i64>, Col> cols;
   for (const auto& pf : p.fingers) {
     auto [y0, y1] = act_y(pf.f);
+    const i64 edge = gate_to_diff_edge(r, pf.f.l), half = gate_to_contact(r, pf.f.l);
     add(c, "Activ", {pf.x - edge, y0, pf.x + edge, y1});
     for (int side = 0; side < 2; ++side) {
       i64 xc = side == 0 ? pf.x - half : pf.x + half;
@@ -136,21 +136,38 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
   const i64 pad = gate_pad(r);
   for (const auto& [x, fs] : gates) {
     std::string net = fs.front()->f.g;
-    i64 ylo = gy - pad / 2, yhi = gy + pad / 2;
+    std::vector<Rect> polys;
+    i64 lmax = 0;
     for (const auto* pf : fs) {
       if (pf->f.g != net) throw Error("shapes: two gate nets in one column at x=" + std::to_string(x));
       auto [y0, y1] = act_y(pf->f);
       i64 l = pf->f.l;
       // The gate: one rectangle across the Activ, Gat_c past both edges, on to the pad.
       i64 gy0 = std::min(y0 - r.nm("Gat_c"), gy), gy1 = std::max(y1 + r.nm("Gat_c"), gy);
-      add(c, "GatPoly", {x - l / 2, gy0, x + l - l / 2, gy1});
-      ylo = std::min(ylo, gy0);
-      yhi = std::max(yhi, gy1);
+      Rect g{x - l / 2, gy0, x + l - l / 2, gy1};
+      add(c, "GatPoly", g);
+      polys.push_back(g);
+      lmax = std::max(lmax, l);
     }
-    add(c, "GatPoly", rect_c(x, gy, pad, pad));
-    add(c, "Cont", rect_c(x, gy, a, a));
-    Terminal tp{net, rect_c(x, gy, a, a), x, Terminal::GatePad, {}};
-    tp.options = {rect_c(x, gy, a, a + 2 * c1), rect_c(x, gy, a + 2 * c1, a)};
+    // The contact's Metal1 at the column clears a neighbouring diffusion column's Metal1 by
+    // M1_b only if the column is far enough; otherwise the pad may jog by dx to either side,
+    // which frees the column on the other side to cross the gap.
+    Terminal tp{net, rect_c(x, gy, a, a), x, Terminal::GatePad, {}, polys};
+    i64 need = a / 2 + r.nm("M1_b") + r.nm("M1_a") / 2 - gate_to_contact(r, lmax);
+    i64 dx = need > 0 ? ((need + g - 1) / g) * g : 0;
+    // The pad must still overlap the gate's own GatPoly.
+    if (dx >= pad / 2 + lmax / 2) dx = 0;
+    std::vector<i64> offs = {0};
+    if (dx > 0) offs = {-dx, 0, dx};
+    for (i64 o : offs) {
+      Terminal::PadOption po;
+      po.dx = o;
+      po.poly = rect_c(x + o, gy, pad, pad);
+      po.cont = rect_c(x + o, gy, a, a);
+      po.core = po.cont;
+      po.endcaps = {rect_c(x + o, gy, a, a + 2 * c1), rect_c(x + o, gy, a + 2 * c1, a)};
+      tp.pads.push_back(po);
+    }
     c.terminals.push_back(tp);
     c.gate_columns.push_back(x);
   }

@@ -15,9 +15,16 @@ struct Terminal {
   Rect m1;
   i64 x = 0;              // column x
   enum Kind { Strip, GatePad, Rail } kind = Strip;
-  // Alternatives of which the router draws at least one (a GatPoly contact's Metal1 endcap
-  // along x or along y, M1_c1).
-  std::vector<Rect> options;
+  // A gate's GatPoly contact: where the router may put it along the track through the gap (its
+  // pad jogs off the gate column so that a neighbouring diffusion column can cross the gap),
+  // and the gate's own GatPoly, which its pad must clear for other gates by Gat_b.
+  struct PadOption {
+    i64 dx = 0;
+    Rect poly, cont, core;           // GatPoly pad, its Cont, the Metal1 over the Cont
+    std::vector<Rect> endcaps;       // M1_c1 along x or along y: at least one is drawn
+  };
+  std::vector<PadOption> pads;
+  std::vector<Rect> poly;
 };
 struct CellLayout {
   std::string name;

@@ -1,0 +1,837 @@
+#!/usr/bin/env python3
+"""Datasheets (specification S-12) and the area comparison of the bx336 cells.
+
+    datasheet.py [--out-dir docs/datasheets] CELL...     one page per cell: CELL.md, CELL.png
+    datasheet.py --area docs/area.md CELL...             the area table against the kit
+
+Reads what `make` wrote into build/ (LEF, generator report, extracted netlist, Liberty per
+corner), each cell's cells/<cell>/cell.toml, and the kit's sg13g2_stdcell Liberty, LEF and
+CDL. Every Liberty file is read whole before anything is written: a missing or garbled one
+ends the run with exit 1 and no page. The layout picture needs the `klayout` module
+(/opt/eda/bin/python3 has it); nothing else beyond the standard library is used.
+Driven by `make datasheets`; never by `make` or `make test` (the pages are committed files).
+"""
+
+import argparse
+import datetime
+import json
+import os
+import re
+import struct
+import sys
+import tomllib
+import zlib
+
+TOOL = "tools/datasheet.py"
+CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
+KIT = "ihp-sg13g2"
+KIT_HEIGHT_UM = 3.78
+SLEW_VARS = {"input_net_transition", "input_transition_time"}
+LOAD_VARS = {"total_output_net_capacitance"}
+# The units every figure below is read in; a Liberty file with others is refused.
+UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "voltage_unit": "1V"}
+
+
+class DatasheetError(Exception):
+    """A reason to stop without writing anything."""
+
+
+class LibertyError(DatasheetError):
+    def __init__(self, path, line, what):
+        super().__init__(f"{path}:{line}: {what}" if line else f"{path}: {what}")
+
+
+# --- Liberty: a small reader for groups, simple and complex attributes ---------------------
+
+_PUNCT = set("(){}:;,")
+_TOKEN = re.compile(r'"(?:[^"\\]|\\[\s\S])*"|[(){}:;,]|[^\s(){}:;,"\\]+|\\')
+
+
+class Group:
+    """`kind (args) { ... }`: simple attributes, complex attributes and subgroups, in order."""
+
+    def __init__(self, kind, args, line):
+        self.kind, self.args, self.line = kind, args, line
+        self.simple = {}     # name -> value (last one wins)
+        self.complex = {}    # name -> list of argument lists
+        self.groups = []
+
+    @property
+    def name(self):
+        return self.args[0] if self.args else ""
+
+    def sub(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
+
+
+def _tokens(text, path):
+    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
+    if "/*" in text:
+        raise LibertyError(path, text[:text.index("/*")].count("\n") + 1, "unclosed comment")
+    line = 1
+    pos = 0
+    for m in _TOKEN.finditer(text):
+        gap = text[pos:m.start()]
+        if gap.strip():
+            raise LibertyError(path, line + text[pos:m.start()].count("\n"),
+                               f"unexpected text {gap.strip()[:20]!r}")
+        line += gap.count("\n")
+        pos = m.end()
+        tok = m.group(0)
+        if tok == "\\":                     # line continuation
+            continue
+        yield tok, line
+        line += tok.count("\n")
+    if text[pos:].strip():
+        raise LibertyError(path, line, f"unexpected text {text[pos:].strip()[:20]!r}")
+
+
+def _unquote(tok):
+    return tok[1:-1] if tok.startswith('"') else tok
+
+
+def parse_liberty(text, path="<liberty>"):
+    """Parse Liberty text; returns the `library` group. Raises LibertyError on any garble."""
+    toks = list(_tokens(text, path))
+    n = len(toks)
+    if not n:
+        raise LibertyError(path, 1, "empty: no library group")
+    i = 0
+
+    def peek():
+        return toks[i] if i < n else ("<end of file>", toks[-1][1] if toks else 1)
+
+    def take(expect=None):
+        nonlocal i
+        tok, line = peek()
+        if i >= n:
+            raise LibertyError(path, line, f"file ends early (expected {expect or 'more'})")
+        if expect is not None and tok != expect:
+            raise LibertyError(path, line, f"expected {expect!r}, found {tok!r}")
+        i += 1
+        return tok, line
+
+    def word():
+        tok, line = take()
+        if tok in _PUNCT:
+            raise LibertyError(path, line, f"expected a name, found {tok!r}")
+        return tok, line
+
+    def args():
+        take("(")
+        out = []
+        if peek()[0] == ")":
+            take(")")
+            return out
+        while True:
+            tok, _ = word()
+            out.append(_unquote(tok))
+            tok, line = take()
+            if tok == ")":
+                return out
+            if tok != ",":
+                raise LibertyError(path, line, f"expected ',' or ')', found {tok!r}")
+
+    def body(group):
+        while True:
+            tok, line = peek()
+            if tok == "}":
+                take("}")
+                return
+            if i >= n:
+                raise LibertyError(path, line, f"group {group.kind} ({group.name}) of line "
+                                   f"{group.line} is not closed")
+            name, line = word()
+            tok, _ = peek()
+            if tok == ":":
+                take(":")
+                parts = []
+                while peek()[0] != ";":
+                    t, tl = take()
+                    if t in ("{", "}", "(", ")"):
+                        raise LibertyError(path, tl, f"attribute {name}: expected ';', found {t!r}")
+                    parts.append(_unquote(t))
+                take(";")
+                if not parts:
+                    raise LibertyError(path, line, f"attribute {name} has no value")
+                group.simple[name] = " ".join(parts)
+            elif tok == "(":
+                a = args()
+                if peek()[0] == "{":
+                    take("{")
+                    g = Group(name, a, line)
+                    body(g)
+                    group.groups.append(g)
+                else:
+                    take(";")
+                    group.complex.setdefault(name, []).append(a)
+            else:
+                raise LibertyError(path, peek()[1], f"after {name!r}: expected ':' or '(', "
+                                   f"found {tok!r}")
+
+    kind, line = word()
+    if kind != "library":
+        raise LibertyError(path, line, f"expected 'library', found {kind!r}")
+    lib = Group(kind, args(), line)
+    lib.path = lib.shown = path
+    take("{")
+    body(lib)
+    if i != n:
+        raise LibertyError(path, peek()[1], f"text after the library group: {peek()[0]!r}")
+    return lib
+
+
+def read_liberty(path):
+    if not os.path.isfile(path):
+        raise LibertyError(path, 0, "missing (run `make` for bx336's own Liberty; the kit's "
+                           "comes with $PDK_ROOT)")
+    with open(path, encoding="utf-8", errors="replace") as f:
+        lib = parse_liberty(f.read(), path)
+    check_tables(lib)
+    lib.path = path
+    lib.shown = shown(path, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    for key, unit in UNITS.items():
+        got = lib.simple.get(key)
+        if got != unit:
+            raise LibertyError(path, lib.line, f"{key} is {got!r}, this tool reads {unit!r}")
+    cap = lib.complex.get("capacitive_load_unit")
+    if not cap or [a.lower() for a in cap[0]] != ["1", "pf"]:
+        raise LibertyError(path, lib.line, "capacitive_load_unit is not (1, pf)")
+    return lib
+
+
+def lib_cell(lib, name):
+    cells = lib.sub("cell", name)
+    if not cells:
+        raise LibertyError(lib.path, 0, f"cell {name} not in the file")
+    return cells[0]
+
+
+def _floats(lib, g, items, what):
+    try:
+        return [float(x) for x in ",".join(items).split(",")]
+    except ValueError:
+        raise LibertyError(lib.path, g.line, f"{what} holds a value that is not a number")
+
+
+def check_tables(lib):
+    """Every table in the file: numbers only, as many as its indices ask for."""
+    templates = {t.name: t for t in lib.groups
+                 if t.kind in ("lu_table_template", "power_lut_template")}
+
+    def walk(g):
+        for sub in g.groups:
+            rows = sub.complex.get("values")
+            if rows:
+                tmpl = templates.get(sub.name)
+                dims = []
+                for k in ("index_1", "index_2", "index_3"):
+                    src = sub.complex.get(k) or (tmpl.complex.get(k) if tmpl else None)
+                    if src:
+                        dims.append(len(_floats(lib, sub, src[0], f"{sub.kind} {k}")))
+                vals = [_floats(lib, sub, [r], f"{sub.kind} values") for r in rows[0]]
+                got = [len(v) for v in vals]
+                if len(dims) == 1:
+                    ok = sum(got) == dims[0]
+                elif len(dims) == 2:
+                    ok = got == [dims[1]] * dims[0]
+                else:
+                    ok = True                   # 3-D tables: numbers only
+                if not ok:
+                    raise LibertyError(lib.path, sub.line, f"{sub.kind}: values are not "
+                                       + " x ".join(map(str, dims)) + " as its indices")
+            walk(sub)
+    walk(lib)
+
+
+class Table:
+    """A 2-D table, rows by input slew (ns), columns by output load (pF)."""
+
+    def __init__(self, slews, loads, values, where):
+        self.slews, self.loads, self.values, self.where = slews, loads, values, where
+
+
+def read_table(lib, g):
+    """The table of group g (cell_rise, rise_power, ...), oriented slew x load whatever order
+    its template gives."""
+    tmpl = [t for t in lib.groups
+            if t.kind in ("lu_table_template", "power_lut_template") and t.name == g.name]
+    if not tmpl:
+        raise LibertyError(lib.path, g.line, f"{g.kind}: template {g.name!r} not defined")
+    tmpl = tmpl[0]
+    var = [tmpl.simple.get("variable_1"), tmpl.simple.get("variable_2")]
+    idx = []
+    for k in ("index_1", "index_2"):
+        src = g.complex.get(k) or tmpl.complex.get(k)
+        if not src:
+            raise LibertyError(lib.path, g.line, f"{g.kind}: no {k}")
+        idx.append(_floats(lib, g, src[0], f"{g.kind} {k}"))
+    rows = g.complex.get("values")
+    if not rows:
+        raise LibertyError(lib.path, g.line, f"{g.kind}: no values")
+    values = [_floats(lib, g, [r], f"{g.kind} values") for r in rows[0]]
+    if len(values) != len(idx[0]) or any(len(r) != len(idx[1]) for r in values):
+        raise LibertyError(lib.path, g.line, f"{g.kind}: values are not "
+                           f"{len(idx[0])} x {len(idx[1])} as index_1 x index_2")
+    if var[0] in SLEW_VARS and var[1] in LOAD_VARS:
+        return Table(idx[0], idx[1], values, (lib.path, g.line))
+    if var[0] in LOAD_VARS and var[1] in SLEW_VARS:
+        return Table(idx[1], idx[0], [list(c) for c in zip(*values)], (lib.path, g.line))
+    raise LibertyError(lib.path, tmpl.line, f"template {tmpl.name}: variables {var} are not "
+                       "input slew and output load")
+
+
+def _bracket(grid, x, axis):
+    """(i, j, t): x lies between grid[i] and grid[j] at fraction t; i == j on a grid entry."""
+    for k, g in enumerate(grid):
+        if abs(g - x) <= 1e-9 * max(1.0, abs(x)):
+            return k, k, 0.0
+    for k in range(len(grid) - 1):
+        if grid[k] < x < grid[k + 1]:
+            return k, k + 1, (x - grid[k]) / (grid[k + 1] - grid[k])
+    raise DatasheetError(f"{axis} {x} lies outside the table's grid {grid}; not extrapolated")
+
+
+def lookup(table, slew, load):
+    """Value at (slew ns, load pF): picked on a grid entry, else bilinear between the four
+    surrounding entries. Returns (value, note)."""
+    i0, i1, ts = _bracket(table.slews, slew, "slew")
+    j0, j1, tl = _bracket(table.loads, load, "load")
+    v = table.values
+
+    def along_load(i):
+        return v[i][j0] + tl * (v[i][j1] - v[i][j0])
+
+    value = along_load(i0) + ts * (along_load(i1) - along_load(i0))
+    if i0 == i1 and j0 == j1:
+        return value, "picked"
+    return value, (f"interpolated between slew {table.slews[i0]:g}/{table.slews[i1]:g} ns, "
+                   f"load {table.loads[j0]:g}/{table.loads[j1]:g} pF")
+
+
+def when_state(when):
+    """'A&!Y' -> {'A': 1, 'Y': 0}; None where the expression is not a conjunction of pins."""
+    state = {}
+    for lit in when.replace(" ", "").split("&"):
+        m = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", lit)
+        if not m:
+            return None
+        state[m.group(2)] = 0 if m.group(1) else 1
+    return state
+
+
+# --- LEF, CDL and the repository's own files ------------------------------------------------
+
+def read_text(path, what):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing ({what})")
+    with open(path, encoding="utf-8") as f:
+        return f.read()
+
+
+def lef_macros(text, path):
+    """MACRO name -> {size: (w, h), site, pins: {name: {direction, use, layers, antenna}}}."""
+    macros = {}
+    for m in re.finditer(r"^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\s*$", text, re.S | re.M):
+        name, body = m.group(1), m.group(2)
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
+        if not size:
+            raise DatasheetError(f"{path}: MACRO {name} has no SIZE")
+        site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
+        pins = {}
+        for p in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\s*$", body, re.S | re.M):
+            pb = p.group(2)
+
+            def one(key):
+                k = re.search(rf"^\s*{key}\s+(\S+)", pb, re.M)
+                return k.group(1) if k else ""
+            ant = re.findall(r"(ANTENNA(?:GATE|DIFF)AREA)\s+([\d.]+)", pb)
+            pins[p.group(1)] = {
+                "direction": one("DIRECTION"), "use": one("USE"),
+                "layers": sorted(set(re.findall(r"LAYER\s+(\w+)\s*;", pb))),
+                "antenna": ", ".join(f"{k[7:].replace('AREA', '').lower()} {v} um2"
+                                     for k, v in ant),
+            }
+        macros[name] = {"size": (float(size.group(1)), float(size.group(2))),
+                        "site": site.group(1) if site else "", "pins": pins}
+    return macros
+
+
+def cdl_transistors(text, cell):
+    """Transistor count of one .SUBCKT in a CDL or SPICE file (M and X elements on a MOS)."""
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b(.*?)^\.ENDS", text, re.S | re.M | re.I)
+    if not m:
+        return None
+    return sum(1 for ln in m.group(1).splitlines()
+               if re.match(r"\s*[MX]\S*\s", ln, re.I) and re.search(r"\bsg13_\w*(nmos|pmos)\b", ln))
+
+
+def shown(path, pdk_root):
+    """A path as a page shows it: the kit's under $PDK_ROOT, ours relative to the tree."""
+    root = os.path.normpath(pdk_root)
+    p = os.path.normpath(path)
+    if p.startswith(root + os.sep):
+        return "$PDK_ROOT" + p[len(root):]
+    return os.path.relpath(p) if os.path.isabs(p) else p
+
+
+def file_stamp(path):
+    t = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+    return t.strftime("%Y-%m-%d %H:%M UTC")
+
+
+# --- gathering -------------------------------------------------------------------------------
+
+class Inputs:
+    def __init__(self, a):
+        self.a = a
+        kit = os.path.join(a.pdk_root, KIT, "libs.ref", "sg13g2_stdcell")
+        self.kit_lib_dir = a.kit_lib_dir or os.path.join(kit, "lib")
+        self.kit_lef = os.path.join(kit, "lef", "sg13g2_stdcell.lef")
+        self.kit_cdl = os.path.join(kit, "cdl", "sg13g2_stdcell.cdl")
+        self.lib_dir = a.lib_dir or os.path.join(a.build, "lib")
+        # 1. every Liberty file, whole, before anything else
+        self.ours, self.kit = {}, {}
+        for c in a.corners:
+            self.ours[c] = read_liberty(os.path.join(self.lib_dir, f"{a.library}_{c}.lib"))
+            self.kit[c] = read_liberty(os.path.join(self.kit_lib_dir,
+                                                    f"sg13g2_stdcell_{c}.lib"))
+        for lib in list(self.ours.values()) + list(self.kit.values()):
+            lib.shown = shown(lib.path, a.pdk_root)
+        self.run = {c: f"`{self.ours[c].shown}`, make run of {file_stamp(self.ours[c].path)}"
+                    for c in a.corners}
+        # 2. the rest
+        self.site_lef = os.path.join(a.build, "lef", f"{a.library}_site.lef")
+        site = re.search(r"SITE\s+(\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
+                         read_text(self.site_lef, "run `make`"), re.S)
+        if not site:
+            raise DatasheetError(f"{self.site_lef}: no SITE with a SIZE")
+        self.site = (site.group(1), float(site.group(2)), float(site.group(3)))
+        self.kit_macros = lef_macros(read_text(self.kit_lef, "the kit's LEF"), self.kit_lef)
+        self.kit_cdl_text = read_text(self.kit_cdl, "the kit's CDL")
+
+    def cell(self, name):
+        a = self.a
+        toml_path = os.path.join(a.cells_dir, name, "cell.toml")
+        try:
+            toml = tomllib.loads(read_text(toml_path, "the cell's description"))
+        except tomllib.TOMLDecodeError as e:
+            raise DatasheetError(f"{toml_path}: {e}")
+        lef_path = os.path.join(a.build, "lef", f"{name}.lef")
+        macros = lef_macros(read_text(lef_path, "run `make`"), lef_path)
+        if name not in macros:
+            raise DatasheetError(f"{lef_path}: no MACRO {name}")
+        gen_path = os.path.join(a.build, "gen", f"{name}.json")
+        gen = json.loads(read_text(gen_path, "run `make`"))
+        ext_path = os.path.join(a.build, "extracted", f"{name}.spice")
+        ext_n = cdl_transistors(read_text(ext_path, "run `make`"), name)
+        lef = macros[name]
+        w, h = lef["size"]
+        area = w * h
+        libs = {c: lib_cell(self.ours[c], name) for c in a.corners}
+        for c, lc in libs.items():
+            la = float(lc.simple.get("area", "nan"))
+            if not abs(la - area) <= 1e-4:
+                raise DatasheetError(f"{self.ours[c].path}: area of {name} is {la}, its LEF "
+                                     f"{lef_path} gives {w} x {h} = {area:.4f} um2")
+        if abs(gen.get("width_um", w) - w) > 1e-6:
+            raise DatasheetError(f"{gen_path}: width {gen.get('width_um')} against LEF {w}")
+        compare = toml.get("compare", [])
+        kit = {}
+        for k in compare:
+            if k not in self.kit_macros:
+                raise DatasheetError(f"{self.kit_lef}: no MACRO {k} (named in {toml_path})")
+            kit[k] = {"lef": self.kit_macros[k],
+                      "lib": {c: lib_cell(self.kit[c], k) for c in a.corners},
+                      "transistors": cdl_transistors(self.kit_cdl_text, k)}
+        # one make run: nothing a figure is read from is older than what it was made from
+        gds_path = os.path.join(a.build, "gds", f"{name}.gds")
+        chain = [(gds_path, ext_path)] + [(p, self.ours[cn].path) for cn in a.corners
+                                          for p in (lef_path, ext_path)]
+        for older, newer in chain:
+            if os.path.isfile(older) and os.path.getmtime(older) > os.path.getmtime(newer):
+                raise DatasheetError(f"{newer} is older than {older}: build/ is stale or "
+                                     "being rebuilt; run `make`")
+        char = {}
+        for cn in a.corners:
+            cp = os.path.join(a.build, "char", name, f"{cn}.json")
+            char[cn] = json.loads(read_text(cp, "run `make`"))
+        return {"name": name, "char": char, "toml": toml, "toml_path": toml_path, "lef": lef,
+                "lef_path": lef_path, "gen": gen, "gen_path": gen_path, "ext_path": ext_path,
+                "ext_transistors": ext_n, "w": w, "h": h, "area": area, "lib": libs,
+                "kit": kit}
+
+
+# --- figures ---------------------------------------------------------------------------------
+
+def fmt(x, digits=3):
+    if x is None:
+        return "—"
+    if x == 0:
+        return "0"
+    return f"{x:.{digits}g}" if abs(x) < 10 ** digits else f"{x:.0f}"
+
+
+def timing_figures(lib, cell, slew, load):
+    """[(label, unit, value, note)] for every arc of a cell: delay, transition, energy."""
+    out = []
+    for pin in cell.sub("pin"):
+        for tg in pin.sub("timing"):
+            rel = tg.simple.get("related_pin", "?")
+            for kind, label in (("cell_rise", "delay, {o} rise"), ("cell_fall", "delay, {o} fall"),
+                                ("rise_transition", "transition, {o} rise"),
+                                ("fall_transition", "transition, {o} fall")):
+                for g in tg.sub(kind):
+                    v, note = lookup(read_table(lib, g), slew, load)
+                    out.append((f"{label.format(o=pin.name)} ({rel} → {pin.name})", "ps",
+                                v * 1e3, note))
+        for ip in pin.sub("internal_power"):
+            rel = ip.simple.get("related_pin", "?")
+            for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                for g in ip.sub(kind):
+                    v, note = lookup(read_table(lib, g), slew, load)
+                    out.append((f"internal energy, {pin.name} {edge} ({rel} → {pin.name})",
+                                "fJ", v * 1e3, note))
+    return out
+
+
+def static_figures(cell, inputs):
+    out = []
+    for pin in cell.sub("pin"):
+        if pin.simple.get("direction") == "input" and "capacitance" in pin.simple:
+            out.append((f"input capacitance, {pin.name}", "fF",
+                        float(pin.simple["capacitance"]) * 1e3, "picked"))
+    for lp in cell.sub("leakage_power"):
+        st = when_state(lp.simple.get("when", "")) if lp.simple.get("when") else {}
+        key = ", ".join(f"{p}={st[p]}" for p in inputs if st and p in st) if st else None
+        if key:
+            out.append((f"leakage, {key}", "pW", float(lp.simple["value"]), "picked"))
+    if "cell_leakage_power" in cell.simple:
+        out.append(("leakage, cell (`cell_leakage_power`)", "pW",
+                    float(cell.simple["cell_leakage_power"]), "picked"))
+    return out
+
+
+def picture(gds, png, lyp):
+    """A small picture of the layout, all layers, the kit's layer properties."""
+    try:
+        import klayout.lay as lay
+    except ImportError:
+        raise DatasheetError(f"{sys.executable} has no klayout module for the picture: run "
+                             "with /opt/eda/bin/python3 (KLAYOUT_PY), or --no-picture")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, True)
+    view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 400, 560)
+    # say in the file what made it: a PNG tEXt chunk after IHDR
+    with open(png, "rb") as f:
+        data = f.read()
+    text = (b"Comment\x00Generated by " + TOOL.encode() + b" (make datasheets) from "
+            + gds.encode() + b" with KLayout; do not edit.")
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + \
+        struct.pack(">I", zlib.crc32(b"tEXt" + text) & 0xFFFFFFFF)
+    end_ihdr = 8 + 8 + 13 + 4
+    with open(png, "wb") as f:
+        f.write(data[:end_ihdr] + chunk + data[end_ihdr:])
+
+
+# --- pages -----------------------------------------------------------------------------------
+
+def header(extra):
+    return (f"<!-- Generated by {TOOL} (`make datasheets`) from build/ and the kit "
+            f"{KIT}; do not edit. -->\n"
+            f"*Generated by `{TOOL}` (`make datasheets`) from {extra}. "
+            f"Do not edit; regenerate.*\n")
+
+
+def page(inp, c):
+    a = inp.a
+    name, toml = c["name"], c["toml"]
+    kind = toml.get("kind", "?")
+    outputs = toml.get("outputs", {})
+    inputs = toml.get("inputs", [])
+    corners = a.corners
+    L = [header("build/ (LEF, generator report, extracted netlist, Liberty) and the "
+                "kit's sg13g2_stdcell Liberty, LEF and CDL"), f"# {name}\n"]
+    func = "; ".join(f"`{o} = {f}`" for o, f in outputs.items()) or "none (no logic)"
+    kits = " + ".join(c["kit"]) or "none (`compare = []` in cell.toml)"
+    L.append(f"| | |\n|---|---|\n| kind | {kind} |\n| function | {func} |\n"
+             f"| kit cell(s) beside it | {kits} |\n")
+    L.append(f"![layout of {name}]({name}.png)\n")
+    L.append(f"Layout from `build/gds/{name}.gds` (bxgen), drawn with the kit's "
+             f"`sg13g2.lyp`.\n")
+    # pins
+    L.append("## Pins\n")
+    L.append("| pin | direction | use | function | layer | antenna |\n|---|---|---|---|---|---|")
+    pins = c["lef"]["pins"]
+    for p in toml.get("ports", list(pins)):
+        if p not in pins:
+            raise DatasheetError(f"{c['lef_path']}: port {p} of {c['toml_path']} has no PIN")
+        q = pins[p]
+        fn = f"`{outputs[p]}`" if p in outputs else ("input" if p in inputs else "supply")
+        L.append(f"| {p} | {q['direction']} | {q['use']} | {fn} | {', '.join(q['layers'])} | "
+                 f"{q['antenna'] or '—'} |")
+    L.append(f"\nPort order, direction and use from `{c['lef_path']}`; function from "
+             f"`{c['toml_path']}`.\n")
+    # size
+    L.append("## Size\n")
+    site, sw, sh = inp.site
+    head = "| | width x height (um) | area (um2) | sites | transistors |\n|---|---|---|---|---|"
+    L.append(head)
+    ntr = c["ext_transistors"]
+    gen_tr = c["gen"].get("transistors")
+    tr = f"{ntr}" if gen_tr in (None, ntr) else f"{ntr} (generator report: {gen_tr})"
+    L.append(f"| {name} | {c['w']:.2f} x {c['h']:.2f} | {c['area']:.4f} | "
+             f"{c['w'] / sw:.0f} of {site} ({sw:g} um) | {tr} |")
+    kit_area = 0.0
+    for k, kd in c["kit"].items():
+        kw, kh = kd["lef"]["size"]
+        ka = float(kd["lib"][corners[0]].simple["area"])
+        kit_area += ka
+        L.append(f"| {k} | {kw:.2f} x {kh:.2f} | {ka:.4f} | {kw / 0.48:.0f} of "
+                 f"{kd['lef']['site']} (0.48 um) | {kd['transistors']} |")
+    if c["kit"]:
+        L.append(f"| ratio {name} / kit | | {c['area'] / kit_area:.3f} | | |")
+    kit_src = (f" Kit: size from `{shown(inp.kit_lef, a.pdk_root)}`, area from its "
+               f"{corners[0]} Liberty, transistors counted in "
+               f"`{shown(inp.kit_cdl, a.pdk_root)}`." if c["kit"] else "")
+    L.append(f"\nOurs: size from `{c['lef_path']}` (equal to the Liberty `area`), transistors "
+             f"counted in `{c['ext_path']}` (extracted by `signoff extract`).{kit_src}\n")
+    # figures
+    slew, load = a.slew, a.load
+    L.append(f"## Figures at input slew {slew:g} ns, load {load:g} pF\n")
+    ours = {}
+    kitv = {}
+    notes = set()
+    for cn in corners:
+        lc = c["lib"][cn]
+        for label, unit, v, note in static_figures(lc, inputs) + \
+                timing_figures(inp.ours[cn], lc, slew, load):
+            ours.setdefault(label, {"unit": unit})[cn] = (v, note)
+            if note != "picked":
+                notes.add(f"bx336 {cn}: {note}")
+        for k, kd in c["kit"].items():
+            kc = kd["lib"][cn]
+            for label, unit, v, note in static_figures(kc, inputs) + \
+                    timing_figures(inp.kit[cn], kc, slew, load):
+                kitv.setdefault(label, {"unit": unit}).setdefault(cn, []).append((k, v, note))
+                if note != "picked":
+                    notes.add(f"kit {k} {cn}: {note}")
+    add_cycle_energy(ours, kitv, corners)
+    labels = list(ours) + [lb for lb in kitv if lb not in ours]
+    simulated = {cn: c["char"][cn].get("runs", 0) > 0 for cn in corners}
+    if not labels:
+        L.append("No figure: the Liberty holds no pin, arc or leakage state for this cell.\n")
+    else:
+        cols = []
+        for cn in corners:
+            cols += [f"{name} {cn}"] + ([f"kit {cn}"] if c["kit"] else [])
+        L.append("| figure | unit | " + " | ".join(cols) + " |")
+        L.append("|---|---|" + "---|" * len(cols))
+        for lb in labels:
+            unit = (ours.get(lb) or kitv.get(lb))["unit"]
+            cells = []
+            for cn in corners:
+                o = ours.get(lb, {}).get(cn)
+                cells.append("—" if not o else fmt(o[0]) if simulated[cn]
+                             else f"{fmt(o[0])} (stated, not simulated)")
+                if not c["kit"]:
+                    continue
+                kv = kitv.get(lb, {}).get(cn)
+                if not kv:
+                    cells.append("—")
+                elif lb.startswith("leakage") and len(kv) > 1:
+                    cells.append(fmt(sum(v for _, v, _ in kv)) + " (sum)")
+                else:
+                    cells.append(" / ".join(fmt(v) for _, v, _ in kv))
+            L.append(f"| {lb} | {unit} | " + " | ".join(cells) + " |")
+        L.append("")
+        L.append("| source | what |\n|---|---|")
+        for cn in corners:
+            ch = c["char"][cn]
+            L.append(f"| {name}, {cn} | {inp.run[cn]}; {ch.get('runs', 0)} ngspice run(s), "
+                     f"{ch.get('cpu_s', 0):g} CPU s (`{a.build}/char/{name}/{cn}.json`) |")
+        for cn in corners if c["kit"] else []:
+            L.append(f"| kit, {cn} | `{inp.kit[cn].shown}`, as shipped (the kit's own "
+                     f"characterisation, not rerun here) |")
+        L.append("")
+        said = []
+        if any(lb.startswith("delay") for lb in labels):
+            said.append("Delay is input 50 % to output 50 %, transition the output's 20-80 % "
+                        "time, in both libraries.")
+        if any(lb.startswith("internal energy") for lb in labels):
+            said.append("Internal energy is the Liberty `internal_power` entry (pJ in the "
+                        "file, fJ here). bx336 defines it as the energy drawn from VDD over "
+                        "the output edge less leakage and, on a rising output, less "
+                        "C_load·VDD² (the Liberty's header); the kit's file does not state "
+                        "its definition, so the split between the rise and fall entries may "
+                        "differ: compare the rise + fall row.")
+        if c["kit"] and any(lb not in ours for lb in kitv):
+            said.append("Rows that only the kit fills stand under the kit's own pin names.")
+        if said:
+            L.append(" ".join(said) + "\n")
+        if notes:
+            L.append("Table points not on a grid entry, bilinear interpolation (no "
+                     "extrapolation):\n")
+            L.extend(f"- {n}" for n in sorted(notes))
+            L.append("")
+        elif any(lb.split(",")[0] in ("delay", "transition", "internal energy")
+                 for lb in labels):
+            L.append("Every table value is a grid entry (picked, not interpolated).\n")
+    # what was not measured
+    L.append("## Not measured\n")
+    L.extend(f"- {m}" for m in not_measured(c, kind, inp))
+    L.append("")
+    return "\n".join(L)
+
+
+def add_cycle_energy(ours, kitv, corners):
+    """Add 'internal energy, P rise + fall (...)' wherever both edges of an arc are there."""
+    for table, kit in ((ours, False), (kitv, True)):
+        for lb in [x for x in table if x.startswith("internal energy, ") and " rise (" in x]:
+            fall = lb.replace(" rise (", " fall (")
+            if fall not in table:
+                continue
+            new = table.setdefault(lb.replace(" rise (", " rise + fall ("), {"unit": "fJ"})
+            for cn in corners:
+                r, f = table[lb].get(cn), table[fall].get(cn)
+                if r is None or f is None:
+                    continue
+                if kit:
+                    new[cn] = [(k, v + w, "sum") for (k, v, _), (_, w, _) in zip(r, f)]
+                else:
+                    new[cn] = (r[0] + f[0], "sum")
+
+
+def not_measured(c, kind, inp):
+    a = inp.a
+    out = []
+    lc = c["lib"][a.corners[0]]
+    has_arcs = any(p.sub("timing") for p in lc.sub("pin"))
+    if not has_arcs:
+        out.append("Delay, transition and switching energy: the cell has no timing arc "
+                   "(no logic input), so none was simulated.")
+    if kind == "tie":
+        out.append("Drive of HI and LO (output resistance, the load they hold against "
+                   "noise): no bench.")
+    if kind == "physical":
+        out.append("Leakage: the tap holds no device in its netlist; the well and substrate "
+                   "diodes were not simulated, and the Liberty's 0 pW is a stated value, not "
+                   "a measurement.")
+    if has_arcs:
+        out.append("`max_capacitance` and `max_transition` are the library's limits, not "
+                   "measured drive limits.")
+    out.append("Wire resistance: the extracted netlist holds capacitances only.")
+    out.append("Corners other than " + " and ".join(a.corners) + "; mismatch and Monte Carlo; "
+               "electromigration; noise.")
+    if c["kit"]:
+        out.append("The kit cells were not simulated with bx336's benches: their figures "
+                   "are the kit's Liberty as shipped.")
+    return out
+
+
+def area_page(inp, cells):
+    a = inp.a
+    site, sw, sh = inp.site
+    L = [header("build/lef, build/lib and the kit's sg13g2_stdcell LEF and Liberty"),
+         "# Area against the kit\n",
+         f"bx336 rows are {sh:g} um high ({site}, {sw:g} um wide); sg13g2_stdcell rows are "
+         f"{KIT_HEIGHT_UM:g} um. Our area is the LEF `SIZE` (equal to the Liberty `area` of "
+         f"{inp.run[a.corners[0]]}); the kit's is its {a.corners[0]} Liberty `area`, checked "
+         f"against its LEF `SIZE`.\n",
+         "| cell | W x H (um) | area (um2) | kit equivalent | kit W x H (um) | kit area (um2) "
+         "| ratio | note |",
+         "|---|---|---|---|---|---|---|---|"]
+    for c in cells:
+        kits = c["kit"]
+        if not kits:
+            L.append(f"| {c['name']} | {c['w']:.2f} x {c['h']:.2f} | {c['area']:.4f} | none | — "
+                     f"| — | — | no kit equivalent (`compare = []`) |")
+            continue
+        ka, dims = 0.0, []
+        for k, kd in kits.items():
+            kw, kh = kd["lef"]["size"]
+            la = float(kd["lib"][a.corners[0]].simple["area"])
+            if abs(kw * kh - la) > 1e-4:
+                raise DatasheetError(f"kit {k}: LEF {kw} x {kh} disagrees with Liberty area {la}")
+            if abs(kh - KIT_HEIGHT_UM) > 1e-6:
+                raise DatasheetError(f"kit {k}: height {kh}, expected {KIT_HEIGHT_UM}")
+            ka += la
+            dims.append(f"{kw:.2f} x {kh:.2f}")
+        same_w = all(abs(kd["lef"]["size"][0] - c["w"]) < 1e-6 for kd in kits.values())
+        if len(kits) > 1:
+            note = f"{len(kits)} kit cells summed"
+        elif same_w:
+            note = f"same width; height only ({sh:g}/{KIT_HEIGHT_UM:g} = {sh / KIT_HEIGHT_UM:.3f})"
+        else:
+            note = ""
+        L.append(f"| {c['name']} | {c['w']:.2f} x {c['h']:.2f} | {c['area']:.4f} | "
+                 f"{' + '.join(kits)} | {' + '.join(dims)} | {ka:.4f} | "
+                 f"{c['area'] / ka:.3f} | {note} |")
+    L.append("\nRatio = bx336 area / kit area; below 1 is smaller.\n")
+    return "\n".join(L)
+
+
+def write_all(files):
+    """Write (path, text) pairs: each to a temporary name first, then renamed."""
+    tmp = []
+    for path, text in files:
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        t = path + ".tmp"
+        with open(t, "w", encoding="utf-8") as f:
+            f.write(text)
+        tmp.append((t, path))
+    for t, path in tmp:
+        os.replace(t, path)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cells", nargs="+")
+    ap.add_argument("--out-dir", default="docs/datasheets", help="where CELL.md and CELL.png go")
+    ap.add_argument("--area", metavar="FILE", help="write the area table to FILE instead")
+    ap.add_argument("--build", default="build")
+    ap.add_argument("--cells-dir", default="cells")
+    ap.add_argument("--lib-dir", help="bx336 Liberty (default BUILD/lib)")
+    ap.add_argument("--kit-lib-dir", help="kit Liberty (default the kit's sg13g2_stdcell/lib)")
+    ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    ap.add_argument("--library", default="bx336")
+    ap.add_argument("--corners", nargs="+", default=CORNERS)
+    ap.add_argument("--slew", type=float, default=0.16, help="table point, input slew (ns)")
+    ap.add_argument("--load", type=float, default=0.012, help="table point, load (pF)")
+    ap.add_argument("--no-picture", action="store_true", help="pages only, no PNG")
+    a = ap.parse_args(argv)
+    try:
+        inp = Inputs(a)
+        cells = [inp.cell(n) for n in a.cells]
+        if a.area:
+            write_all([(a.area, area_page(inp, cells))])
+            print(f"datasheet: wrote {a.area} ({len(cells)} cells)")
+            return 0
+        pages = [(os.path.join(a.out_dir, f"{c['name']}.md"), page(inp, c)) for c in cells]
+        if not a.no_picture:
+            lyp = os.path.join(a.pdk_root, KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp")
+            read_text(lyp, "the kit's KLayout layer properties")
+            os.makedirs(a.out_dir, exist_ok=True)
+            for c in cells:
+                gds = os.path.join(a.build, "gds", f"{c['name']}.gds")
+                if not os.path.isfile(gds):
+                    raise DatasheetError(f"{gds}: missing (run `make`)")
+                png = os.path.join(a.out_dir, f"{c['name']}.png")
+                picture(gds, png + ".tmp.png", lyp)
+                os.replace(png + ".tmp.png", png)
+        write_all(pages)
+        for p, _ in pages:
+            print(f"datasheet: wrote {p}")
+        return 0
+    except DatasheetError as e:
+        print(f"datasheet: error: {e}; nothing written", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

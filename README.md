@@ -46,7 +46,7 @@ layout comes from our own generator, every Liberty figure from our own ngspice r
 |---|---|
 | `template/bx336.toml` | the row template: height, site, tracks, rails, NWell and pSD lines, pin tracks |
 | `gen/` | the generator `bxgen` (C++17, CMake): kit rules, template check, netlist reader, CP-SAT placement and routing, GDS and LEF writers, unit tests |
-| `cells/<cell>/` | one folder per cell: hand-written netlist (the schematic), `cell.toml`, notes, datasheet |
+| `cells/<cell>/` | one folder per cell: hand-written netlist (the schematic), `cell.toml` |
 | `char/` | the characteriser: ngspice benches on `build/extracted/`, writes Liberty and Verilog into `build/` |
 | `tools/` | own tools: `cdl.py` (CDL from the netlists) |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, copied from `build/` by `make views` |
@@ -64,6 +64,6 @@ layout comes from our own generator, every Liberty figure from our own ngspice r
 | sign-off figures and verdict | `build/signoff/bx336/report.json` | `make test` (`signoff run`) |
 | step times of a CI run | `.ci/run` output | `.ci/run` |
 | delays, slews, energies per corner | `lib/bx336_<corner>.lib` | `make` then `make views` |
-| per-cell datasheet | `cells/<cell>/` | written from the figures above; each names its run |
+| per-cell datasheet | `docs/datasheets/<cell>.md` | `make datasheets` (tools/datasheet.py) from the built views; each names its run |
 
 Corners: `typ_1p20V_25C` (tt, 1.20 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).
