@@ -49,7 +49,7 @@ include char/char.mk
 endif
 
 .DEFAULT_GOAL := all
-.PHONY: all gen cells extract cdl views test clean FORCE
+.PHONY: all gen cells extract cdl views datasheets check-gates test clean FORCE
 .DELETE_ON_ERROR:
 
 all: cells extract $(CHAR_TARGETS) cdl
@@ -104,8 +104,23 @@ views: all
 	  echo "views: $$n file(s) $$dir/*.$$ext from $(BUILD)/$$dir/"; \
 	done
 
+# --- datasheets (S-12) and the area table: committed files, so never part of all or test ---
+# tools/datasheet.py draws the layout picture with the klayout module of KLAYOUT_PY.
+KLAYOUT_PY    ?= /opt/eda/bin/python3
+DATASHEET_DIR := docs/datasheets
+datasheets: all
+	$(KLAYOUT_PY) tools/datasheet.py --build $(BUILD) --corners $(CORNERS) \
+	  --out-dir $(DATASHEET_DIR) $(CELLS)
+	$(KLAYOUT_PY) tools/datasheet.py --build $(BUILD) --corners $(CORNERS) \
+	  --area docs/area.md $(CELLS)
+
+# --- own layout checks: rectangular gates (S-14), KLayout Python on every cell's GDS ---------
+KLAYOUT ?= klayout
+check-gates: $(GDS)
+	$(KLAYOUT) -b -r tools/check_gates.py -rd gds="$(GDS)"
+
 # --- tests and sign-off -------------------------------------------------------------------
-test: all $(CHAR_TESTS)
+test: all check-gates $(CHAR_TESTS)
 	ctest --test-dir $(GEN_BUILD) --output-on-failure
 	$(PYTHON) -m pytest -q tests/
 	$(SIGNOFF_RUN) run $(SIGNOFF_CFG)

@@ -1,7 +1,7 @@
 Second review of the plan
 =========================
 
-Issue 8 brought four cases found by reading the plan (architecture §4, §7, §9) and the
+The second review of the plan brought four cases found by reading the plan (architecture §4, §7, §9) and the
 specification. Nothing was simulated, by the reviewer or here: each case below was judged by
 reading the plan as written. All four hold. None of the parts they guard is built yet, so each
 rule goes into that part's description and the case stands in ``signoff/pending`` under the

@@ -84,9 +84,9 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00291072;
-      rise_capacitance : 0.00290694;
-      fall_capacitance : 0.0029145;
+      capacitance : 0.00309189;
+      rise_capacitance : 0.00308796;
+      fall_capacitance : 0.00309581;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0270443, 0.0407259, 0.0764224, 0.177639, 0.463012", \
-            "0.0441324, 0.0587547, 0.0944821, 0.196026, 0.481607", \
-            "0.0701639, 0.0965834, 0.139977, 0.241564, 0.527353", \
-            "0.105652, 0.153188, 0.232287, 0.360728, 0.646432", \
-            "0.149765, 0.229451, 0.369248, 0.602508, 0.959163" \
+            "0.0289147, 0.0426927, 0.0784086, 0.179661, 0.465062", \
+            "0.0464349, 0.0606421, 0.0964358, 0.198034, 0.483632", \
+            "0.0739892, 0.0993019, 0.141852, 0.243498, 0.52935", \
+            "0.111951, 0.157679, 0.235226, 0.362582, 0.648369", \
+            "0.159729, 0.236734, 0.374049, 0.605424, 0.961018" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0195847, 0.0376714, 0.087981, 0.232374, 0.640878", \
-            "0.0258758, 0.0403816, 0.0878553, 0.232391, 0.640862", \
-            "0.0483928, 0.0632799, 0.0974631, 0.232406, 0.640879", \
-            "0.0901028, 0.117136, 0.160887, 0.259615, 0.640885", \
-            "0.166215, 0.215827, 0.297009, 0.426077, 0.708223" \
+            "0.0209135, 0.03983, 0.0897776, 0.234193, 0.642719", \
+            "0.0269496, 0.0415895, 0.0897958, 0.234249, 0.64273", \
+            "0.0504237, 0.0643698, 0.0989297, 0.234226, 0.642734", \
+            "0.0934135, 0.119183, 0.161863, 0.260817, 0.642726", \
+            "0.171995, 0.219639, 0.299167, 0.427156, 0.709543" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0247663, 0.0363352, 0.0659869, 0.150442, 0.388712", \
-            "0.0416692, 0.0548025, 0.0846683, 0.169407, 0.407796", \
-            "0.068228, 0.0923218, 0.131492, 0.216227, 0.454746", \
-            "0.107039, 0.150539, 0.222478, 0.338612, 0.576981", \
-            "0.161257, 0.235738, 0.364462, 0.576882, 0.898761" \
+            "0.026461, 0.0379746, 0.0676748, 0.152151, 0.390433", \
+            "0.0438427, 0.0563706, 0.0863269, 0.171095, 0.409511", \
+            "0.0718366, 0.0946718, 0.133117, 0.217855, 0.456435", \
+            "0.112851, 0.154691, 0.225143, 0.340243, 0.578624", \
+            "0.170624, 0.242479, 0.368876, 0.579516, 0.900359" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0153806, 0.029686, 0.0689053, 0.182016, 0.501944", \
-            "0.0223127, 0.0328498, 0.0689668, 0.182034, 0.501966", \
-            "0.0435427, 0.0554605, 0.0803185, 0.182054, 0.501949", \
-            "0.0837998, 0.106556, 0.14259, 0.214487, 0.502023", \
-            "0.159604, 0.203523, 0.272504, 0.378762, 0.583359" \
+            "0.0172219, 0.0314376, 0.0704324, 0.183406, 0.503404", \
+            "0.022841, 0.0336935, 0.0702789, 0.183488, 0.503407", \
+            "0.0446144, 0.0561251, 0.0812718, 0.183443, 0.503398", \
+            "0.0864164, 0.10815, 0.143313, 0.215315, 0.503452", \
+            "0.164868, 0.2068, 0.274185, 0.379513, 0.584253" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00302802, 0.00316711, 0.0032575, 0.0033061, 0.00332554", \
-            "0.00296928, 0.00303796, 0.00315283, 0.00324549, 0.00329312", \
-            "0.00301071, 0.00303014, 0.00307696, 0.00318496, 0.00327147", \
-            "0.00327336, 0.00320203, 0.00314833, 0.00315049, 0.0032249", \
-            "0.00423436, 0.0040008, 0.00371974, 0.00345417, 0.0033088" \
+            "0.00341185, 0.00354269, 0.00363809, 0.00369079, 0.00371218", \
+            "0.00331501, 0.00340178, 0.00352402, 0.00362533, 0.0036776", \
+            "0.00335611, 0.00337429, 0.00343487, 0.00355519, 0.00365163", \
+            "0.00360035, 0.00353827, 0.0034935, 0.00350732, 0.00359534", \
+            "0.00453944, 0.00432196, 0.00405357, 0.0037988, 0.00366628" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000244007, -0.000131738, -6.2329e-05, -2.63048e-05, -1.19763e-05", \
-            "-0.000368212, -0.000281841, -0.000166704, -8.38823e-05, -4.48103e-05", \
-            "-0.000368905, -0.000340208, -0.000266145, -0.000156443, -8.1395e-05", \
-            "-9.50882e-05, -0.000165528, -0.00021601, -0.000195046, -0.000122285", \
-            "0.000906125, 0.000680578, 0.000395144, 0.000121903, -2.02638e-05" \
+            "-0.000186627, -7.59714e-05, -2.22234e-06, 3.6739e-05, 5.24455e-05", \
+            "-0.000335708, -0.000238368, -0.000115484, -2.51532e-05, 1.78768e-05", \
+            "-0.000349582, -0.000313663, -0.0002282, -0.000106128, -2.25945e-05", \
+            "-9.02296e-05, -0.000152034, -0.000192484, -0.000158113, -7.16742e-05", \
+            "0.000889801, 0.000678619, 0.000405789, 0.000144623, 1.70321e-05" \
           );
         }
       }

@@ -84,9 +84,9 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00302723;
-      rise_capacitance : 0.00302307;
-      fall_capacitance : 0.00303139;
+      capacitance : 0.00320823;
+      rise_capacitance : 0.0032038;
+      fall_capacitance : 0.00321266;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0196513, 0.0285856, 0.0513053, 0.116055, 0.298237", \
-            "0.0327124, 0.0454113, 0.0687465, 0.133535, 0.315892", \
-            "0.049459, 0.0717543, 0.108962, 0.177028, 0.359464", \
-            "0.0708857, 0.107724, 0.172538, 0.282116, 0.473077", \
-            "0.0960064, 0.153926, 0.259959, 0.449404, 0.752447" \
+            "0.0208874, 0.029751, 0.0525823, 0.117339, 0.299533", \
+            "0.0347341, 0.046733, 0.069949, 0.134769, 0.317182", \
+            "0.0525584, 0.0738553, 0.110435, 0.178212, 0.360721", \
+            "0.07562, 0.11114, 0.174881, 0.283576, 0.474275", \
+            "0.103007, 0.159186, 0.263559, 0.451694, 0.753866" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0143172, 0.02437, 0.0568099, 0.150122, 0.414486", \
-            "0.0236671, 0.0311719, 0.0579234, 0.150211, 0.414471", \
-            "0.0412153, 0.054293, 0.077437, 0.15337, 0.414469", \
-            "0.0725131, 0.096353, 0.136359, 0.204829, 0.421725", \
-            "0.13236, 0.172001, 0.242034, 0.360066, 0.552013" \
+            "0.0149512, 0.0259298, 0.0580891, 0.151386, 0.415689", \
+            "0.0242344, 0.0318607, 0.0587809, 0.151399, 0.415642", \
+            "0.0423637, 0.0553307, 0.078002, 0.154372, 0.41564", \
+            "0.0752739, 0.0980726, 0.137391, 0.205539, 0.42278", \
+            "0.136959, 0.175226, 0.244012, 0.361106, 0.552693" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0180467, 0.025008, 0.042789, 0.0933297, 0.235787", \
-            "0.0308736, 0.0419084, 0.0611429, 0.111803, 0.254342", \
-            "0.0489801, 0.0687481, 0.101575, 0.157516, 0.300075", \
-            "0.0744128, 0.108143, 0.16634, 0.262701, 0.419309", \
-            "0.109508, 0.164248, 0.262361, 0.432868, 0.699446" \
+            "0.0189834, 0.0260165, 0.0438148, 0.0943566, 0.236816", \
+            "0.0325616, 0.0431388, 0.0620949, 0.112793, 0.25536", \
+            "0.0518437, 0.0707408, 0.1028, 0.158466, 0.301076", \
+            "0.0786476, 0.111244, 0.168354, 0.26398, 0.420268", \
+            "0.116173, 0.169183, 0.265666, 0.434911, 0.700677" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.010836, 0.0186182, 0.0417958, 0.10966, 0.302483", \
-            "0.0207171, 0.0250376, 0.0434416, 0.109706, 0.302523", \
-            "0.0365292, 0.0466195, 0.0643722, 0.114767, 0.302513", \
-            "0.0670151, 0.0868449, 0.118679, 0.170598, 0.315086", \
-            "0.127318, 0.162041, 0.22042, 0.314157, 0.458156" \
+            "0.0116245, 0.0194886, 0.0426495, 0.110577, 0.30336", \
+            "0.0209075, 0.0255862, 0.0440219, 0.110538, 0.303393", \
+            "0.0373839, 0.0473086, 0.0646896, 0.11547, 0.30337", \
+            "0.0695563, 0.0884372, 0.119524, 0.171045, 0.315793", \
+            "0.131297, 0.164795, 0.22195, 0.314922, 0.458525" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00370653, 0.00384748, 0.00403206, 0.00413058, 0.0041733", \
-            "0.00382199, 0.00373589, 0.00386526, 0.00401022, 0.0041001", \
-            "0.00395764, 0.00391612, 0.00387353, 0.00395225, 0.00406889", \
-            "0.00480924, 0.00459391, 0.00434571, 0.00414051, 0.00408807", \
-            "0.00749088, 0.00698506, 0.00627382, 0.00545086, 0.00475402" \
+            "0.00413476, 0.00431246, 0.00449658, 0.0046029, 0.0046497", \
+            "0.00422782, 0.00416521, 0.00431394, 0.00447282, 0.0045717", \
+            "0.00437668, 0.00433991, 0.00430325, 0.00439913, 0.00453089", \
+            "0.00519769, 0.00499603, 0.00476187, 0.00457035, 0.00453567", \
+            "0.00784198, 0.00736162, 0.00667294, 0.00586654, 0.00518482" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000489019, -0.000366815, -0.000232638, -0.0001624, -0.000133132", \
-            "-0.000564278, -0.000527507, -0.000390263, -0.000258328, -0.000186639", \
-            "-0.000434703, -0.000469424, -0.000450791, -0.000347033, -0.000240438", \
-            "0.000392943, 0.00017745, -5.75078e-05, -0.000217006, -0.000231791", \
-            "0.00305574, 0.00253628, 0.00180738, 0.000996424, 0.000364265" \
+            "-0.000437227, -0.000301828, -0.000162118, -8.63162e-05, -5.42874e-05", \
+            "-0.000539303, -0.000487415, -0.000335023, -0.000190321, -0.000111198", \
+            "-0.000417326, -0.000446067, -0.000414425, -0.000293107, -0.000172293", \
+            "0.000379293, 0.000181709, -3.83583e-05, -0.000181537, -0.000177421", \
+            "0.00300621, 0.00251252, 0.00180757, 0.00101488, 0.000400207" \
           );
         }
       }

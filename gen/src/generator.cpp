@@ -1,6 +1,7 @@
 // The generator's stages in order: place, shapes, route, with the widening loop (architecture
 // section 5), and the report JSON.
 #include <algorithm>
+#include <iostream>
 #include <sstream>
 #include "generator.hpp"
 
@@ -36,12 +37,21 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
         break;  // no other placement at this width
       }
       g.solves.push_back(p.info);
+      std::cerr << "bxgen: place " << p.info.status << ", " << p.sites << " sites, " << p.info.variables
+                << " variables, " << p.info.constraints << " constraints, deterministic time "
+                << p.info.deterministic_time << "\n";
+      if (o.place_only) {
+        g.placement = p;
+        return g;
+      }
       if (k > 0 && p.sites != width) break;  // the next optimum is wider: widen instead
       width = p.sites;
       g.placement = p;
       CellLayout c = device_shapes(n, p, t, r);
       RouteResult rr = route(n, c, t, r, o.route_limits);
       g.solves.push_back(rr.info);
+      std::cerr << "bxgen: route " << rr.info.status << ", " << rr.info.variables << " variables, "
+                << rr.info.constraints << " constraints, deterministic time " << rr.info.deterministic_time << "\n";
       if (rr.feasible) {
         g.layout = c;
         g.widened = attempt;
@@ -58,7 +68,7 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
 std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& n) {
   std::ostringstream s;
   s << "{\n  \"cell\": \"" << n.name << "\",\n  \"generator\": \"bxgen\",\n  \"sites\": " << g.placement.sites
-    << ",\n  \"width_um\": " << um_str(g.layout.width) << ",\n  \"height_um\": " << um_str(g.layout.height)
+    << ",\n  \"width_um\": " << um_str(g.layout.width ? g.layout.width : g.placement.width) << ",\n  \"height_um\": " << um_str(g.layout.height)
     << ",\n  \"transistors\": " << n.devices.size() << ",\n  \"widened\": " << g.widened
     << ",\n  \"limits\": {\"place_max_deterministic_time\": " << o.place_limits.max_deterministic_time
     << ", \"place_max_conflicts\": " << o.place_limits.max_conflicts

@@ -12,6 +12,7 @@ struct GenOptions {
   SolverLimits place_limits, route_limits;
   int max_widen = 4;
   int tries_per_width = 8;  // placements tried at one width before it widens
+  bool place_only = false;  // stop after the first placement (model size and proof, no layout)
 };
 struct GenResult {
   CellLayout layout;

@@ -1,7 +1,10 @@
 // bxgen: draws one bx336 cell from its netlist and the template (architecture section 5).
 //   bxgen --template template/bx336.toml --cell cells/bx_inv_x1/bx_inv_x1.spice \
 //         --gds build/gds/bx_inv_x1.gds --lef build/lef/bx_inv_x1.lef --report build/gen/bx_inv_x1.json
+#include <cstdio>
+#include <filesystem>
 #include <cstdlib>
+#include <vector>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -13,7 +16,7 @@
 namespace {
 void usage() {
   std::cerr << "usage: bxgen --template T --cell NETLIST --gds OUT.gds --lef OUT.lef [--site-lef SITE.lef]\n"
-               "             [--report OUT.json] [--primitive tap] [--kit ihp-sg13g2] [--pdk-root DIR]\n"
+               "             [--report OUT.json] [--primitive tap] [--place-only] [--kit ihp-sg13g2] [--pdk-root DIR]\n"
                "             [--place-dtime N] [--route-dtime N] [--conflicts N] [--seed N]\n";
 }
 }  // namespace
@@ -34,6 +37,7 @@ int main(int argc, char** argv) {
     else if (a == "--site-lef") o.site_lef = val();
     else if (a == "--report") o.report = val();
     else if (a == "--primitive") o.primitive = val();
+    else if (a == "--place-only") o.place_only = true;
     else if (a == "--kit") o.kit = val();
     else if (a == "--pdk-root") o.pdk_root = val();
     else if (a == "--place-dtime") o.place_limits.max_deterministic_time = std::stod(val());
@@ -43,7 +47,7 @@ int main(int argc, char** argv) {
     else { usage(); return 2; }
   }
   bool site_only = o.cell_path.empty() && !o.site_lef.empty();
-  if (o.template_path.empty() || (!site_only && (o.cell_path.empty() || o.gds.empty() || o.lef.empty()))) {
+  if (o.template_path.empty() || (!site_only && (o.cell_path.empty() || ((o.gds.empty() || o.lef.empty()) && !o.place_only)))) {
     usage();
     return 2;
   }
@@ -57,17 +61,45 @@ int main(int argc, char** argv) {
     }
     bx::Netlist n = bx::read_netlist(o.cell_path);
     bx::GenResult g = bx::generate(o, r, t, n);
+    if (o.place_only) {
+      // Only the report: the placement's proof and model size (design review DR-6).
+      if (o.report.empty()) throw bx::Error("--place-only needs --report");
+      std::ofstream f(o.report + ".bxgen-tmp");
+      f << bx::report_json(o, g, n);
+      if (!f) throw bx::Error("report: cannot write " + o.report);
+      f.close();
+      if (std::rename((o.report + ".bxgen-tmp").c_str(), o.report.c_str()) != 0) throw bx::Error("report: cannot write " + o.report);
+      return 0;
+    }
     bx::LefOptions lo;
     if (o.primitive == "tap") lo.cell_class = "CORE WELLTAP";
-    // Nothing is written unless every stage succeeded.
-    bx::write_gds(g.layout, r, o.gds);
-    bx::write_lef(g.layout, n, t, lo, o.lef);
-    if (!o.site_lef.empty()) bx::write_site_lef(t, o.site_lef);
-    if (!o.report.empty()) {
-      std::ofstream f(o.report);
-      if (!f) throw bx::Error("report: cannot write " + o.report);
-      f << bx::report_json(o, g, n);
+    // Nothing is written unless every stage succeeded: each output goes to a temporary file
+    // beside it first, and all are renamed into place only after the last one is written.
+    struct Staged { std::string tmp, dst, what; };
+    std::vector<Staged> staged;
+    auto stage = [&](const std::string& path, const std::string& what) {
+      staged.push_back({path + ".bxgen-tmp", path, what});
+      return staged.back().tmp;
+    };
+    try {
+      bx::write_gds(g.layout, r, stage(o.gds, "gds"));
+      bx::write_lef(g.layout, n, t, lo, stage(o.lef, "lef"));
+      if (!o.site_lef.empty()) bx::write_site_lef(t, stage(o.site_lef, "lef"));
+      if (!o.report.empty()) {
+        std::ofstream f(stage(o.report, "report"));
+        if (!f) throw bx::Error("report: cannot write " + o.report);
+        f << bx::report_json(o, g, n);
+        if (!f) throw bx::Error("report: write failed for " + o.report);
+      }
+      // A destination that cannot take its file (a folder stands there) fails before any move.
+      for (const auto& s : staged)
+        if (std::filesystem::is_directory(s.dst)) throw bx::Error(s.what + ": cannot write " + s.dst + " (a folder)");
+    } catch (...) {
+      for (const auto& s : staged) std::remove(s.tmp.c_str());
+      throw;
     }
+    for (const auto& s : staged)
+      if (std::rename(s.tmp.c_str(), s.dst.c_str()) != 0) throw bx::Error(s.what + ": cannot move " + s.tmp + " to " + s.dst);
     std::cout << n.name << ": " << g.placement.sites << " sites, " << bx::um_str(g.layout.width) << " x "
               << bx::um_str(g.layout.height) << " um\n";
   } catch (const std::exception& e) {

@@ -1,6 +1,7 @@
 #include "place.hpp"
 #include <algorithm>
 #include <map>
+#include <functional>
 #include <set>
 
 namespace bx {
@@ -76,7 +77,10 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
   // One row: order, flips, diffusion sharing where the abutting terminals share a net.
   auto share_var = [&](int i, int j) {  // i on the left, j on the right
     BoolVar sh = m.NewBoolVar();
+    // Only fingers of one width share a diffusion column: a taller neighbour's Activ would
+    // otherwise stand closer than Gat_d to the shorter one's GatPoly.
     bool any = false;
+    if (F[i].w != F[j].w) { m.FixVariable(sh, false); return sh; }
     for (int fi = 0; fi < 2; ++fi)
       for (int fj = 0; fj < 2; ++fj) {
         if (right(i, fi) == left(j, fj)) { any = true; continue; }
@@ -89,11 +93,14 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
   // their counts allow (a matching), so the gate needs one GatPoly column and one contact.
   std::map<std::string, std::vector<BoolVar>> align;
   std::map<int, std::vector<BoolVar>> align_p;
+  std::vector<LinearExpr> shared(2);  // diffusion columns shared in each row
   for (int i = 0; i < nf; ++i)
     for (int j = i + 1; j < nf; ++j) {
       if (F[i].pmos == F[j].pmos) {
         BoolVar before = m.NewBoolVar();
         BoolVar sij = share_var(i, j), sji = share_var(j, i);
+        shared[F[i].pmos ? 1 : 0] += sij;
+        shared[F[i].pmos ? 1 : 0] += sji;
         m.AddImplication(sij, before);
         m.AddImplication(sji, before.Not());
         m.AddEquality(x[j] - x[i], pitch_of(i, j)).OnlyEnforceIf({before, sij});
@@ -170,6 +177,51 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
       differs.push_back(ex.fingers[i].flip ? flip[i].Not() : BoolVar(flip[i]));
     }
     m.AddBoolOr(differs);
+  }
+  // Redundant: a row of fingers that share diffusion is a trail in the graph whose vertices are
+  // the diffusion nets and whose edges are the fingers of one width; a connected component
+  // with k odd vertices needs at least max(1, k/2) trails. So each row has at least that many
+  // chains, and a diffusion break between two chains.
+  for (int row = 0; row < 2; ++row) {
+    std::map<i64, std::vector<int>> by_w;
+    for (int i = 0; i < nf; ++i) if (F[i].pmos == (row == 1)) by_w[F[i].w].push_back(i);
+    int nrow = 0, trails = 0;
+    for (auto& [w, fs] : by_w) {
+      nrow += static_cast<int>(fs.size());
+      std::map<std::string, std::string> parent;
+      std::function<std::string(const std::string&)> find = [&](const std::string& a) {
+        if (!parent.count(a)) parent[a] = a;
+        return parent[a] == a ? a : parent[a] = find(parent[a]);
+      };
+      std::map<std::string, int> deg;
+      for (int i : fs) { deg[F[i].s]++; deg[F[i].d]++; parent[find(F[i].s)] = find(F[i].d); }
+      std::map<std::string, int> odd;
+      std::set<std::string> comps;
+      for (auto& [net, d] : deg) { comps.insert(find(net)); if (d % 2) odd[find(net)]++; }
+      for (const auto& cp : comps) trails += std::max(1, odd.count(cp) ? odd[cp] / 2 : 0);
+    }
+    if (nrow == 0) continue;
+    m.AddLessOrEqual(shared[row], nrow - trails);
+    // The row's length: its fingers' gate-to-contact spans, its breaks, its two ends.
+    LinearExpr len = 0;
+    i64 extra = G(diffusion_break_pitch(r) - contacted_gate_pitch(r));
+    for (int i = 0; i < nf; ++i)
+      if (F[i].pmos == (row == 1)) len += 2 * G(gate_to_contact(r, F[i].l));
+    i64 ends = 0;
+    for (int i = 0; i < nf; ++i)
+      if (F[i].pmos == (row == 1)) ends = ends == 0 ? edge_of(i) - G(gate_to_contact(r, F[i].l)) : std::min(ends, edge_of(i) - G(gate_to_contact(r, F[i].l)));
+    m.AddGreaterOrEqual(site * LinearExpr(sites), len + 2 * ends + extra * (nrow - 1 - shared[row]));
+  }
+  // Redundant: each finger holds its gate and half of each neighbouring contact column, and
+  // no two of one row overlap. It gives the solver the row-length bound to prove widths with.
+  for (int row = 0; row < 2; ++row) {
+    std::vector<IntervalVar> iv;
+    for (int i = 0; i < nf; ++i) {
+      if (F[i].pmos != (row == 1)) continue;
+      i64 h = G(gate_to_contact(r, F[i].l));
+      iv.push_back(m.NewFixedSizeIntervalVar(x[i] - h, 2 * h));
+    }
+    m.AddNoOverlap(iv);
   }
   m.Minimize(sites);
 

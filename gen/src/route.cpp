@@ -300,12 +300,36 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
                 " constraints, deterministic time " + std::to_string(res.info.deterministic_time));
   // A satisfaction model has no objective: FEASIBLE and OPTIMAL mean the same, a proved solution.
   res.feasible = true;
+  // A flow may circulate on wires that reach nothing (the model bounds flow, not cycles): keep
+  // only the wires that touch, through wires of their own net, a terminal of that net.
+  std::vector<std::string> edge_net(edges.size());
   for (size_t e = 0; e < edges.size(); ++e) {
-    std::string n = fixed_edge[e];
-    for (auto& [nn, v] : use[e]) if (SolutionBooleanValue(resp, v)) n = nn;
-    if (n.empty()) continue;
+    edge_net[e] = fixed_edge[e];
+    for (auto& [nn, v] : use[e]) if (SolutionBooleanValue(resp, v)) edge_net[e] = nn;
+  }
+  std::vector<char> keep(edges.size(), 0);
+  for (const auto& n : nets) {
+    std::vector<Rect> reached;
+    for (const auto& T : c.terminals)
+      if (T.net == n) {
+        reached.push_back(T.m1);
+        for (const auto& pl : padlits)
+          if (pl.term >= 0 && &c.terminals[pl.term] == &T && SolutionBooleanValue(resp, pl.v))
+            reached.push_back(T.pads[pl.opt].core);
+      }
+    for (bool grew = true; grew;) {
+      grew = false;
+      for (size_t e = 0; e < edges.size(); ++e) {
+        if (keep[e] || edge_net[e] != n) continue;
+        for (const auto& q : reached)
+          if (gap(q, edges[e].rect) == 0) { keep[e] = 1; reached.push_back(edges[e].rect); grew = true; break; }
+      }
+    }
+  }
+  for (size_t e = 0; e < edges.size(); ++e) {
+    if (edge_net[e].empty() || !keep[e]) continue;
     c.layers["Metal1"].push_back(edges[e].rect);
-    c.net_m1[n].push_back(edges[e].rect);
+    c.net_m1[edge_net[e]].push_back(edges[e].rect);
   }
   for (const auto& T : c.terminals) {
     if (T.kind != Terminal::Strip) continue;

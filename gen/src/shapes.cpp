@@ -84,8 +84,13 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
   const i64 hw = t.rail_w / 2;
   // Contacts stay far enough from the rails that a strip of any net clears them by M1_b.
   const i64 cont_lo = hw + r.nm("M1_b") + c1, cont_hi = t.height - hw - r.nm("M1_b") - c1;
+  // Activ stands against its rail: sources reach the rail directly, and the tracks beside the
+  // gap stay free of diffusion columns where the fingers are narrower than the row.
+  // (as near as a contact that clears the rail by M1_b allows, where the row has room).
+  const i64 n_bot = std::max(t.n_act_bot, cont_lo - enc), p_top = std::min(t.p_act_top, cont_hi + enc);
   auto act_y = [&](const Finger& f) {
-    return f.pmos ? std::make_pair(t.p_act_bot, t.p_act_bot + f.w) : std::make_pair(t.n_act_top - f.w, t.n_act_top);
+    i64 nb = std::min(n_bot, t.n_act_top - f.w), pt = std::max(p_top, t.p_act_bot + f.w);
+    return f.pmos ? std::make_pair(pt - f.w, pt) : std::make_pair(nb, nb + f.w);
   };
   // Activ per finger (merged later), diffusion columns per row.
   struct Col { std::string net; i64 y0, y1; };

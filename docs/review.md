@@ -3,19 +3,19 @@
 One row for each finding of *Design review of the plan* (DR-1 to DR-14): the test or run
 that covers it now, or the build-order step (architecture §12) that brings it. A row names
 only what exists in this repository; what has not run is said. The second review of the plan
-(issue 8) is entered in `doc/design_review.rst`; its open cases stand in `signoff/pending`.
+is entered in `doc/design_review.rst`; its open cases stand in `signoff/pending`.
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| DR-1 | ECDL `legal` let a cell enable with no carry-in | switch-level check over all legal vectors; signoff `logic` on both ECDL cells | not built yet: step 3 (the carry's expression is amended by issue 8, case 3) |
+| DR-1 | ECDL `legal` let a cell enable with no carry-in | switch-level check over all legal vectors; signoff `logic` on both ECDL cells | not built yet: step 3 (the carry's expression is amended by the second review of the plan, case 3) |
 | DR-2 | C-element as a `latch` group cannot pass | `statetable` model; `signoff run --only liberty,arcs` on `bx_c2_x1` | not built yet: step 2 |
 | DR-3 | 0.30 um rail leaves no Via1 on tracks 1 and 7 | template check unit test in `gen/tests/` (ctest, `make test`): a rail just past the Via1-pad limit (`V1_a`, `V1_c`, `M1_b`) fails, one just inside passes; the template uses 0.26 um | covered (unit test); block DRC of the rails: step 4 |
 | DR-4 | carry wait state declared three-state breaks `arcs` | signoff `arcs` on the carry; `float_hold` bench at both corners | not built yet: step 3 |
 | DR-5 | the routed block would not hold every row cell | signoff `routed`; own count of each row cell in the final database; long-net flow test | not built yet: step 5 (the slice, step 4, holds the central cells only) |
-| DR-6 | solver limits on the widest cell | carry and sum netlists as generator cases in `tests/cases/`, run by ctest; model size and deterministic time recorded in their reports; width the only objective, routing a satisfaction model | covered (generator cases); the recorded figures and margin are entered by the lead from the run that made them |
+| DR-6 | solver limits on the widest cell | carry and sum netlists as generator cases in `tests/cases/gen/`, run by `tests/gen/test_gen_cases.py` through `tools/gen_cases.py`; width the only objective (with a diffusion-trail bound), routing a satisfaction model; figures in *bx336 runs*, generator cases | covered as a test; both cases are listed misses (carry placement not proved, sum routing model too large), rows in `signoff/pending` |
 | DR-7 | three planted faults not catchable as planned | `spacing_deleted`: a `[[fault]]` on a placement spacing the width objective presses, one small cell rebuilt, must fail `drc`; a unit test shows that the cell narrows without that spacing | partly: `spacing_deleted` covered; `tree_cut` step 3; `spare_ties` step 5 |
-| DR-8 | signoff's DRC time eats the budget | timed `signoff run signoff/bx336.toml` under `taskset -c 0,1` (`make test SIGNOFF_TASKSET=0,1`); faults rebuild one cell each | covered by a timed run; figure to be filled by the lead, naming the run |
-| DR-9 | the adder as a signoff cell would run `logic` on ~550 transistors | signoff run time of the block cell with `bench = "adder8_runlength"` | not built yet: step 6 (the adder itself: step 5); see issue 8, case 1 on S-28 |
+| DR-8 | signoff's DRC time eats the budget | timed `signoff run signoff/bx336.toml` under `taskset -c 0,1`; faults rebuild one cell each (a fresh generator build of about a minute each) | run: 206 s on two cores for three cells and two faults (*bx336 runs*, sign-off time) |
+| DR-9 | the adder as a signoff cell would run `logic` on ~550 transistors | signoff run time of the block cell with `bench = "adder8_runlength"` | not built yet: step 6 (the adder itself: step 5); see the second review of the plan, case 1, on S-28 |
 | DR-10 | characterisation run count | slowest side state found at one grid point, only it swept; runs and CPU seconds per cell in the characteriser's report | not built yet: step 3 (the carry's 48 side states) |
 | DR-11 | `ecdl_margin` cannot show the offset budget | flip offset found by a search in the deck; `statistic = "3sigma"` signoff `spec` row | not built yet: step 3 |
 | DR-12 | the 2-bit slice fails DRC without fill | rows closed with `bx_tap` or placed abutted; signoff `routed` on the slice | not built yet: step 4 |
