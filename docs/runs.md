@@ -15,9 +15,14 @@ its copy, then rebuilds one cell and runs the kit's DRC), `drc` 37 s, `abutment`
 
 ## CI time
 
-| run | wall |
-|---|---|
-| `.ci/run` on a clean clone of main | see the closing note of this issue's submission; the run prints its step times |
+| run | debian | tools | venv | make | test | total |
+|---|---|---|---|---|---|---|
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit a46d3a8, 8 cores, 2026-12-20 15:27-15:41 UTC | 0 s | 2 s | 11 s | 49 s | 760 s | 822 s |
+
+Of the 760 s of `make test`: pytest 605 s (of which the DR-6 generator cases take about 560 s:
+the carry's unproved placement runs 280 s each in the placement run and in the routing run),
+ctest 6 s, `signoff run` about 150 s. Not run: `.ci/run` on a two-core machine; the two-core
+figure above is for `signoff run` alone.
 
 ## Area against the kit
 
