@@ -1,7 +1,7 @@
 # bx336: build the library from source (make) and judge it (make test).
 # Architecture sections 1, 5, 6, 8 and 11. Cells are added to CELLS, and only there.
 
-CELLS    := bx_inv_x1 bx_tie_x1 bx_tap
+CELLS    := bx_inv_x1 bx_tie_x1 bx_tap bx_c2_x1
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 LIBRARY  := bx336
 

@@ -1,6 +1,7 @@
 """Shared pieces of the bx336 characteriser: corners, the index grid, cell.toml, Liberty
 function strings, one ngspice run and its measurements (architecture section 6)."""
 
+import itertools
 import math
 import os
 import re
@@ -57,12 +58,75 @@ def load_cell(name, cells_dir=None):
             raise CharError(f"{path}: key '{key}' missing")
     if cell["name"] != name:
         raise CharError(f"{path}: name '{cell['name']}' is not the folder's '{name}'")
-    if cell["kind"] not in ("comb", "tie", "physical"):
-        raise CharError(f"{path}: kind '{cell['kind']}' is not comb, tie or physical")
+    if cell["kind"] not in KINDS:
+        raise CharError(f"{path}: kind '{cell['kind']}' is not one of {', '.join(KINDS)}")
     signals = list(cell["inputs"]) + list(cell["outputs"])
     if sorted(signals + list(SUPPLIES)) != sorted(cell["ports"]):
         raise CharError(f"{path}: ports {cell['ports']} are not inputs + outputs + VDD VSS")
+    if cell["kind"] == "sequential":
+        cell["statetable"] = read_statetable(cell.get("statetable"), cell["inputs"], path)
+    elif "statetable" in cell:
+        raise CharError(f"{path}: a statetable belongs to kind 'sequential' only")
     return cell
+
+
+# ---- statetable (kind "sequential") ------------------------------------------------------
+# cell.toml:
+#   [statetable]
+#   inputs = ["A", "B"]          # the Liberty statetable's input list, in its order
+#   node = "IQ"                  # the internal node; outputs' functions name it
+#   table = ["L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"]
+# A row is 'inputs : current : next'; inputs L H -, current L H -, next L H N (N: hold).
+# Every input vector and current state must match exactly one row.
+
+KINDS = ("comb", "tie", "physical", "sequential")
+_LEVEL = {"L": 0, "H": 1}
+
+
+def read_statetable(st, inputs, where):
+    if not isinstance(st, dict):
+        raise CharError(f"{where}: kind 'sequential' needs a [statetable]")
+    for key in ("inputs", "node", "table"):
+        if key not in st:
+            raise CharError(f"{where}: statetable key '{key}' missing")
+    if sorted(st["inputs"]) != sorted(inputs):
+        raise CharError(f"{where}: statetable inputs {st['inputs']} are not the cell's {inputs}")
+    node = st["node"]
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", node) or node in inputs:
+        raise CharError(f"{where}: statetable node '{node}' is no fresh name")
+    rows = []
+    for text in st["table"]:
+        parts = [p.split() for p in text.split(":")]
+        if (len(parts) != 3 or len(parts[0]) != len(st["inputs"]) or len(parts[1]) != 1
+                or len(parts[2]) != 1 or any(v not in "LH-" for v in parts[0] + parts[1])
+                or parts[2][0] not in "LHN"):
+            raise CharError(f"{where}: statetable row '{text}' is not 'in.. : L|H|- : L|H|N'")
+        rows.append((parts[0], parts[1][0], parts[2][0]))
+    table = {"inputs": list(st["inputs"]), "node": node, "rows": rows,
+             "text": [" ".join(r[0]) + f" : {r[1]} : {r[2]}" for r in rows]}
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        env = dict(zip(st["inputs"], bits))
+        for cur in (0, 1):
+            next_state(table, env, cur)  # every vector and state matched exactly once
+    return table
+
+
+def next_state(table, env, cur):
+    """The state that the statetable gives for input levels env (pin -> 0/1) and state cur."""
+    hits = []
+    for ins, now, nxt in table["rows"]:
+        if all(v == "-" or _LEVEL[v] == env[p] for p, v in zip(table["inputs"], ins)) \
+                and (now == "-" or _LEVEL[now] == cur):
+            hits.append(cur if nxt == "N" else _LEVEL[nxt])
+    if len(hits) != 1:
+        raise CharError(f"statetable: {len(hits)} rows match "
+                        f"{when_string(env) or 'no inputs'} with {table['node']}={cur}")
+    return hits[0]
+
+
+def stable_states(table, env):
+    """States that input levels env hold."""
+    return [s for s in (0, 1) if next_state(table, env, s) == s]
 
 
 def signal_ports(cell):

@@ -3,7 +3,8 @@
 #                                 build/char/CELL/typ_1p20V_25C.json -> build/verilog/CELL.v
 # Uses CELLS, CORNERS, LIBRARY, BUILD, PYTHON and NPROC where the top Makefile sets them; adds
 # the libraries and Verilog models to CHAR_TARGETS. Its tests (tests/char) run under the top
-# Makefile's pytest of tests/, so CHAR_TESTS gets nothing.
+# Makefile's pytest of tests/; CHAR_TESTS gets char-specify, tools/check_specify.py on the built
+# views (each Verilog delay is the typical Liberty's entry it names).
 # Each characterise.py call runs CHAR_JOBS single-threaded ngspice processes: under make -j,
 # lower CHAR_JOBS.
 
@@ -14,7 +15,7 @@ CHAR_JOBS    ?= $(if $(NPROC),$(NPROC),$(shell nproc))
 CHAR_CELLS   ?= $(if $(CELLS),$(CELLS),bx_inv_x1 bx_tie_x1 bx_tap)
 CHAR_CORNERS ?= $(if $(CORNERS),$(CORNERS),typ_1p20V_25C slow_1p08V_125C)
 CHAR_LEF_DIR ?= $(BUILD)/lef
-CHAR_SRC     := char/bxchar.py char/characterise.py
+CHAR_SRC     := char/bxchar.py char/characterise.py char/sequential.py
 
 CHAR_JSON    := $(foreach cell,$(CHAR_CELLS),$(foreach c,$(CHAR_CORNERS),$(BUILD)/char/$(cell)/$(c).json))
 CHAR_LIBS    := $(foreach c,$(CHAR_CORNERS),$(BUILD)/lib/$(LIBRARY)_$(c).lib)
@@ -37,7 +38,10 @@ $(BUILD)/verilog/%.v: $(BUILD)/char/%/typ_1p20V_25C.json cells/%/cell.toml char/
 # the JSON files are kept: make would otherwise delete them as intermediates
 .SECONDARY: $(CHAR_JSON)
 
-.PHONY: char char-test
+.PHONY: char char-test char-specify
 char: $(CHAR_LIBS) $(CHAR_VERILOG)
+char-specify: $(CHAR_LIBS) $(CHAR_VERILOG)
+	$(CHAR_PY) tools/check_specify.py --lib $(BUILD)/lib/$(LIBRARY)_typ_1p20V_25C.lib $(CHAR_VERILOG)
+CHAR_TESTS += char-specify
 char-test:
 	$(CHAR_PY) -m pytest -q tests/char

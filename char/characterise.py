@@ -15,6 +15,8 @@ ngspice per worker. Definitions (also written into the Liberty header):
 - leakage: VDD current times vdd in each input state, after the DC operating point.
 An arc whose side inputs can be set several ways is measured in every such state at the middle
 grid point; only the slowest state is swept, for each output edge on its own.
+A statetable cell (kind "sequential") is characterised by sequential.py: each arc starts from
+the state it needs, set by the inputs in the deck, and has one output edge and its own `when`.
 """
 
 import argparse
@@ -28,6 +30,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import bxchar as bc
+import sequential
 
 SETTLE_NS = 0.5          # settling time after a ramp, plus ...
 SETTLE_NS_PER_PF = 60.0  # ... this much per pF of the deck's largest load
@@ -211,6 +214,9 @@ def characterise(cell, corner, netlist, runner):
     if cell["kind"] == "physical":
         result["cell_leakage_pw"] = 0.0
         return result
+    if cell["kind"] == "sequential":
+        return sequential.characterise(cell, corner, netlist, runner, sys.modules[__name__],
+                                       result)
 
     trees = {o: bc.parse_function(f) for o, f in cell["outputs"].items()}
     for o, f in cell["outputs"].items():

@@ -120,6 +120,51 @@ def check_index(data, where):
         raise bc.CharError(f"{where}: index differs from char/bxchar.py's; characterise again")
 
 
+def sdf_cond(when):
+    """'A&!B' -> 'A == 1'b1 && B == 1'b0' (the Verilog specify condition of the same state)."""
+    terms = []
+    for t in when.split("&"):
+        neg = t.startswith("!")
+        terms.append(f"{t.lstrip('!')} == 1'b{0 if neg else 1}")
+    return " && ".join(terms)
+
+
+def statetable_group(cell):
+    """The statetable and its internal node as a pin of direction internal (the kit's form,
+    sg13g2_stdcell's clock gates), which OpenSTA 3.1 and Yosys read without a warning."""
+    st = cell["statetable"]
+    L = [f'    statetable ("{" ".join(st["inputs"])}", "{st["node"]}") {{']
+    rows = st["text"]
+    L.append(f'      table : "{rows[0]}' + ("" if len(rows) == 1 else ", \\"))
+    for n, r in enumerate(rows[1:], 1):
+        L.append(f"               {r}" + ('";' if n == len(rows) - 1 else ", \\"))
+    L += ["    }", f"    pin ({st['node']}) {{", '      direction : "internal";',
+          f'      internal_node : "{st["node"]}";', "    }"]
+    return L
+
+
+def state_arcs(arcs):
+    """Timing and internal power of a statetable cell: one group per arc, each with the
+    `when` its edge needs and only the tables of its one output edge."""
+    L = []
+    for a in arcs:
+        edge = "rise" if "rise" in a else "fall"
+        L += ["      timing () {", f'        related_pin : "{a["related_pin"]}";',
+              f"        timing_sense : {a['timing_sense']};",
+              "        timing_type : combinational;",
+              f'        when : "{a["when"]}";', f'        sdf_cond : "{sdf_cond(a["when"])}";']
+        table(L, "        ", f"cell_{edge}", "bx336_delay_5x5", a[edge]["delay_ns"])
+        table(L, "        ", f"{edge}_transition", "bx336_delay_5x5", a[edge]["transition_ns"])
+        L.append("      }")
+    for a in arcs:
+        edge = "rise" if "rise" in a else "fall"
+        L += ["      internal_power () {", f'        related_pin : "{a["related_pin"]}";',
+              f'        when : "{a["when"]}";']
+        table(L, "        ", f"{edge}_power", "bx336_energy_5x5", a[edge]["energy_pj"])
+        L.append("      }")
+    return L
+
+
 def cell_group(cell, data, area):
     name = cell["name"]
     L = [f"  cell ({name}) {{", f"    area : {bc.fmt(area)};"]
@@ -133,6 +178,8 @@ def cell_group(cell, data, area):
     L += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;",
           "    }", "    pg_pin (VSS) {", "      voltage_name : VSS;",
           "      pg_type : primary_ground;", "    }"]
+    if cell["kind"] == "sequential":
+        L += statetable_group(cell)
     for pin in bc.signal_ports(cell):
         p = data["pins"][pin]
         L.append(f"    pin ({pin}) {{")
@@ -145,9 +192,15 @@ def cell_group(cell, data, area):
             L.append(f"      max_transition : {bc.fmt(bc.SLEWS_NS[-1])};")
         else:
             L.append(f'      function : "{p["function"]}";')
+            if cell["kind"] == "sequential":
+                L.append(f'      internal_node : "{cell["statetable"]["node"]}";')
             arcs = [a for a in data["arcs"] if a["pin"] == pin]
             if arcs:
                 L.append(f"      max_capacitance : {bc.fmt(bc.LOADS_PF[-1])};")
+            if cell["kind"] == "sequential":
+                L += state_arcs(arcs)
+                L.append("    }")
+                continue
             for a in arcs:
                 L += ["      timing () {", f'        related_pin : "{a["related_pin"]}";',
                       f"        timing_sense : {a['timing_sense']};",

@@ -18,6 +18,46 @@ import bxchar as bc
 CORNER = "typ_1p20V_25C"
 
 
+def state_model(cell):
+    """The statetable as a reg: next = set | (state & ~reset), set and reset the rows that give
+    H and L, all other vectors hold. An x input gives x only where the state would move."""
+    st = cell["statetable"]
+    node = st["node"]
+    terms = {"H": [], "L": []}
+    for ins, now, nxt in st["rows"]:
+        if now != "-":
+            raise bc.CharError(f"{cell['name']}: statetable row with a current state "
+                               f"'{now}' has no Verilog form here")
+        if nxt in terms:
+            lits = [p if v == "H" else f"!{p}" for p, v in zip(st["inputs"], ins) if v != "-"]
+            terms[nxt].append("(" + ("&".join(lits) or "1") + ")")
+    expr = {k: bc.verilog_expr(bc.parse_function("|".join(v) or "0")) for k, v in terms.items()}
+    return [f"  reg {node};  // statetable (\"{' '.join(st['inputs'])}\", \"{node}\"): "
+            + ", ".join(st["text"]),
+            f"  always @({' or '.join(st['inputs'])})",
+            f"    {node} = {expr['H']} | ({node} & ~{expr['L']});"]
+
+
+def state_paths(name, arcs, i, j):
+    """One path per (related pin, output): rise from the arc whose output rises, fall from the
+    arc whose output falls; each named with its Liberty `when`."""
+    L = []
+    pairs = {}
+    for a in arcs:
+        edge = "rise" if "rise" in a else "fall"
+        pairs.setdefault((a["related_pin"], a["pin"]), {})[edge] = a
+    for (rel, out), by in pairs.items():
+        if set(by) != {"rise", "fall"}:
+            raise bc.CharError(f"{name} {rel}->{out}: needs an arc for each output edge")
+        d = {e: by[e][e]["delay_ns"][i][j] for e in ("rise", "fall")}
+        if min(d.values()) < 0:
+            raise bc.CharError(f"{name} {rel}->{out}: negative delay at the middle entry")
+        L.append(f"    ({rel} => {out}) = ({bc.fmt(d['rise'])}, {bc.fmt(d['fall'])});"
+                 f"  // rise: cell_rise when \"{by['rise']['when']}\"; "
+                 f"fall: cell_fall when \"{by['fall']['when']}\"")
+    return L
+
+
 def module(cell, data):
     name = cell["name"]
     ports = bc.signal_ports(cell)
@@ -33,9 +73,15 @@ def module(cell, data):
     L += ["`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(ports)});"]
     L += [f"  input {p};" for p in cell["inputs"]]
     L += [f"  output {p};" for p in cell["outputs"]]
+    if cell["kind"] == "sequential":
+        L += state_model(cell)
     for o, f in cell["outputs"].items():
         L.append(f"  assign {o} = {bc.verilog_expr(bc.parse_function(f))};")
     L.append("  specify")
+    if cell["kind"] == "sequential":
+        L += state_paths(name, data["arcs"], i, j)
+        L += ["  endspecify", "endmodule", "`endcelldefine"]
+        return "\n".join(L) + "\n"
     for a in data["arcs"]:
         rise = a["rise"]["delay_ns"][i][j]
         fall = a["fall"]["delay_ns"][i][j]

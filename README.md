@@ -48,7 +48,7 @@ layout comes from our own generator, every Liberty figure from our own ngspice r
 | `gen/` | the generator `bxgen` (C++17, CMake): kit rules, template check, netlist reader, CP-SAT placement and routing, GDS and LEF writers, unit tests |
 | `cells/<cell>/` | one folder per cell: hand-written netlist (the schematic), `cell.toml` |
 | `char/` | the characteriser: ngspice benches on `build/extracted/`, writes Liberty and Verilog into `build/` |
-| `tools/` | own tools: `cdl.py` (CDL from the netlists) |
+| `tools/` | own tools: `cdl.py` (CDL from the netlists), `check_specify.py` (each Verilog delay is the Liberty entry it names) |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, copied from `build/` by `make views` |
 | `signoff/` | `bx336.toml` (the sign-off configuration) and `pending` (open items) |
 | `tests/` | Python tests; `cases/` test inputs we write, `fixtures/` files from elsewhere, `faults/` planted-fault patches |

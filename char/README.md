@@ -7,6 +7,7 @@ Python 3 standard library only; ngspice 45 and `$PDK_ROOT/ihp-sg13g2`.
 |---|---|
 | `bxchar.py` | corners, index grid, thresholds, `cell.toml`, Liberty function strings, one ngspice run and its `.meas` results |
 | `characterise.py` | one cell at one corner: `build/char/CELL/CORNER.json`, runs in `build/char/CELL/CORNER/run_NNN` |
+| `sequential.py` | the same for a statetable cell (`kind = "sequential"`, the C-element), called by `characterise.py` |
 | `liberty.py` | `build/lib/bx336_CORNER.lib` from the JSON files and the LEF `SIZE` |
 | `verilog.py` | `build/verilog/CELL.v`, behavioural, `specify` from the typical Liberty |
 | `char.mk` | make rules, included by the top Makefile (`make char`, `make char-test`) |
@@ -55,5 +56,35 @@ A measure that ngspice did not print, printed twice or printed as no number, a n
 ngspice exit, or an output that has not settled within 2 % of its rail at the end of its window
 stops the run with the deck's path; no JSON is written.
 
-Not built yet: sequential cells (C-element), `when` conditions on arcs and `precharge`/`legal`
-(ECDL), three-state pins.
+## Statetable cells (`kind = "sequential"`)
+
+`cell.toml` carries the statetable; outputs are functions of its node:
+
+    outputs = { Q = "IQ" }
+    [statetable]
+    inputs = ["A", "B"]
+    node = "IQ"
+    table = ["L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"]
+
+Every input vector and state must match one row. What differs from a combinational cell:
+
+| figure | how |
+|---|---|
+| arc | an input edge that moves an output from a state its inputs hold; `when` is the side inputs' levels; one timing group per arc with the tables of its one output edge (C-element: A->Q `when "B"` cell_rise, `when "!B"` cell_fall; `timing_sense : positive_unate`) |
+| start state | in the deck: at t = 0 the inputs sit at a vector that forces the arc's start state, the side inputs then move one at a time (0.06 ns slew, 0.5 ns settling each), a measure checks the output still holds the start state just before the related edge (within 2 % of its rail), then the edge; the pin's rising arc comes first, its falling arc follows in the same copy |
+| leakage | one state per (input vector, state it holds): six for the C-element, set by `.nodeset` on the outputs and checked; `when` names inputs and outputs (`!A&B&Q`) |
+| pin capacitance | input charge over the pin's rising-arc edge and falling-arc edge, middle slew and load |
+| internal energy | as above, leakage taken as the mean of the states before and after the edge |
+| Liberty | `statetable`, the node as a `pin` of direction internal with `internal_node` (the kit's form), the output with `function` and `internal_node` naming the node; `sdf_cond` beside each `when` |
+| Verilog | a `reg` for the node, next = set \| (node & ~reset) from the table's H and L rows; one path per (related pin, output): rise from the arc whose output rises, fall from the one that falls, the `when` of each in a comment |
+
+One side state per output edge only: the slowest-state search is not built for this kind (a
+cell that needs it stops with a message). `sta` (`read_liberty`) and `yosys -p "read_liberty
+-lib"` read the C-element's Liberty with no warning; signoff 1.6 judges it (`liberty`, `logic`,
+`arcs` passed on a trial layout's extraction, 2026-12-20).
+
+`tools/check_specify.py --lib build/lib/bx336_typ_1p20V_25C.lib build/verilog/*.v` checks that
+each specify delay is the Liberty entry its header names, within 0.1 ps (`make char-specify`,
+part of `make test`).
+
+Not built yet: `precharge`/`legal` (ECDL), three-state pins.

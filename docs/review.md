@@ -8,7 +8,7 @@ is entered in `doc/design_review.rst`; its open cases stand in `signoff/pending`
 | id | finding | covered by | state |
 |---|---|---|---|
 | DR-1 | ECDL `legal` let a cell enable with no carry-in | switch-level check over all legal vectors; signoff `logic` on both ECDL cells | not built yet: step 3 (the carry's expression is amended by the second review of the plan, case 3) |
-| DR-2 | C-element as a `latch` group cannot pass | `statetable` model; `signoff run --only liberty,arcs` on `bx_c2_x1` | not built yet: step 2 |
+| DR-2 | C-element as a `latch` group cannot pass | `bx_c2_x1` modelled by a `statetable` (L L -> L, H H -> H, otherwise hold) with an internal pin IQ, arcs A->Q and B->Q with `when` on the other input; `signoff run --only liberty,arcs,logic` on a trial configuration holding `bx_c2_x1` alone, then the whole `signoff run` | covered: liberty, logic and arcs pass on the C-element (whole run of 2026-12-20 15:47 UTC: liberty 46/46, logic 18/18, arcs 48/48 items over four cells); OpenSTA 3.1 and Yosys read the statetable with no warning; no `tool:` row needed |
 | DR-3 | 0.30 um rail leaves no Via1 on tracks 1 and 7 | template check unit test in `gen/tests/` (ctest, `make test`): a rail just past the Via1-pad limit (`V1_a`, `V1_c`, `M1_b`) fails, one just inside passes; the template uses 0.26 um | covered (unit test); block DRC of the rails: step 4 |
 | DR-4 | carry wait state declared three-state breaks `arcs` | signoff `arcs` on the carry; `float_hold` bench at both corners | not built yet: step 3 |
 | DR-5 | the routed block would not hold every row cell | signoff `routed`; own count of each row cell in the final database; long-net flow test | not built yet: step 5 (the slice, step 4, holds the central cells only) |

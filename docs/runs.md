@@ -49,3 +49,19 @@ Both are listed misses (`signoff/pending`, `spec:gen:*`). The margin on the defa
 20 deterministic seconds is recorded only where a case solves: the sum's placement uses 1.52
 of 20. The carry's placement and the sum's routing are the generator's open work for the ECDL
 cells (build-order step 3).
+
+## The C-element's layout (build-order step 2)
+
+`bxgen` on `cells/bx_c2_x1/bx_c2_x1.spice` (8 transistors, keepers at l = 0.8 um), report
+`build/gen/bx_c2_x1.json` of the `make` run of 2026-12-20 15:45 UTC:
+
+| figure | value |
+|---|---|
+| width | 10 sites, 4.8 um (area 16.1280 um2) |
+| placements tried | 13; routes proved INFEASIBLE before one routed: 12 |
+| routing model that routed | 6170 variables, 156220 constraints, deterministic time 3.82 |
+| deterministic time, all solves | 13.01 of a limit of 20 a solve |
+| wall time | about 150 s on one core |
+
+The narrower placements fail in routing because the gap between the rows holds one Metal1
+track, which the GatPoly contacts share; the keepers' long gates (0.8 um) also cost width.
