@@ -49,7 +49,7 @@ include char/char.mk
 endif
 
 .DEFAULT_GOAL := all
-.PHONY: all gen cells extract cdl views datasheets check-gates test clean FORCE
+.PHONY: all gen cells extract cdl views datasheets check-gates check-switch test clean FORCE
 .DELETE_ON_ERROR:
 
 all: cells extract $(CHAR_TARGETS) cdl
@@ -108,19 +108,37 @@ views: all
 # tools/datasheet.py draws the layout picture with the klayout module of KLAYOUT_PY.
 KLAYOUT_PY    ?= /opt/eda/bin/python3
 DATASHEET_DIR := docs/datasheets
-datasheets: all
+# The same function built from kit cells, set beside a cell (CELL=DECK): the deck's bench runs
+# at each corner (tools/kit_bench.py, one single-threaded ngspice) into build/benches/DECK/.
+COMPOSITES    := bx_c2_x1=benches/c2_kit.sp
+COMPOSITE_DECKS := $(foreach p,$(COMPOSITES),$(lastword $(subst =, ,$(p))))
+define COMPOSITE_RULES
+$(BUILD)/benches/$(basename $(notdir $(1)))/%.json: $(1) tools/kit_bench.py char/bxchar.py
+	$(PYTHON) tools/kit_bench.py --deck $(1) --corner $$* --out $$@
+endef
+$(foreach d,$(COMPOSITE_DECKS),$(eval $(call COMPOSITE_RULES,$(d))))
+COMPOSITE_OUT := $(foreach d,$(COMPOSITE_DECKS),$(CORNERS:%=$(BUILD)/benches/$(basename $(notdir $(d)))/%.json))
+datasheets: all $(COMPOSITE_OUT)
 	$(KLAYOUT_PY) tools/datasheet.py --build $(BUILD) --corners $(CORNERS) \
-	  --out-dir $(DATASHEET_DIR) $(CELLS)
+	  $(COMPOSITES:%=--composite %) --out-dir $(DATASHEET_DIR) $(CELLS)
 	$(KLAYOUT_PY) tools/datasheet.py --build $(BUILD) --corners $(CORNERS) \
-	  --area docs/area.md $(CELLS)
+	  $(COMPOSITES:%=--composite %) --area docs/area.md $(CELLS)
 
 # --- own layout checks: rectangular gates (S-14), KLayout Python on every cell's GDS ---------
 KLAYOUT ?= klayout
 check-gates: $(GDS)
 	$(KLAYOUT) -b -r tools/check_gates.py -rd gds="$(GDS)"
 
+# --- own ECDL check: switch-level proof over every legal vector (architecture section 4.1) --
+# The ECDL cells of CELLS are those with a legal.txt; their cell.toml and legal.txt sit beside
+# the netlist.
+ECDL_CELLS := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/legal.txt),$(c)))
+check-switch: tools/switch_level.py $(foreach c,$(ECDL_CELLS),cells/$(c)/$(c).spice cells/$(c)/legal.txt cells/$(c)/cell.toml)
+	@test -n "$(strip $(ECDL_CELLS))" || { echo "check-switch: no ECDL cell (one with legal.txt) in CELLS"; exit 1; }
+	$(PYTHON) tools/switch_level.py $(foreach c,$(ECDL_CELLS),cells/$(c)/$(c).spice)
+
 # --- tests and sign-off -------------------------------------------------------------------
-test: all check-gates $(CHAR_TESTS)
+test: all check-gates check-switch $(CHAR_TESTS)
 	ctest --test-dir $(GEN_BUILD) --output-on-failure
 	$(PYTHON) -m pytest -q tests/
 	$(SIGNOFF_RUN) run $(SIGNOFF_CFG)

@@ -84,9 +84,9 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00309189;
-      rise_capacitance : 0.00308796;
-      fall_capacitance : 0.00309581;
+      capacitance : 0.00309004;
+      rise_capacitance : 0.00308611;
+      fall_capacitance : 0.00309396;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0289147, 0.0426927, 0.0784086, 0.179661, 0.465062", \
-            "0.0464349, 0.0606421, 0.0964358, 0.198034, 0.483632", \
-            "0.0739892, 0.0993019, 0.141852, 0.243498, 0.52935", \
-            "0.111951, 0.157679, 0.235226, 0.362582, 0.648369", \
-            "0.159729, 0.236734, 0.374049, 0.605424, 0.961018" \
+            "0.0285625, 0.0423199, 0.078068, 0.179321, 0.46472", \
+            "0.0460054, 0.0602907, 0.0960834, 0.197691, 0.483292", \
+            "0.0731951, 0.0987475, 0.141503, 0.243156, 0.529008", \
+            "0.110484, 0.156699, 0.234626, 0.362241, 0.648027", \
+            "0.157344, 0.23501, 0.372969, 0.604823, 0.960678" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0209135, 0.03983, 0.0897776, 0.234193, 0.642719", \
-            "0.0269496, 0.0415895, 0.0897958, 0.234249, 0.64273", \
-            "0.0504237, 0.0643698, 0.0989297, 0.234226, 0.642734", \
-            "0.0934135, 0.119183, 0.161863, 0.260817, 0.642726", \
-            "0.171995, 0.219639, 0.299167, 0.427156, 0.709543" \
+            "0.0205655, 0.0393142, 0.0893129, 0.233688, 0.642235", \
+            "0.0265651, 0.0412392, 0.0892811, 0.233765, 0.64224", \
+            "0.0499639, 0.0640681, 0.0985226, 0.233749, 0.642247", \
+            "0.0925863, 0.118614, 0.16151, 0.260435, 0.642242", \
+            "0.170423, 0.218562, 0.298547, 0.426816, 0.70915" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.026461, 0.0379746, 0.0676748, 0.152151, 0.390433", \
-            "0.0438427, 0.0563706, 0.0863269, 0.171095, 0.409511", \
-            "0.0718366, 0.0946718, 0.133117, 0.217855, 0.456435", \
-            "0.112851, 0.154691, 0.225143, 0.340243, 0.578624", \
-            "0.170624, 0.242479, 0.368876, 0.579516, 0.900359" \
+            "0.0261522, 0.0376868, 0.0673895, 0.151864, 0.390149", \
+            "0.0434055, 0.0560804, 0.0860341, 0.17081, 0.409226", \
+            "0.0710615, 0.0941901, 0.13282, 0.217572, 0.45615", \
+            "0.111493, 0.15376, 0.224595, 0.339944, 0.578339", \
+            "0.168409, 0.2409, 0.367889, 0.578976, 0.900069" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0172219, 0.0314376, 0.0704324, 0.183406, 0.503404", \
-            "0.022841, 0.0336935, 0.0702789, 0.183488, 0.503407", \
-            "0.0446144, 0.0561251, 0.0812718, 0.183443, 0.503398", \
-            "0.0864164, 0.10815, 0.143313, 0.215315, 0.503452", \
-            "0.164868, 0.2068, 0.274185, 0.379513, 0.584253" \
+            "0.016827, 0.0310322, 0.0700455, 0.183039, 0.503019", \
+            "0.0225903, 0.0334345, 0.0699305, 0.183109, 0.503028", \
+            "0.0442993, 0.0558803, 0.0809804, 0.183074, 0.503011", \
+            "0.0857207, 0.107708, 0.14302, 0.215042, 0.503074", \
+            "0.163504, 0.205899, 0.273668, 0.379227, 0.583964" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00341185, 0.00354269, 0.00363809, 0.00369079, 0.00371218", \
-            "0.00331501, 0.00340178, 0.00352402, 0.00362533, 0.0036776", \
-            "0.00335611, 0.00337429, 0.00343487, 0.00355519, 0.00365163", \
-            "0.00360035, 0.00353827, 0.0034935, 0.00350732, 0.00359534", \
-            "0.00453944, 0.00432196, 0.00405357, 0.0037988, 0.00366628" \
+            "0.0033799, 0.00351615, 0.00361282, 0.00366585, 0.00368734", \
+            "0.00328879, 0.0033745, 0.00349832, 0.00360027, 0.00365276", \
+            "0.00332972, 0.00334958, 0.00340928, 0.00353002, 0.00362679", \
+            "0.00357815, 0.00351445, 0.00346876, 0.00348237, 0.0035705", \
+            "0.00452243, 0.00430129, 0.00403035, 0.00377439, 0.00364144" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000186627, -7.59714e-05, -2.22234e-06, 3.6739e-05, 5.24455e-05", \
-            "-0.000335708, -0.000238368, -0.000115484, -2.51532e-05, 1.78768e-05", \
-            "-0.000349582, -0.000313663, -0.0002282, -0.000106128, -2.25945e-05", \
-            "-9.02296e-05, -0.000152034, -0.000192484, -0.000158113, -7.16742e-05", \
-            "0.000889801, 0.000678619, 0.000405789, 0.000144623, 1.70321e-05" \
+            "-0.000256309, -0.000143208, -6.82922e-05, -2.89796e-05, -1.3201e-05", \
+            "-0.000403103, -0.000305773, -0.000181671, -9.0862e-05, -4.77489e-05", \
+            "-0.000415712, -0.000380148, -0.000294453, -0.00017195, -8.82494e-05", \
+            "-0.000153363, -0.000216637, -0.00025802, -0.00022386, -0.000137342", \
+            "0.000831621, 0.000617205, 0.000341945, 7.94751e-05, -4.85256e-05" \
           );
         }
       }
@@ -258,18 +258,18 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00213007;
-      rise_capacitance : 0.00213257;
-      fall_capacitance : 0.00212757;
+      capacitance : 0.00218171;
+      rise_capacitance : 0.00219447;
+      fall_capacitance : 0.00216895;
       max_transition : 1.1;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00311708;
-      rise_capacitance : 0.00312069;
-      fall_capacitance : 0.00311348;
+      capacitance : 0.00271894;
+      rise_capacitance : 0.0027201;
+      fall_capacitance : 0.00271778;
       max_transition : 1.1;
     }
     pin (Q) {
@@ -289,22 +289,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.178988, 0.201066, 0.255188, 0.401779, 0.80756", \
-            "0.196726, 0.218801, 0.272883, 0.419518, 0.8253", \
-            "0.2372, 0.259144, 0.313267, 0.460138, 0.866162", \
-            "0.334775, 0.356731, 0.41065, 0.557609, 0.964035", \
-            "0.522694, 0.546743, 0.603106, 0.751694, 1.15879" \
+            "0.170515, 0.192459, 0.246301, 0.392564, 0.798088", \
+            "0.188351, 0.210267, 0.264075, 0.410403, 0.815929", \
+            "0.228857, 0.250684, 0.30456, 0.451164, 0.856939", \
+            "0.325135, 0.347014, 0.400768, 0.547446, 0.953633", \
+            "0.508598, 0.53256, 0.588695, 0.737129, 1.14423" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0897996, 0.114431, 0.181991, 0.379658, 0.941534", \
-            "0.0896188, 0.11447, 0.181954, 0.379671, 0.941515", \
-            "0.0898749, 0.114561, 0.182023, 0.379664, 0.941511", \
-            "0.0940102, 0.117446, 0.183139, 0.379738, 0.94151", \
-            "0.114447, 0.134911, 0.195142, 0.385232, 0.942685" \
+            "0.0866808, 0.111391, 0.179146, 0.376999, 0.938957", \
+            "0.0865035, 0.111451, 0.179119, 0.377022, 0.938934", \
+            "0.0867327, 0.111523, 0.179176, 0.377006, 0.938924", \
+            "0.0914059, 0.114722, 0.18046, 0.377079, 0.938921", \
+            "0.111786, 0.131946, 0.192284, 0.382781, 0.940262" \
           );
         }
       }
@@ -318,22 +318,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.293688, 0.322823, 0.388957, 0.555256, 1.00038", \
-            "0.310966, 0.340087, 0.406257, 0.572615, 1.01777", \
-            "0.350454, 0.379467, 0.445826, 0.612711, 1.05823", \
-            "0.465625, 0.494484, 0.561386, 0.729918, 1.1768", \
-            "0.769055, 0.801238, 0.873683, 1.04866, 1.50071" \
+            "0.279226, 0.307902, 0.373096, 0.53822, 0.982538", \
+            "0.296419, 0.32508, 0.390304, 0.555499, 0.99983", \
+            "0.335936, 0.364505, 0.430001, 0.595783, 1.04049", \
+            "0.451779, 0.480265, 0.546405, 0.713899, 1.15997", \
+            "0.753044, 0.785154, 0.85732, 1.03191, 1.48348" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.11059, 0.132662, 0.191243, 0.36105, 0.845389", \
-            "0.110501, 0.132629, 0.191327, 0.361044, 0.845368", \
-            "0.110606, 0.132685, 0.191258, 0.361049, 0.845363", \
-            "0.110871, 0.132896, 0.191419, 0.361078, 0.845362", \
-            "0.123443, 0.144042, 0.199192, 0.36338, 0.845385" \
+            "0.105897, 0.127955, 0.186803, 0.35681, 0.841442", \
+            "0.105949, 0.128041, 0.186738, 0.356766, 0.841394", \
+            "0.105908, 0.127971, 0.186808, 0.35678, 0.841389", \
+            "0.106245, 0.128326, 0.186972, 0.356785, 0.841375", \
+            "0.119178, 0.139829, 0.195187, 0.359411, 0.841402" \
           );
         }
       }
@@ -347,22 +347,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.185856, 0.208152, 0.262458, 0.408928, 0.814284", \
-            "0.202545, 0.224759, 0.279178, 0.425803, 0.831116", \
-            "0.244631, 0.266596, 0.320889, 0.46805, 0.873877", \
-            "0.350037, 0.371978, 0.425741, 0.572838, 0.979437", \
-            "0.545994, 0.57002, 0.625823, 0.774151, 1.18184" \
+            "0.174275, 0.19641, 0.250403, 0.396598, 0.80186", \
+            "0.191075, 0.213127, 0.267221, 0.413565, 0.818775", \
+            "0.233366, 0.255179, 0.309193, 0.456092, 0.861778", \
+            "0.336844, 0.358625, 0.412197, 0.558935, 0.965284", \
+            "0.527466, 0.551341, 0.606774, 0.754668, 1.16213" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0897645, 0.11438, 0.181964, 0.379722, 0.941634", \
-            "0.0897953, 0.114436, 0.181989, 0.379684, 0.941573", \
-            "0.0899264, 0.114468, 0.182006, 0.37965, 0.941524", \
-            "0.0949376, 0.117863, 0.18336, 0.379721, 0.941499", \
-            "0.12081, 0.139102, 0.197052, 0.38669, 0.943537" \
+            "0.0865145, 0.111461, 0.179163, 0.377112, 0.939093", \
+            "0.0866749, 0.111356, 0.179099, 0.377037, 0.938999", \
+            "0.0867568, 0.111507, 0.179089, 0.377018, 0.938941", \
+            "0.0922261, 0.115307, 0.180759, 0.377101, 0.938924", \
+            "0.118032, 0.136191, 0.193977, 0.383873, 0.940949" \
           );
         }
       }
@@ -376,22 +376,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.300948, 0.330316, 0.396501, 0.562347, 1.00709", \
-            "0.315787, 0.345164, 0.411521, 0.577479, 1.02211", \
-            "0.358199, 0.387237, 0.453833, 0.620873, 1.06612", \
-            "0.493044, 0.521701, 0.588461, 0.757343, 1.20466", \
-            "0.863269, 0.894772, 0.965699, 1.13884, 1.59033" \
+            "0.282516, 0.311365, 0.376538, 0.541311, 0.985404", \
+            "0.29762, 0.326484, 0.39184, 0.556716, 1.0007", \
+            "0.340741, 0.369308, 0.434988, 0.600965, 1.04556", \
+            "0.477071, 0.505329, 0.571287, 0.739108, 1.18565", \
+            "0.845122, 0.876509, 0.947194, 1.11971, 1.57055" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.110526, 0.132608, 0.191314, 0.361055, 0.845465", \
-            "0.11057, 0.132635, 0.19123, 0.36104, 0.845405", \
-            "0.110554, 0.132618, 0.19129, 0.361029, 0.845373", \
-            "0.110654, 0.132844, 0.191487, 0.361048, 0.845362", \
-            "0.121632, 0.141714, 0.196519, 0.361853, 0.845368" \
+            "0.105957, 0.128044, 0.186767, 0.35682, 0.841498", \
+            "0.105954, 0.128067, 0.18674, 0.356768, 0.841413", \
+            "0.105977, 0.128094, 0.18676, 0.356758, 0.84137", \
+            "0.106222, 0.12831, 0.186901, 0.356796, 0.841377", \
+            "0.117474, 0.137679, 0.192346, 0.357669, 0.84137" \
           );
         }
       }
@@ -402,11 +402,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00800048, 0.00822809, 0.00861894, 0.00931166, 0.010852", \
-            "0.00796006, 0.0081803, 0.00856802, 0.00926354, 0.0108065", \
-            "0.00793089, 0.00814161, 0.00853419, 0.00925984, 0.0108291", \
-            "0.00812922, 0.00831914, 0.0087047, 0.00947538, 0.0111074", \
-            "0.00894947, 0.00912368, 0.00949574, 0.0102907, 0.0120115" \
+            "0.00775809, 0.00798034, 0.00835769, 0.00902978, 0.0105506", \
+            "0.00771536, 0.00793341, 0.00830915, 0.00898587, 0.0105106", \
+            "0.00768744, 0.00789483, 0.0082805, 0.00899244, 0.010545", \
+            "0.0078852, 0.00807419, 0.00845532, 0.00921618, 0.0108341", \
+            "0.00869598, 0.00886805, 0.00923546, 0.0100222, 0.0117329" \
           );
         }
       }
@@ -417,11 +417,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0152532, 0.0158848, 0.017155, 0.0198576, 0.0264754", \
-            "0.0152549, 0.0158845, 0.0171539, 0.0198586, 0.0264788", \
-            "0.015402, 0.0160181, 0.0172894, 0.0200244, 0.0266725", \
-            "0.0165465, 0.0171281, 0.018396, 0.0212223, 0.0279782", \
-            "0.0206199, 0.021238, 0.0225909, 0.0256206, 0.0326565" \
+            "0.0144084, 0.0150303, 0.0162712, 0.0189301, 0.0255147", \
+            "0.0144009, 0.0150203, 0.0162613, 0.0189233, 0.02551", \
+            "0.0145453, 0.0151513, 0.0163975, 0.0190953, 0.0257118", \
+            "0.015723, 0.0162964, 0.0175447, 0.02034, 0.0270668", \
+            "0.0197858, 0.0204015, 0.0217444, 0.0247581, 0.0317776" \
           );
         }
       }
@@ -432,11 +432,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00822428, 0.00847312, 0.00888579, 0.00955852, 0.0110463", \
-            "0.00817879, 0.00841993, 0.00884286, 0.00953816, 0.0110268", \
-            "0.0081043, 0.0083187, 0.00873321, 0.00949288, 0.0110418", \
-            "0.0082881, 0.00847441, 0.00886386, 0.00966338, 0.0113233", \
-            "0.00918648, 0.0093579, 0.00972759, 0.0105269, 0.0122739" \
+            "0.00814471, 0.00838596, 0.00878113, 0.00943799, 0.0109232", \
+            "0.00810044, 0.00833623, 0.00874242, 0.0094212, 0.0109059", \
+            "0.00803267, 0.00824332, 0.00864854, 0.00939395, 0.0109371", \
+            "0.00823628, 0.00842063, 0.00880284, 0.00958876, 0.0112369", \
+            "0.00914589, 0.00931492, 0.00967855, 0.0104663, 0.0121983" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.015619, 0.0162681, 0.0175485, 0.0202232, 0.0268063", \
-            "0.0155425, 0.0161912, 0.0174827, 0.0201681, 0.0267465", \
-            "0.0156617, 0.0162791, 0.0175653, 0.0203156, 0.0269454", \
-            "0.0171011, 0.0176665, 0.0189151, 0.0217556, 0.0285431", \
-            "0.0223635, 0.0229649, 0.0242781, 0.0272472, 0.0342617" \
+            "0.0144326, 0.0150671, 0.0163122, 0.0189453, 0.0255038", \
+            "0.0143697, 0.0150041, 0.0162603, 0.0189035, 0.0254581", \
+            "0.0145184, 0.0151215, 0.0163775, 0.0190884, 0.0256941", \
+            "0.0160284, 0.0165837, 0.0178103, 0.0206149, 0.0273719", \
+            "0.0212854, 0.0218829, 0.0231865, 0.0261349, 0.0331225" \
           );
         }
       }

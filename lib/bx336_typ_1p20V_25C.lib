@@ -84,9 +84,9 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00320823;
-      rise_capacitance : 0.0032038;
-      fall_capacitance : 0.00321266;
+      capacitance : 0.0032064;
+      rise_capacitance : 0.003202;
+      fall_capacitance : 0.00321081;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0208874, 0.029751, 0.0525823, 0.117339, 0.299533", \
-            "0.0347341, 0.046733, 0.069949, 0.134769, 0.317182", \
-            "0.0525584, 0.0738553, 0.110435, 0.178212, 0.360721", \
-            "0.07562, 0.11114, 0.174881, 0.283576, 0.474275", \
-            "0.103007, 0.159186, 0.263559, 0.451694, 0.753866" \
+            "0.0206518, 0.0295359, 0.0523535, 0.117121, 0.299316", \
+            "0.0343045, 0.0464782, 0.0697292, 0.134554, 0.316963", \
+            "0.0519095, 0.0734027, 0.110145, 0.177996, 0.360503", \
+            "0.0745175, 0.110346, 0.174369, 0.283288, 0.474058", \
+            "0.101296, 0.157928, 0.262716, 0.451194, 0.753589" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0149512, 0.0259298, 0.0580891, 0.151386, 0.415689", \
-            "0.0242344, 0.0318607, 0.0587809, 0.151399, 0.415642", \
-            "0.0423637, 0.0553307, 0.078002, 0.154372, 0.41564", \
-            "0.0752739, 0.0980726, 0.137391, 0.205539, 0.42278", \
-            "0.136959, 0.175226, 0.244012, 0.361106, 0.552693" \
+            "0.0147676, 0.0255631, 0.0577659, 0.15106, 0.415374", \
+            "0.0239901, 0.0316645, 0.0585292, 0.151089, 0.415333", \
+            "0.0420611, 0.055063, 0.0778239, 0.154092, 0.41533", \
+            "0.0745311, 0.0975782, 0.1371, 0.205327, 0.42249", \
+            "0.135749, 0.174358, 0.243485, 0.360795, 0.552484" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0189834, 0.0260165, 0.0438148, 0.0943566, 0.236816", \
-            "0.0325616, 0.0431388, 0.0620949, 0.112793, 0.25536", \
-            "0.0518437, 0.0707408, 0.1028, 0.158466, 0.301076", \
-            "0.0786476, 0.111244, 0.168354, 0.26398, 0.420268", \
-            "0.116173, 0.169183, 0.265666, 0.434911, 0.700677" \
+            "0.0188053, 0.0258372, 0.0436396, 0.0941851, 0.236646", \
+            "0.0322005, 0.042898, 0.0619244, 0.112624, 0.255189", \
+            "0.0512094, 0.070307, 0.10256, 0.158294, 0.300905", \
+            "0.0776428, 0.110521, 0.167912, 0.263727, 0.420099", \
+            "0.114521, 0.168008, 0.26489, 0.434463, 0.700436" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0116245, 0.0194886, 0.0426495, 0.110577, 0.30336", \
-            "0.0209075, 0.0255862, 0.0440219, 0.110538, 0.303393", \
-            "0.0373839, 0.0473086, 0.0646896, 0.11547, 0.30337", \
-            "0.0695563, 0.0884372, 0.119524, 0.171045, 0.315793", \
-            "0.131297, 0.164795, 0.22195, 0.314922, 0.458525" \
+            "0.0112561, 0.0192747, 0.0424286, 0.110341, 0.303124", \
+            "0.0208361, 0.0254345, 0.0438005, 0.110318, 0.303165", \
+            "0.0371676, 0.0471052, 0.0645708, 0.115249, 0.303144", \
+            "0.0688856, 0.0880205, 0.11928, 0.170897, 0.315586", \
+            "0.13016, 0.164071, 0.221526, 0.314689, 0.458387" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00413476, 0.00431246, 0.00449658, 0.0046029, 0.0046497", \
-            "0.00422782, 0.00416521, 0.00431394, 0.00447282, 0.0045717", \
-            "0.00437668, 0.00433991, 0.00430325, 0.00439913, 0.00453089", \
-            "0.00519769, 0.00499603, 0.00476187, 0.00457035, 0.00453567", \
-            "0.00784198, 0.00736162, 0.00667294, 0.00586654, 0.00518482" \
+            "0.00410225, 0.00427695, 0.00446514, 0.00457206, 0.0046185", \
+            "0.00420126, 0.00413335, 0.00428202, 0.00444174, 0.0045405", \
+            "0.00434603, 0.0043087, 0.00427241, 0.00436805, 0.00450089", \
+            "0.00517387, 0.00496919, 0.00473259, 0.00453987, 0.00450447", \
+            "0.0078273, 0.00734086, 0.0066469, 0.0058375, 0.00515482" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000437227, -0.000301828, -0.000162118, -8.63162e-05, -5.42874e-05", \
-            "-0.000539303, -0.000487415, -0.000335023, -0.000190321, -0.000111198", \
-            "-0.000417326, -0.000446067, -0.000414425, -0.000293107, -0.000172293", \
-            "0.000379293, 0.000181709, -3.83583e-05, -0.000181537, -0.000177421", \
-            "0.00300621, 0.00251252, 0.00180757, 0.00101488, 0.000400207" \
+            "-0.000522004, -0.000384877, -0.000243876, -0.000167486, -0.000135337", \
+            "-0.000622713, -0.000569258, -0.000416731, -0.000271466, -0.000192212", \
+            "-0.000497881, -0.000526829, -0.000495705, -0.000374353, -0.000253353", \
+            "0.000305777, 0.00010439, -0.000118094, -0.000262368, -0.000258442", \
+            "0.00294164, 0.00244174, 0.00173136, 0.000935479, 0.000319573" \
           );
         }
       }
@@ -258,18 +258,18 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00221765;
-      rise_capacitance : 0.00221998;
-      fall_capacitance : 0.00221533;
+      capacitance : 0.00226952;
+      rise_capacitance : 0.00228257;
+      fall_capacitance : 0.00225647;
       max_transition : 1.1;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00320697;
-      rise_capacitance : 0.0032077;
-      fall_capacitance : 0.00320623;
+      capacitance : 0.00280876;
+      rise_capacitance : 0.0028079;
+      fall_capacitance : 0.00280963;
       max_transition : 1.1;
     }
     pin (Q) {
@@ -289,22 +289,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.112849, 0.126993, 0.161579, 0.255373, 0.514613", \
-            "0.128766, 0.142812, 0.177446, 0.271301, 0.53062", \
-            "0.16548, 0.179376, 0.213987, 0.30805, 0.567672", \
-            "0.240241, 0.254608, 0.289603, 0.383806, 0.643531", \
-            "0.369227, 0.385846, 0.423569, 0.519872, 0.781989" \
+            "0.108023, 0.121988, 0.156505, 0.250062, 0.509158", \
+            "0.1239, 0.137906, 0.17239, 0.266059, 0.525234", \
+            "0.160393, 0.174244, 0.20865, 0.302603, 0.562073", \
+            "0.233311, 0.247641, 0.282492, 0.376626, 0.636219", \
+            "0.35862, 0.375192, 0.412755, 0.508899, 0.771073" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0593861, 0.0752827, 0.118966, 0.246845, 0.610434", \
-            "0.0594329, 0.075157, 0.118908, 0.246875, 0.610414", \
-            "0.0597625, 0.0756755, 0.119021, 0.246855, 0.610432", \
-            "0.0673332, 0.0816994, 0.122508, 0.247879, 0.610438", \
-            "0.0877017, 0.0995911, 0.135244, 0.254516, 0.613762" \
+            "0.0573557, 0.0732771, 0.117023, 0.245214, 0.608792", \
+            "0.0571599, 0.0734407, 0.117152, 0.245168, 0.608807", \
+            "0.0581656, 0.0738359, 0.117318, 0.245179, 0.608808", \
+            "0.0658315, 0.0800394, 0.12082, 0.246269, 0.608825", \
+            "0.0856503, 0.0976179, 0.133239, 0.25276, 0.612283" \
           );
         }
       }
@@ -318,22 +318,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.20511, 0.225007, 0.269913, 0.380356, 0.670956", \
-            "0.220409, 0.240271, 0.285234, 0.395815, 0.686522", \
-            "0.260373, 0.280068, 0.325192, 0.436564, 0.727902", \
-            "0.38107, 0.400913, 0.446688, 0.559828, 0.853071", \
-            "0.677235, 0.701135, 0.754633, 0.879604, 1.18374" \
+            "0.195308, 0.214894, 0.259091, 0.368565, 0.658422", \
+            "0.21057, 0.230121, 0.274394, 0.384029, 0.673995", \
+            "0.250872, 0.270272, 0.314776, 0.425262, 0.715873", \
+            "0.371907, 0.391562, 0.436872, 0.549259, 0.841819", \
+            "0.665835, 0.689751, 0.743051, 0.867825, 1.17195" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0757013, 0.0895964, 0.125785, 0.230011, 0.527121", \
-            "0.0757146, 0.0895354, 0.12576, 0.230081, 0.527132", \
-            "0.0756973, 0.0896243, 0.125803, 0.230004, 0.527117", \
-            "0.077203, 0.0903819, 0.126256, 0.230174, 0.527124", \
-            "0.0888657, 0.102029, 0.136258, 0.23595, 0.527521" \
+            "0.0726918, 0.0864731, 0.122748, 0.227087, 0.524361", \
+            "0.0726354, 0.0863882, 0.122728, 0.227074, 0.524354", \
+            "0.072723, 0.0865133, 0.122763, 0.227088, 0.524355", \
+            "0.0744629, 0.0875695, 0.123163, 0.227203, 0.524352", \
+            "0.0858526, 0.0990176, 0.133291, 0.23326, 0.524824" \
           );
         }
       }
@@ -347,22 +347,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.117082, 0.131266, 0.166107, 0.259802, 0.518799", \
-            "0.133441, 0.147588, 0.1824, 0.276346, 0.535439", \
-            "0.174378, 0.18822, 0.222894, 0.317172, 0.576838", \
-            "0.256363, 0.270536, 0.305228, 0.399641, 0.659441", \
-            "0.393681, 0.410667, 0.448267, 0.543932, 0.806314" \
+            "0.110166, 0.124313, 0.158917, 0.252425, 0.511351", \
+            "0.126642, 0.140707, 0.175309, 0.269104, 0.528112", \
+            "0.167283, 0.181103, 0.215564, 0.309661, 0.569205", \
+            "0.246872, 0.260914, 0.29537, 0.389561, 0.649192", \
+            "0.380061, 0.396932, 0.434259, 0.529627, 0.791842" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0593347, 0.0751705, 0.118842, 0.246891, 0.610453", \
-            "0.0592118, 0.0753565, 0.11895, 0.24681, 0.610441", \
-            "0.0598389, 0.0755799, 0.118957, 0.246872, 0.61043", \
-            "0.0692311, 0.0827162, 0.123336, 0.248357, 0.610433", \
-            "0.0938951, 0.104427, 0.13761, 0.255175, 0.614702" \
+            "0.0571221, 0.0734169, 0.117146, 0.245198, 0.608852", \
+            "0.0574424, 0.0734002, 0.117194, 0.245175, 0.608821", \
+            "0.0579003, 0.0738416, 0.117264, 0.245167, 0.60881", \
+            "0.0674985, 0.0809169, 0.121475, 0.246673, 0.608819", \
+            "0.0918021, 0.102321, 0.135465, 0.253204, 0.612989" \
           );
         }
       }
@@ -376,22 +376,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.209197, 0.229243, 0.274186, 0.384277, 0.674558", \
-            "0.224385, 0.244348, 0.289422, 0.399838, 0.690201", \
-            "0.271285, 0.290908, 0.33606, 0.44766, 0.739042", \
-            "0.418811, 0.438264, 0.483473, 0.596313, 0.889768", \
-            "0.796259, 0.819492, 0.871277, 0.992542, 1.29299" \
+            "0.197004, 0.216704, 0.26091, 0.370075, 0.659715", \
+            "0.212462, 0.232092, 0.276474, 0.385971, 0.675696", \
+            "0.260204, 0.279506, 0.323998, 0.434713, 0.725434", \
+            "0.408443, 0.42766, 0.472336, 0.584365, 0.877093", \
+            "0.783486, 0.806693, 0.858331, 0.979371, 1.27954" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0758153, 0.0893742, 0.125831, 0.230118, 0.527164", \
-            "0.0757563, 0.0894616, 0.125815, 0.230097, 0.527147", \
-            "0.0757158, 0.0896365, 0.125815, 0.230041, 0.527119", \
-            "0.0761192, 0.0899737, 0.126012, 0.230138, 0.527145", \
-            "0.0871608, 0.0998178, 0.133257, 0.232798, 0.527158" \
+            "0.072649, 0.0863951, 0.122733, 0.227093, 0.52438", \
+            "0.0726144, 0.0863581, 0.122645, 0.22711, 0.524343", \
+            "0.0727161, 0.0864938, 0.122748, 0.22709, 0.524352", \
+            "0.0732335, 0.0869201, 0.122984, 0.22711, 0.52434", \
+            "0.0841357, 0.0966577, 0.130181, 0.229926, 0.524378" \
           );
         }
       }
@@ -402,11 +402,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0100811, 0.0103802, 0.0109014, 0.0118337, 0.0138971", \
-            "0.0100464, 0.0103323, 0.0108614, 0.0118132, 0.0138934", \
-            "0.0100847, 0.0103355, 0.0108562, 0.0118637, 0.0140062", \
-            "0.0106177, 0.0108477, 0.0113421, 0.0124, 0.0146529", \
-            "0.0122558, 0.0124546, 0.0129186, 0.0139729, 0.0163351" \
+            "0.0097912, 0.0100791, 0.0105914, 0.0114996, 0.0135419", \
+            "0.00975189, 0.0100488, 0.0105514, 0.0114879, 0.0135502", \
+            "0.00978093, 0.0100307, 0.0105464, 0.0115386, 0.013663", \
+            "0.0102906, 0.01053, 0.0110208, 0.0120666, 0.0143049", \
+            "0.0119143, 0.012114, 0.0125746, 0.0136176, 0.0159667" \
           );
         }
       }
@@ -417,11 +417,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0207824, 0.0217384, 0.023725, 0.0279889, 0.0382807", \
-            "0.0208451, 0.0217851, 0.0237704, 0.0280479, 0.0383535", \
-            "0.0215283, 0.0224428, 0.0244209, 0.0287774, 0.0391711", \
-            "0.0251637, 0.0260399, 0.0279954, 0.0324845, 0.0431141", \
-            "0.035073, 0.0360739, 0.0383035, 0.0433334, 0.0547437" \
+            "0.0196548, 0.0205991, 0.0225413, 0.0267338, 0.0369668", \
+            "0.0196993, 0.0206335, 0.0225801, 0.0267902, 0.037038", \
+            "0.0204225, 0.0213211, 0.0232623, 0.02756, 0.0378999", \
+            "0.0241067, 0.024971, 0.0269041, 0.0313493, 0.0419311", \
+            "0.0339615, 0.0349539, 0.0371714, 0.0421806, 0.0535759" \
           );
         }
       }
@@ -432,11 +432,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0104299, 0.0107636, 0.0113145, 0.0122311, 0.0142366", \
-            "0.0103504, 0.0106484, 0.0112284, 0.0122007, 0.014233", \
-            "0.0103292, 0.01059, 0.0111222, 0.0121827, 0.014341", \
-            "0.0108881, 0.0111133, 0.0115978, 0.0126749, 0.0149745", \
-            "0.0127176, 0.0129061, 0.0133594, 0.0144031, 0.0167755" \
+            "0.0103385, 0.010653, 0.011191, 0.0120838, 0.0140842", \
+            "0.0102759, 0.0105753, 0.0111192, 0.0120732, 0.0140998", \
+            "0.0102639, 0.0105083, 0.0110331, 0.0120723, 0.0142162", \
+            "0.0108352, 0.0110519, 0.0115335, 0.0125921, 0.0148725", \
+            "0.0126637, 0.0128565, 0.0133005, 0.0143299, 0.0166843" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0211595, 0.0221311, 0.0241331, 0.0283609, 0.038602", \
-            "0.0211227, 0.0220827, 0.0240926, 0.0283577, 0.0386133", \
-            "0.0219562, 0.0228482, 0.0248216, 0.0292027, 0.0396011", \
-            "0.0265111, 0.0273467, 0.0292391, 0.0336802, 0.0443329", \
-            "0.0393014, 0.0402721, 0.0424097, 0.0472496, 0.0584009" \
+            "0.0196231, 0.0205852, 0.0225352, 0.0266933, 0.0368863", \
+            "0.0196149, 0.0205563, 0.022522, 0.0267203, 0.0369287", \
+            "0.0205063, 0.0213935, 0.0233278, 0.0276481, 0.0379974", \
+            "0.0251602, 0.0259848, 0.0278487, 0.0322383, 0.0428361", \
+            "0.0378846, 0.0388454, 0.0409723, 0.0457906, 0.0569135" \
           );
         }
       }

@@ -3,11 +3,15 @@
 
     datasheet.py [--out-dir docs/datasheets] CELL...     one page per cell: CELL.md, CELL.png
     datasheet.py --area docs/area.md CELL...             the area table against the kit
+    ... --composite CELL=benches/DECK.sp                 set a kit-cell composite beside CELL
 
 Reads what `make` wrote into build/ (LEF, generator report, extracted netlist, Liberty per
 corner), each cell's cells/<cell>/cell.toml, and the kit's sg13g2_stdcell Liberty, LEF and
-CDL. Every Liberty file is read whole before anything is written: a missing or garbled one
-ends the run with exit 1 and no page. The layout picture needs the `klayout` module
+CDL. A composite (the same function from several kit cells, e.g. the C-element) is the deck's
+`.subckt <deck name>`; its figures are the bench's output, build/benches/<deck name>/
+<corner>.json, written by tools/kit_bench.py. Every Liberty file and bench output is read whole
+before anything is written: a missing, garbled or stale one ends the run with exit 1 and no
+page. The layout picture needs the `klayout` module
 (/opt/eda/bin/python3 has it); nothing else beyond the standard library is used.
 Driven by `make datasheets`; never by `make` or `make test` (the pages are committed files).
 """
@@ -15,6 +19,7 @@ Driven by `make datasheets`; never by `make` or `make test` (the pages are commi
 import argparse
 import datetime
 import json
+import math
 import os
 import re
 import struct
@@ -380,6 +385,71 @@ def file_stamp(path):
     return t.strftime("%Y-%m-%d %H:%M UTC")
 
 
+# --- a composite of kit cells and its bench (tools/kit_bench.py) -----------------------------
+
+# What a composite's bench must give, per corner: delays and transitions in s, energies in fJ.
+BENCH_FIGURES = ["delay_rise", "delay_fall", "tran_rise", "tran_fall", "energy_rise_fj",
+                 "energy_fall_fj", "energy_cycle_fj", "energy_supply_fj"]
+
+
+def composite_cells(text, name, path):
+    """Kit cells instantiated in `.subckt name` of a bench deck, in order."""
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b[^\n]*\n(.*?)^\s*\.ends\b",
+                  text, re.S | re.M | re.I)
+    if not m:
+        raise DatasheetError(f"{path}: no .subckt {name} (the composite is named as its deck)")
+    cells = []
+    for line in m.group(1).splitlines():
+        f = line.split()
+        if not f or f[0].startswith("*"):
+            continue
+        if not f[0].upper().startswith("X") or not f[-1].startswith("sg13g2_"):
+            raise DatasheetError(f"{path}: .subckt {name}: {line.strip()!r} is not a kit cell")
+        cells.append(f[-1])
+    if not cells:
+        raise DatasheetError(f"{path}: .subckt {name} holds no kit cell")
+    return cells
+
+
+def read_bench(path, deck, corner, cells, slew, load):
+    """One corner's output of a composite's bench, checked against the deck and the page."""
+    text = read_text(path, "run `make datasheets`, which runs tools/kit_bench.py")
+    try:
+        j = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise DatasheetError(f"{path}: not JSON ({e})")
+    if not isinstance(j, dict):
+        raise DatasheetError(f"{path}: not a bench output (no JSON object)")
+
+    def need(key, kind):
+        if not isinstance(j.get(key), kind):
+            raise DatasheetError(f"{path}: {key!r} missing or not {kind.__name__}")
+        return j[key]
+    if os.path.normpath(need("bench", str)) != os.path.normpath(deck):
+        raise DatasheetError(f"{path}: written by bench {j['bench']}, not {deck}")
+    if need("corner", str) != corner:
+        raise DatasheetError(f"{path}: corner {j['corner']}, expected {corner}")
+    got = need("composite", dict).get("cells")
+    if got != cells:
+        raise DatasheetError(f"{path}: cells {got} are not the deck's {cells}; rerun the bench")
+    for key, want in (("slew_ns", slew), ("load_pf", load)):
+        v = j.get(key)
+        if not isinstance(v, (int, float)) or abs(v - want) > 1e-9:
+            raise DatasheetError(f"{path}: {key} {v!r}, the page's table point is {want:g}")
+    fig = need("figures", dict)
+    for k in BENCH_FIGURES:
+        v = fig.get(k)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise DatasheetError(f"{path}: figure {k!r} missing or not a number")
+    for k in ("date", "ngspice", "models", "run_dir"):
+        need(k, str)
+    if os.path.getmtime(deck) > os.path.getmtime(path):
+        raise DatasheetError(f"{path} is older than {deck}: rerun the bench "
+                             "(`make datasheets`)")
+    j["path"] = path
+    return j
+
+
 # --- gathering -------------------------------------------------------------------------------
 
 class Inputs:
@@ -409,6 +479,36 @@ class Inputs:
         self.site = (site.group(1), float(site.group(2)), float(site.group(3)))
         self.kit_macros = lef_macros(read_text(self.kit_lef, "the kit's LEF"), self.kit_lef)
         self.kit_cdl_text = read_text(self.kit_cdl, "the kit's CDL")
+        self.composites = {}
+        for spec in a.composite or []:
+            cell, _, deck = spec.partition("=")
+            if not cell or not deck:
+                raise DatasheetError(f"--composite {spec!r}: expected CELL=DECK")
+            if cell not in a.cells:
+                raise DatasheetError(f"--composite {spec!r}: {cell} is not a cell of this run")
+            self.composites[cell] = deck
+
+    def kit_cell(self, k, named_in):
+        if k not in self.kit_macros:
+            raise DatasheetError(f"{self.kit_lef}: no MACRO {k} (named in {named_in})")
+        n = cdl_transistors(self.kit_cdl_text, k)
+        if not n:
+            raise DatasheetError(f"{self.kit_cdl}: no transistors of {k}")
+        return {"lef": self.kit_macros[k],
+                "lib": {c: lib_cell(self.kit[c], k) for c in self.a.corners},
+                "transistors": n}
+
+    def composite(self, deck):
+        """The kit-cell composite of a bench deck and its outputs at every corner."""
+        a = self.a
+        name = os.path.splitext(os.path.basename(deck))[0]
+        cells = composite_cells(read_text(deck, "the composite's bench deck"), name, deck)
+        kit = {k: self.kit_cell(k, deck) for k in dict.fromkeys(cells)}
+        area = sum(float(kit[k]["lib"][a.corners[0]].simple["area"]) for k in cells)
+        bench = {cn: read_bench(os.path.join(a.build, "benches", name, f"{cn}.json"), deck,
+                                cn, cells, a.slew, a.load) for cn in a.corners}
+        return {"deck": deck, "name": name, "cells": cells, "kit": kit, "area": area,
+                "transistors": sum(kit[k]["transistors"] for k in cells), "bench": bench}
 
     def cell(self, name):
         a = self.a
@@ -444,6 +544,8 @@ class Inputs:
             kit[k] = {"lef": self.kit_macros[k],
                       "lib": {c: lib_cell(self.kit[c], k) for c in a.corners},
                       "transistors": cdl_transistors(self.kit_cdl_text, k)}
+        composite = (self.composite(self.composites[name]) if name in self.composites
+                     else None)
         # one make run: nothing a figure is read from is older than what it was made from
         gds_path = os.path.join(a.build, "gds", f"{name}.gds")
         chain = [(gds_path, ext_path)] + [(p, self.ours[cn].path) for cn in a.corners
@@ -459,7 +561,7 @@ class Inputs:
         return {"name": name, "char": char, "toml": toml, "toml_path": toml_path, "lef": lef,
                 "lef_path": lef_path, "gen": gen, "gen_path": gen_path, "ext_path": ext_path,
                 "ext_transistors": ext_n, "w": w, "h": h, "area": area, "lib": libs,
-                "kit": kit}
+                "kit": kit, "composite": composite}
 
 
 # --- figures ---------------------------------------------------------------------------------
@@ -472,30 +574,39 @@ def fmt(x, digits=3):
     return f"{x:.{digits}g}" if abs(x) < 10 ** digits else f"{x:.0f}"
 
 
+def _arc(g, out):
+    """'A → Y' of a timing or internal_power group; 'A → Q, when B' where it has a `when`
+    (a statetable cell's arcs)."""
+    when = g.simple.get("when")
+    return f"{g.simple.get('related_pin', '?')} → {out}" + (f", when {when}" if when else "")
+
+
 def timing_figures(lib, cell, slew, load):
     """[(label, unit, value, note)] for every arc of a cell: delay, transition, energy."""
     out = []
     for pin in cell.sub("pin"):
         for tg in pin.sub("timing"):
-            rel = tg.simple.get("related_pin", "?")
+            arc = _arc(tg, pin.name)
             for kind, label in (("cell_rise", "delay, {o} rise"), ("cell_fall", "delay, {o} fall"),
                                 ("rise_transition", "transition, {o} rise"),
                                 ("fall_transition", "transition, {o} fall")):
                 for g in tg.sub(kind):
                     v, note = lookup(read_table(lib, g), slew, load)
-                    out.append((f"{label.format(o=pin.name)} ({rel} → {pin.name})", "ps",
+                    out.append((f"{label.format(o=pin.name)} ({arc})", "ps",
                                 v * 1e3, note))
         for ip in pin.sub("internal_power"):
-            rel = ip.simple.get("related_pin", "?")
+            arc = _arc(ip, pin.name)
             for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
                 for g in ip.sub(kind):
                     v, note = lookup(read_table(lib, g), slew, load)
-                    out.append((f"internal energy, {pin.name} {edge} ({rel} → {pin.name})",
+                    out.append((f"internal energy, {pin.name} {edge} ({arc})",
                                 "fJ", v * 1e3, note))
     return out
 
 
-def static_figures(cell, inputs):
+def static_figures(cell, inputs, state=()):
+    """Pin capacitance and leakage; a leakage state names the inputs and, for a statetable
+    cell, the state pins (its outputs) too."""
     out = []
     for pin in cell.sub("pin"):
         if pin.simple.get("direction") == "input" and "capacitance" in pin.simple:
@@ -503,7 +614,8 @@ def static_figures(cell, inputs):
                         float(pin.simple["capacitance"]) * 1e3, "picked"))
     for lp in cell.sub("leakage_power"):
         st = when_state(lp.simple.get("when", "")) if lp.simple.get("when") else {}
-        key = ", ".join(f"{p}={st[p]}" for p in inputs if st and p in st) if st else None
+        key = ", ".join(f"{p}={st[p]}" for p in list(inputs) + list(state)
+                        if st and p in st) if st else None
         if key:
             out.append((f"leakage, {key}", "pW", float(lp.simple["value"]), "picked"))
     if "cell_leakage_power" in cell.simple:
@@ -559,6 +671,12 @@ def page(inp, c):
                 "kit's sg13g2_stdcell Liberty, LEF and CDL"), f"# {name}\n"]
     func = "; ".join(f"`{o} = {f}`" for o, f in outputs.items()) or "none (no logic)"
     kits = " + ".join(c["kit"]) or "none (`compare = []` in cell.toml)"
+    comp = c.get("composite")
+    if comp:
+        kits = (" + ".join(c["kit"]) or "no single kit cell") + \
+            f"; the same function from kit cells: {' + '.join(comp['cells'])} (`{comp['deck']}`)"
+    if kind == "sequential":
+        func += f"; {toml['statetable']['node']} by the statetable below"
     L.append(f"| | |\n|---|---|\n| kind | {kind} |\n| function | {func} |\n"
              f"| kit cell(s) beside it | {kits} |\n")
     L.append(f"![layout of {name}]({name}.png)\n")
@@ -577,6 +695,8 @@ def page(inp, c):
                  f"{q['antenna'] or '—'} |")
     L.append(f"\nPort order, direction and use from `{c['lef_path']}`; function from "
              f"`{c['toml_path']}`.\n")
+    if kind == "sequential":
+        L.extend(function_section(inp, c))
     # size
     L.append("## Size\n")
     site, sw, sh = inp.site
@@ -596,9 +716,19 @@ def page(inp, c):
                  f"{kd['lef']['site']} (0.48 um) | {kd['transistors']} |")
     if c["kit"]:
         L.append(f"| ratio {name} / kit | | {c['area'] / kit_area:.3f} | | |")
+    if comp:
+        ks = [comp["kit"][k] for k in comp["cells"]]
+        dims = " + ".join(f"{kd['lef']['size'][0]:.2f} x {kd['lef']['size'][1]:.2f}" for kd in ks)
+        sites = [round(kd["lef"]["size"][0] / 0.48) for kd in ks]
+        L.append(f"| kit composite `{comp['name']}`: {' + '.join(comp['cells'])} | {dims} | "
+                 f"{comp['area']:.4f} | {' + '.join(map(str, sites))} = {sum(sites)} of "
+                 f"{ks[0]['lef']['site']} (0.48 um) | "
+                 f"{' + '.join(str(kd['transistors']) for kd in ks)} = {comp['transistors']} |")
+        L.append(f"| ratio {name} / kit composite | | {c['area'] / comp['area']:.3f} | | "
+                 f"{ntr / comp['transistors']:.3f} |")
     kit_src = (f" Kit: size from `{shown(inp.kit_lef, a.pdk_root)}`, area from its "
                f"{corners[0]} Liberty, transistors counted in "
-               f"`{shown(inp.kit_cdl, a.pdk_root)}`." if c["kit"] else "")
+               f"`{shown(inp.kit_cdl, a.pdk_root)}`." if c["kit"] or comp else "")
     L.append(f"\nOurs: size from `{c['lef_path']}` (equal to the Liberty `area`), transistors "
              f"counted in `{c['ext_path']}` (extracted by `signoff extract`).{kit_src}\n")
     # figures
@@ -609,7 +739,8 @@ def page(inp, c):
     notes = set()
     for cn in corners:
         lc = c["lib"][cn]
-        for label, unit, v, note in static_figures(lc, inputs) + \
+        state = list(outputs) if kind == "sequential" else []
+        for label, unit, v, note in static_figures(lc, inputs, state) + \
                 timing_figures(inp.ours[cn], lc, slew, load):
             ours.setdefault(label, {"unit": unit})[cn] = (v, note)
             if note != "picked":
@@ -682,6 +813,8 @@ def page(inp, c):
         elif any(lb.split(",")[0] in ("delay", "transition", "internal energy")
                  for lb in labels):
             L.append("Every table value is a grid entry (picked, not interpolated).\n")
+    if comp:
+        L.extend(composite_section(inp, c, ours))
     # what was not measured
     L.append("## Not measured\n")
     L.extend(f"- {m}" for m in not_measured(c, kind, inp))
@@ -689,14 +822,139 @@ def page(inp, c):
     return "\n".join(L)
 
 
+def statetable_rows(lib, lc):
+    """(inputs, node, rows) of a cell's Liberty statetable; rows are lists of words."""
+    st = lc.sub("statetable")
+    if len(st) != 1 or len(st[0].args) != 2 or "table" not in st[0].simple:
+        raise LibertyError(lib.path, lc.line, f"cell {lc.name}: no single statetable with a "
+                           "table")
+    ins, node = st[0].args[0].split(), st[0].args[1]
+    rows = []
+    for r in re.sub(r"\\\s*\n", " ", st[0].simple["table"]).split(","):
+        parts = [p.split() for p in r.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(ins) or len(parts[1]) != 1 \
+                or len(parts[2]) != 1:
+            raise LibertyError(lib.path, st[0].line, f"statetable row {r.strip()!r} is not "
+                               "'inputs : now : next'")
+        rows.append(parts[0] + parts[1] + parts[2])
+    return ins, node, rows
+
+
+def function_section(inp, c):
+    """The statetable of a sequential cell, from the Liberty, checked against cell.toml."""
+    a = inp.a
+    toml_st = c["toml"].get("statetable", {})
+    want = [[w for part in r.split(":") for w in part.split()]
+            for r in toml_st.get("table", [])]
+    got = None
+    for cn in a.corners:
+        ins, node, rows = statetable_rows(inp.ours[cn], c["lib"][cn])
+        if [ins, node, rows] != [toml_st.get("inputs"), toml_st.get("node"), want]:
+            raise DatasheetError(f"{inp.ours[cn].path}: statetable of {c['name']} is not the "
+                                 f"one in {c['toml_path']}")
+        got = (ins, node, rows)
+    ins, node, rows = got
+    word = {"L": "0", "H": "1", "-": "any", "N": f"{node} (holds)"}
+    L = ["## Function\n", "| " + " | ".join(ins) + f" | {node} now | {node} next |",
+         "|" + "---|" * (len(ins) + 2)]
+    for r in rows:
+        L.append("| " + " | ".join(word.get(w, w) for w in r) + " |")
+    outs = ", ".join(f"`{o} = {f}`" for o, f in c["toml"].get("outputs", {}).items())
+    L.append(f"\n{outs}. Statetable from the Liberty of {' and '.join(a.corners)} "
+             f"(`{inp.ours[a.corners[0]].shown}`), the same as `{c['toml_path']}`.\n")
+    return L
+
+
+def composite_section(inp, c, ours):
+    """The cell against the same function from kit cells: area, transistors, and the bench's
+    delays, transitions and energy beside the Liberty's at the same table point."""
+    a = inp.a
+    comp, name, corners = c["composite"], c["name"], a.corners
+    rel, out = c["toml"]["inputs"][0], next(iter(c["toml"]["outputs"]))
+
+    def one(prefix):
+        hits = [lb for lb in ours if lb.startswith(prefix)]
+        if len(hits) != 1:
+            raise DatasheetError(f"{name}: {len(hits)} Liberty rows '{prefix}...' for the "
+                                 f"comparison with {comp['deck']}, expected 1")
+        return hits[0]
+    rows = [("area", "um2", None, lambda j: comp["area"], c["area"], "{:.4f}"),
+            ("transistors", "", None, lambda j: comp["transistors"], c["ext_transistors"],
+             "{}")]
+    for what, key in (("delay", "delay"), ("transition", "tran")):
+        for edge in ("rise", "fall"):
+            lb = one(f"{what}, {out} {edge} ({rel} → {out}")
+            rows.append((lb, "ps", lb, lambda j, k=f"{key}_{edge}": j["figures"][k] * 1e12,
+                         None, None))
+    lb = one(f"internal energy, {out} rise + fall ({rel} → {out})")
+    rows.append((f"energy per {rel} rise + fall cycle (from VDD, less C_load·VDD²)", "fJ", lb,
+                 lambda j: j["figures"]["energy_cycle_fj"], None, None))
+    cols = []
+    for cn in corners:
+        cols += [f"{name} {cn}", f"kit composite {cn}"]
+    L = ["## Against the same function from kit cells\n",
+         f"`{comp['deck']}`, `.subckt {comp['name']}`: {' + '.join(comp['cells'])}. Input slew "
+         f"{a.slew:g} ns, load {a.load:g} pF; the bench sets the side input as each arc's "
+         f"`when`.\n",
+         "| figure | unit | " + " | ".join(cols) + " |", "|---|---|" + "---|" * len(cols)]
+    for label, unit, lb, kitf, ourv, f in rows:
+        cells = []
+        for cn in corners:
+            j = comp["bench"][cn]
+            if lb is None:
+                cells += [f.format(ourv), f.format(kitf(j))]
+            else:
+                cells += [fmt(ours[lb][cn][0]), fmt(kitf(j))]
+        L.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    L.append("\n| source | what |\n|---|---|")
+    L.append(f"| {name} | area from `{c['lef_path']}`, transistors from `{c['ext_path']}`, "
+             "figures from the Liberty above (extracted netlist, wiring capacitance included) |")
+    for cn in corners:
+        j = comp["bench"][cn]
+        L.append(f"| kit composite, {cn} | `{comp['deck']}` by `tools/kit_bench.py`, run of "
+                 f"{j['date']} (`{j['path']}`, deck and log in `{j['run_dir']}`); "
+                 f"{j['ngspice']}, {j['models']}, {j['vdd']:g} V, {j['temp']:g} C; "
+                 f"{j.get('runs', 1)} ngspice run(s), {j.get('cpu_s', 0):g} CPU s |")
+    L.append(f"| kit composite, area and transistors | summed over the instances: "
+             f"`{shown(inp.kit_lef, a.pdk_root)}`, the kit's {corners[0]} Liberty `area`, "
+             f"`{shown(inp.kit_cdl, a.pdk_root)}` |")
+    L.append("")
+    L.append(f"The kit cells are simulated from their schematic SPICE "
+             f"(`{comp['bench'][corners[0]].get('kit_spice', 'the kit stdcell SPICE')}`): no "
+             f"layout parasitics and no wire between the cells, which favours them. {name}'s "
+             f"figures come from its extracted netlist. Energy: {name}'s is the Liberty's "
+             f"internal energy of the two arcs summed (VDD over each edge's window, less "
+             f"leakage and, on the rising output, C_load·VDD²); the composite's is VDD times "
+             f"the charge from VDD over the two windows, less C_load·VDD² once, leakage not "
+             f"subtracted. Energy drawn while the side input moves is in neither.\n")
+    extra = sorted({k for j in comp["bench"].values() for k in j["figures"]
+                    if k.endswith("_v")})
+    if extra:
+        L.append(f"Further measures of the bench, in V (defined in `{comp['deck']}`; the choice "
+                 f"of the composite and what they show: `{os.path.splitext(comp['deck'])[0]}"
+                 f".md`):\n")
+        L.append("| measure | " + " | ".join(corners) + " |\n|---|" + "---|" * len(corners))
+        for k in extra:
+            L.append(f"| `{k}` | " + " | ".join(
+                fmt(comp["bench"][cn]["figures"].get(k), 4) for cn in corners) + " |")
+        L.append("")
+    return L
+
+
 def add_cycle_energy(ours, kitv, corners):
     """Add 'internal energy, P rise + fall (...)' wherever both edges of an arc are there."""
+    edge = re.compile(r"internal energy, (\S+) (rise|fall) \((.+?)(, when [^)]*)?\)$")
     for table, kit in ((ours, False), (kitv, True)):
-        for lb in [x for x in table if x.startswith("internal energy, ") and " rise (" in x]:
-            fall = lb.replace(" rise (", " fall (")
-            if fall not in table:
+        arcs = {}
+        for x in table:
+            m = edge.match(x)
+            if m:
+                arcs.setdefault((m.group(1), m.group(3)), {}).setdefault(m.group(2), []).append(x)
+        for (pin, arc), e in arcs.items():
+            if len(e.get("rise", [])) != 1 or len(e.get("fall", [])) != 1:
                 continue
-            new = table.setdefault(lb.replace(" rise (", " rise + fall ("), {"unit": "fJ"})
+            lb, fall = e["rise"][0], e["fall"][0]
+            new = table.setdefault(f"internal energy, {pin} rise + fall ({arc})", {"unit": "fJ"})
             for cn in corners:
                 r, f = table[lb].get(cn), table[fall].get(cn)
                 if r is None or f is None:
@@ -731,6 +989,12 @@ def not_measured(c, kind, inp):
     if c["kit"]:
         out.append("The kit cells were not simulated with bx336's benches: their figures "
                    "are the kit's Liberty as shipped.")
+    comp = c.get("composite")
+    if comp:
+        out.append(f"Kit composite ({comp['deck']}): only the table point "
+                   f"{a.slew:g} ns, {a.load:g} pF and the arcs of input "
+                   f"{c['toml']['inputs'][0]}; its other arcs, pin capacitance and leakage, "
+                   "and its layout (placement, wires, parasitics) were not simulated.")
     return out
 
 
@@ -748,6 +1012,21 @@ def area_page(inp, cells):
          "|---|---|---|---|---|---|---|---|"]
     for c in cells:
         kits = c["kit"]
+        comp = c.get("composite")
+        if comp and not kits:
+            dims = []
+            for k in comp["cells"]:
+                kw, kh = comp["kit"][k]["lef"]["size"]
+                la = float(comp["kit"][k]["lib"][a.corners[0]].simple["area"])
+                if abs(kw * kh - la) > 1e-4 or abs(kh - KIT_HEIGHT_UM) > 1e-6:
+                    raise DatasheetError(f"kit {k}: LEF {kw} x {kh} disagrees with Liberty "
+                                         f"area {la} or the kit's row height")
+                dims.append(f"{kw:.2f} x {kh:.2f}")
+            L.append(f"| {c['name']} | {c['w']:.2f} x {c['h']:.2f} | {c['area']:.4f} | "
+                     f"{' + '.join(comp['cells'])} | {' + '.join(dims)} | {comp['area']:.4f} | "
+                     f"{c['area'] / comp['area']:.3f} | {len(comp['cells'])} kit cells summed: "
+                     f"the same function built from kit cells (`{comp['deck']}`) |")
+            continue
         if not kits:
             L.append(f"| {c['name']} | {c['w']:.2f} x {c['h']:.2f} | {c['area']:.4f} | none | — "
                      f"| — | — | no kit equivalent (`compare = []`) |")
@@ -804,6 +1083,9 @@ def main(argv=None):
     ap.add_argument("--slew", type=float, default=0.16, help="table point, input slew (ns)")
     ap.add_argument("--load", type=float, default=0.012, help="table point, load (pF)")
     ap.add_argument("--no-picture", action="store_true", help="pages only, no PNG")
+    ap.add_argument("--composite", action="append", metavar="CELL=DECK",
+                    help="set the kit-cell composite of bench DECK beside CELL (its outputs: "
+                    "BUILD/benches/<deck name>/<corner>.json)")
     a = ap.parse_args(argv)
     try:
         inp = Inputs(a)

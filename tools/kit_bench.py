@@ -98,8 +98,8 @@ def run(deck, corner, out):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     check_levels(fig, c["vdd"])
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    version = next((ln.strip("* ").strip() for ln in version.splitlines() if "ngspice-" in ln),
-                   "ngspice (version not printed)")
+    version = re.search(r"ngspice-\S+", version)
+    version = version.group(0) if version else "ngspice (version not printed)"
     pdk_root = os.environ.get("PDK_ROOT", "")
     result = {
         "bench": os.path.relpath(deck.resolve(), ROOT),

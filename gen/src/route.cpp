@@ -135,6 +135,19 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
       if (cl.empty()) throw Error("route: GatPoly of " + na + " and " + nb + " closer than Gat_b");
       m.AddBoolOr(cl);
     }
+  // Each net routes within its terminals' span and two sites either side of it (rails span the
+  // cell, so supply nets reach everywhere); this bounds the model's size on wide cells.
+  std::map<std::string, std::pair<i64, i64>> span;
+  for (const auto& T : c.terminals) {
+    if (T.kind == Terminal::Rail) { span[T.net] = {0, W}; continue; }
+    auto it = span.find(T.net);
+    if (it == span.end()) span[T.net] = {T.x, T.x};
+    else { it->second.first = std::min(it->second.first, T.x); it->second.second = std::max(it->second.second, T.x); }
+  }
+  auto in_span = [&](const std::string& n, const Rect& rr) {
+    const auto& sp2 = span.at(n);
+    return rr.x1 >= sp2.first - 2 * t.site_w && rr.x0 <= sp2.second + 2 * t.site_w;
+  };
   // Edge ownership. An edge whose both ends lie in one terminal is that terminal's own metal.
   std::vector<std::map<std::string, BoolVar>> use(edges.size());
   std::vector<std::string> fixed_edge(edges.size());
@@ -145,6 +158,7 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
     for (const auto& n : nets) {
       if (!node_net[E.a].empty() && node_net[E.a] != n) continue;
       if (!node_net[E.b].empty() && node_net[E.b] != n) continue;
+      if (node_net[E.a].empty() && node_net[E.b].empty() && !in_span(n, E.rect)) continue;
       use[e][n] = m.NewBoolVar();
     }
     if (use[e].empty()) continue;
@@ -167,6 +181,7 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
         int v = nid(i, k);
         if (!node_net[v].empty() && node_net[v] != n) continue;
         Rect pr = rect_c(xs[i], t.track_y(k), padl, pads);
+        if (!in_span(n, pr)) continue;
         if (pr.x0 < sp / 2 || pr.x1 > W - sp / 2) continue;
         BoolVar a = m.NewBoolVar();
         accs.push_back({n, v, a});
@@ -262,6 +277,27 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
       double d = gap(A.rect, B.rect);
       if (d >= static_cast<double>(sp)) continue;
       auto na = nets_of(A), nb = nets_of(B);
+      // Two nets: A drawn for n1 and B drawn for any other net cannot both be. One linear
+      // constraint per net of A: own(A, n1) + (B drawn) - own(B, n1) <= 1.
+      auto drawn = [&](const Shape& S) -> LinearExpr {
+        if (!S.fixed_net.empty()) return 1;
+        LinearExpr e;
+        for (auto& [n, v] : S.own) e += v;
+        return e;
+      };
+      for (const auto& n1 : na) {
+        bool other = false;
+        for (const auto& n2 : nb) other |= n2 != n1;
+        if (!other) continue;
+        auto o1 = own(A, n1), o2 = own(B, n1);
+        if (!o1 && !B.fixed_net.empty()) throw Error("route: fixed Metal1 of " + n1 + " and " + B.fixed_net + " closer than M1_b");
+        LinearExpr lhs = o1 ? LinearExpr(*o1) : LinearExpr(1);
+        lhs += drawn(B);
+        if (o2) lhs -= *o2;
+        else if (B.fixed_net == n1) lhs -= 1;
+        m.AddLessOrEqual(lhs, 1);
+        ++conflicts;
+      }
       for (const auto& n1 : na)
         for (const auto& n2 : nb) {
           std::vector<BoolVar> cl;
@@ -269,9 +305,7 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
           if (o1) cl.push_back(o1->Not());
           if (o2) cl.push_back(o2->Not());
           if (n1 != n2) {
-            if (cl.empty()) throw Error("route: fixed Metal1 of " + n1 + " and " + n2 + " closer than M1_b");
-            m.AddBoolOr(cl);
-            ++conflicts;
+            continue;  // written above
           } else if (d > 0) {
             Rect gb = gap_box(A.rect, B.rect);
             bool fixed_bridge = false;

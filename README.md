@@ -65,5 +65,6 @@ layout comes from our own generator, every Liberty figure from our own ngspice r
 | step times of a CI run | `.ci/run` output | `.ci/run` |
 | delays, slews, energies per corner | `lib/bx336_<corner>.lib` | `make` then `make views` |
 | per-cell datasheet | `docs/datasheets/<cell>.md` | `make datasheets` (tools/datasheet.py) from the built views; each names its run |
+| the C-element from kit cells (delay, energy) | `build/benches/c2_kit/<corner>.json` | `make datasheets` (tools/kit_bench.py on `benches/c2_kit.sp`; choice in `benches/c2_kit.md`) |
 
 Corners: `typ_1p20V_25C` (tt, 1.20 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).

@@ -53,15 +53,16 @@ cells (build-order step 3).
 ## The C-element's layout (build-order step 2)
 
 `bxgen` on `cells/bx_c2_x1/bx_c2_x1.spice` (8 transistors, keepers at l = 0.8 um), report
-`build/gen/bx_c2_x1.json` of the `make` run of 2026-12-20 15:45 UTC:
+`build/gen/bx_c2_x1.json` of the `make` run of 2026-12-20 16:17 UTC (router with each net held to
+its terminals' span and one linear spacing constraint per net and shape pair):
 
 | figure | value |
 |---|---|
 | width | 10 sites, 4.8 um (area 16.1280 um2) |
 | placements tried | 13; routes proved INFEASIBLE before one routed: 12 |
-| routing model that routed | 6170 variables, 156220 constraints, deterministic time 3.82 |
-| deterministic time, all solves | 13.01 of a limit of 20 a solve |
-| wall time | about 150 s on one core |
+| routing model that routed | 4604 variables, 31410 constraints, deterministic time 1.78 |
+| deterministic time, all solves | 6.31 of a limit of 20 a solve |
+| wall time | about 45 s on one core (the first router, with a constraint per pair of nets: 150 s, 156,220 constraints) |
 
 The narrower placements fail in routing because the gap between the rows holds one Metal1
 track, which the GatPoly contacts share; the keepers' long gates (0.8 um) also cost width.
