@@ -130,11 +130,11 @@ check-gates: $(GDS)
 	$(KLAYOUT) -b -r tools/check_gates.py -rd gds="$(GDS)"
 
 # --- own ECDL check: switch-level proof over every legal vector (architecture section 4.1) --
-# The ECDL cells of CELLS are those with a legal.txt; their cell.toml and legal.txt sit beside
-# the netlist.
-ECDL_CELLS := $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/legal.txt),$(c)))
+# It proves schematics, so it runs on every cell folder with a legal.txt, drawn yet or not;
+# their cell.toml and legal.txt sit beside the netlist.
+ECDL_CELLS := $(patsubst cells/%/legal.txt,%,$(wildcard cells/*/legal.txt))
 check-switch: tools/switch_level.py $(foreach c,$(ECDL_CELLS),cells/$(c)/$(c).spice cells/$(c)/legal.txt cells/$(c)/cell.toml)
-	@test -n "$(strip $(ECDL_CELLS))" || { echo "check-switch: no ECDL cell (one with legal.txt) in CELLS"; exit 1; }
+	@test -n "$(strip $(ECDL_CELLS))" || { echo "check-switch: no ECDL cell (one with legal.txt) under cells/"; exit 1; }
 	$(PYTHON) tools/switch_level.py $(foreach c,$(ECDL_CELLS),cells/$(c)/$(c).spice)
 
 # --- tests and sign-off -------------------------------------------------------------------

@@ -100,7 +100,11 @@ def test_legal_matches_signoff(cell):
     legal = (ROOT / "cells" / cell / "legal.txt").read_text().strip()
     got = signoff_legal(ROOT / "signoff" / "bx336.toml", cell)
     if got is None:
-        pytest.skip(f"{cell} is not in signoff/bx336.toml [library] cells yet")
+        # Not signed off yet: then the open list must say so, a row for the cell.
+        pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+        assert any(l.split() and l.split()[0] == f"spec:cell:{cell}" for l in pending), \
+            f"{cell} is neither in signoff/bx336.toml nor listed in signoff/pending"
+        return
     assert got.strip() == legal
 
 
