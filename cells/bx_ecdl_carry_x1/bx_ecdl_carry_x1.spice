@@ -1,9 +1,9 @@
 * bx_ecdl_carry_x1: N-core ECDL carry cell for the carry-completion-sensing adder
 * (bx336 library, schematic written by hand; Self-Timed Arithmetic Structures in CMOS
-* Differential Logic, chapter 3, figure 3.1(a); §4.2; §6.3.2, figure 6.3).
+* Differential Logic, chapter 3, figure 3.1(a); sections 4.2, 6.3.2, figure 6.3).
 * CO = maj(A, B, CI) once enabled. The enable network powers the latch when START_N is low and
 * either the operands agree (A = B = 0 or A = B = 1) or the carry-in is done (DI_N low).
-* Tree from the truth-table method of §7.2.2: cells/bx_ecdl_carry_x1/tree.md, device for device.
+* Tree from the truth-table method of section 7.2.2: cells/bx_ecdl_carry_x1/tree.md, device for device.
 * Sizes and reasons: cells/bx_ecdl_carry_x1/notes.md.
 .subckt bx_ecdl_carry_x1 A A_N B B_N CI CI_N DI_N START_N CO CO_N DONE_N VDD VSS
 * enable network: START_N (at VDD) in series with [A, B] | [A_N, B_N] | [DI_N]; three in series at most

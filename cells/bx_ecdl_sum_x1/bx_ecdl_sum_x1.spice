@@ -1,8 +1,8 @@
 * bx_ecdl_sum_x1: N-core ECDL sum cell, S = A xor B xor CI once enabled
 * (bx336 library, schematic written by hand; Self-Timed Arithmetic Structures in CMOS
-* Differential Logic, chapter 3, figure 3.1(a); §4.2; §6.3.1, figure 6.1(b)).
+* Differential Logic, chapter 3, figure 3.1(a); sections 4.2, 6.3.1, figure 6.1(b)).
 * EN_N is the carry-in's DONE_N in the adder (bit 0: START_N).
-* Tree from the truth-table method of §7.2.2: cells/bx_ecdl_sum_x1/tree.md, device for device.
+* Tree from the truth-table method of section 7.2.2: cells/bx_ecdl_sum_x1/tree.md, device for device.
 * Sizes and reasons: cells/bx_ecdl_sum_x1/notes.md.
 .subckt bx_ecdl_sum_x1 A A_N B B_N CI CI_N EN_N S S_N DONE_N VDD VSS
 * enable device
