@@ -136,23 +136,14 @@ def two_edge_drive(cell, pin, state, slew_ns, hold_ns):
 def edge_measures(deck, k, pin, out, times, rise_edge_of_out):
     """Delay, transition, supply and input charge and the end level of
     both edges (j = 1 pin rises, j = 2 pin falls) of copy k."""
-    v = deck.vdd
     t1, t2, tend = times
     names = {}
     for j, (t0, t9) in ((1, (t1, t2)), (2, (t2, tend))):
-        in_dir = "RISE" if j == 1 else "FALL"
         out_rises = (rise_edge_of_out == "rise") == (j == 1)
-        od = "RISE" if out_rises else "FALL"
-        lo, hi = (bc.SLEW_LO, bc.SLEW_HI) if out_rises else (bc.SLEW_HI, bc.SLEW_LO)
-        n_in, n_out = deck.node(k, pin), deck.node(k, out)
         tag = f"k{k}e{j}"
-        deck.measure(f"d_{tag}", f"TRIG v({n_in}) VAL={v / 2:g} TD={t0:.6g}n {in_dir}=1 "
-                                 f"TARG v({n_out}) VAL={v / 2:g} TD={t0:.6g}n {od}=1")
-        deck.measure(f"s_{tag}", f"TRIG v({n_out}) VAL={lo * v:g} TD={t0:.6g}n {od}=1 "
-                                 f"TARG v({n_out}) VAL={hi * v:g} TD={t0:.6g}n {od}=1")
-        deck.measure(f"q_{tag}", f"INTEG i(vdd{k}) FROM={t0:.6g}n TO={t9:.6g}n")
-        deck.measure(f"g_{tag}", f"INTEG i(v{k}_{pin}) FROM={t0:.6g}n TO={t9:.6g}n")
-        deck.measure(f"v_{tag}", f"FIND v({n_out}) AT={t9:.6g}n")
+        sequential.edge_measure(deck, k, pin, out, t0, t9,
+                                {"related_edge": "rise" if j == 1 else "fall",
+                                 "out_edge": "rise" if out_rises else "fall"}, tag)
         names[j] = (tag, "rise" if out_rises else "fall", t9 - t0)
     return names
 

@@ -393,22 +393,12 @@ BENCH_FIGURES = ["delay_rise", "delay_fall", "tran_rise", "tran_fall", "energy_r
 
 
 def composite_cells(text, name, path):
-    """Kit cells instantiated in `.subckt name` of a bench deck, in order."""
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b[^\n]*\n(.*?)^\s*\.ends\b",
-                  text, re.S | re.M | re.I)
-    if not m:
-        raise DatasheetError(f"{path}: no .subckt {name} (the composite is named as its deck)")
-    cells = []
-    for line in m.group(1).splitlines():
-        f = line.split()
-        if not f or f[0].startswith("*"):
-            continue
-        if not f[0].upper().startswith("X") or not f[-1].startswith("sg13g2_"):
-            raise DatasheetError(f"{path}: .subckt {name}: {line.strip()!r} is not a kit cell")
-        cells.append(f[-1])
-    if not cells:
-        raise DatasheetError(f"{path}: .subckt {name} holds no kit cell")
-    return cells
+    """Kit cells instantiated in `.subckt name` of a bench deck, in order (tools/kit_bench.py)."""
+    import kit_bench
+    try:
+        return kit_bench.composite_cells(text, name)
+    except kit_bench.bc.CharError as e:
+        raise DatasheetError(f"{path}: {e}") from None
 
 
 def read_bench(path, deck, corner, cells, slew, load):
