@@ -1,5 +1,5 @@
 * bx_c2_x1: static 2-input Muller C-element with a weak keeper (bx336 library, schematic written
-* by hand; architecture section 4.4). Q follows A and B when they agree and holds otherwise.
+* directly, not from a layout; architecture section 4.4). Q follows A and B when they agree and holds otherwise.
 * x is the inverted state: a PMOS stack pulls it up when A = B = 0, an NMOS stack pulls it down
 * when A = B = 1; a weak inverter from Q keeps it; an inverter drives Q from it.
 * Sizing and the keeper ratio: cells/bx_c2_x1/notes.md.

@@ -1,5 +1,5 @@
 * bx_ecdl_carry_x1: N-core ECDL carry cell for the carry-completion-sensing adder
-* (bx336 library, schematic written by hand; Self-Timed Arithmetic Structures in CMOS
+* (bx336 library, schematic written directly, not from a layout; Self-Timed Arithmetic Structures in CMOS
 * Differential Logic, chapter 3, figure 3.1(a); sections 4.2, 6.3.2, figure 6.3).
 * CO = maj(A, B, CI) once enabled. The enable network powers the latch when START_N is low and
 * either the operands agree (A = B = 0 or A = B = 1) or the carry-in is done (DI_N low).

@@ -1,5 +1,5 @@
 * bx_ecdl_sum_x1: N-core ECDL sum cell, S = A xor B xor CI once enabled
-* (bx336 library, schematic written by hand; Self-Timed Arithmetic Structures in CMOS
+* (bx336 library, schematic written directly, not from a layout; Self-Timed Arithmetic Structures in CMOS
 * Differential Logic, chapter 3, figure 3.1(a); sections 4.2, 6.3.1, figure 6.1(b)).
 * EN_N is the carry-in's DONE_N in the adder (bit 0: START_N).
 * Tree from the truth-table method of section 7.2.2: cells/bx_ecdl_sum_x1/tree.md, device for device.

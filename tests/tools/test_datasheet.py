@@ -83,7 +83,7 @@ def test_kit_value_between_grid_entries_matches_hand_calculation():
     timing = cell.sub("pin", "Y")[0].sub("timing")[0]
     table = datasheet.read_table(lib, timing.sub("cell_rise")[0])
     value, note = datasheet.lookup(table, 0.16, 0.012)
-    # By hand, from sg13g2_inv_1 cell_rise in the kit's typ file:
+    # Worked out here (bilinear interpolation), from sg13g2_inv_1 cell_rise in the kit's typ file:
     #   slew 0.0966: load 0.001 -> 0.0398334, load 0.0234 -> 0.127379
     #   slew 0.174:  load 0.001 -> 0.0494593, load 0.0234 -> 0.16103
     #   tl = (0.012 - 0.001) / (0.0234 - 0.001) = 0.4910714

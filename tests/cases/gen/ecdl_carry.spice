@@ -1,6 +1,6 @@
 * Generator case (DR-6): the carry cell of architecture section 4.2 as planned, so that the
 * widest cell's placement and routing model is sized before the cell is built (build-order
-* step 3 brings the cell itself, its tree.md and its checks). Written by hand from the plan.
+* step 3 brings the cell itself, its tree.md and its checks). Written from the plan.
 * N-core ECDL: PMOS enable network, PMOS and NMOS cross-coupled latch, NMOS presets gated by
 * START_N, differential NMOS trees, DONE_N = NOR(CO, CO_N).
 .subckt bx_ecdl_carry_case A A_N B B_N CI CI_N DI_N START_N CO CO_N DONE_N VDD VSS

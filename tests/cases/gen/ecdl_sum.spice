@@ -1,5 +1,5 @@
 * Generator case (DR-6): the sum cell of architecture section 4.3 as planned (build-order step
-* 3 brings the cell itself). Written by hand from the plan. N-core ECDL with the ten-device
+* 3 brings the cell itself). Written from the plan. N-core ECDL with the ten-device
 * differential XOR3 tree; DONE_N = NOR(S, S_N).
 .subckt bx_ecdl_sum_case A A_N B B_N CI CI_N EN_N S S_N DONE_N VDD VSS
 XPE vp EN_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
