@@ -298,27 +298,24 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
         m.AddLessOrEqual(lhs, 1);
         ++conflicts;
       }
-      for (const auto& n1 : na)
-        for (const auto& n2 : nb) {
+      // One net: A and B apart by less than M1_b need a third shape of theirs across the gap.
+      if (d > 0)
+        for (const auto& n1 : na) {
+          if (std::find(nb.begin(), nb.end(), n1) == nb.end()) continue;
           std::vector<BoolVar> cl;
-          auto o1 = own(A, n1), o2 = own(B, n2);
-          if (o1) cl.push_back(o1->Not());
-          if (o2) cl.push_back(o2->Not());
-          if (n1 != n2) {
-            continue;  // written above
-          } else if (d > 0) {
-            Rect gb = gap_box(A.rect, B.rect);
-            bool fixed_bridge = false;
-            for (const auto& S : shapes) {
-              if (&S == &A || &S == &B || !covers(S.rect, gb)) continue;
-              if (S.fixed_net == n1) { fixed_bridge = true; break; }
-              if (auto o = own(S, n1)) cl.push_back(*o);
-            }
-            if (fixed_bridge) continue;
-            if (cl.empty()) continue;  // two fixed shapes of one net: the placement's own spacing
-            m.AddBoolOr(cl);
-            ++conflicts;
+          if (auto o1 = own(A, n1)) cl.push_back(o1->Not());
+          if (auto o2 = own(B, n1)) cl.push_back(o2->Not());
+          Rect gb = gap_box(A.rect, B.rect);
+          bool fixed_bridge = false;
+          for (const auto& S : shapes) {
+            if (&S == &A || &S == &B || !covers(S.rect, gb)) continue;
+            if (S.fixed_net == n1) { fixed_bridge = true; break; }
+            if (auto o = own(S, n1)) cl.push_back(*o);
           }
+          if (fixed_bridge) continue;
+          if (cl.empty()) continue;  // two fixed shapes of one net: the placement's own spacing
+          m.AddBoolOr(cl);
+          ++conflicts;
         }
     }
   // No objective: the search tries "unused" first on every wire, so the first tree it proves
