@@ -85,7 +85,7 @@ $(SITE_LEF): $(TEMPLATE) $(KIT_RULES) $(BXGEN)
 cells: $(GDS) $(LEF) $(REPORTS) $(SITE_LEF)
 extract: $(EXTRACTED)
 
-# --- CDL from the hand-written netlists (the schematic, never the layout) ----------------
+# --- CDL from the cell netlists (the schematic, never the layout) -------------------------
 $(CDL): tools/cdl.py $(foreach c,$(CELLS),cells/$(c)/$(c).spice cells/$(c)/cell.toml)
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/cdl.py --out $@ $(foreach c,$(CELLS),cells/$(c)/$(c).spice)

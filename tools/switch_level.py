@@ -246,6 +246,26 @@ def channel(dev):
     return {dev["d"], dev["s"]}
 
 
+def reach(devs, starts, skip, stop, bad, what):
+    """Devices of devs reached from the nets starts through their channels, leaving out those in
+    skip and not passing the supply stop; one that reaches the supply bad is an error.
+    Returns the devices found and the nets seen."""
+    found, seen, todo = set(), set(starts), list(starts)
+    while todo:
+        net = todo.pop()
+        for d in devs:
+            if d["name"] in skip or d["name"] in found or net not in channel(d):
+                continue
+            found.add(d["name"])
+            for other in channel(d) - {net}:
+                if other == bad:
+                    raise CheckError(f"{what} {d['name']} reaches {bad}")
+                if other != stop and other not in seen:
+                    seen.add(other)
+                    todo.append(other)
+    return found, seen
+
+
 def find_parts(devices, ports, inputs, precharge, where):
     ns = [d for d in devices.values() if d["type"] == "n"]
     ps = [d for d in devices.values() if d["type"] == "p"]
@@ -280,36 +300,12 @@ def find_parts(devices, ports, inputs, precharge, where):
                              "one expected")
         presets[net] = found[0]
     # enable network: PMOS reached from vp through PMOS channels, stopping at VDD
-    enable, seen, todo = set(), {vp}, [vp]
-    while todo:
-        net = todo.pop()
-        for d in ps:
-            if d["name"] in latch or d["name"] in enable or net not in channel(d):
-                continue
-            enable.add(d["name"])
-            for other in channel(d) - {net}:
-                if other == SUPPLY_LO:
-                    raise CheckError(f"{where}: enable PMOS {d['name']} reaches VSS")
-                if other != SUPPLY_HI and other not in seen:
-                    seen.add(other)
-                    todo.append(other)
+    enable, _ = reach(ps, [vp], latch, SUPPLY_HI, SUPPLY_LO, f"{where}: enable PMOS")
     if not enable:
         raise CheckError(f"{where}: no enable PMOS above {vp}")
     # trees: NMOS reached from Q or Q_N through NMOS channels, not through the supplies
     used = latch | set(presets.values())
-    tree, seen, todo = set(), {q, qn}, [q, qn]
-    while todo:
-        net = todo.pop()
-        for d in ns:
-            if d["name"] in used or d["name"] in tree or net not in channel(d):
-                continue
-            tree.add(d["name"])
-            for other in channel(d) - {net}:
-                if other == SUPPLY_HI:
-                    raise CheckError(f"{where}: tree NMOS {d['name']} reaches VDD")
-                if other != SUPPLY_LO and other not in seen:
-                    seen.add(other)
-                    todo.append(other)
+    tree, seen = reach(ns, [q, qn], used, SUPPLY_LO, SUPPLY_HI, f"{where}: tree NMOS")
     internal = seen - {q, qn}
     for net in internal:
         if net in ports:

@@ -55,7 +55,6 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
   };
   i64 edge_max = 0, brk_max = 0;
   for (int i = 0; i < nf; ++i) { edge_max = std::max(edge_max, edge_of(i)); brk_max = std::max(brk_max, brk_of(i, i)); }
-  const i64 edge = edge_max;
   const i64 site = G(t.site_w);
   const int max_sites = static_cast<int>((nf * brk_max + 2 * edge_max) / site + 2);
   const int lo_sites = std::max(1, min_sites);

@@ -15,7 +15,6 @@ struct Shape {
   Rect rect;
   std::string fixed_net;                       // non-empty: always drawn, for this net
   std::map<std::string, BoolVar> own;          // otherwise: drawn for net n when own[n]
-  int edge = -1;                               // grid edge it stands for, if any
 };
 }  // namespace
 
@@ -98,22 +97,22 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   for (size_t k = 0; k < c.terminals.size(); ++k) {
     const auto& T = c.terminals[k];
     if (T.kind != Terminal::GatePad) {
-      shapes.push_back({T.m1, T.net, {}, -1});
+      shapes.push_back({T.m1, T.net, {}});
       continue;
     }
-    for (const auto& pr : T.poly) polys.push_back({pr, T.net, {}, -1});
+    for (const auto& pr : T.poly) polys.push_back({pr, T.net, {}});
     std::vector<BoolVar> one;
     for (size_t o = 0; o < T.pads.size(); ++o) {
       const auto& po = T.pads[o];
       int v = node_at(T.x + po.dx, t.gate_track);
       if (v < 0) continue;  // off the usable grid (too near the cell's side)
       PadLit pl{static_cast<int>(k), o, m.NewBoolVar(), v, {}};
-      shapes.push_back({po.core, "", {{T.net, pl.v}}, -1});
-      polys.push_back({po.poly, "", {{T.net, pl.v}}, -1});
+      shapes.push_back({po.core, "", {{T.net, pl.v}}});
+      polys.push_back({po.poly, "", {{T.net, pl.v}}});
       for (const auto& ec : po.endcaps) {
         BoolVar e = m.NewBoolVar();
         m.AddImplication(e, pl.v);
-        shapes.push_back({ec, "", {{T.net, e}}, -1});
+        shapes.push_back({ec, "", {{T.net, e}}});
         pl.caps.push_back(e);
       }
       m.AddBoolOr(pl.caps).OnlyEnforceIf(pl.v);
@@ -162,8 +161,7 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
       use[e][n] = m.NewBoolVar();
     }
     if (use[e].empty()) continue;
-    Shape s{E.rect, "", use[e], static_cast<int>(e)};
-    shapes.push_back(s);
+    shapes.push_back({E.rect, "", use[e]});
     std::vector<BoolVar> us;
     for (auto& [n, v] : use[e]) us.push_back(v);
     m.AddAtMostOne(us);
@@ -186,8 +184,7 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
         BoolVar a = m.NewBoolVar();
         accs.push_back({n, v, a});
         acc_by_x[n][xs[i]].push_back(a);
-        Shape s{pr, "", {{n, a}}, -1};
-        shapes.push_back(s);
+        shapes.push_back({pr, "", {{n, a}}});
       }
     // At least two access points on distinct Metal2 tracks.
     LinearExpr distinct;
@@ -270,7 +267,6 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
     else for (auto& [n, _] : s.own) v.push_back(n);
     return v;
   };
-  long long conflicts = 0;
   for (size_t i = 0; i < shapes.size(); ++i)
     for (size_t j = i + 1; j < shapes.size(); ++j) {
       const Shape &A = shapes[i], &B = shapes[j];
@@ -296,7 +292,6 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
         if (o2) lhs -= *o2;
         else if (B.fixed_net == n1) lhs -= 1;
         m.AddLessOrEqual(lhs, 1);
-        ++conflicts;
       }
       // One net: A and B apart by less than M1_b need a third shape of theirs across the gap.
       if (d > 0)
@@ -315,7 +310,6 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
           if (fixed_bridge) continue;
           if (cl.empty()) continue;  // two fixed shapes of one net: the placement's own spacing
           m.AddBoolOr(cl);
-          ++conflicts;
         }
     }
   // No objective: the search tries "unused" first on every wire, so the first tree it proves
@@ -387,7 +381,6 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
     std::sort(pts.begin(), pts.end());
     c.label_at[n] = pts.front();
   }
-  (void)conflicts;
   return res;
 }
 }  // namespace bx

@@ -78,15 +78,14 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
   c.name = n.name;
   c.width = p.width;
   const i64 g = r.nm("grid");
-
   const i64 a = r.nm("Cnt_a"), enc = r.nm("Cnt_c"), b = r.nm("Cnt_b"), c1 = r.nm("M1_c1");
   const i64 gy = t.track_y(t.gate_track);
   const i64 hw = t.rail_w / 2;
   // Contacts stay far enough from the rails that a strip of any net clears them by M1_b.
   const i64 cont_lo = hw + r.nm("M1_b") + c1, cont_hi = t.height - hw - r.nm("M1_b") - c1;
-  // Activ stands against its rail: sources reach the rail directly, and the tracks beside the
-  // gap stay free of diffusion columns where the fingers are narrower than the row.
-  // (as near as a contact that clears the rail by M1_b allows, where the row has room).
+  // Activ stands against its rail, as near as a contact that clears the rail by M1_b allows:
+  // sources reach the rail directly, and the tracks beside the gap stay free of diffusion
+  // columns where the fingers are narrower than the row.
   const i64 n_bot = std::max(t.n_act_bot, cont_lo - enc), p_top = std::min(t.p_act_top, cont_hi + enc);
   auto act_y = [&](const Finger& f) {
     i64 nb = std::min(n_bot, t.n_act_top - f.w), pt = std::max(p_top, t.p_act_bot + f.w);
@@ -174,7 +173,6 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
       tp.pads.push_back(po);
     }
     c.terminals.push_back(tp);
-    c.gate_columns.push_back(x);
   }
   frame_shapes(c, t, r, true);
   return c;

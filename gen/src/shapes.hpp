@@ -33,7 +33,7 @@ struct CellLayout {
   std::map<std::string, std::vector<Rect>> net_m1;       // Metal1 per net (pins and OBS)
   std::map<std::string, std::pair<i64, i64>> label_at;   // label point per port net
   std::vector<Terminal> terminals;
-  std::vector<i64> sd_columns, gate_columns;
+  std::vector<i64> sd_columns;
   // Figures for the report and LEF.
   std::map<std::string, double> gate_area_um2;            // per gate net
   std::map<std::string, double> diff_area_um2;            // per drain/source net

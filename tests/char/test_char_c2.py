@@ -4,8 +4,6 @@ A->Q figures of char/characterise.py against a second simulation, tests/cases/bx
 Tolerances: delay 2 %, transition 3 %, far inside a factor of two and inside the rise/fall gap
 (0.20 against 0.30 ns at the middle entry)."""
 
-import json
-import os
 import shutil
 import subprocess
 import sys
@@ -17,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "tools"))
 import bxchar as bc  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import charcase as cc  # noqa: E402
 import check_specify as cs  # noqa: E402
 import datasheet as ds  # noqa: E402
 import sequential as sq  # noqa: E402
@@ -100,26 +100,14 @@ class Arcs(unittest.TestCase):
             sq.check_holds({"h_k0c0": 0.03}, 1.2, holds, "t")      # 2.5 % of vdd
 
 
-FAKES = {
-    "garbled": "sed -n 's/^\\.meas tran \\([a-z0-9_]*\\) .*/\\1 = 1.2.3e-9/p' \"$2\"\n",
-    "silent": "true\n",
-}
+FAKES = cc.FAKES
 
 
 class Fails(unittest.TestCase):
     """characterise.py on the C-element with a stand-in for ngspice: exit 1, no JSON."""
 
     def run_with(self, script):
-        with tempfile.TemporaryDirectory() as tmp:
-            fake = Path(tmp) / "ngspice"
-            fake.write_text("#!/bin/sh\n" + script)
-            fake.chmod(0o755)
-            out = Path(tmp) / "char" / CELL / f"{CORNER}.json"
-            p = subprocess.run(
-                [sys.executable, str(ROOT / "char/characterise.py"), CELL, "--corner", CORNER,
-                 "--netlist", str(NETLIST), "--out", str(out), "--jobs", "2",
-                 "--ngspice", str(fake)], capture_output=True, text=True)
-            return p.returncode, p.stderr, out.exists()
+        return cc.with_fake_ngspice(script, CELL, NETLIST, CORNER)
 
     def test_garbled(self):
         rc, err, wrote = self.run_with(FAKES["garbled"])
@@ -136,29 +124,12 @@ class CElement(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.tmp = Path(tempfile.mkdtemp(prefix="bxchar_c2_"))
-        out = cls.tmp / "char" / CELL / f"{CORNER}.json"
-        p = subprocess.run(
-            [sys.executable, str(ROOT / "char/characterise.py"), CELL, "--corner", CORNER,
-             "--netlist", str(NETLIST), "--out", str(out)], capture_output=True, text=True)
-        if p.returncode != 0:
-            raise RuntimeError(f"characterise failed: {p.stderr}")
-        cls.char = json.loads(out.read_text())
-
+        cls.char = cc.characterise_json(CELL, NETLIST, CORNER, cls.tmp)
         c = bc.CORNERS[CORNER]
-        run = cls.tmp / "check"
-        run.mkdir()
-        shutil.copy(ROOT / "tests/cases/bx_c2_x1_check.sp", run)
-        shutil.copy(NETLIST, run / f"{CELL}.spice")
-        (run / "corner.sp").write_text("\n".join(bc.model_lines(CORNER)) + "\n")
-        (run / "params.sp").write_text(
-            f".param vdd={c['vdd']} slew={bc.SLEWS_NS[I]}n cl={bc.LOADS_PF[J]}p\n")
-        shutil.copy(bc.kit_root() / "libs.tech/ngspice/.spiceinit", run)
-        p = subprocess.run(["ngspice", "-b", "bx_c2_x1_check.sp"], cwd=run, text=True,
-                           capture_output=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-        if p.returncode != 0:
-            raise RuntimeError(f"check bench: ngspice exited {p.returncode}: {p.stderr}")
-        cls.check = bc.parse_measures(p.stdout, ["tpd_r", "tpd_f", "tr_r", "tf_f",
-                                                 "q1_start", "q2_start"])
+        cls.check = cc.check_bench(
+            cls.tmp / "check", "bx_c2_x1_check.sp", CELL, NETLIST, CORNER,
+            f"vdd={c['vdd']} slew={bc.SLEWS_NS[I]}n cl={bc.LOADS_PF[J]}p",
+            ["tpd_r", "tpd_f", "tr_r", "tf_f", "q1_start", "q2_start"])
         cls.vdd = c["vdd"]
 
         lef = cls.tmp / "lef"

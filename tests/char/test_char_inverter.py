@@ -3,8 +3,6 @@ tests/cases/bx_inv_x1_check.sp, whose stimuli differ (see its header); and the v
 written from them (the Verilog delays are the Liberty's middle entries; same input, same file).
 Tolerances are far inside a factor of two and inside the gap between rise and fall."""
 
-import json
-import os
 import re
 import shutil
 import subprocess
@@ -16,6 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "char"))
 import bxchar as bc  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import charcase as cc  # noqa: E402
 
 CORNER = "typ_1p20V_25C"
 I = J = bc.MID  # the grid point compared: slew 0.16 ns, load 0.012 pF
@@ -26,30 +26,13 @@ class Inverter(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.tmp = Path(tempfile.mkdtemp(prefix="bxchar_"))
-        out = cls.tmp / "char" / "bx_inv_x1" / f"{CORNER}.json"
-        p = subprocess.run(
-            [sys.executable, str(ROOT / "char/characterise.py"), "bx_inv_x1", "--corner", CORNER,
-             "--netlist", str(ROOT / "tests/cases/bx_inv_x1.spice"), "--out", str(out)],
-            capture_output=True, text=True)
-        if p.returncode != 0:
-            raise RuntimeError(f"characterise failed: {p.stderr}")
-        cls.char = json.loads(out.read_text())
-
+        netlist = ROOT / "tests/cases/bx_inv_x1.spice"
+        cls.char = cc.characterise_json("bx_inv_x1", netlist, CORNER, cls.tmp)
         c = bc.CORNERS[CORNER]
-        run = cls.tmp / "check"
-        run.mkdir()
-        shutil.copy(ROOT / "tests/cases/bx_inv_x1_check.sp", run)
-        shutil.copy(ROOT / "tests/cases/bx_inv_x1.spice", run)
-        (run / "corner.sp").write_text("\n".join(bc.model_lines(CORNER)) + "\n")
-        (run / "params.sp").write_text(
-            f".param vdd={c['vdd']} slew={bc.SLEWS_NS[I]}n cl={bc.LOADS_PF[J]}p iin={IIN}\n")
-        shutil.copy(bc.kit_root() / "libs.tech/ngspice/.spiceinit", run)
-        p = subprocess.run(["ngspice", "-b", "bx_inv_x1_check.sp"], cwd=run, text=True,
-                           capture_output=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-        if p.returncode != 0:
-            raise RuntimeError(f"check bench: ngspice exited {p.returncode}: {p.stderr}")
-        names = ["tpd_r", "tpd_f", "tr_r", "tf_f", "e_rise", "e_fall", "cin", "pleak"]
-        cls.check = bc.parse_measures(p.stdout, names)
+        cls.check = cc.check_bench(
+            cls.tmp / "check", "bx_inv_x1_check.sp", "bx_inv_x1", netlist, CORNER,
+            f"vdd={c['vdd']} slew={bc.SLEWS_NS[I]}n cl={bc.LOADS_PF[J]}p iin={IIN}",
+            ["tpd_r", "tpd_f", "tr_r", "tf_f", "e_rise", "e_fall", "cin", "pleak"])
         cls.vdd = c["vdd"]
 
     @classmethod

@@ -1,14 +1,14 @@
 """A missing or garbled ngspice output makes the measurement fail, never a zero."""
 
-import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "char"))
 import bxchar as bc  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import charcase as cc  # noqa: E402
 
 GOOD = """
 d_k0e1              =  1.823650e-11 targ=  1.349030e-10 trig=  1.166665e-10
@@ -49,32 +49,15 @@ class ParseMeasures(unittest.TestCase):
             bc.parse_measures(GOOD + GOOD, ["d_k0e1"])
 
 
-FAKES = {
-    # prints every measure it is asked for, but with a garbled number
-    "garbled": "sed -n 's/^\\.meas tran \\([a-z0-9_]*\\) .*/\\1 = 1.2.3e-9/p' \"$2\"\n",
-    # prints nothing and succeeds
-    "silent": "true\n",
-    # crashes
-    "crash": "echo 'Segmentation fault' >&2; exit 139\n",
-}
+FAKES = cc.FAKES
 
 
 class CharacteriseFails(unittest.TestCase):
     """The whole tool, run with a stand-in for ngspice: exit 1, a message, no JSON."""
 
     def run_with(self, script):
-        with tempfile.TemporaryDirectory() as tmp:
-            fake = Path(tmp) / "ngspice"
-            fake.write_text("#!/bin/sh\n" + script)
-            fake.chmod(0o755)
-            out = Path(tmp) / "char" / "bx_inv_x1" / "typ_1p20V_25C.json"
-            p = subprocess.run(
-                [sys.executable, str(ROOT / "char/characterise.py"), "bx_inv_x1",
-                 "--corner", "typ_1p20V_25C",
-                 "--netlist", str(ROOT / "tests/cases/bx_inv_x1.spice"),
-                 "--out", str(out), "--jobs", "2", "--ngspice", str(fake)],
-                capture_output=True, text=True)
-            return p.returncode, p.stderr, out.exists()
+        return cc.with_fake_ngspice(script, "bx_inv_x1", ROOT / "tests/cases/bx_inv_x1.spice",
+                                    "typ_1p20V_25C")
 
     def test_garbled(self):
         rc, err, wrote = self.run_with(FAKES["garbled"])
