@@ -39,6 +39,23 @@ std::vector<Rect> merge(const std::vector<Rect>& in) {
   return res;
 }
 
+std::vector<Rect> close_gaps(const std::vector<Rect>& in, i64 width) {
+  using R = gtl::rectangle_data<long long>;
+  gtl::polygon_90_set_data<long long> ps;
+  for (const auto& r : in)
+    if (r.x1 > r.x0 && r.y1 > r.y0) ps.insert(R(r.x0, r.y0, r.x1, r.y1));
+  // a gap of exactly `width` stays open
+  const long long h = (width - 1) / 2;
+  ps.bloat(h, h, h, h);
+  ps.shrink(h, h, h, h);
+  std::vector<R> out;
+  ps.get_rectangles(out);
+  std::vector<Rect> res;
+  for (const auto& r : out) res.push_back({gtl::xl(r), gtl::yl(r), gtl::xh(r), gtl::yh(r)});
+  std::sort(res.begin(), res.end());
+  return res;
+}
+
 long double area(const std::vector<Rect>& in) {
   long double a = 0;
   for (const auto& r : merge(in)) a += static_cast<long double>(r.w()) * r.h();

@@ -24,6 +24,9 @@ Rect gap_box(const Rect& a, const Rect& b);
 bool covers(const Rect& outer, const Rect& inner);
 // Merge to non-overlapping rectangles, sorted, deterministic.
 std::vector<Rect> merge(const std::vector<Rect>& in);
+// Gaps and notches narrower than `width` between the rectangles filled (a closing by width/2):
+// merged, sorted, deterministic. Shapes are otherwise unchanged.
+std::vector<Rect> close_gaps(const std::vector<Rect>& in, i64 width);
 // Area of the union in nm^2.
 long double area(const std::vector<Rect>& in);
 }  // namespace bx

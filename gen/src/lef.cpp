@@ -71,9 +71,24 @@ void write_lef(const CellLayout& c, const Netlist& n, const Template& t, const L
   std::vector<Rect> obs;
   for (const auto& [net, rs] : c.net_m1)
     if (!n.is_port(net)) obs.insert(obs.end(), rs.begin(), rs.end());
-  if (!obs.empty()) {
-    o << "  OBS\n    LAYER Metal1 ;\n";
-    rects(o, obs, "      ");
+  // in-cell Via1 and Metal2 are taken from the block router, whatever their net
+  std::vector<Rect> via1, m2;
+  for (const auto& [net, rs] : c.net_via1) via1.insert(via1.end(), rs.begin(), rs.end());
+  for (const auto& [net, rs] : c.net_m2) m2.insert(m2.end(), rs.begin(), rs.end());
+  if (!obs.empty() || !via1.empty() || !m2.empty()) {
+    o << "  OBS\n";
+    if (!obs.empty()) {
+      o << "    LAYER Metal1 ;\n";
+      rects(o, obs, "      ");
+    }
+    if (!via1.empty()) {
+      o << "    LAYER Via1 ;\n";
+      rects(o, via1, "      ");
+    }
+    if (!m2.empty()) {
+      o << "    LAYER Metal2 ;\n";
+      rects(o, m2, "      ");
+    }
     o << "  END\n";
   }
   o << "END " << c.name << "\n\nEND LIBRARY\n";

@@ -1,6 +1,7 @@
 // bxgen: draws one bx336 cell from its netlist and the template (architecture section 5).
 //   bxgen --template template/bx336.toml --cell cells/bx_inv_x1/bx_inv_x1.spice \
 //         --gds build/gds/bx_inv_x1.gds --lef build/lef/bx_inv_x1.lef --report build/gen/bx_inv_x1.json
+#include <chrono>
 #include <cstdio>
 #include <filesystem>
 #include <cstdlib>
@@ -16,7 +17,7 @@
 namespace {
 void usage() {
   std::cerr << "usage: bxgen --template T --cell NETLIST --gds OUT.gds --lef OUT.lef [--site-lef SITE.lef]\n"
-               "             [--report OUT.json] [--primitive tap] [--place-only] [--kit ihp-sg13g2] [--pdk-root DIR]\n"
+               "             [--report OUT.json] [--primitive tap] [--place-only] --kit KIT [--pdk-root DIR]\n"
                "             [--place-dtime N] [--route-dtime N] [--conflicts N] [--seed N]\n";
 }
 }  // namespace
@@ -51,6 +52,10 @@ int main(int argc, char** argv) {
     usage();
     return 2;
   }
+  if (o.kit.empty()) {
+    std::cerr << "bxgen: no kit given (--kit, the Makefile's PDK); nothing written\n";
+    return 1;
+  }
   try {
     bx::Rules r = bx::Rules::load(o.pdk_root, o.kit);
     bx::Template t = bx::read_template(o.template_path);
@@ -60,7 +65,9 @@ int main(int argc, char** argv) {
       return 0;
     }
     bx::Netlist n = bx::read_netlist(o.cell_path);
+    auto start = std::chrono::steady_clock::now();
     bx::GenResult g = bx::generate(o, r, t, n);
+    g.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     if (o.place_only) {
       // Only the report: the placement's proof and model size (design review DR-6).
       if (o.report.empty()) throw bx::Error("--place-only needs --report");

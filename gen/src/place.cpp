@@ -1,11 +1,15 @@
 #include "place.hpp"
+#include "shapes.hpp"
 #include <algorithm>
-#include <map>
+#include <cstdlib>
 #include <functional>
+#include <map>
 #include <set>
+#include <tuple>
 
 namespace bx {
 using namespace operations_research::sat;
+using operations_research::Domain;
 
 std::vector<Finger> fingers_of(const Netlist& n) {
   std::vector<Finger> out;
@@ -25,10 +29,65 @@ std::vector<Finger> fingers_of(const Netlist& n) {
   return out;
 }
 
-int cut_capacity(const Template& t) { return static_cast<int>(t.m1_tracks.size()) - 1; }
 
-Placement place(const Netlist& n, const Template& t, const Rules& r, const SolverLimits& lim, int min_sites,
-                const std::vector<Placement>& exclude) {
+int crossing_demand(const Netlist& n) {
+  std::map<std::string, int> rows;
+  for (const auto& d : n.devices)
+    for (const auto* net : {&d.d, &d.s})
+      if (!n.is_supply(*net)) rows[*net] |= d.pmos ? 2 : 1;
+  int k = 0;
+  for (const auto& [net, m] : rows) k += m == 3;
+  return k;
+}
+
+std::vector<int> lanes_of(const Placement& p, const Template& t, const Rules& r) {
+  std::vector<int> out;
+  const i64 clear = lane_clearance(r);
+  for (int k = 0; t.m2_x0 + k * t.m2_pitch < p.width; ++k) {
+    i64 x = t.m2_x0 + k * t.m2_pitch;
+    bool free = true;
+    for (const auto& f : p.fingers) free = free && std::llabs(f.x - x) >= clear;
+    if (free) out.push_back(k);
+  }
+  return out;
+}
+
+namespace {
+i64 floor_div(i64 a, i64 b) { return a / b - (a % b != 0 && (a < 0) != (b < 0)); }
+i64 ceil_div(i64 a, i64 b) { return -floor_div(-a, b); }
+
+// Fewest chains a row of these fingers can form: each chain is a trail in the multigraph whose
+// vertices are the diffusion nets and whose edges are the fingers of one width, and a connected
+// component with k odd vertices needs max(1, k/2) trails.
+int fewest_chains(const std::vector<Finger>& row) {
+  std::map<i64, std::vector<const Finger*>> by_width;
+  for (const auto& f : row) by_width[f.w].push_back(&f);
+  int chains = 0;
+  for (auto& [w, fs] : by_width) {
+    std::map<std::string, std::string> parent;
+    std::function<std::string(const std::string&)> find = [&](const std::string& a) {
+      if (!parent.count(a)) parent[a] = a;
+      return parent[a] == a ? a : parent[a] = find(parent[a]);
+    };
+    std::map<std::string, int> degree;
+    for (const auto* f : fs) {
+      degree[f->s]++;
+      degree[f->d]++;
+      parent[find(f->s)] = find(f->d);
+    }
+    std::map<std::string, int> odd;
+    std::set<std::string> components;
+    for (auto& [net, k] : degree) {
+      components.insert(find(net));
+      if (k % 2) odd[find(net)]++;
+    }
+    for (const auto& c : components) chains += std::max(1, odd.count(c) ? odd[c] / 2 : 0);
+  }
+  return chains;
+}
+}  // namespace
+
+Placement place(const Netlist& n, const Template& t, const Rules& r, const SolverLimits& lim, const PlaceRequest& req) {
   const i64 g = r.nm("grid");
   auto G = [g](i64 v) { return v / g; };
   const auto F = fingers_of(n);
@@ -40,25 +99,61 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     if (f.w < r.nm("Act_a")) throw Error("place: finger " + f.name + " narrower than Act_a");
     if (f.l < r.nm(f.pmos ? "Gat_a2" : "Gat_a1")) throw Error("place: finger " + f.name + " shorter than the kit's least gate length");
   }
+  if (req.fixed) {
+    if (req.fixed->size() != F.size())
+      throw Error("place: the fixed placement holds " + std::to_string(req.fixed->size()) + " fingers, the netlist " + std::to_string(nf));
+    for (int i = 0; i < nf; ++i) {
+      const auto& f = (*req.fixed)[i];
+      if (f.f.name != F[i].name) throw Error("place: fixed finger " + std::to_string(i) + " is " + f.f.name + ", not " + F[i].name);
+      if (f.x % g) throw Error("place: fixed finger " + f.f.name + " is off the grid");
+    }
+  }
+  for (const auto& c : req.cuts)
+    if (c.lo < 0 || c.hi < c.lo || c.lanes < 0)
+      throw Error("place: lane cut " + std::to_string(c.lo) + ".." + std::to_string(c.hi) + " is malformed");
+
   // Distances between gate centres depend on the two gate lengths (the named pitches of
   // rules.hpp are the minimum-length case): sharing a contacted column, across a diffusion
   // break, and between GatPoly columns of a PMOS and an NMOS gate.
-  auto pitch_of = [&](int i, int j) { return G(gate_to_contact(r, F[i].l) + gate_to_contact(r, F[j].l)); };
+  auto half_of = [&](int i) { return G(gate_to_contact(r, F[i].l)); };
+  auto pitch_of = [&](int i, int j) { return half_of(i) + half_of(j); };
   auto brk_of = [&](int i, int j) { return G(gate_to_diff_edge(r, F[i].l) + r.nm("Act_b") + gate_to_diff_edge(r, F[j].l)); };
   auto col_half = [&](int i) { return std::max(gate_pad(r), F[i].l) / 2; };
-  auto padp_of = [&](int i, int j) { return G(col_half(i) + col_half(j) + gate_space(r)); };  // GatPoly pads clear Gat_b
-  const i64 padm = G(gate_contact_m1_pitch(r));   // their Metal1 clears M1_b
+  const i64 padm = G(gate_contact_m1_pitch(r));  // Metal1 over two gate contacts clears M1_b
+  auto apart_of = [&](int i, int j) { return std::max(G(col_half(i) + col_half(j) + gate_space(r)), padm); };
   // Gate centre to the cell's side: Activ keeps Act_b/2 from it, and PMOS Activ pSD_c (pSD
   // stops at the side).
   auto edge_of = [&](int i) {
     return G(gate_to_diff_edge(r, F[i].l) + (F[i].pmos ? std::max(r.nm("Act_b") / 2, r.nm("pSD_c")) : r.nm("Act_b") / 2));
   };
-  i64 edge_max = 0, brk_max = 0;
-  for (int i = 0; i < nf; ++i) { edge_max = std::max(edge_max, edge_of(i)); brk_max = std::max(brk_max, brk_of(i, i)); }
   const i64 site = G(t.site_w);
-  const int max_sites = static_cast<int>((nf * brk_max + 2 * edge_max) / site + 2);
-  const int lo_sites = std::max(1, min_sites);
-  if (lo_sites > max_sites) throw Error("place: asked for more sites than the model allows");
+
+  // gate nets and columns
+  std::map<std::string, std::pair<int, int>> gate_count;  // PMOS, NMOS fingers of each gate net
+  for (const auto& f : F) (f.pmos ? gate_count[f.g].first : gate_count[f.g].second)++;
+  int columns = nf;
+  for (const auto& [net, c] : gate_count) columns -= std::min(c.first, c.second);
+  const int demand = crossing_demand(n);
+
+  // Width ceiling: any legal order stays legal with its columns a diffusion break apart, a
+  // site added on the right adds a lane, and a shift by hi + 1 sites frees a cut's lines.
+  i64 edge_max = 0, step = 0;
+  for (int i = 0; i < nf; ++i) {
+    edge_max = std::max(edge_max, edge_of(i));
+    for (int j = 0; j < nf; ++j) step = std::max(step, F[i].pmos == F[j].pmos ? brk_of(i, j) : apart_of(i, j));
+  }
+  int max_sites = static_cast<int>(ceil_div((columns - 1) * step + 2 * edge_max, site)) + demand;
+  max_sites = std::max(max_sites, req.min_sites);
+  int shift = 0;
+  for (const auto& c : req.cuts) shift = std::max(shift, c.hi + 1);
+  max_sites += shift;
+  const int lo_sites = std::max(1, req.min_sites);
+  // width of a fixed placement
+  int held = lo_sites;
+  if (req.fixed)
+    for (int i = 0; i < nf; ++i)
+      held = std::max(held, static_cast<int>(ceil_div((*req.fixed)[i].x / g + edge_of(i), site)));
+  max_sites = std::max(max_sites, held);
 
   CpModelBuilder m;
   IntVar sites = m.NewIntVar({lo_sites, max_sites});
@@ -88,153 +183,308 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     if (!any) m.FixVariable(sh, false);
     return sh;
   };
-  // P/N gate alignment: fingers that share a gate net are paired into one column as far as
-  // their counts allow (a matching), so the gate needs one GatPoly column and one contact.
+  // P/N gate alignment: fingers that share a gate net may pair into one column (a matching),
+  // so that the gate needs one GatPoly column and one contact.
   std::map<std::string, std::vector<BoolVar>> align;
-  std::map<int, std::vector<BoolVar>> align_p;
+  std::vector<std::vector<BoolVar>> partners(nf);
+  // order[{i, j}], i < j: finger i stands left of j, unless aligned[{i, j}]
+  std::map<std::pair<int, int>, BoolVar> order, aligned;
+  std::map<std::pair<int, int>, BoolVar> share;  // share[{i, j}]: i abuts j on its right
   std::vector<LinearExpr> shared(2);  // diffusion columns shared in each row
   for (int i = 0; i < nf; ++i)
     for (int j = i + 1; j < nf; ++j) {
       if (F[i].pmos == F[j].pmos) {
-        BoolVar before = m.NewBoolVar();
-        BoolVar sij = share_var(i, j), sji = share_var(j, i);
-        shared[F[i].pmos ? 1 : 0] += sij;
-        shared[F[i].pmos ? 1 : 0] += sji;
-        m.AddImplication(sij, before);
-        m.AddImplication(sji, before.Not());
-        m.AddEquality(x[j] - x[i], pitch_of(i, j)).OnlyEnforceIf({before, sij});
-        m.AddGreaterOrEqual(x[j] - x[i], brk_of(i, j)).OnlyEnforceIf({before, sij.Not()});
-        m.AddEquality(x[i] - x[j], pitch_of(i, j)).OnlyEnforceIf({before.Not(), sji});
-        m.AddGreaterOrEqual(x[i] - x[j], brk_of(i, j)).OnlyEnforceIf({before.Not(), sji.Not()});
+        BoolVar b = order[{i, j}] = m.NewBoolVar();
+        BoolVar sij = share[{i, j}] = share_var(i, j), sji = share[{j, i}] = share_var(j, i);
+        shared[F[i].pmos] += sij;
+        shared[F[i].pmos] += sji;
+        m.AddImplication(sij, b);
+        m.AddImplication(sji, b.Not());
+        m.AddEquality(x[j] - x[i], pitch_of(i, j)).OnlyEnforceIf({b, sij});
+        m.AddGreaterOrEqual(x[j] - x[i], brk_of(i, j)).OnlyEnforceIf({b, sij.Not()});
+        m.AddEquality(x[i] - x[j], pitch_of(i, j)).OnlyEnforceIf({b.Not(), sji});
+        m.AddGreaterOrEqual(x[i] - x[j], brk_of(i, j)).OnlyEnforceIf({b.Not(), sji.Not()});
       } else {
         // A PMOS and an NMOS gate share a column only if they share a gate net; otherwise
         // their GatPoly pads in the gap clear Gat_b and the Metal1 over their contacts M1_b.
-        BoolVar side = m.NewBoolVar();
+        BoolVar side = order[{i, j}] = m.NewBoolVar();
         std::vector<BoolVar> apart;
         if (F[i].g == F[j].g) {
-          BoolVar al = m.NewBoolVar();
+          BoolVar al = aligned[{i, j}] = m.NewBoolVar();
           align[F[i].g].push_back(al);
-          align_p[i].push_back(al);
-          align_p[j].push_back(al);
+          partners[i].push_back(al);
+          partners[j].push_back(al);
           m.AddEquality(x[i], x[j]).OnlyEnforceIf(al);
           apart.push_back(al.Not());
         }
-        std::vector<BoolVar> right = apart, left = apart;
-        right.push_back(side);
-        left.push_back(side.Not());
-        m.AddGreaterOrEqual(x[j] - x[i], padp_of(i, j)).OnlyEnforceIf(right);
-        m.AddGreaterOrEqual(x[i] - x[j], padp_of(i, j)).OnlyEnforceIf(left);
-        m.AddGreaterOrEqual(x[j] - x[i], padm).OnlyEnforceIf(right);
-        m.AddGreaterOrEqual(x[i] - x[j], padm).OnlyEnforceIf(left);
+        std::vector<BoolVar> on_right = apart, on_left = apart;
+        on_right.push_back(side);
+        on_left.push_back(side.Not());
+        m.AddGreaterOrEqual(x[j] - x[i], apart_of(i, j)).OnlyEnforceIf(on_right);
+        m.AddGreaterOrEqual(x[i] - x[j], apart_of(i, j)).OnlyEnforceIf(on_left);
       }
     }
-  for (auto& [i, v] : align_p) m.AddAtMostOne(v);
-  for (auto& [gnet, v] : align) {
-    int np = 0, nn = 0;
-    for (const auto& f : F) if (f.g == gnet) (f.pmos ? np : nn)++;
-    m.AddEquality(LinearExpr::Sum(v), std::min(np, nn));
+  for (auto& v : partners)
+    if (!v.empty()) m.AddAtMostOne(v);
+  // Aligning a PMOS and an NMOS gate of one net saves a column and a contact, but takes the
+  // column's tracks in both rows; the width objective chooses, and the counted bound below
+  // refuses columns too full to cross.
+  for (auto& [net, v] : align) m.AddLessOrEqual(LinearExpr::Sum(v), std::min(gate_count[net].first, gate_count[net].second));
+  // redundant abutment clauses
+  std::vector<std::vector<BoolVar>> abuts(nf);
+  for (int i = 0; i < nf; ++i) {
+    std::vector<BoolVar> to_right, to_left;
+    for (int j = 0; j < nf; ++j)
+      if (j != i && F[j].pmos == F[i].pmos) {
+        to_right.push_back(share.at({i, j}));
+        to_left.push_back(share.at({j, i}));
+      }
+    m.AddAtMostOne(to_right);
+    m.AddAtMostOne(to_left);
+    abuts[i] = to_right;
+    abuts[i].insert(abuts[i].end(), to_left.begin(), to_left.end());
   }
+  auto pair_of = [&](int i, int j) { return aligned.at({std::min(i, j), std::max(i, j)}); };
+  for (int i = 0; i < nf; ++i)
+    for (int j = 0; j < nf; ++j) {
+      if (i == j || !F[i].pmos || !F[j].pmos) continue;
+      for (int a = 0; a < nf; ++a)
+        for (int b = 0; b < nf; ++b) {
+          if (a == b || F[a].pmos || F[b].pmos || F[a].g != F[i].g || F[b].g != F[j].g) continue;
+          BoolVar ia = pair_of(i, a), jb = pair_of(j, b);
+          m.AddBoolOr({ia.Not(), jb.Not(), share.at({i, j}).Not(), share.at({a, b})});
+          m.AddBoolOr({ia.Not(), jb.Not(), share.at({a, b}).Not(), share.at({i, j})});
+        }
+    }
+  // lone columns
+  std::vector<BoolVar> alone;
+  for (int i = 0; i < nf; ++i) {
+    alone.push_back(m.NewBoolVar());
+    m.AddEquality(LinearExpr::Sum(partners[i]) + alone[i], 1);
+  }
+
   // Counted cut bound: at each gate column, the nets with terminals on both sides fit the
-  // free tracks.
-  std::map<std::string, std::vector<int>> net_f;
+  // free tracks there, counted as the router draws them. A track that a strip within a wire
+  // pitch of the column covers carries only that strip's net: one net a row at most, and none in
+  // the row of the column's own finger, whose drain and source strips both stand that near. The
+  // gate's contact takes one more track from every net but its own. The bound is written on the
+  // order literals rather than on net spans, so that an order decided in search counts at once.
+  auto strictly = [&](int i, int k, bool to_left) {  // literals whose conjunction puts i beside k
+    const std::pair<int, int> key{std::min(i, k), std::max(i, k)};
+    std::vector<BoolVar> conj = {(i < k) == to_left ? order.at(key) : order.at(key).Not()};
+    if (aligned.count(key)) conj.push_back(aligned.at(key).Not());
+    return conj;
+  };
+  std::map<std::string, std::vector<int>> net_fingers;
   for (int i = 0; i < nf; ++i)
     for (const auto* s : {&F[i].d, &F[i].g, &F[i].s})
-      if (!n.is_supply(*s)) net_f[*s].push_back(i);
-  std::vector<std::pair<IntVar, IntVar>> span;
-  for (auto& [net, v] : net_f) {
-    std::sort(v.begin(), v.end());
-    v.erase(std::unique(v.begin(), v.end()), v.end());
-    if (v.size() < 2) continue;
-    IntVar lo = m.NewIntVar({0, max_sites * site}), hi = m.NewIntVar({0, max_sites * site});
-    std::vector<IntVar> xs;
-    for (int i : v) xs.push_back(x[i]);
-    m.AddMinEquality(lo, xs);
-    m.AddMaxEquality(hi, xs);
-    span.push_back({lo, hi});
-  }
-  if (span.size() > static_cast<size_t>(cut_capacity(t)))
-    for (int k = 0; k < nf; ++k) {
-      LinearExpr cnt;
-      for (auto& [lo, hi] : span) {
-        BoolVar a = m.NewBoolVar(), b = m.NewBoolVar(), s = m.NewBoolVar();
-        m.AddLessOrEqual(lo, x[k] - 1).OnlyEnforceIf(a);
-        m.AddGreaterOrEqual(lo, x[k]).OnlyEnforceIf(a.Not());
-        m.AddGreaterOrEqual(hi, x[k] + 1).OnlyEnforceIf(b);
-        m.AddLessOrEqual(hi, x[k]).OnlyEnforceIf(b.Not());
-        m.AddBoolOr({a.Not(), b.Not(), s});
-        cnt += s;
+      if (!n.is_supply(*s) && (net_fingers[*s].empty() || net_fingers[*s].back() != i)) net_fingers[*s].push_back(i);
+  const i64 wire = G(r.nm("M1_a") + r.nm("M1_b"));
+  std::vector<std::pair<int, int>> covers(nf);
+  for (int i = 0; i < nf; ++i) covers[i] = strip_tracks(t, r, F[i], lone_net(n, F[i].d) || lone_net(n, F[i].s));
+  for (int k = 0; k < nf; ++k) {
+    // near[j]: a strip of finger j stands within a wire pitch of column k
+    std::vector<BoolVar> near(nf);
+    for (int j = 0; j < nf; ++j) {
+      if (j == k) { near[j] = m.TrueVar(); continue; }
+      const i64 reach = wire + half_of(j);
+      BoolVar b = m.NewBoolVar(), on_right = m.NewBoolVar();
+      m.AddLessOrEqual(x[j] - x[k], reach - 1).OnlyEnforceIf(b);
+      m.AddLessOrEqual(x[k] - x[j], reach - 1).OnlyEnforceIf(b);
+      m.AddGreaterOrEqual(x[j] - x[k], reach).OnlyEnforceIf({b.Not(), on_right});
+      m.AddGreaterOrEqual(x[k] - x[j], reach).OnlyEnforceIf({b.Not(), on_right.Not()});
+      near[j] = b;
+    }
+    LinearExpr capacity;
+    for (int track = 1; track < t.track_count; ++track) {
+      std::vector<BoolVar> by;
+      for (int j = 0; j < nf; ++j)
+        if (covers[j].first <= track && track <= covers[j].second) by.push_back(near[j]);
+      if (by.empty()) { capacity += 1; continue; }
+      BoolVar blocked = m.NewBoolVar();
+      m.AddBoolOr(by).OnlyEnforceIf(blocked);
+      for (const auto& b : by) m.AddImplication(b, blocked);
+      capacity += blocked.Not();
+    }
+    for (bool pmos : {false, true}) {
+      if (F[k].pmos == pmos) continue;
+      std::vector<BoolVar> by;
+      for (int j = 0; j < nf; ++j) if (F[j].pmos == pmos) by.push_back(near[j]);
+      if (by.empty()) continue;
+      // the one net through a row where the column has no partner finger
+      BoolVar pass = m.NewBoolVar();
+      m.AddBoolOr(by).OnlyEnforceIf(pass);
+      m.AddImplication(pass, alone[k]);
+      capacity += pass;
+    }
+    LinearExpr count;
+    for (const auto& [net, v] : net_fingers) {
+      if (net == F[k].g || v.size() - std::count(v.begin(), v.end(), k) < 2) continue;
+      BoolVar on_left = m.NewBoolVar(), on_right = m.NewBoolVar(), across = m.NewBoolVar();
+      for (int i : v) {
+        if (i == k) continue;
+        for (bool to_left : {true, false}) {
+          std::vector<BoolVar> clause = {to_left ? on_left : on_right};
+          for (const auto& l : strictly(i, k, to_left)) clause.push_back(l.Not());
+          m.AddBoolOr(clause);
+        }
       }
-      m.AddLessOrEqual(cnt, cut_capacity(t));
+      m.AddBoolOr({on_left.Not(), on_right.Not(), across});
+      count += across;
     }
-  // A placement the router proved unroutable is not offered again.
-  for (const auto& ex : exclude) {
-    std::vector<BoolVar> differs;
+    m.AddLessOrEqual(count, capacity - 1);
+  }
+
+  // lanes
+  const i64 clear = lane_clearance(r);
+  std::vector<BoolVar> lane;
+  for (int k = 0; t.m2_x0 + k * t.m2_pitch < max_sites * t.site_w; ++k) {
+    const i64 line = t.m2_x0 + k * t.m2_pitch;
+    BoolVar inside = m.NewBoolVar(), is_lane = m.NewBoolVar();
+    const i64 holds = line / t.site_w + 1;
+    m.AddGreaterOrEqual(sites, holds).OnlyEnforceIf(inside);
+    m.AddLessOrEqual(sites, holds - 1).OnlyEnforceIf(inside.Not());
+    m.AddImplication(is_lane, inside);
+    const Domain near(floor_div(line - clear, g) + 1, ceil_div(line + clear, g) - 1);
+    std::vector<BoolVar> blocked = {is_lane, inside.Not()};
     for (int i = 0; i < nf; ++i) {
+      if (near.IntersectionWith(Domain(edge_of(i), max_sites * site - edge_of(i))).IsEmpty()) continue;
       BoolVar b = m.NewBoolVar();
-      m.AddNotEqual(x[i], ex.fingers[i].x / g).OnlyEnforceIf(b);
-      differs.push_back(b);
-      differs.push_back(ex.fingers[i].flip ? flip[i].Not() : BoolVar(flip[i]));
+      m.AddLinearConstraint(x[i], near).OnlyEnforceIf(b);
+      m.AddLinearConstraint(x[i], near.Complement()).OnlyEnforceIf(b.Not());
+      m.AddImplication(is_lane, b.Not());
+      blocked.push_back(b);
     }
-    m.AddBoolOr(differs);
+    m.AddBoolOr(blocked);
+    lane.push_back(is_lane);
   }
-  // Redundant: a row of fingers that share diffusion is a trail in the graph whose vertices are
-  // the diffusion nets and whose edges are the fingers of one width; a connected component
-  // with k odd vertices needs at least max(1, k/2) trails. So each row has at least that many
-  // chains, and a diffusion break between two chains.
-  for (int row = 0; row < 2; ++row) {
-    std::map<i64, std::vector<int>> by_w;
-    for (int i = 0; i < nf; ++i) if (F[i].pmos == (row == 1)) by_w[F[i].w].push_back(i);
-    int nrow = 0, trails = 0;
-    for (auto& [w, fs] : by_w) {
-      nrow += static_cast<int>(fs.size());
-      std::map<std::string, std::string> parent;
-      std::function<std::string(const std::string&)> find = [&](const std::string& a) {
-        if (!parent.count(a)) parent[a] = a;
-        return parent[a] == a ? a : parent[a] = find(parent[a]);
-      };
-      std::map<std::string, int> deg;
-      for (int i : fs) { deg[F[i].s]++; deg[F[i].d]++; parent[find(F[i].s)] = find(F[i].d); }
-      std::map<std::string, int> odd;
-      std::set<std::string> comps;
-      for (auto& [net, d] : deg) { comps.insert(find(net)); if (d % 2) odd[find(net)]++; }
-      for (const auto& cp : comps) trails += std::max(1, odd.count(cp) ? odd[cp] / 2 : 0);
-    }
-    if (nrow == 0) continue;
-    m.AddLessOrEqual(shared[row], nrow - trails);
-    // The row's length: its fingers' gate-to-contact spans, its breaks, its two ends.
-    LinearExpr len = 0;
-    i64 extra = G(diffusion_break_pitch(r) - contacted_gate_pitch(r));
-    for (int i = 0; i < nf; ++i)
-      if (F[i].pmos == (row == 1)) len += 2 * G(gate_to_contact(r, F[i].l));
-    i64 ends = 0;
-    for (int i = 0; i < nf; ++i)
-      if (F[i].pmos == (row == 1)) ends = ends == 0 ? edge_of(i) - G(gate_to_contact(r, F[i].l)) : std::min(ends, edge_of(i) - G(gate_to_contact(r, F[i].l)));
-    m.AddGreaterOrEqual(site * LinearExpr(sites), len + 2 * ends + extra * (nrow - 1 - shared[row]));
+  // gap crossing and cuts
+  LinearExpr lines = req.m2_lines < 0 ? LinearExpr(sites) : LinearExpr(req.m2_lines);
+  m.AddGreaterOrEqual(LinearExpr::Sum(lane) + lines, demand);
+  for (const auto& c : req.cuts) {
+    LinearExpr count;
+    for (int k = c.lo; k <= c.hi && k < static_cast<int>(lane.size()); ++k) count += lane[k];
+    m.AddGreaterOrEqual(count, c.lanes + 1);
   }
+
   // Redundant: each finger holds its gate and half of each neighbouring contact column, and
-  // no two of one row overlap. It gives the solver the row-length bound to prove widths with.
+  // no two of one row overlap. A lone column of the other row casts a shadow into the row
+  // (its least distance to a finger there, less that finger's half).
+  std::vector<i64> shadow(nf, 0);
+  for (int i = 0; i < nf; ++i) {
+    shadow[i] = half_of(i);
+    for (int j = 0; j < nf; ++j)
+      if (F[j].pmos != F[i].pmos) shadow[i] = std::min(shadow[i], apart_of(i, j) - half_of(j));
+  }
   for (int row = 0; row < 2; ++row) {
     std::vector<IntervalVar> iv;
     for (int i = 0; i < nf; ++i) {
-      if (F[i].pmos != (row == 1)) continue;
-      i64 h = G(gate_to_contact(r, F[i].l));
-      iv.push_back(m.NewFixedSizeIntervalVar(x[i] - h, 2 * h));
+      if (F[i].pmos == (row == 1))
+        iv.push_back(m.NewFixedSizeIntervalVar(x[i] - half_of(i), 2 * half_of(i)));
+      else if (shadow[i] > 0)
+        iv.push_back(m.NewOptionalFixedSizeIntervalVar(x[i] - shadow[i], 2 * shadow[i], alone[i]));
     }
     m.AddNoOverlap(iv);
   }
+  // Redundant: the row's length from its spans, its two ends and its breaks (no fewer than
+  // its chains less one). The other row's shadows lie between the spans: a break holds one
+  // at no cost, each further one costs `cost`, and one at a cell end up to `reach` less.
+  for (int row = 0; row < 2; ++row) {
+    std::vector<Finger> members;
+    std::vector<int> idx;
+    for (int i = 0; i < nf; ++i)
+      if (F[i].pmos == (row == 1)) { members.push_back(F[i]); idx.push_back(i); }
+    if (members.empty()) continue;
+    const int count = static_cast<int>(members.size());
+    m.AddLessOrEqual(shared[row], count - fewest_chains(members));
+    i64 spans = 0, ends = -1;
+    for (int i : idx) {
+      spans += 2 * half_of(i);
+      ends = ends < 0 ? edge_of(i) - half_of(i) : std::min(ends, edge_of(i) - half_of(i));
+    }
+    const i64 extra = G(diffusion_break_pitch(r) - contacted_gate_pitch(r));
+    LinearExpr breaks = count - 1 - shared[row];
+    m.AddGreaterOrEqual(site * LinearExpr(sites), spans + 2 * ends + extra * breaks);
+    // other row's lone columns
+    i64 least = -1, pitch = -1, reach = 0;
+    LinearExpr lone;
+    for (int i = 0; i < nf; ++i) {
+      if (F[i].pmos == (row == 1) || shadow[i] <= 0) continue;
+      least = least < 0 ? 2 * shadow[i] : std::min(least, 2 * shadow[i]);
+      lone += alone[i];
+      for (int j = 0; j < nf; ++j)
+        if (j != i && F[j].pmos == F[i].pmos) pitch = pitch < 0 ? pitch_of(i, j) : std::min(pitch, pitch_of(i, j));
+    }
+    if (least < 0) continue;
+    if (pitch < 0) pitch = least;
+    const i64 cost = std::min(pitch, pitch + least - extra);
+    if (cost <= 0) continue;
+    for (int i = 0; i < nf; ++i)
+      if (F[i].pmos != (row == 1) && shadow[i] > 0) reach = std::max(reach, ends + cost - edge_of(i) - shadow[i]);
+    m.AddGreaterOrEqual(site * LinearExpr(sites), spans + 2 * ends - 2 * reach + cost * lone + (extra - cost) * breaks);
+  }
+
+  // interchangeable fingers in netlist order
+  std::map<std::tuple<bool, i64, i64, std::string, std::string, std::string>, std::vector<int>> alike;
+  for (int i = 0; i < nf; ++i)
+    alike[{F[i].pmos, F[i].w, F[i].l, F[i].g, std::min(F[i].d, F[i].s), std::max(F[i].d, F[i].s)}].push_back(i);
+  std::vector<bool> single(nf, false);
+  for (auto& [key, v] : alike) {
+    if (v.size() == 1) single[v[0]] = true;
+    for (size_t a = 0; a < v.size(); ++a)
+      for (size_t b = a + 1; b < v.size(); ++b) m.FixVariable(order[{v[a], v[b]}], true);
+  }
+  // A placement's mirror image is as legal and as wide, so two fingers of one row without
+  // interchangeable partners keep netlist order, and a finger that abuts no neighbour is
+  // unflipped. Neither holds for a fixed placement, nor the mirror for cuts or for site
+  // lines off the site centres.
+  if (req.cuts.empty() && !req.fixed && 2 * t.m2_x0 == t.m2_pitch && t.site_w % t.m2_pitch == 0) {
+    std::vector<int> lone_p, lone_n;
+    for (int i = 0; i < nf; ++i)
+      if (single[i]) (F[i].pmos ? lone_p : lone_n).push_back(i);
+    auto& pick = lone_n.size() >= 2 ? lone_n : lone_p;
+    if (pick.size() >= 2) m.FixVariable(order[{pick.front(), pick.back()}], true);
+  }
+  if (!req.fixed)
+    for (int i = 0; i < nf; ++i) {
+      std::vector<BoolVar> clause = abuts[i];
+      clause.push_back(flip[i].Not());
+      m.AddBoolOr(clause);
+    }
+
+  if (req.fixed) {
+    m.AddEquality(sites, held);
+    for (int i = 0; i < nf; ++i) {
+      m.AddEquality(x[i], (*req.fixed)[i].x / g);
+      m.AddEquality(flip[i], (*req.fixed)[i].flip);
+    }
+  }
   m.Minimize(sites);
 
+  // The LP relaxation of the pairwise distances is weak and costs most of the search time,
+  // so the placement solves without it unless the caller asks for a level.
+  SolverLimits limits = lim;
+  if (limits.linearization < 0) limits.linearization = 0;
   Placement p;
   p.info.stage = "place";
-  auto resp = solve(m, lim, p.info);
+  auto resp = solve(m, limits, p.info);
+  const std::string size = "model " + std::to_string(p.info.variables) + " variables, " + std::to_string(p.info.constraints) +
+                           " constraints, deterministic time " + std::to_string(p.info.deterministic_time);
+  if (resp.status() == CpSolverStatus::INFEASIBLE)
+    throw Error("place: INFEASIBLE (proved) from " + std::to_string(lo_sites) + " to " + std::to_string(max_sites) + " sites; " + size);
   if (resp.status() != CpSolverStatus::OPTIMAL)
-    throw Error("place: solver status " + p.info.status + " (only OPTIMAL is accepted); model " +
-                std::to_string(p.info.variables) + " variables, " + std::to_string(p.info.constraints) +
-                " constraints, deterministic time " + std::to_string(p.info.deterministic_time));
+    throw Error("place: solver status " + p.info.status + " (only OPTIMAL is accepted); " + size);
   p.sites = static_cast<int>(SolutionIntegerValue(resp, sites));
   p.width = p.sites * t.site_w;
   for (int i = 0; i < nf; ++i)
     p.fingers.push_back({F[i], SolutionIntegerValue(resp, x[i]) * g, SolutionBooleanValue(resp, flip[i])});
+  p.lanes = lanes_of(p, t, r);
+  std::vector<int> chosen;
+  for (int k = 0; k < static_cast<int>(lane.size()); ++k)
+    if (SolutionBooleanValue(resp, lane[k])) chosen.push_back(k);
+  if (chosen != p.lanes)
+    throw Error("place: the model's lanes (" + std::to_string(chosen.size()) + ") differ from the placement's (" +
+                std::to_string(p.lanes.size()) + "); " + size);
   return p;
 }
 }  // namespace bx

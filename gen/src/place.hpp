@@ -26,13 +26,28 @@ struct Placement {
   int sites = 0;
   i64 width = 0;
   std::vector<PlacedFinger> fingers;
+  std::vector<int> lanes;  // site lines that are lanes (lanes_of)
   SolveInfo info;
 };
-// min_sites: the widening loop of the router asks for at least this width.
-// exclude: placements already tried at this width, which the router proved unroutable.
-Placement place(const Netlist& n, const Template& t, const Rules& r, const SolverLimits& lim, int min_sites = 0,
-                const std::vector<Placement>& exclude = {});
-// Free horizontal tracks a cut through a gate column offers: the signal tracks less the one that
-// holds the GatPoly contacts.
-int cut_capacity(const Template& t);
+// A site line k (x = m2_x0 + k m2_pitch) is a lane when no gate column stands closer than
+// lane_clearance to it: a Metal1 wire of another net can cross the gap between the rows there.
+// A cut returned by the router asks the next placement for more than `lanes` lanes on the site
+// lines lo..hi (inclusive), so a placement is excluded by its lane pattern, never by coordinates.
+struct LaneCut {
+  int lo = 0, hi = 0, lanes = 0;
+};
+struct PlaceRequest {
+  int min_sites = 0;
+  int m2_lines = -1;          // in-cell Metal2 lines of the router step; -1: one on every site line
+  std::vector<LaneCut> cuts;  // from placements refused at this width
+  // Tests only: every finger fixed at these positions (same order as fingers_of), so that the
+  // model accepts or refuses one given placement.
+  const std::vector<PlacedFinger>* fixed = nullptr;
+};
+Placement place(const Netlist& n, const Template& t, const Rules& r, const SolverLimits& lim,
+                const PlaceRequest& req = {});
+// Nets that must cross the gap between the rows: a drain or source in each row.
+int crossing_demand(const Netlist& n);
+// The lanes of a placement: indices of site lines inside the cell that are lanes.
+std::vector<int> lanes_of(const Placement& p, const Template& t, const Rules& r);
 }  // namespace bx

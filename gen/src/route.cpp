@@ -1,5 +1,7 @@
 #include "route.hpp"
 #include <algorithm>
+#include <cmath>
+#include <functional>
 #include <map>
 #include <optional>
 #include <set>
@@ -7,380 +9,1086 @@
 namespace bx {
 using namespace operations_research::sat;
 
-namespace {
-struct Node { i64 x, y; int j; };
-struct Edge { int a, b; Rect rect; };
-// A Metal1 shape the model reasons about: fixed to one net, or owned through literals.
-struct Shape {
-  Rect rect;
-  std::string fixed_net;                       // non-empty: always drawn, for this net
-  std::map<std::string, BoolVar> own;          // otherwise: drawn for net n when own[n]
-};
-}  // namespace
+GridRules grid_rules(const Template& t, const Rules& r) {
+  GridRules g;
+  const i64 grid = r.nm("grid"), pitch = t.track_pitch;
+  const i64 a1 = r.nm("M1_a"), b1 = r.nm("M1_b");
+  auto on_grid = [grid](double v) { return static_cast<i64>(std::ceil(v / static_cast<double>(grid) - 1e-9)) * grid; };
+  auto fail = [](const std::string& m) { throw Error("grid: " + m); };
+  g.node_reach = a1 / 2;
+  g.wire_pitch = a1 + b1;
+  if (pitch < a1 + b1)
+    fail("track pitch " + std::to_string(pitch) + " nm is below M1_a + M1_b = " + std::to_string(a1 + b1) + " nm (M1_b)");
+  const i64 pad_short = via1_pad_short(r), pad_long = via1_pad_long(r);
+  g.via_reach_v = pad_short / 2;
+  g.via_reach_h = pad_long / 2;
+  // the track pitch carries each Metal1 feature against a wire on the next track
+  auto carries = [&](i64 half_height, const std::string& what) {
+    if (pitch - half_height - a1 / 2 < b1)
+      fail("track pitch " + std::to_string(pitch) + " nm leaves " + what + " closer than M1_b to a wire on the next track (M1_b)");
+  };
+  carries(pad_long / 2, "a standing Via1 pad");
+  carries(pad_short / 2, "a lying Via1 pad");
+  carries(r.nm("Cnt_a") / 2 + r.nm("M1_c1"), "the Metal1 of a GatPoly contact");
+  if (pitch - pad_short / 2 - t.rail_w / 2 < b1) fail("a Via1 pad on the track beside a rail is closer than M1_b to it (M1_b)");
+  if (pitch - r.nm("V1_a") < r.nm("V1_b")) fail("Via1 on adjacent tracks closer than V1_b (V1_b)");
+  // Metal2 on the site lines
+  const i64 an = r.nm("Mn_a"), bn = r.nm("Mn_b");
+  g.m2_width = std::max(an, r.nm("V1_a") + 2 * r.nm("Mn_c"));
+  if (t.m2_pitch - g.m2_width < bn)
+    fail("Metal2 pitch " + std::to_string(t.m2_pitch) + " nm is below the Metal2 width and Mn_b (Mn_b)");
+  g.m2_endcap = r.nm("V1_a") / 2 + r.nm("M2_c1");
+  g.m2_line_sep = 1;
+  while (g.m2_line_sep * pitch - 2 * g.m2_endcap < bn) ++g.m2_line_sep;
+  const double mn_d = r.um("Mn_d") * 1e6;
+  g.m2_min_span = 1;
+  while (static_cast<double>(g.m2_min_span * pitch + 2 * g.m2_endcap) * static_cast<double>(g.m2_width) < mn_d) ++g.m2_min_span;
+  if (g.m2_min_span > 2) fail("a Metal2 piece must span " + std::to_string(g.m2_min_span) + " tracks for Mn_d; the router models at most two (Mn_d)");
+  g.m1_run = on_grid(r.um("M1_d") * 1e6 / static_cast<double>(a1) - static_cast<double>(a1));
+  if (static_cast<double>(pitch + a1) * static_cast<double>(a1) < r.um("M1_d") * 1e6)
+    fail("a Metal1 wire between two tracks is smaller than M1_d (M1_d)");
+  return g;
+}
 
-RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim) {
-  RouteResult res;
-  res.info.stage = "route";
-  const i64 hw = r.nm("M1_a") / 2;
-  const i64 sp = r.nm("M1_b");
-  const i64 W = c.width;
-  // Grid lines: diffusion columns, gate columns, Metal2 pin tracks; a line keeps its Metal1
-  // M1_b/2 from the cell's sides so that abutted cells stay clean.
-  std::set<i64> xs_set;
-  for (i64 x : c.sd_columns) xs_set.insert(x);
-  for (const auto& T : c.terminals)
-    for (const auto& po : T.pads) xs_set.insert(T.x + po.dx);
-  std::set<i64> m2x;
-  for (i64 x = t.m2_x0; x < W; x += t.m2_pitch) { xs_set.insert(x); m2x.insert(x); }
+std::vector<RouteStep> route_steps() { return {{"none", 0}, {"two", 2}, {"all", -1}}; }
+
+namespace {
+// A literal that may be a constant: fixed metal is owned without a variable.
+struct Own {
+  int net;
+  BoolVar v;
+  bool fixed;
+};
+
+struct Grid {
+  const Netlist* nl = nullptr;
+  const CellLayout* c = nullptr;
+  const Template* t = nullptr;
+  GridRules gr;
+  int T = 0, nx = 0;
   std::vector<i64> xs;
-  for (i64 x : xs_set)
-    if (x - hw >= sp / 2 && x + hw <= W - sp / 2) xs.push_back(x);
-  const int nx = static_cast<int>(xs.size()), ny = t.track_count + 1;  // rows 0 and track_count are rails
-  auto nid = [&](int i, int j) { return j * nx + i; };
-  std::vector<Node> nodes;
-  for (int j = 0; j < ny; ++j)
-    for (int i = 0; i < nx; ++i) nodes.push_back({xs[i], t.track_y(j), j});
-  std::vector<Edge> edges;
-  for (int j = 1; j < t.track_count; ++j)
-    for (int i = 0; i + 1 < nx; ++i)
-      edges.push_back({nid(i, j), nid(i + 1, j), {xs[i] - hw, t.track_y(j) - hw, xs[i + 1] + hw, t.track_y(j) + hw}});
-  for (int j = 0; j < t.track_count; ++j)
-    for (int i = 0; i < nx; ++i) {
-      i64 y0 = j == 0 ? 0 : t.track_y(j) - hw;
-      i64 y1 = j + 1 == t.track_count ? t.height : t.track_y(j + 1) + hw;
-      edges.push_back({nid(i, j), nid(i, j + 1), {xs[i] - hw, y0, xs[i] + hw, y1}});
+  std::vector<i64> m2x;
+  std::vector<int> m2col;  // node column of each Metal2 line
+  std::vector<std::string> nets;
+  std::map<std::string, int> net_id;
+  std::vector<char> supply, port;
+  std::vector<int> fixed;                  // per node: net of the strip that covers it, or -1
+  std::vector<int> fixed_strip;            // per node: the strip's terminal index, or -1
+  std::vector<std::vector<int>> cand;      // per node: nets that may own it
+  // per node on a Metal2 line: (net, standing) for a Via1 the net may drop there, and for an
+  // access point a port net may take there
+  std::vector<std::vector<std::pair<int, bool>>> via_ok, acc_ok;
+  std::vector<char> big;                   // node on fixed Metal1 of at least M1_d
+  struct Pad { int term, node, net; const Terminal::PadOption* po; };
+  std::vector<std::vector<Pad>> pads;      // per gate terminal
+  std::vector<int> gate_terms;
+  int kc = 0;                              // the gap's lower track: rows cross over (kc, kc + 1)
+  bool gap_cut = false;
+  std::vector<int> crossing;               // nets that join the rows
+
+  int id(int i, int k) const { return (k - 1) * nx + i; }
+  int col(int v) const { return v % nx; }
+  int trk(int v) const { return v / nx + 1; }
+  int nodes() const { return (T - 1) * nx; }
+  bool has(int v, int n) const { return std::binary_search(cand[v].begin(), cand[v].end(), n); }
+  Rect square(int v) const {
+    i64 h = gr.node_reach;
+    return rect_c(xs[col(v)], t->track_y(trk(v)), 2 * h, 2 * h);
+  }
+  // A Via1's Metal1 pad stands (long side across the tracks) or lies (along them); beside a rail
+  // it only lies. The block router has both (the platform's Via1_YY and Via1_XX), so an access
+  // point keeps the room of either, like an in-cell Via1.
+  bool can_stand(int v) const { int k = trk(v); return k != 1 && k != T - 1; }
+  Rect via_pad(int v, bool standing, const Rules& r) const {
+    i64 s = via1_pad_short(r), l = via1_pad_long(r);
+    return rect_c(xs[col(v)], t->track_y(trk(v)), standing ? s : l, standing ? l : s);
+  }
+  i64 via_reach(bool standing) const { return standing ? gr.via_reach_v : gr.via_reach_h; }
+};
+
+bool contains(const std::vector<int>& v, int x) { return std::find(v.begin(), v.end(), x) != v.end(); }
+
+// target == OR(list)
+void either(CpModelBuilder& m, const BoolVar& target, const std::vector<BoolVar>& list) {
+  if (list.empty()) { m.AddEquality(target, 0); return; }
+  m.AddBoolOr(list).OnlyEnforceIf(target);
+  for (const auto& b : list) m.AddImplication(b, target);
+}
+
+// Does this Metal1 shape of net n keep M1_b from every fixed shape of another net? A notch it
+// leaves against its own net is filled when the net's Metal1 is closed.
+bool clear_of_fixed(const Grid& G, const Rect& s, const std::string& net, const Rules& r) {
+  const double sp = static_cast<double>(r.nm("M1_b"));
+  for (const auto& T : G.c->terminals)
+    if (T.kind != Terminal::GatePad && T.net != net && gap(s, T.m1) < sp) return false;
+  return true;
+}
+
+Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const Rules& r) {
+  Grid G;
+  G.nl = &nl;
+  G.c = &c;
+  G.t = &t;
+  G.gr = grid_rules(t, r);
+  G.T = t.track_count;
+  const i64 W = c.width;
+  const i64 side = G.gr.node_reach + r.nm("M1_b") / 2;
+  // columns: diffusion columns, gate columns and their contacts' places, site lines
+  std::set<i64> xset;
+  for (i64 x : c.sd_columns) xset.insert(x);
+  for (const auto& T : c.terminals)
+    if (T.kind == Terminal::GatePad) {
+      xset.insert(T.x);
+      for (const auto& po : T.pads) xset.insert(T.x + po.dx);
     }
-  // Terminals and the nodes they hold.
-  std::vector<std::string> node_net(nodes.size());
-  std::vector<int> node_term(nodes.size(), -1);
-  std::vector<std::vector<int>> term_nodes(c.terminals.size());
-  auto node_at = [&](i64 x, int j) -> int {
-    for (int i = 0; i < nx; ++i) if (xs[i] == x) return nid(i, j);
+  for (i64 x = t.m2_x0; x < W; x += t.m2_pitch) xset.insert(x);
+  for (i64 x : xset)
+    if (x >= side && x <= W - side) G.xs.push_back(x);
+  G.nx = static_cast<int>(G.xs.size());
+  auto col_of = [&](i64 x) {
+    auto it = std::lower_bound(G.xs.begin(), G.xs.end(), x);
+    return (it != G.xs.end() && *it == x) ? static_cast<int>(it - G.xs.begin()) : -1;
+  };
+  for (i64 x = t.m2_x0; x < W; x += t.m2_pitch) {
+    int i = col_of(x);
+    if (i < 0 || x - G.gr.m2_width / 2 < r.nm("Mn_b") / 2 || x + G.gr.m2_width / 2 > W - r.nm("Mn_b") / 2) continue;
+    G.m2x.push_back(x);
+    G.m2col.push_back(i);
+  }
+  // nets
+  std::set<std::string> names;
+  for (const auto& T : c.terminals) names.insert(T.net);
+  for (const auto& p : nl.ports)
+    if (!nl.is_supply(p) && !names.count(p)) throw Error("route: port " + p + " touches no device");
+  for (const auto& n : names) {
+    G.net_id[n] = static_cast<int>(G.nets.size());
+    G.nets.push_back(n);
+    G.supply.push_back(nl.is_supply(n));
+    G.port.push_back(nl.is_port(n) && !nl.is_supply(n));
+  }
+  const int NN = static_cast<int>(G.nets.size());
+  // strips fix their nodes
+  G.fixed.assign(G.nodes(), -1);
+  G.fixed_strip.assign(G.nodes(), -1);
+  G.big.assign(G.nodes(), 0);
+  const double m1_d = r.um("M1_d") * 1e6;
+  for (size_t k = 0; k < c.terminals.size(); ++k) {
+    const auto& T = c.terminals[k];
+    if (T.kind != Terminal::Strip) continue;
+    int i = col_of(T.x);
+    if (i < 0) throw Error("route: the diffusion column at x=" + std::to_string(T.x) + " is off the grid");
+    for (int kk = T.track_lo; kk <= T.track_hi; ++kk) {
+      int v = G.id(i, kk);
+      if (G.fixed[v] >= 0 && G.fixed[v] != G.net_id.at(T.net))
+        throw Error("route: node at x=" + std::to_string(T.x) + " held by " + G.nets[G.fixed[v]] + " and " + T.net);
+      G.fixed[v] = G.net_id.at(T.net);
+      G.fixed_strip[v] = static_cast<int>(k);
+      G.big[v] = static_cast<double>(T.m1.w()) * static_cast<double>(T.m1.h()) >= m1_d;
+    }
+  }
+  // each net within its terminals' span and two sites either side
+  std::vector<std::pair<i64, i64>> span(NN, {W, 0});
+  std::vector<std::vector<int>> supply_cols(NN);
+  for (const auto& T : c.terminals) {
+    if (T.kind == Terminal::Rail) continue;
+    int n = G.net_id.at(T.net);
+    span[n].first = std::min(span[n].first, T.x - 2 * t.site_w);
+    span[n].second = std::max(span[n].second, T.x + 2 * t.site_w);
+    if (T.kind == Terminal::GatePad && G.supply[n]) throw Error("route: a gate on " + T.net + " is not drawn; tie it through a cell");
+  }
+  // candidates: the nets a node may carry
+  G.cand.assign(G.nodes(), {});
+  const i64 pitch = G.gr.wire_pitch;
+  for (int v = 0; v < G.nodes(); ++v) {
+    if (G.fixed[v] >= 0) { G.cand[v] = {G.fixed[v]}; continue; }
+    int i = G.col(v), k = G.trk(v);
+    // nothing of another net within a wire pitch of a strip's node on this track
+    std::set<int> near;
+    for (int j = 0; j < G.nx; ++j) {
+      if (std::llabs(G.xs[j] - G.xs[i]) >= pitch) continue;
+      int f = G.fixed[G.id(j, k)];
+      if (f >= 0) near.insert(f);
+    }
+    if (near.size() > 1) continue;
+    for (int n = 0; n < NN; ++n) {
+      if (!near.empty() && *near.begin() != n) continue;
+      if (G.supply[n]) {
+        // supplies drop straight from a strip of theirs to their rail
+        bool ok = false;
+        for (const auto& T : c.terminals)
+          if (T.kind == Terminal::Strip && T.net == G.nets[n] && T.x == G.xs[i])
+            ok = ok || (G.nets[n] == "VSS" ? k < T.track_lo : k > T.track_hi);
+        if (!ok) continue;
+      } else if (G.xs[i] < span[n].first || G.xs[i] > span[n].second) {
+        continue;
+      }
+      if (clear_of_fixed(G, G.square(v), G.nets[n], r)) G.cand[v].push_back(n);
+    }
+  }
+  // Via1 and access points on the Metal2 lines
+  G.via_ok.assign(G.nodes(), {});
+  G.acc_ok.assign(G.nodes(), {});
+  for (size_t m = 0; m < G.m2col.size(); ++m)
+    for (int k = 1; k < G.T; ++k) {
+      int v = G.id(G.m2col[m], k);
+      for (int n : G.cand[v]) {
+        if (G.supply[n]) continue;
+        for (bool standing : {true, false}) {
+          if (standing && !G.can_stand(v)) continue;
+          const Rect vp = G.via_pad(v, standing, r);
+          if (vp.x0 < r.nm("M1_b") / 2 || vp.x1 > W - r.nm("M1_b") / 2 || !clear_of_fixed(G, vp, G.nets[n], r)) continue;
+          G.via_ok[v].push_back({n, standing});
+          if (G.port[n] && contains(t.m1_tracks, k)) G.acc_ok[v].push_back({n, standing});
+        }
+      }
+    }
+  // GatPoly contact places on the grid
+  for (size_t k = 0; k < c.terminals.size(); ++k) {
+    const auto& T = c.terminals[k];
+    if (T.kind != Terminal::GatePad) continue;
+    G.gate_terms.push_back(static_cast<int>(k));
+    std::vector<Grid::Pad> ps;
+    int n = G.net_id.at(T.net);
+    for (const auto& po : T.pads) {
+      int i = col_of(T.x + po.dx);
+      if (i < 0) continue;
+      int v = G.id(i, po.track);
+      if (!G.has(v, n)) continue;
+      ps.push_back({static_cast<int>(k), v, n, &po});
+    }
+    if (ps.empty()) throw Error("route: the gate of " + T.net + " at x=" + std::to_string(T.x) + " has no contact place on the grid");
+    G.pads.push_back(ps);
+  }
+  // the gap: NMOS strips below kc + 1, PMOS strips above kc
+  G.kc = t.gate_track - 1;
+  G.gap_cut = G.kc >= 1 && G.kc + 1 < G.T;
+  const i64 mid = (t.n_act_top + t.p_act_bot) / 2;
+  std::map<int, int> rows;
+  for (const auto& T : c.terminals) {
+    if (T.kind != Terminal::Strip) continue;
+    bool upper = T.m1.y0 > mid;
+    if (upper ? T.track_lo <= G.kc : T.track_hi > G.kc) G.gap_cut = false;
+    int n = G.net_id.at(T.net);
+    if (!G.supply[n]) rows[n] |= upper ? 2 : 1;
+  }
+  for (auto& [n, m] : rows)
+    if (m == 3) G.crossing.push_back(n);
+  return G;
+}
+
+// Metal1 lanes across the gap for distinct nets: an upper bound. A place is possible where some
+// crossing net may own both gap nodes and every other gate has a contact place that leaves it a
+// wire pitch; lanes are then counted greedily a wire pitch apart.
+int lane_bound(const Grid& G) {
+  std::vector<i64> spots;
+  for (int i = 0; i < G.nx; ++i) {
+    int lo = G.id(i, G.kc), hi = G.id(i, G.kc + 1);
+    bool possible = false;
+    for (int n : G.crossing) {
+      if (!G.has(lo, n) || !G.has(hi, n)) continue;
+      bool clear = true;
+      for (const auto& ps : G.pads) {
+        if (ps.front().net == n) continue;
+        bool some = false;
+        for (const auto& p : ps) {
+          int k = G.trk(p.node);
+          some = some || (k != G.kc && k != G.kc + 1) || std::llabs(G.xs[G.col(p.node)] - G.xs[i]) >= G.gr.wire_pitch;
+        }
+        clear = clear && some;
+      }
+      possible = possible || clear;
+    }
+    if (possible) spots.push_back(G.xs[i]);
+  }
+  int count = 0;
+  i64 last = 0;
+  for (i64 x : spots)
+    if (count == 0 || x - last >= G.gr.wire_pitch) { ++count; last = x; }
+  return count;
+}
+
+struct HEdge { int a, b; std::map<int, BoolVar> use; };
+struct VEdge { int a, b; int n; BoolVar u; bool fixed; };  // b = -1 - net: the rail of that net
+
+// The satisfaction model has no objective, so a solution may carry wires nothing needs: a
+// wire that dangles, or one that only closes a loop. They are taken out while the net stays
+// one tree and every Via1 keeps its M1_d way. Taking metal away breaks no spacing; a notch it
+// opens between two wires of one net is filled by the closing that follows.
+void prune(const Grid& G, const std::vector<HEdge>& hedges, const std::vector<VEdge>& vedges,
+           std::vector<int>& node_net, std::vector<int>& hnet, std::vector<char>& vuse, const std::vector<char>& keep,
+           const std::vector<int>& pad_sel, const std::vector<std::vector<int>>& via_net,
+           const std::vector<std::vector<int>>& m2_net, i64 loop_edge) {
+  const int NV = G.nodes(), T = G.T, NL = static_cast<int>(via_net.size());
+  std::vector<std::vector<int>> h_at(NV), v_at(NV);
+  for (size_t e = 0; e < hedges.size(); ++e) {
+    h_at[hedges[e].a].push_back(static_cast<int>(e));
+    h_at[hedges[e].b].push_back(static_cast<int>(e));
+  }
+  for (size_t i = 0; i < vedges.size(); ++i) {
+    v_at[vedges[i].a].push_back(static_cast<int>(i));
+    if (vedges[i].b >= 0) v_at[vedges[i].b].push_back(static_cast<int>(i));
+  }
+  auto hedge = [&](int a, int b) {
+    for (int e : h_at[a]) if (hedges[e].b == b || hedges[e].a == b) return e;
     return -1;
   };
-  const int V = static_cast<int>(nodes.size());  // gate terminal k has the virtual node V + k
-  for (size_t k = 0; k < c.terminals.size(); ++k) {
-    const auto& T = c.terminals[k];
-    if (T.kind == Terminal::GatePad) {
-      term_nodes[k].push_back(V + static_cast<int>(k));
-      continue;
+  auto area_ok = [&](int n) {
+    for (int l = 0; l < NL; ++l)
+      for (int k = 1; k < T; ++k) {
+        if (via_net[l][k] != n) continue;
+        int a = G.id(G.m2col[l], k);
+        if (G.big[a]) continue;
+        bool ok = false;
+        for (int i : v_at[a]) ok = ok || (vuse[i] && vedges[i].n == n);
+        for (int dir : {-1, 1}) {
+          int i = G.col(a), j = i;
+          bool run = true;
+          while (run && std::llabs(G.xs[j] - G.xs[i]) < G.gr.m1_run) {
+            int nj = j + dir;
+            int e = (nj < 0 || nj >= G.nx) ? -1 : hedge(G.id(j, k), G.id(nj, k));
+            run = e >= 0 && hnet[e] == n;
+            j = nj;
+          }
+          ok = ok || run;
+        }
+        if (!ok) return false;
+      }
+    return true;
+  };
+  auto connected = [&](int n) {
+    const int m2 = 1000000, gate = 2000000, rail = 3000000;
+    std::map<int, std::vector<int>> adj;
+    std::set<int> need;
+    auto link = [&](int a, int b) { adj[a].push_back(b); adj[b].push_back(a); };
+    for (int v = 0; v < NV; ++v) if (node_net[v] == n) need.insert(v);
+    for (size_t e = 0; e < hedges.size(); ++e) if (hnet[e] == n) link(hedges[e].a, hedges[e].b);
+    for (size_t i = 0; i < vedges.size(); ++i)
+      if (vuse[i] && vedges[i].n == n) link(vedges[i].a, vedges[i].b >= 0 ? vedges[i].b : rail);
+    for (size_t g = 0; g < G.pads.size(); ++g) {
+      const auto& P = G.pads[g][pad_sel[g]];
+      if (P.net != n) continue;
+      need.insert(gate + static_cast<int>(g));
+      link(gate + static_cast<int>(g), P.node);
     }
-    for (size_t v = 0; v < nodes.size(); ++v) {
-      const auto& N = nodes[v];
-      bool on = false;
-      if (T.kind == Terminal::Rail) on = (N.j == 0 && T.net == "VSS") || (N.j == t.track_count && T.net == "VDD");
-      else on = N.x == T.x && gap(rect_c(N.x, N.y, 2 * hw, 2 * hw), T.m1) == 0;
-      if (!on) continue;
-      if (!node_net[v].empty() && node_net[v] != T.net)
-        throw Error("route: node at (" + std::to_string(N.x) + "," + std::to_string(N.y) + ") held by " + node_net[v] + " and " + T.net);
-      node_net[v] = T.net;
-      node_term[v] = static_cast<int>(k);
-      term_nodes[k].push_back(static_cast<int>(v));
+    for (int l = 0; l < NL; ++l)
+      for (int k = 1; k < T; ++k) {
+        if (m2_net[l][k] != n) continue;
+        need.insert(m2 + l * T + k);
+        if (k + 1 < T && m2_net[l][k + 1] == n) link(m2 + l * T + k, m2 + l * T + k + 1);
+        if (via_net[l][k] == n) link(G.id(G.m2col[l], k), m2 + l * T + k);
+      }
+    if (need.empty()) return true;
+    int root = G.supply[n] ? rail : *need.begin();
+    std::set<int> seen = {root};
+    std::vector<int> todo = {root};
+    while (!todo.empty()) {
+      int a = todo.back();
+      todo.pop_back();
+      for (int b : adj[a]) if (seen.insert(b).second) todo.push_back(b);
     }
-    if (term_nodes[k].empty())
-      throw Error("route: terminal of " + T.net + " at x=" + std::to_string(T.x) + " reaches no grid node");
+    for (int v : need) if (!seen.count(v)) return false;
+    return true;
+  };
+  for (bool changed = true; changed;) {
+    changed = false;
+    // dangling wires
+    for (int v = 0; v < NV; ++v) {
+      int n = node_net[v];
+      if (n < 0 || keep[v]) continue;
+      std::vector<int> hs, vs;
+      for (int e : h_at[v]) if (hnet[e] == n) hs.push_back(e);
+      for (int i : v_at[v]) if (vuse[i] && vedges[i].n == n) vs.push_back(i);
+      if (hs.size() + vs.size() > 1) continue;
+      node_net[v] = -1;
+      for (int e : hs) hnet[e] = -1;
+      for (int i : vs) vuse[i] = 0;
+      if (area_ok(n)) { changed = true; continue; }
+      node_net[v] = n;
+      for (int e : hs) hnet[e] = n;
+      for (int i : vs) vuse[i] = 1;
+    }
+    if (changed) continue;
+    // wires that only close a loop
+    for (size_t e = 0; e < hedges.size() && !changed; ++e) {
+      int n = hnet[e];
+      if (n < 0 || G.xs[G.col(hedges[e].b)] - G.xs[G.col(hedges[e].a)] < loop_edge) continue;
+      hnet[e] = -1;
+      if (connected(n) && area_ok(n)) changed = true;
+      else hnet[e] = n;
+    }
+    for (size_t i = 0; i < vedges.size() && !changed; ++i) {
+      if (!vuse[i] || vedges[i].fixed) continue;
+      vuse[i] = 0;
+      if (connected(vedges[i].n) && area_ok(vedges[i].n)) changed = true;
+      else vuse[i] = 1;
+    }
   }
-  // Nets to route: every net with a terminal; signal ports also need access points.
-  std::map<std::string, std::vector<int>> net_terms;
-  for (size_t k = 0; k < c.terminals.size(); ++k) net_terms[c.terminals[k].net].push_back(static_cast<int>(k));
-  for (const auto& p : nl.ports)
-    if (!nl.is_supply(p) && !net_terms.count(p)) throw Error("route: port " + p + " touches no device");
-  std::vector<std::string> nets;
-  for (const auto& [n, ts] : net_terms) nets.push_back(n);
+}
+}  // namespace
+
+GapCount gap_count(const Netlist& n, const CellLayout& c, const Template& t, const Rules& r, int m2_lines) {
+  Grid G = build_grid(n, c, t, r);
+  GapCount gc;
+  gc.demand = G.gap_cut ? static_cast<int>(G.crossing.size()) : 0;
+  gc.lanes = G.gap_cut ? lane_bound(G) : 0;
+  int lines = static_cast<int>(G.m2col.size());
+  gc.m2_lines = m2_lines < 0 ? lines : std::min(m2_lines, lines);
+  return gc;
+}
+
+RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim,
+                  const RouteStep& step) {
+  RouteResult res;
+  res.info.stage = "route";
+  Grid G = build_grid(nl, c, t, r);
+  const int NN = static_cast<int>(G.nets.size()), NV = G.nodes(), T = G.T;
+  const int lines_all = static_cast<int>(G.m2col.size());
+  const int lines = step.m2_lines < 0 ? lines_all : std::min(step.m2_lines, lines_all);
+  res.count.demand = G.gap_cut ? static_cast<int>(G.crossing.size()) : 0;
+  res.count.lanes = G.gap_cut ? lane_bound(G) : 0;
+  res.count.m2_lines = lines;
+  if (res.count.refuted()) {
+    res.refuted = true;
+    res.info.status = "REFUTED_BY_COUNT";
+    return res;
+  }
+  const GridRules& gr = G.gr;
 
   CpModelBuilder m;
-  std::vector<Shape> shapes;
-  // GatPoly contacts: exactly one position per gate, at least one Metal1 endcap at it.
-  struct PadLit { int term; size_t opt; BoolVar v; int node; std::vector<BoolVar> caps; };
-  std::vector<PadLit> padlits;
-  std::vector<Shape> polys;  // GatPoly, for Gat_b between gates of different nets
-  for (size_t k = 0; k < c.terminals.size(); ++k) {
-    const auto& T = c.terminals[k];
-    if (T.kind != Terminal::GatePad) {
-      shapes.push_back({T.m1, T.net, {}});
-      continue;
+  const BoolVar one = m.TrueVar();
+  // per net: its tree and its access points hold (assumed true; a core names the failing nets)
+  std::vector<BoolVar> act(NN);
+  for (int n = 0; n < NN; ++n) act[n] = m.NewBoolVar();
+  // node ownership
+  std::vector<std::vector<Own>> own(NV);
+  std::vector<BoolVar> decide;
+  for (int v = 0; v < NV; ++v)
+    for (int n : G.cand[v]) {
+      if (G.fixed[v] == n) { own[v].push_back({n, one, true}); continue; }
+      BoolVar b = m.NewBoolVar();
+      own[v].push_back({n, b, false});
+      decide.push_back(b);
     }
-    for (const auto& pr : T.poly) polys.push_back({pr, T.net, {}});
-    std::vector<BoolVar> one;
-    for (size_t o = 0; o < T.pads.size(); ++o) {
-      const auto& po = T.pads[o];
-      int v = node_at(T.x + po.dx, t.gate_track);
-      if (v < 0) continue;  // off the usable grid (too near the cell's side)
-      PadLit pl{static_cast<int>(k), o, m.NewBoolVar(), v, {}};
-      shapes.push_back({po.core, "", {{T.net, pl.v}}});
-      polys.push_back({po.poly, "", {{T.net, pl.v}}});
-      for (const auto& ec : po.endcaps) {
-        BoolVar e = m.NewBoolVar();
-        m.AddImplication(e, pl.v);
-        shapes.push_back({ec, "", {{T.net, e}}});
-        pl.caps.push_back(e);
-      }
-      m.AddBoolOr(pl.caps).OnlyEnforceIf(pl.v);
-      one.push_back(pl.v);
-      padlits.push_back(pl);
-    }
-    if (one.empty()) throw Error("route: the gate of " + T.net + " at x=" + std::to_string(T.x) + " has no contact position on the grid");
-    m.AddExactlyOne(one);
-  }
-  for (size_t i = 0; i < polys.size(); ++i)
-    for (size_t j = i + 1; j < polys.size(); ++j) {
-      const Shape &A = polys[i], &B = polys[j];
-      std::string na = A.fixed_net.empty() ? A.own.begin()->first : A.fixed_net;
-      std::string nb = B.fixed_net.empty() ? B.own.begin()->first : B.fixed_net;
-      if (na == nb || gap(A.rect, B.rect) >= static_cast<double>(gate_space(r))) continue;
-      std::vector<BoolVar> cl;
-      if (A.fixed_net.empty()) cl.push_back(A.own.begin()->second.Not());
-      if (B.fixed_net.empty()) cl.push_back(B.own.begin()->second.Not());
-      if (cl.empty()) throw Error("route: GatPoly of " + na + " and " + nb + " closer than Gat_b");
-      m.AddBoolOr(cl);
-    }
-  // Each net routes within its terminals' span and two sites either side of it (rails span the
-  // cell, so supply nets reach everywhere); this bounds the model's size on wide cells.
-  std::map<std::string, std::pair<i64, i64>> span;
-  for (const auto& T : c.terminals) {
-    if (T.kind == Terminal::Rail) { span[T.net] = {0, W}; continue; }
-    auto it = span.find(T.net);
-    if (it == span.end()) span[T.net] = {T.x, T.x};
-    else { it->second.first = std::min(it->second.first, T.x); it->second.second = std::max(it->second.second, T.x); }
-  }
-  auto in_span = [&](const std::string& n, const Rect& rr) {
-    const auto& sp2 = span.at(n);
-    return rr.x1 >= sp2.first - 2 * t.site_w && rr.x0 <= sp2.second + 2 * t.site_w;
+  auto own_of = [&](int v, int n) -> std::optional<BoolVar> {
+    for (const auto& o : own[v]) if (o.net == n) return o.v;
+    return std::nullopt;
   };
-  // Edge ownership. An edge whose both ends lie in one terminal is that terminal's own metal.
-  std::vector<std::map<std::string, BoolVar>> use(edges.size());
-  std::vector<std::string> fixed_edge(edges.size());
-  for (size_t e = 0; e < edges.size(); ++e) {
-    const auto& E = edges[e];
-    int ta = node_term[E.a], tb = node_term[E.b];
-    if (ta >= 0 && ta == tb) { fixed_edge[e] = c.terminals[ta].net; continue; }
-    for (const auto& n : nets) {
-      if (!node_net[E.a].empty() && node_net[E.a] != n) continue;
-      if (!node_net[E.b].empty() && node_net[E.b] != n) continue;
-      if (node_net[E.a].empty() && node_net[E.b].empty() && !in_span(n, E.rect)) continue;
-      use[e][n] = m.NewBoolVar();
-    }
-    if (use[e].empty()) continue;
-    shapes.push_back({E.rect, "", use[e]});
-    std::vector<BoolVar> us;
-    for (auto& [n, v] : use[e]) us.push_back(v);
-    m.AddAtMostOne(us);
+  auto occ = [&](int v) {
+    LinearExpr e;
+    for (const auto& o : own[v]) e += o.v;
+    return e;
+  };
+  for (int v = 0; v < NV; ++v) {
+    if (G.fixed[v] >= 0 || own[v].size() < 2) continue;
+    std::vector<BoolVar> bs;
+    for (const auto& o : own[v]) bs.push_back(o.v);
+    m.AddAtMostOne(bs);
   }
-  // Access points for signal ports: a Via1 landing pad at a Metal2 track on a pin track.
-  struct Acc { std::string net; int node; BoolVar v; };
-  std::vector<Acc> accs;
-  const i64 padl = via1_pad_long(r), pads = via1_pad_short(r);
-  std::map<std::string, std::map<i64, std::vector<BoolVar>>> acc_by_x;
-  for (const auto& n : nets) {
-    if (nl.is_supply(n) || !nl.is_port(n)) continue;
-    for (int k : t.m1_tracks)
-      for (int i = 0; i < nx; ++i) {
-        if (!m2x.count(xs[i])) continue;
-        int v = nid(i, k);
-        if (!node_net[v].empty() && node_net[v] != n) continue;
-        Rect pr = rect_c(xs[i], t.track_y(k), padl, pads);
-        if (!in_span(n, pr)) continue;
-        if (pr.x0 < sp / 2 || pr.x1 > W - sp / 2) continue;
-        BoolVar a = m.NewBoolVar();
-        accs.push_back({n, v, a});
-        acc_by_x[n][xs[i]].push_back(a);
-        shapes.push_back({pr, "", {{n, a}}});
+
+  // Metal1 along the tracks: an edge between neighbouring columns per net
+  std::vector<HEdge> hedges;
+  std::map<std::pair<int, int>, int> hedge_at;  // (a, b) -> index
+  for (int k = 1; k < T; ++k)
+    for (int i = 0; i + 1 < G.nx; ++i) {
+      int a = G.id(i, k), b = G.id(i + 1, k);
+      HEdge e{a, b, {}};
+      const bool short_edge = G.xs[i + 1] - G.xs[i] < gr.wire_pitch;
+      for (const auto& oa : own[a]) {
+        auto ob = own_of(b, oa.net);
+        if (!ob) continue;
+        BoolVar u = m.NewBoolVar();
+        m.AddImplication(u, oa.v);
+        m.AddImplication(u, *ob);
+        // two nodes of one net closer than a wire pitch are joined, or they would leave a notch
+        if (short_edge) m.AddBoolOr({oa.v.Not(), ob->Not(), u});
+        e.use[oa.net] = u;
       }
-    // At least two access points on distinct Metal2 tracks.
+      hedge_at[{a, b}] = static_cast<int>(hedges.size());
+      hedges.push_back(e);
+    }
+  // Metal2 runs only across the tracks, so a net with terminals on both sides of a line between
+  // two columns crosses it on some track in Metal1 (a gate counts on a side when every place of
+  // its contact is there)
+  {
+    std::vector<std::vector<std::pair<i64, i64>>> ends(NN);  // per net: terminals' x extent
+    for (const auto& T2 : c.terminals) {
+      if (T2.kind == Terminal::Rail) continue;
+      int n = G.net_id.at(T2.net);
+      if (G.supply[n]) continue;
+      if (T2.kind == Terminal::Strip) { ends[n].push_back({T2.x, T2.x}); continue; }
+      i64 lo = T2.x, hi = T2.x;
+      for (const auto& po : T2.pads) { lo = std::min(lo, T2.x + po.dx); hi = std::max(hi, T2.x + po.dx); }
+      ends[n].push_back({lo, hi});
+    }
+    for (int i = 0; i + 1 < G.nx; ++i) {
+      const i64 line = (G.xs[i] + G.xs[i + 1]) / 2;
+      for (int n = 0; n < NN; ++n) {
+        bool left = false, right = false;
+        for (const auto& [lo, hi] : ends[n]) { left = left || hi < line; right = right || lo > line; }
+        if (!left || !right) continue;
+        std::vector<BoolVar> across;
+        for (int k = 1; k < T; ++k) {
+          const auto& e = hedges[hedge_at.at({G.id(i, k), G.id(i + 1, k)})];
+          auto it = e.use.find(n);
+          if (it != e.use.end()) across.push_back(it->second);
+        }
+        m.AddBoolOr(across).OnlyEnforceIf(act[n]);
+      }
+    }
+  }
+  // every edge between two nodes of a track, for one net: false if some edge lacks that net
+  auto run_between = [&](int a, int b, int n, std::vector<BoolVar>& out) {
+    int i0 = std::min(G.col(a), G.col(b)), i1 = std::max(G.col(a), G.col(b)), k = G.trk(a);
+    for (int i = i0; i < i1; ++i) {
+      const auto& e = hedges[hedge_at.at({G.id(i, k), G.id(i + 1, k)})];
+      auto it = e.use.find(n);
+      if (it == e.use.end()) return false;
+      out.push_back(it->second);
+    }
+    return true;
+  };
+  // wire rule on a track: nodes closer than `reach` are of one net and joined, when `when` holds
+  auto wire_rule = [&](int a, int b, const std::vector<std::pair<int, BoolVar>>& feature) {
+    // feature: per net, the literal that widens node a (empty: a plain node)
+    for (const auto& oa : own[a]) {
+      BoolVar lit = oa.v;
+      if (!feature.empty()) {
+        bool found = false;
+        for (const auto& [n, f] : feature) if (n == oa.net) { lit = f; found = true; }
+        if (!found) continue;
+      }
+      // another net at b
+      LinearExpr other = occ(b);
+      if (auto ob = own_of(b, oa.net)) other -= *ob;
+      m.AddLessOrEqual(LinearExpr(lit) + other, 1);
+      // the same net at b: every edge between drawn
+      auto ob = own_of(b, oa.net);
+      if (!ob) continue;
+      std::vector<BoolVar> run;
+      if (!run_between(a, b, oa.net, run)) {
+        m.AddBoolOr({lit.Not(), ob->Not()});
+        continue;
+      }
+      for (const auto& u : run) m.AddBoolOr({lit.Not(), ob->Not(), u});
+    }
+  };
+  for (int k = 1; k < T; ++k)
+    for (int i = 0; i < G.nx; ++i)
+      for (int j = i + 1; j < G.nx && G.xs[j] - G.xs[i] < gr.wire_pitch; ++j) {
+        int a = G.id(i, k), b = G.id(j, k);
+        if (own[a].empty() || own[b].empty()) continue;
+        if (G.fixed[a] >= 0 && G.fixed[b] >= 0) {
+          if (G.fixed[a] != G.fixed[b]) throw Error("route: strips of " + G.nets[G.fixed[a]] + " and " + G.nets[G.fixed[b]] + " closer than M1_b");
+          continue;
+        }
+        wire_rule(a, b, {});
+      }
+
+  // Metal1 across the tracks, and down to the rails
+  std::vector<VEdge> vedges;
+  for (int k = 1; k + 1 < T; ++k)
+    for (int i = 0; i < G.nx; ++i) {
+      int a = G.id(i, k), b = G.id(i, k + 1);
+      for (const auto& oa : own[a]) {
+        auto ob = own_of(b, oa.net);
+        if (!ob) continue;
+        if (G.fixed_strip[a] >= 0 && G.fixed_strip[a] == G.fixed_strip[b]) {
+          vedges.push_back({a, b, oa.net, one, true});
+          continue;
+        }
+        BoolVar u = m.NewBoolVar();
+        m.AddImplication(u, oa.v);
+        m.AddImplication(u, *ob);
+        vedges.push_back({a, b, oa.net, u, false});
+      }
+    }
+  for (int n = 0; n < NN; ++n) {
+    if (!G.supply[n]) continue;
+    int k = G.nets[n] == "VSS" ? 1 : T - 1;
+    for (int i = 0; i < G.nx; ++i) {
+      int a = G.id(i, k);
+      auto oa = own_of(a, n);
+      if (!oa) continue;
+      BoolVar u = m.NewBoolVar();
+      m.AddImplication(u, *oa);
+      vedges.push_back({a, -1 - n, n, u, false});
+    }
+  }
+
+  // GatPoly contacts: one place per gate
+  std::vector<std::vector<BoolVar>> pc(G.pads.size());
+  for (size_t g = 0; g < G.pads.size(); ++g) {
+    for (const auto& p : G.pads[g]) {
+      BoolVar b = m.NewBoolVar();
+      m.AddImplication(b, *own_of(p.node, p.net));
+      pc[g].push_back(b);
+    }
+    m.AddExactlyOne(pc[g]);
+  }
+  const double gat_b = static_cast<double>(gate_space(r)), m1_b = static_cast<double>(r.nm("M1_b"));
+  auto poly_of = [](const Terminal::PadOption& po) {
+    std::vector<Rect> v = po.reach;
+    v.push_back(po.poly);
+    return v;
+  };
+  for (size_t g = 0; g < G.pads.size(); ++g)
+    for (size_t h = g + 1; h < G.pads.size(); ++h)
+      for (size_t a = 0; a < G.pads[g].size(); ++a)
+        for (size_t b = 0; b < G.pads[h].size(); ++b) {
+          const auto &P = G.pads[g][a], &Q = G.pads[h][b];
+          bool clash = false;
+          for (const auto& s : poly_of(*P.po))
+            for (const auto& q : poly_of(*Q.po)) {
+              double d = gap(s, q);
+              bool overlap = s.x0 < q.x1 && q.x0 < s.x1 && s.y0 < q.y1 && q.y0 < s.y1;
+              if (d < gat_b && !(overlap && P.net == Q.net)) clash = true;
+            }
+          // Metal1 of contacts on neighbouring tracks (a pitch apart, the endcaps reach across)
+          if (G.trk(P.node) != G.trk(Q.node) && gap(P.po->core, Q.po->core) < m1_b) clash = true;
+          if (clash) m.AddBoolOr({pc[g][a].Not(), pc[h][b].Not()});
+        }
+
+  // Metal2 on the site lines, Via1 between, access points for the ports
+  const int NL = lines > 0 ? lines_all : 0;
+  std::vector<std::vector<std::vector<Own>>> own2(NL, std::vector<std::vector<Own>>(T));
+  std::vector<std::vector<std::map<int, BoolVar>>> via(NL, std::vector<std::map<int, BoolVar>>(T));
+  // a Via1 or an access point in one orientation, on a Metal1 node
+  struct Landing { int net, node, line; bool standing, access; BoolVar v; };
+  std::vector<Landing> landings;
+  std::vector<std::vector<std::map<int, BoolVar>>> e2(NL, std::vector<std::map<int, BoolVar>>(T));  // (k, k + 1)
+  std::vector<BoolVar> line_used(lines_all);
+  for (int l = 0; l < lines_all; ++l) line_used[l] = l < NL ? m.NewBoolVar() : m.FalseVar();
+  for (int l = 0; l < NL; ++l) {
+    int i = G.m2col[l];
+    std::vector<BoolVar> all;
+    for (int k = 1; k < T; ++k) {
+      int v = G.id(i, k);
+      for (int n : G.cand[v]) {
+        if (G.supply[n]) continue;
+        BoolVar b = m.NewBoolVar();
+        own2[l][k].push_back({n, b, false});
+        all.push_back(b);
+        std::vector<BoolVar> ways;
+        for (const auto& [vn, standing] : G.via_ok[v]) {
+          if (vn != n) continue;
+          BoolVar w = m.NewBoolVar();
+          landings.push_back({n, v, l, standing, false, w});
+          ways.push_back(w);
+        }
+        if (ways.empty()) continue;
+        BoolVar vb = m.NewBoolVar();
+        either(m, vb, ways);
+        m.AddAtMostOne(ways);
+        m.AddImplication(vb, b);
+        m.AddImplication(vb, *own_of(v, n));
+        via[l][k][n] = vb;
+      }
+      if (own2[l][k].size() > 1) {
+        std::vector<BoolVar> bs;
+        for (const auto& o : own2[l][k]) bs.push_back(o.v);
+        m.AddAtMostOne(bs);
+      }
+    }
+    either(m, line_used[l], all);
+    if (all.empty()) continue;
+    auto o2 = [&](int k, int n) -> std::optional<BoolVar> {
+      if (k < 1 || k >= T) return std::nullopt;
+      for (const auto& o : own2[l][k]) if (o.net == n) return o.v;
+      return std::nullopt;
+    };
+    auto occ2 = [&](int k) {
+      LinearExpr e;
+      if (k >= 1 && k < T) for (const auto& o : own2[l][k]) e += o.v;
+      return e;
+    };
+    for (int k = 1; k + 1 < T; ++k)
+      for (const auto& o : own2[l][k]) {
+        auto up = o2(k + 1, o.net);
+        if (!up) continue;
+        BoolVar b = m.NewBoolVar();
+        m.AddBoolAnd({o.v, *up}).OnlyEnforceIf(b);
+        m.AddBoolOr({o.v.Not(), up->Not(), b});
+        e2[l][k][o.net] = b;
+      }
+    auto edge2 = [&](int k, int n) -> std::optional<BoolVar> {
+      if (k < 1 || k + 1 >= T) return std::nullopt;
+      auto it = e2[l][k].find(n);
+      if (it == e2[l][k].end()) return std::nullopt;
+      return it->second;
+    };
+    for (int k = 1; k < T; ++k)
+      for (const auto& o : own2[l][k]) {
+        // two nets on one line keep their ends Mn_b apart
+        for (int d = 1; d < gr.m2_line_sep; ++d) {
+          LinearExpr other = occ2(k + d);
+          if (auto same = o2(k + d, o.net)) other -= *same;
+          if (k + d < T) m.AddLessOrEqual(LinearExpr(o.v) + other, 1);
+        }
+        auto below = edge2(k - 1, o.net), above = edge2(k, o.net);
+        // no lone node, and each end carries a Via1
+        std::vector<BoolVar> ends = {o.v.Not()};
+        if (below) ends.push_back(*below);
+        if (above) ends.push_back(*above);
+        m.AddBoolOr(ends);
+        auto vit = via[l][k].find(o.net);
+        for (const auto& side : {below, above}) {
+          std::vector<BoolVar> cl = {o.v.Not()};
+          if (side) cl.push_back(*side);
+          if (vit != via[l][k].end()) cl.push_back(vit->second);
+          m.AddBoolOr(cl);
+        }
+        // a piece spans m2_min_span tracks (Mn_d)
+        if (gr.m2_min_span == 2 && above) {
+          std::vector<BoolVar> cl = {above->Not()};
+          if (below) cl.push_back(*below);
+          if (auto further = edge2(k + 1, o.net)) cl.push_back(*further);
+          m.AddBoolOr(cl);
+        }
+      }
+    // no Via1 on neighbouring tracks of one line: their Metal1 pads would leave a notch
+    for (int k = 1; k + 1 < T; ++k) {
+      LinearExpr pair;
+      for (auto& [n, b] : via[l][k]) pair += b;
+      for (auto& [n, b] : via[l][k + 1]) pair += b;
+      m.AddLessOrEqual(pair, 1);
+    }
+  }
+  if (NL > 0 && lines < lines_all) {
+    LinearExpr used;
+    for (int l = 0; l < NL; ++l) used += line_used[l];
+    m.AddLessOrEqual(used, lines);
+  }
+  // access points: room for a Via1 on a pin track of a Metal2 line without in-cell Metal2
+  struct Acc { int net, node, line; BoolVar v; };
+  std::vector<Acc> accs;
+  for (int l = 0; l < lines_all; ++l)
+    for (int k = 1; k < T; ++k) {
+      int a = G.id(G.m2col[l], k);
+      std::map<int, std::vector<BoolVar>> ways;
+      for (const auto& [n, standing] : G.acc_ok[a]) {
+        BoolVar w = m.NewBoolVar();
+        landings.push_back({n, a, l, standing, true, w});
+        ways[n].push_back(w);
+      }
+      for (auto& [n, ws] : ways) {
+        BoolVar b = m.NewBoolVar();
+        either(m, b, ws);
+        m.AddAtMostOne(ws);
+        m.AddImplication(b, *own_of(a, n));
+        m.AddImplication(b, line_used[l].Not());
+        accs.push_back({n, a, l, b});
+      }
+    }
+  // a landing widens its node along the track, and keeps M1_b from contacts and other landings on
+  // the neighbouring tracks, where the track pitch alone does not carry it
+  for (size_t i = 0; i < landings.size(); ++i) {
+    const auto& L = landings[i];
+    const int k = G.trk(L.node);
+    const i64 reach = G.via_reach(L.standing) + gr.node_reach + r.nm("M1_b");
+    for (int j = 0; j < G.nx; ++j) {
+      i64 d = std::llabs(G.xs[j] - G.xs[G.col(L.node)]);
+      if (j == G.col(L.node) || d < gr.wire_pitch || d >= reach) continue;
+      int b = G.id(j, k);
+      if (!own[b].empty()) wire_rule(L.node, b, {{L.net, L.v}});
+    }
+    const Rect pad = G.via_pad(L.node, L.standing, r);
+    for (size_t g = 0; g < G.pads.size(); ++g)
+      for (size_t q = 0; q < G.pads[g].size(); ++q) {
+        const auto& P = G.pads[g][q];
+        if (std::abs(G.trk(P.node) - k) == 1 && gap(P.po->core, pad) < m1_b) m.AddBoolOr({L.v.Not(), pc[g][q].Not()});
+      }
+    for (size_t j = i + 1; j < landings.size(); ++j) {
+      const auto& M = landings[j];
+      if (std::abs(G.trk(M.node) - k) != 1 || M.node == L.node) continue;
+      const Rect other = G.via_pad(M.node, M.standing, r);
+      bool joined = M.net == L.net && G.col(M.node) == G.col(L.node);
+      if (!joined && gap(pad, other) < m1_b) m.AddBoolOr({L.v.Not(), M.v.Not()});
+    }
+  }
+  for (int l = 0; l < NL; ++l)
+    for (int k = 1; k < T; ++k) {
+      if (via[l][k].empty()) continue;
+      int a = G.id(G.m2col[l], k);
+      // M1_d: a Via1 lands on a strip of that area, a wire across the tracks, or a long run
+      if (G.big[a]) continue;
+      for (auto& [n, b] : via[l][k]) {
+        std::vector<BoolVar> ways = {b.Not()};
+        for (const auto& e : vedges)
+          if (e.n == n && (e.a == a || e.b == a)) ways.push_back(e.u);
+        for (int dir : {-1, 1}) {
+          std::vector<BoolVar> run;
+          int i = G.col(a), j = i;
+          bool ok = true;
+          while (ok && std::llabs(G.xs[j] - G.xs[i]) < gr.m1_run) {
+            int nj = j + dir;
+            if (nj < 0 || nj >= G.nx) { ok = false; break; }
+            const auto& e = hedges[hedge_at.at({G.id(std::min(j, nj), k), G.id(std::max(j, nj), k)})];
+            auto it = e.use.find(n);
+            if (it == e.use.end()) { ok = false; break; }
+            run.push_back(it->second);
+            j = nj;
+          }
+          if (!ok) continue;
+          BoolVar all = m.NewBoolVar();
+          m.AddBoolAnd(run).OnlyEnforceIf(all);
+          ways.push_back(all);
+        }
+        m.AddBoolOr(ways);
+      }
+    }
+  for (int n = 0; n < NN; ++n) {
+    if (!G.port[n]) continue;
+    std::map<int, std::vector<BoolVar>> by_line;
+    for (const auto& A : accs) if (A.net == n) by_line[A.line].push_back(A.v);
     LinearExpr distinct;
-    for (auto& [x, v] : acc_by_x[n]) {
+    for (auto& [l, v] : by_line) {
       BoolVar any = m.NewBoolVar();
       m.AddBoolOr(v).OnlyEnforceIf(any);
       distinct += any;
     }
-    m.AddGreaterOrEqual(distinct, 2);
+    m.AddGreaterOrEqual(distinct, 2).OnlyEnforceIf(act[n]);
   }
-  // Flow: one tree per net from its first terminal to every other terminal and access point.
-  std::vector<std::vector<int>> inc(nodes.size());
-  for (size_t e = 0; e < edges.size(); ++e) { inc[edges[e].a].push_back(static_cast<int>(e)); inc[edges[e].b].push_back(static_cast<int>(e)); }
-  for (const auto& n : nets) {
-    const auto& ts = net_terms[n];
-    std::vector<const Acc*> na;
-    for (const auto& a : accs) if (a.net == n) na.push_back(&a);
-    const int cap = static_cast<int>(ts.size() - 1 + na.size());
-    if (cap == 0) continue;
-    std::map<int, LinearExpr> bal;  // inflow - outflow per node
-    for (size_t e = 0; e < edges.size(); ++e) {
-      bool fixed = fixed_edge[e] == n;
-      if (!fixed && !use[e].count(n)) continue;
-      IntVar fab = m.NewIntVar({0, cap}), fba = m.NewIntVar({0, cap});
+
+  // the gap cut: each crossing net crosses in Metal1 or Metal2, and Metal1 crossings of
+  // distinct nets fit the lanes
+  if (G.gap_cut) {
+    LinearExpr m1_crossings;
+    for (int n : G.crossing) {
+      std::vector<BoolVar> in_m1, any;
+      for (const auto& e : vedges)
+        if (e.n == n && e.b >= 0 && G.trk(e.a) == G.kc) in_m1.push_back(e.u);
+      BoolVar c1 = m.NewBoolVar();
+      either(m, c1, in_m1);
+      m1_crossings += c1;
+      any.push_back(c1);
+      for (int l = 0; l < NL; ++l) {
+        auto it = e2[l][G.kc].find(n);
+        if (it != e2[l][G.kc].end()) any.push_back(it->second);
+      }
+      m.AddBoolOr(any);
+    }
+    m.AddLessOrEqual(m1_crossings, res.count.lanes);
+  }
+
+  // connectivity: a single-commodity flow per net from its root to every node it owns
+  for (int n = 0; n < NN; ++n) {
+    std::map<int, LinearExpr> demand;  // node key -> units it takes
+    // keys: M1 node v; Metal2 node 1e6 + l * T + k; gate g: 2e6 + g; rail: 3e6
+    auto key2 = [&](int l, int k) { return 1000000 + l * T + k; };
+    int root = -1;
+    for (int v = 0; v < NV; ++v)
+      if (auto o = own_of(v, n)) {
+        demand[v] += *o;
+        if (root < 0 && G.fixed[v] == n) root = v;
+      }
+    for (int l = 0; l < NL; ++l)
+      for (int k = 1; k < T; ++k)
+        for (const auto& o : own2[l][k]) if (o.net == n) demand[key2(l, k)] += o.v;
+    for (size_t g = 0; g < G.pads.size(); ++g)
+      if (G.pads[g].front().net == n) {
+        demand[2000000 + static_cast<int>(g)] += 1;
+        if (root < 0) root = 2000000 + static_cast<int>(g);
+      }
+    if (G.supply[n]) { demand[3000000] += 0; root = 3000000; }
+    if (root < 0 || demand.size() < 2) continue;
+    const int cap = static_cast<int>(demand.size());
+    std::map<int, LinearExpr> bal;  // inflow - outflow
+    auto arc = [&](int from, int to, const BoolVar& u, bool fixed) {
+      IntVar f = m.NewIntVar({-cap, cap});
       if (!fixed) {
-        BoolVar u = use[e].at(n);
-        m.AddLessOrEqual(fab + fba, cap * LinearExpr(u));
-        m.AddGreaterOrEqual(fab + fba, u);  // no used edge without flow: no dangling stubs
+        m.AddLessOrEqual(f, cap * LinearExpr(u));
+        m.AddGreaterOrEqual(f, -cap * LinearExpr(u));
       }
-      bal[edges[e].b] += fab - fba;
-      bal[edges[e].a] += fba - fab;
+      bal[to] += f;
+      bal[from] -= f;
+    };
+    for (const auto& e : hedges) {
+      auto it = e.use.find(n);
+      if (it != e.use.end()) arc(e.a, e.b, it->second, false);
     }
-    // A gate terminal reaches the grid through the contact position the solver picks.
-    for (const auto& pl : padlits) {
-      if (c.terminals[pl.term].net != n) continue;
-      IntVar fab = m.NewIntVar({0, cap}), fba = m.NewIntVar({0, cap});
-      m.AddLessOrEqual(fab + fba, cap * LinearExpr(pl.v));
-      int sv = V + pl.term;
-      bal[pl.node] += fab - fba;
-      bal[sv] += fba - fab;
-    }
-    // Nodes of one terminal are joined by the terminal's own metal: free arcs along them.
-    for (int k : ts) {
-      const auto& tn = term_nodes[k];
-      for (size_t q = 0; q + 1 < tn.size(); ++q) {
-        IntVar fab = m.NewIntVar({0, cap}), fba = m.NewIntVar({0, cap});
-        bal[tn[q + 1]] += fab - fba;
-        bal[tn[q]] += fba - fab;
+    for (const auto& e : vedges)
+      if (e.n == n) arc(e.a, e.b >= 0 ? e.b : 3000000, e.u, e.fixed);
+    for (size_t g = 0; g < G.pads.size(); ++g)
+      for (size_t q = 0; q < G.pads[g].size(); ++q)
+        if (G.pads[g][q].net == n) arc(2000000 + static_cast<int>(g), G.pads[g][q].node, pc[g][q], false);
+    for (int l = 0; l < NL; ++l)
+      for (int k = 1; k < T; ++k) {
+        auto it = e2[l][k].find(n);
+        if (it != e2[l][k].end()) arc(key2(l, k), key2(l, k + 1), it->second, false);
+        auto vi = via[l][k].find(n);
+        if (vi != via[l][k].end()) arc(G.id(G.m2col[l], k), key2(l, k), vi->second, false);
       }
-    }
-    std::map<int, LinearExpr> demand;
-    int root = term_nodes[ts[0]][0];
-    LinearExpr supply = static_cast<int64_t>(ts.size() - 1);
-    for (size_t q = 1; q < ts.size(); ++q) demand[term_nodes[ts[q]][0]] += 1;
-    for (const auto* a : na) { demand[a->node] += a->v; supply += a->v; }
-    demand[root] -= supply;
-    std::set<int> all;
-    for (auto& [v, _] : bal) all.insert(v);
-    for (auto& [v, _] : demand) all.insert(v);
-    for (int v : all) {
+    LinearExpr total;
+    for (auto& [v, d] : demand) if (v != root) total += d;
+    for (auto& [v, d] : demand) {
+      LinearExpr want = v == root ? -total : d;
       if (!bal.count(v)) {
-        // An access point or terminal with no usable edge: it cannot be reached.
-        m.AddEquality(demand[v], 0);
+        m.AddEquality(want, 0).OnlyEnforceIf(act[n]);
         continue;
       }
-      m.AddEquality(bal[v], demand.count(v) ? demand[v] : LinearExpr(0));
+      m.AddEquality(bal[v], want).OnlyEnforceIf(act[n]);
     }
   }
-  // Metal1 conflicts: shapes of two nets closer than M1_b; shapes of one net that neither touch
-  // nor are bridged by a third of its shapes across their gap (a notch or a gap below M1_b).
-  auto own = [&](const Shape& s, const std::string& n) -> std::optional<BoolVar> {
-    if (!s.fixed_net.empty()) return std::nullopt;
-    auto it = s.own.find(n);
-    if (it == s.own.end()) return std::nullopt;
-    return it->second;
-  };
-  auto nets_of = [&](const Shape& s) {
-    std::vector<std::string> v;
-    if (!s.fixed_net.empty()) v.push_back(s.fixed_net);
-    else for (auto& [n, _] : s.own) v.push_back(n);
-    return v;
-  };
-  for (size_t i = 0; i < shapes.size(); ++i)
-    for (size_t j = i + 1; j < shapes.size(); ++j) {
-      const Shape &A = shapes[i], &B = shapes[j];
-      double d = gap(A.rect, B.rect);
-      if (d >= static_cast<double>(sp)) continue;
-      auto na = nets_of(A), nb = nets_of(B);
-      // Two nets: A drawn for n1 and B drawn for any other net cannot both be. One linear
-      // constraint per net of A: own(A, n1) + (B drawn) - own(B, n1) <= 1.
-      auto drawn = [&](const Shape& S) -> LinearExpr {
-        if (!S.fixed_net.empty()) return 1;
-        LinearExpr e;
-        for (auto& [n, v] : S.own) e += v;
-        return e;
-      };
-      for (const auto& n1 : na) {
-        bool other = false;
-        for (const auto& n2 : nb) other |= n2 != n1;
-        if (!other) continue;
-        auto o1 = own(A, n1), o2 = own(B, n1);
-        if (!o1 && !B.fixed_net.empty()) throw Error("route: fixed Metal1 of " + n1 + " and " + B.fixed_net + " closer than M1_b");
-        LinearExpr lhs = o1 ? LinearExpr(*o1) : LinearExpr(1);
-        lhs += drawn(B);
-        if (o2) lhs -= *o2;
-        else if (B.fixed_net == n1) lhs -= 1;
-        m.AddLessOrEqual(lhs, 1);
+
+  // No objective: the search tries "not owned" first, so the first tree it proves carries no
+  // metal the constraints do not ask for.
+  m.AddDecisionStrategy(decide, DecisionStrategyProto::CHOOSE_FIRST, DecisionStrategyProto::SELECT_MIN_VALUE);
+  // The flows prove a net unroutable through the LP relaxation: at CP-SAT's level 2 the C-element's
+  // Metal1-only step is refuted in a third of the deterministic time of the default level.
+  SolverLimits rl = lim;
+  rl.linearization = 2;
+  CpModelBuilder core_model = m;
+  for (const auto& a : act) m.FixVariable(a, true);
+  auto resp = solve(m, rl, res.info);
+  if (resp.status() == CpSolverStatus::INFEASIBLE) {
+    if (step.m2_lines >= 0) return res;
+    // the last step: which nets fail together
+    core_model.AddAssumptions(act);
+    res.core_info.stage = "route-core";
+    auto cr = solve(core_model, rl, res.core_info);
+    std::set<int> idx(cr.sufficient_assumptions_for_infeasibility().begin(), cr.sufficient_assumptions_for_infeasibility().end());
+    res.core_x0 = c.width;
+    res.core_x1 = 0;
+    for (int n = 0; n < NN; ++n) {
+      if (cr.status() == CpSolverStatus::INFEASIBLE && !idx.empty() && !idx.count(act[n].index())) continue;
+      res.core.push_back(G.nets[n]);
+      for (const auto& T2 : c.terminals) {
+        if (T2.net != G.nets[n] || T2.kind == Terminal::Rail) continue;
+        res.core_x0 = std::min(res.core_x0, T2.x);
+        res.core_x1 = std::max(res.core_x1, T2.x);
       }
-      // One net: A and B apart by less than M1_b need a third shape of theirs across the gap.
-      if (d > 0)
-        for (const auto& n1 : na) {
-          if (std::find(nb.begin(), nb.end(), n1) == nb.end()) continue;
-          std::vector<BoolVar> cl;
-          if (auto o1 = own(A, n1)) cl.push_back(o1->Not());
-          if (auto o2 = own(B, n1)) cl.push_back(o2->Not());
-          Rect gb = gap_box(A.rect, B.rect);
-          bool fixed_bridge = false;
-          for (const auto& S : shapes) {
-            if (&S == &A || &S == &B || !covers(S.rect, gb)) continue;
-            if (S.fixed_net == n1) { fixed_bridge = true; break; }
-            if (auto o = own(S, n1)) cl.push_back(*o);
-          }
-          if (fixed_bridge) continue;
-          if (cl.empty()) continue;  // two fixed shapes of one net: the placement's own spacing
-          m.AddBoolOr(cl);
-        }
     }
-  // No objective: the search tries "unused" first on every wire, so the first tree it proves
-  // carries no wire that the constraints do not ask for.
-  std::vector<BoolVar> order;
-  for (auto& ue : use) for (auto& [n, v] : ue) order.push_back(v);
-  m.AddDecisionStrategy(order, DecisionStrategyProto::CHOOSE_FIRST, DecisionStrategyProto::SELECT_MIN_VALUE);
-  auto resp = solve(m, lim, res.info);
-  if (resp.status() == CpSolverStatus::INFEASIBLE) return res;
+    return res;
+  }
   if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
-    throw Error("route: solver status " + res.info.status + " (UNKNOWN or a hit limit is a failure); model " +
-                std::to_string(res.info.variables) + " variables, " + std::to_string(res.info.constraints) +
+    throw Error("route: solver status " + res.info.status + " (UNKNOWN or a hit limit is a failure); step " + step.name +
+                ", model " + std::to_string(res.info.variables) + " variables, " + std::to_string(res.info.constraints) +
                 " constraints, deterministic time " + std::to_string(res.info.deterministic_time));
   // A satisfaction model has no objective: FEASIBLE and OPTIMAL mean the same, a proved solution.
   res.feasible = true;
-  // A flow may circulate on wires that reach nothing (the model bounds flow, not cycles): keep
-  // only the wires that touch, through wires of their own net, a terminal of that net.
-  std::vector<std::string> edge_net(edges.size());
-  for (size_t e = 0; e < edges.size(); ++e) {
-    edge_net[e] = fixed_edge[e];
-    for (auto& [nn, v] : use[e]) if (SolutionBooleanValue(resp, v)) edge_net[e] = nn;
-  }
-  std::vector<char> keep(edges.size(), 0);
-  for (const auto& n : nets) {
-    std::vector<Rect> reached;
-    for (const auto& T : c.terminals)
-      if (T.net == n) {
-        reached.push_back(T.m1);
-        for (const auto& pl : padlits)
-          if (pl.term >= 0 && &c.terminals[pl.term] == &T && SolutionBooleanValue(resp, pl.v))
-            reached.push_back(T.pads[pl.opt].core);
-      }
-    for (bool grew = true; grew;) {
-      grew = false;
-      for (size_t e = 0; e < edges.size(); ++e) {
-        if (keep[e] || edge_net[e] != n) continue;
-        for (const auto& q : reached)
-          if (gap(q, edges[e].rect) == 0) { keep[e] = 1; reached.push_back(edges[e].rect); grew = true; break; }
-      }
+  auto val = [&](const BoolVar& b) { return SolutionBooleanValue(resp, b); };
+
+  // the solution, as plain arrays
+  std::vector<int> node_net(NV, -1), hnet(hedges.size(), -1), pad_sel(G.pads.size(), -1);
+  std::vector<char> vuse(vedges.size(), 0), keep(NV, 0);
+  for (int v = 0; v < NV; ++v)
+    for (const auto& o : own[v]) if (o.fixed || val(o.v)) node_net[v] = o.net;
+  for (size_t e = 0; e < hedges.size(); ++e)
+    for (const auto& [n, u] : hedges[e].use) if (val(u)) hnet[e] = n;
+  for (size_t e = 0; e < vedges.size(); ++e) vuse[e] = vedges[e].fixed || val(vedges[e].u);
+  for (size_t g = 0; g < G.pads.size(); ++g)
+    for (size_t q = 0; q < G.pads[g].size(); ++q)
+      if (val(pc[g][q])) { pad_sel[g] = static_cast<int>(q); keep[G.pads[g][q].node] = 1; }
+  std::vector<std::vector<int>> via_net(NL, std::vector<int>(T, -1)), m2_net(NL, std::vector<int>(T, -1));
+  for (int l = 0; l < NL; ++l)
+    for (int k = 1; k < T; ++k) {
+      for (auto& [n, b] : via[l][k]) if (val(b)) { via_net[l][k] = n; keep[G.id(G.m2col[l], k)] = 1; }
+      for (const auto& o : own2[l][k]) if (val(o.v)) m2_net[l][k] = o.net;
     }
+  std::vector<char> acc_on(accs.size(), 0);
+  for (size_t i = 0; i < accs.size(); ++i)
+    if (val(accs[i].v)) { acc_on[i] = 1; keep[accs[i].node] = 1; }
+  for (int v = 0; v < NV; ++v) if (G.fixed[v] >= 0) keep[v] = 1;
+  prune(G, hedges, vedges, node_net, hnet, vuse, keep, pad_sel, via_net, m2_net,
+        gr.via_reach_h + gr.node_reach + r.nm("M1_b"));
+
+  // draw
+  const i64 h = gr.node_reach;
+  auto put1 = [&](int n, const Rect& s) {
+    c.layers["Metal1"].push_back(s);
+    c.net_m1[G.nets[n]].push_back(s);
+  };
+  for (const auto& T2 : c.terminals) {
+    if (T2.kind != Terminal::Strip) continue;
+    c.layers["Metal1"].push_back(T2.m1);
+    c.net_m1[T2.net].push_back(T2.m1);
   }
-  for (size_t e = 0; e < edges.size(); ++e) {
-    if (edge_net[e].empty() || !keep[e]) continue;
-    c.layers["Metal1"].push_back(edges[e].rect);
-    c.net_m1[edge_net[e]].push_back(edges[e].rect);
+  for (int v = 0; v < NV; ++v)
+    if (node_net[v] >= 0 && G.fixed[v] < 0) put1(node_net[v], G.square(v));
+  for (size_t e = 0; e < hedges.size(); ++e)
+    if (hnet[e] >= 0) {
+      i64 y = t.track_y(G.trk(hedges[e].a));
+      put1(hnet[e], {G.xs[G.col(hedges[e].a)] - h, y - h, G.xs[G.col(hedges[e].b)] + h, y + h});
+    }
+  for (size_t i = 0; i < vedges.size(); ++i) {
+    const auto& e = vedges[i];
+    if (e.fixed || !vuse[i]) continue;
+    i64 x = G.xs[G.col(e.a)];
+    i64 ya = t.track_y(G.trk(e.a));
+    if (e.b >= 0) put1(e.n, {x - h, ya - h, x + h, t.track_y(G.trk(e.b)) + h});
+    else if (G.nets[e.n] == "VSS") put1(e.n, {x - h, 0, x + h, ya + h});
+    else put1(e.n, {x - h, ya - h, x + h, t.height});
   }
-  for (const auto& T : c.terminals) {
-    if (T.kind != Terminal::Strip) continue;
-    c.layers["Metal1"].push_back(T.m1);
-    c.net_m1[T.net].push_back(T.m1);
+  for (size_t g = 0; g < G.pads.size(); ++g) {
+    const auto& P = G.pads[g][pad_sel[g]];
+    for (const auto& s : poly_of(*P.po)) c.layers["GatPoly"].push_back(s);
+    c.layers["Cont"].push_back(P.po->cont);
+    put1(P.net, P.po->core);
   }
-  for (const auto& pl : padlits) {
-    if (!SolutionBooleanValue(resp, pl.v)) continue;
-    const auto& T = c.terminals[pl.term];
-    const auto& po = T.pads[pl.opt];
-    c.layers["GatPoly"].push_back(po.poly);
-    c.layers["Cont"].push_back(po.cont);
-    c.layers["Metal1"].push_back(po.core);
-    c.net_m1[T.net].push_back(po.core);
-    for (size_t e = 0; e < po.endcaps.size(); ++e)
-      if (SolutionBooleanValue(resp, pl.caps[e])) {
-        c.layers["Metal1"].push_back(po.endcaps[e]);
-        c.net_m1[T.net].push_back(po.endcaps[e]);
-      }
+  const i64 v1 = r.nm("V1_a");
+  for (int l = 0; l < NL; ++l) {
+    const i64 x = G.m2x[l];
+    bool used = false;
+    for (int k = 1; k < T; ++k) {
+      int n = via_net[l][k];
+      if (n < 0) continue;
+      Rect cut = rect_c(x, t.track_y(k), v1, v1);
+      c.layers["Via1"].push_back(cut);
+      c.net_via1[G.nets[n]].push_back(cut);
+      for (const auto& L : landings)
+        if (!L.access && L.line == l && L.node == G.id(G.m2col[l], k) && val(L.v)) put1(n, G.via_pad(L.node, L.standing, r));
+    }
+    for (int k = 1; k < T; ++k) {
+      int n = m2_net[l][k];
+      if (n < 0 || (k > 1 && m2_net[l][k - 1] == n)) continue;
+      used = true;
+      int top = k;
+      while (top + 1 < T && m2_net[l][top + 1] == n) ++top;
+      Rect s2{x - gr.m2_width / 2, t.track_y(k) - gr.m2_endcap, x + gr.m2_width / 2, t.track_y(top) + gr.m2_endcap};
+      c.layers["Metal2"].push_back(s2);
+      c.net_m2[G.nets[n]].push_back(s2);
+    }
+    c.metal2_lines += used;
   }
-  for (const auto& a : accs)
-    if (SolutionBooleanValue(resp, a.v)) res.access[a.net].push_back({nodes[a.node].x, nodes[a.node].y});
+  for (size_t i = 0; i < accs.size(); ++i)
+    if (acc_on[i]) res.access[G.nets[accs[i].net]].push_back({G.xs[G.col(accs[i].node)], t.track_y(G.trk(accs[i].node))});
   for (auto& [n, pts] : res.access) {
     std::sort(pts.begin(), pts.end());
     c.label_at[n] = pts.front();
   }
+  // Same-net notches (two wires side by side between tracks, a pad's endcap beside a wire of its
+  // own net) are filled: each net's Metal1 is closed by M1_b. Every other net keeps M1_b from both
+  // sides of such a gap, so a fill comes nearer only at a slot's mouth; that is refused here.
+  c.layers["Metal1"].clear();
+  for (auto& [net, rs] : c.net_m1) {
+    rs = close_gaps(rs, r.nm("M1_b"));
+    c.layers["Metal1"].insert(c.layers["Metal1"].end(), rs.begin(), rs.end());
+  }
+  for (auto a = c.net_m1.begin(); a != c.net_m1.end(); ++a)
+    for (auto b = std::next(a); b != c.net_m1.end(); ++b)
+      for (const auto& s1 : a->second)
+        for (const auto& s2 : b->second)
+          if (gap(s1, s2) < m1_b)
+            throw Error("route: Metal1 of " + a->first + " and " + b->first + " closer than M1_b after notch filling");
+  // Every piece of Metal1 and Metal2 must hold its minimum area; the clauses make it so, and a
+  // layout that breaks it is refused here rather than written.
+  const double m1_d = r.um("M1_d") * 1e6, mn_d = r.um("Mn_d") * 1e6;
+  for (const auto& [net, rs] : c.net_m1) {
+    auto pieces = merge(rs);
+    std::vector<int> comp(pieces.size());
+    for (size_t i = 0; i < pieces.size(); ++i) comp[i] = static_cast<int>(i);
+    std::function<int(int)> find = [&](int i) { return comp[i] == i ? i : comp[i] = find(comp[i]); };
+    for (size_t i = 0; i < pieces.size(); ++i)
+      for (size_t j = i + 1; j < pieces.size(); ++j)
+        if (gap(pieces[i], pieces[j]) == 0) comp[find(static_cast<int>(i))] = find(static_cast<int>(j));
+    std::map<int, long double> areas;
+    for (size_t i = 0; i < pieces.size(); ++i) areas[find(static_cast<int>(i))] += static_cast<long double>(pieces[i].w()) * pieces[i].h();
+    for (auto& [k, a] : areas)
+      if (a < m1_d) throw Error("route: a Metal1 piece of " + net + " is below M1_d");
+  }
+  for (const auto& [net, rs] : c.net_m2)
+    for (const auto& s : rs)
+      if (static_cast<double>(s.w()) * static_cast<double>(s.h()) < mn_d) throw Error("route: a Metal2 piece of " + net + " is below Mn_d");
   return res;
 }
 }  // namespace bx

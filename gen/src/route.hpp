@@ -1,16 +1,54 @@
-// Stage 5, route: a CP-SAT satisfaction model (no objective) on a grid built from the placement:
-// Metal1 on the template's tracks and on vertical lines at the diffusion columns, gate columns
-// and Metal2 pin tracks. One connected tree per net (flow formulation); Metal1 spacing and notches
-// as pairwise conflicts derived from M1_b; each signal pin reaches at least two Via1 access
-// points on distinct Metal2 tracks (DR-6).
+// Stage 5, route: a CP-SAT satisfaction model on a grid built from the placement. Each node is
+// owned by at most one net, and each net is one tree (a single-commodity flow from a root to
+// every node it owns). Spacing along a track and across the gap comes from local clauses that
+// the grid builder derives from the rules; the track pitch carries the rest.
 #pragma once
 #include "shapes.hpp"
 
 namespace bx {
+// What the grid's pitches carry by themselves, checked once per rule, and the sizes the local
+// clauses use. Every figure is read or derived from the kit's rules.
+struct GridRules {
+  i64 node_reach = 0;       // Metal1 wire half-width, M1_a/2
+  i64 wire_pitch = 0;       // least centre distance of two nets' wires on one track, M1_a + M1_b
+  i64 via_reach_v = 0;      // Via1 Metal1 pad half-length along a track, pad standing (tracks 2..T-2)
+  i64 via_reach_h = 0;      // the same, pad lying (tracks 1 and T-1, beside the rails)
+  i64 m2_width = 0;         // Metal2 over a Via1: Mn_a, or V1_a + 2 Mn_c where wider
+  i64 m2_endcap = 0;        // Metal2 past a Via1 centre: V1_a/2 + M2_c1
+  int m2_line_sep = 0;      // least track distance between two nets on one Metal2 line (Mn_b)
+  int m2_min_span = 0;      // least tracks a Metal2 piece spans (Mn_d)
+  i64 m1_run = 0;           // Metal1 run from a Via1 that makes a piece M1_d in area
+};
+// Throws naming the rule a pitch does not carry.
+GridRules grid_rules(const Template& t, const Rules& r);
+
+// In-cell Metal2, step by step: none, two lines, one on every site line (-1).
+struct RouteStep {
+  std::string name;
+  int m2_lines = 0;
+};
+std::vector<RouteStep> route_steps();
+
+// The gap count of a step: nets that must cross between the rows against Metal1 lanes (an upper
+// bound over the grid) and the step's Metal2 lines. A step it refutes is not solved.
+struct GapCount {
+  int demand = 0, lanes = 0, m2_lines = 0;
+  bool refuted() const { return demand > lanes + m2_lines; }
+};
+
 struct RouteResult {
-  bool feasible = false;  // false only on a proved INFEASIBLE
+  bool feasible = false;  // false on a proved INFEASIBLE or a step the count refutes
+  bool refuted = false;
+  GapCount count;
   SolveInfo info;
   std::map<std::string, std::vector<std::pair<i64, i64>>> access;  // per port net
+  // On INFEASIBLE: nets whose trees and access points together cannot be drawn (a second solve
+  // under assumptions, one per net), and the x span of their terminals: the failing cut.
+  std::vector<std::string> core;
+  i64 core_x0 = 0, core_x1 = 0;
+  SolveInfo core_info;
 };
-RouteResult route(const Netlist& n, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim);
+GapCount gap_count(const Netlist& n, const CellLayout& c, const Template& t, const Rules& r, int m2_lines);
+RouteResult route(const Netlist& n, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim,
+                  const RouteStep& step);
 }  // namespace bx

@@ -16,7 +16,7 @@ std::string slurp(const std::string& path) {
 }  // namespace
 
 Rules Rules::from_text(const std::string& json_text, const std::string& layers_text,
-                       const std::string& lyp_text) {
+                       const std::string& lyp_text, const std::string& deck_text) {
   Rules r;
   json::Value root;
   try {
@@ -52,6 +52,11 @@ Rules Rules::from_text(const std::string& json_text, const std::string& layers_t
   std::smatch bm;
   if (!std::regex_search(lyp_text, bm, bre)) throw Error("rules: prBoundary.boundary not in the layer properties");
   r.layers_["prBoundary"] = {std::stoi(bm[1]), std::stoi(bm[2])};
+  // Metal2 endcap over Via1, as the deck states it: output("M2.c1", "... = 0.05").
+  std::regex cre(R"(output\(\s*"M2\.c1"\s*,\s*"[^"]*=\s*([0-9]*\.?[0-9]+)\s*")");
+  std::smatch cm;
+  if (!std::regex_search(deck_text, cm, cre)) throw Error("rules: rule M2.c1 is not in the kit's DRC deck");
+  r.values_["M2_c1"] = std::stod(cm[1]);
   return r;
 }
 
@@ -61,7 +66,8 @@ Rules Rules::load(const std::string& pdk_root, const std::string& kit) {
   std::ifstream probe(tech + "/drc/rule_decks/sg13g2_tech_default.json");
   if (!probe) throw Error("rules: kit '" + kit + "' has no rule file under " + pdk_root);
   return from_text(slurp(tech + "/drc/rule_decks/sg13g2_tech_default.json"),
-                   slurp(tech + "/drc/rule_decks/layers_def.drc"), slurp(tech + "/sg13g2.lyp"));
+                   slurp(tech + "/drc/rule_decks/layers_def.drc"), slurp(tech + "/sg13g2.lyp"),
+                   slurp(tech + "/drc/rule_decks/sg13g2_maximal.drc"));
 }
 
 double Rules::um(const std::string& name) const {
@@ -87,6 +93,12 @@ i64 gate_pad(const Rules& r) { return r.nm("Cnt_a") + 2 * r.nm("Cnt_d"); }
 i64 gate_space(const Rules& r) { return r.nm("Gat_b"); }
 i64 gate_pad_pitch(const Rules& r) { return gate_pad(r) + gate_space(r); }
 i64 gate_contact_m1_pitch(const Rules& r) { return r.nm("Cnt_a") + r.nm("M1_b"); }
+i64 gate_pad_jog(const Rules& r, i64 l) {
+  const i64 g = r.nm("grid");
+  i64 need = r.nm("Cnt_a") / 2 + r.nm("M1_b") + r.nm("M1_a") / 2 - gate_to_contact(r, l);
+  return need > 0 ? ((need + g - 1) / g) * g : 0;
+}
+i64 lane_clearance(const Rules& r) { return r.nm("M1_a") + r.nm("M1_b") - gate_pad_jog(r, r.nm("Gat_a")); }
 i64 via1_pad_short(const Rules& r) { return r.nm("V1_a") + 2 * r.nm("V1_c"); }
 i64 via1_pad_long(const Rules& r) { return r.nm("V1_a") + 2 * r.nm("V1_c1"); }
 }  // namespace bx

@@ -11,11 +11,12 @@ struct GdsLayer { int layer = -1, datatype = -1; };
 class Rules {
  public:
   // Reads $PDK_ROOT/<kit>/libs.tech/klayout/tech/drc/rule_decks/{sg13g2_tech_default.json,
-  // layers_def.drc} and the kit's .lyp for prBoundary. Throws on any missing or garbled file.
+  // layers_def.drc, sg13g2_maximal.drc} and the kit's .lyp for prBoundary. Throws on any missing
+  // or garbled file. The DRC deck is the only tech file that holds M2.c1 (as M2_c1).
   static Rules load(const std::string& pdk_root, const std::string& kit);
   // For tests: rules from given texts.
   static Rules from_text(const std::string& json_text, const std::string& layers_text,
-                         const std::string& lyp_text);
+                         const std::string& lyp_text, const std::string& deck_text);
 
   // A rule value in nm; throws naming the rule if it is missing or not a number.
   i64 nm(const std::string& name) const;
@@ -49,6 +50,12 @@ i64 gate_space(const Rules& r);
 i64 gate_pad_pitch(const Rules& r);
 // Least gate-column distance at which the Metal1 over two GatPoly contacts clears M1_b.
 i64 gate_contact_m1_pitch(const Rules& r);
+// How far a GatPoly contact may jog off its gate column along its track so that the Metal1 of
+// a diffusion column beside the gate (gate_to_contact away) clears it by M1_b; on the grid.
+i64 gate_pad_jog(const Rules& r, i64 l);
+// Least distance from a gate column to a site line that a Metal1 wire of another net crosses
+// the gap on: two Metal1 half-widths and M1_b, less the jog of the gate's contact.
+i64 lane_clearance(const Rules& r);
 // Metal1 pad under a Via1 in its short direction: V1_a + 2 V1_c.
 i64 via1_pad_short(const Rules& r);
 // Metal1 pad under a Via1 in its long direction: V1_a + 2 V1_c1.

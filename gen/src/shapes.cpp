@@ -73,6 +73,89 @@ void tap_primitive(CellLayout& c, const Template& t, const Rules& r) {
   add(c, "pSD", p);
 }
 
+namespace {
+// Contacts stay far enough from the rails that a strip of any net clears them by M1_b.
+i64 cont_lo(const Template& t, const Rules& r) { return t.rail_w / 2 + r.nm("M1_b") + r.nm("M1_c1"); }
+i64 cont_hi(const Template& t, const Rules& r) { return t.height - t.rail_w / 2 - r.nm("M1_b") - r.nm("M1_c1"); }
+// The tracks whose nodes come closer than M1_b to a strip's Metal1: the strip covers them.
+std::pair<int, int> covered(const Template& t, const Rules& r, const Rect& m1) {
+  const i64 nh = r.nm("M1_a") / 2, sp = r.nm("M1_b");
+  int lo = 0, hi = -1;
+  for (int k = 1; k < t.track_count; ++k) {
+    i64 ty = t.track_y(k);
+    i64 dy = std::max<i64>(0, std::max(m1.y0 - (ty + nh), (ty - nh) - m1.y1));
+    if (dy >= sp) continue;
+    if (hi < lo) lo = k;
+    hi = k;
+  }
+  return {lo, hi};
+}
+// One contact a diffusion column, where its Metal1 covers the fewest tracks, nearest the rail
+// on a tie: the tracks it leaves free carry wires across the row, and the router runs the
+// strip on in Metal1 wherever its net needs it. Returns the contact's Metal1, or throws.
+Rect contact_column(const Template& t, const Rules& r, i64 xc, i64 y0, i64 y1, i64& first) {
+  const i64 a = r.nm("Cnt_a"), enc = r.nm("Cnt_c"), c1 = r.nm("M1_c1"), g = r.nm("grid");
+  i64 lo = std::max(y0 + enc, cont_lo(t, r)), hi = std::min(y1 - enc, cont_hi(t, r)) - a;
+  lo = ((lo + g - 1) / g) * g;
+  hi = snap_down(hi, g);
+  if (hi < lo) throw Error("shapes: no room for a contact at x=" + std::to_string(xc));
+  const bool upper = (y0 + y1) / 2 > t.height / 2;
+  int best = -1;
+  for (i64 k = 0; lo + k * g <= hi; ++k) {
+    i64 s = upper ? hi - k * g : lo + k * g;
+    auto [tl, th] = covered(t, r, {xc - a / 2, s - c1, xc + a / 2, s + a + c1});
+    int n = th - tl + 1;
+    if (best < 0 || n < best) { best = n; first = s; }
+  }
+  return {xc - a / 2, first - c1, xc + a / 2, first + a + c1};
+}
+}  // namespace
+
+std::pair<i64, i64> finger_activ_y(const Template& t, const Rules& r, const Finger& f) {
+  // Activ stands against its rail, as near as a contact that clears the rail by M1_b allows:
+  // sources reach the rail directly, and the tracks beside the gap stay free of diffusion
+  // columns where the fingers are narrower than the row.
+  const i64 enc = r.nm("Cnt_c");
+  const i64 n_bot = std::max(t.n_act_bot, cont_lo(t, r) - enc), p_top = std::min(t.p_act_top, cont_hi(t, r) + enc);
+  i64 nb = std::min(n_bot, t.n_act_top - f.w), pt = std::max(p_top, t.p_act_bot + f.w);
+  return f.pmos ? std::make_pair(pt - f.w, pt) : std::make_pair(nb, nb + f.w);
+}
+
+namespace {
+// A strip that is its net's only metal must hold M1_d by itself: it runs on towards the gap over
+// its diffusion, a track at a time.
+void grow_lone(const Template& t, const Rules& r, Rect& m1, bool upper, const std::string& net, i64 xc) {
+  const i64 nh = r.nm("M1_a") / 2;
+  const double m1_d = r.um("M1_d") * 1e6;
+  for (int grow = 1; static_cast<double>(m1.w()) * static_cast<double>(m1.h()) < m1_d; ++grow) {
+    auto [lo, hi] = covered(t, r, m1);
+    int k = upper ? lo - 1 : hi + 1;
+    if (k < 1 || k >= t.track_count || grow > t.track_count)
+      throw Error("shapes: the strip of " + net + " at x=" + std::to_string(xc) + " cannot reach M1_d");
+    if (upper) m1.y0 = t.track_y(k) - nh;
+    else m1.y1 = t.track_y(k) + nh;
+  }
+}
+}  // namespace
+
+std::pair<int, int> strip_tracks(const Template& t, const Rules& r, const Finger& f, bool lone) {
+  auto [y0, y1] = finger_activ_y(t, r, f);
+  i64 first = 0;
+  Rect m1 = contact_column(t, r, 0, y0, y1, first);
+  if (lone) grow_lone(t, r, m1, f.pmos, "a lone net", 0);
+  return covered(t, r, m1);
+}
+
+bool lone_net(const Netlist& n, const std::string& net) {
+  if (n.is_supply(net) || n.is_port(net)) return false;
+  int diffusions = 0;
+  for (const auto& d : n.devices) {
+    if (d.g == net) return false;
+    for (int k = 0; k < d.ng; ++k) diffusions += (d.d == net) + (d.s == net);
+  }
+  return diffusions == 2;
+}
+
 CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t, const Rules& r) {
   CellLayout c;
   c.name = n.name;
@@ -80,17 +163,7 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
   const i64 g = r.nm("grid");
   const i64 a = r.nm("Cnt_a"), enc = r.nm("Cnt_c"), b = r.nm("Cnt_b"), c1 = r.nm("M1_c1");
   const i64 gy = t.track_y(t.gate_track);
-  const i64 hw = t.rail_w / 2;
-  // Contacts stay far enough from the rails that a strip of any net clears them by M1_b.
-  const i64 cont_lo = hw + r.nm("M1_b") + c1, cont_hi = t.height - hw - r.nm("M1_b") - c1;
-  // Activ stands against its rail, as near as a contact that clears the rail by M1_b allows:
-  // sources reach the rail directly, and the tracks beside the gap stay free of diffusion
-  // columns where the fingers are narrower than the row.
-  const i64 n_bot = std::max(t.n_act_bot, cont_lo - enc), p_top = std::min(t.p_act_top, cont_hi + enc);
-  auto act_y = [&](const Finger& f) {
-    i64 nb = std::min(n_bot, t.n_act_top - f.w), pt = std::max(p_top, t.p_act_bot + f.w);
-    return f.pmos ? std::make_pair(pt - f.w, pt) : std::make_pair(nb, nb + f.w);
-  };
+  auto act_y = [&](const Finger& f) { return finger_activ_y(t, r, f); };
   // Activ per finger (merged later), diffusion columns per row.
   struct Col { std::string net; i64 y0, y1; };
   std::map<std::pair<bool, i64>, Col> cols;
@@ -114,67 +187,108 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
     c.diff_area_um2[pf.right()] += (edge - pf.f.l / 2) * static_cast<double>(pf.f.w) * 1e-6;
     c.gate_area_um2[pf.f.g] += static_cast<double>(pf.f.w) * pf.f.l * 1e-6;
   }
+  // terminals of each net: diffusion columns and gates
+  std::map<std::string, int> uses;
+  for (const auto& [key, col] : cols) uses[col.net]++;
+  for (const auto& pf : p.fingers) uses[pf.f.g]++;
+  const i64 nh = r.nm("M1_a") / 2, sp = r.nm("M1_b");
   for (const auto& [key, col] : cols) {
     i64 xc = key.second;
-    i64 y0 = std::max(col.y0 + enc, cont_lo), y1 = std::min(col.y1 - enc, cont_hi);
-    if (y1 - y0 < a) throw Error("shapes: no room for a contact at x=" + std::to_string(xc));
-    i64 k = (y1 - y0 + b) / (a + b);
-    i64 tot = k * a + (k - 1) * b;
-    i64 s = snap_down(y0 + (y1 - y0 - tot) / 2, g);
-    for (i64 i = 0; i < k; ++i) add(c, "Cont", {xc - a / 2, s + i * (a + b), xc + a / 2, s + i * (a + b) + a});
-    Rect m1{xc - a / 2, s - c1, xc + a / 2, s + tot + c1};
-    // A strip end that stops short of a Metal1 track node by less than M1_b is drawn on to
-    // cover that node, so no notch is left between them.
-    const i64 nh = r.nm("M1_a") / 2, sp = r.nm("M1_b");
-    for (int kk = 1; kk < t.track_count; ++kk) {
-      i64 ty = t.track_y(kk);
-      if (ty + nh < m1.y0 && m1.y0 - (ty + nh) < sp) m1.y0 = ty - nh;
-      if (ty - nh > m1.y1 && (ty - nh) - m1.y1 < sp) m1.y1 = ty + nh;
+    i64 first = 0;
+    Rect m1 = contact_column(t, r, xc, col.y0, col.y1, first);
+    add(c, "Cont", {xc - a / 2, first, xc + a / 2, first + a});
+    if (col.net != "VDD" && col.net != "VSS" && !n.is_port(col.net) && uses[col.net] == 1)
+      grow_lone(t, r, m1, (col.y0 + col.y1) / 2 > t.height / 2, col.net, xc);
+    // The strip covers every track node closer to its contact's Metal1 than M1_b, so that the
+    // router sees it as nodes of its net and nothing of another net comes nearer.
+    Terminal st{col.net, m1, xc, Terminal::Strip};
+    std::tie(st.track_lo, st.track_hi) = covered(t, r, m1);
+    if (st.track_hi >= st.track_lo) {
+      st.m1.y0 = std::min(st.m1.y0, t.track_y(st.track_lo) - nh);
+      st.m1.y1 = std::max(st.m1.y1, t.track_y(st.track_hi) + nh);
     }
-    c.terminals.push_back({col.net, m1, xc, Terminal::Strip});
+    if (st.track_hi < st.track_lo) throw Error("shapes: the diffusion column at x=" + std::to_string(xc) + " covers no track");
+    c.terminals.push_back(st);
     c.sd_columns.push_back(xc);
   }
-  // Gates: one GatPoly column per x, with its pad and contact in the gap.
+  // Gates: one GatPoly column per x. Its contact goes on a track that clears every Activ, on the
+  // column or jogged by gate_pad_jog to either side; the router picks one of the places.
   std::map<i64, std::vector<const PlacedFinger*>> gates;
   for (const auto& pf : p.fingers) gates[pf.x].push_back(&pf);
   const i64 pad = gate_pad(r);
+  std::vector<size_t> gate_terms;
   for (const auto& [x, fs] : gates) {
     std::string net = fs.front()->f.g;
-    std::vector<Rect> polys;
-    i64 lmax = 0;
+    Terminal tp{net, rect_c(x, gy, a, a), x, Terminal::GatePad};
+    i64 lmax = 0, n_top = -1, p_bot = -1;
     for (const auto* pf : fs) {
       if (pf->f.g != net) throw Error("shapes: two gate nets in one column at x=" + std::to_string(x));
       auto [y0, y1] = act_y(pf->f);
+      lmax = std::max(lmax, pf->f.l);
+      if (pf->f.pmos) p_bot = p_bot < 0 ? y0 : std::min(p_bot, y0);
+      else n_top = std::max(n_top, y1);
+    }
+    for (const auto* pf : fs) {
+      auto [y0, y1] = act_y(pf->f);
       i64 l = pf->f.l;
-      // The gate: one rectangle across the Activ, Gat_c past both edges, on to the pad.
-      i64 gy0 = std::min(y0 - r.nm("Gat_c"), gy), gy1 = std::max(y1 + r.nm("Gat_c"), gy);
-      Rect g{x - l / 2, gy0, x + l - l / 2, gy1};
+      Rect g{x - l / 2, y0 - r.nm("Gat_c"), x + l - l / 2, y1 + r.nm("Gat_c")};
+      // A column with both a PMOS and an NMOS finger is one GatPoly line across the gap.
+      if (!pf->f.pmos && p_bot >= 0) g.y1 = p_bot - r.nm("Gat_c");
       add(c, "GatPoly", g);
-      polys.push_back(g);
-      lmax = std::max(lmax, l);
+      tp.poly.push_back(g);
     }
-    // The contact's Metal1 at the column clears a neighbouring diffusion column's Metal1 by
-    // M1_b only if the column is far enough; otherwise the pad may jog by dx to either side,
-    // which frees the column on the other side to cross the gap.
-    Terminal tp{net, rect_c(x, gy, a, a), x, Terminal::GatePad, {}, polys};
-    i64 need = a / 2 + r.nm("M1_b") + r.nm("M1_a") / 2 - gate_to_contact(r, lmax);
-    i64 dx = need > 0 ? ((need + g - 1) / g) * g : 0;
-    // The pad must still overlap the gate's own GatPoly.
-    if (dx >= pad / 2 + lmax / 2) dx = 0;
-    std::vector<i64> offs = {0};
-    if (dx > 0) offs = {-dx, 0, dx};
-    for (i64 o : offs) {
-      Terminal::PadOption po;
-      po.dx = o;
-      po.poly = rect_c(x + o, gy, pad, pad);
-      po.cont = rect_c(x + o, gy, a, a);
-      po.core = po.cont;
-      po.endcaps = {rect_c(x + o, gy, a, a + 2 * c1), rect_c(x + o, gy, a + 2 * c1, a)};
-      tp.pads.push_back(po);
+    i64 jog = gate_pad_jog(r, lmax);
+    if (jog >= pad / 2 + lmax / 2) jog = 0;  // the pad must still overlap its gate
+    const i64 lo = n_top >= 0 ? n_top : 0, hi = p_bot >= 0 ? p_bot : t.height;
+    const std::vector<i64> offsets = jog > 0 ? std::vector<i64>{-jog, 0, jog} : std::vector<i64>{0};
+    for (int kk = 1; kk < t.track_count; ++kk) {
+      const i64 y = t.track_y(kk);
+      if (y - pad / 2 <= lo || y + pad / 2 >= hi) continue;
+      for (i64 dx : offsets) {
+        Terminal::PadOption po;
+        po.track = kk;
+        po.dx = dx;
+        po.poly = rect_c(x + dx, y, pad, pad);
+        po.cont = rect_c(x + dx, y, a, a);
+        po.core = rect_c(x + dx, y, a, a + 2 * c1);
+        const i64 hl = lmax / 2;
+        if (n_top >= 0 && p_bot < 0 && y > n_top + r.nm("Gat_c")) po.reach.push_back({x - hl, n_top + r.nm("Gat_c"), x + lmax - hl, y});
+        if (p_bot >= 0 && n_top < 0 && y < p_bot - r.nm("Gat_c")) po.reach.push_back({x - hl, y, x + lmax - hl, p_bot - r.nm("Gat_c")});
+        tp.pads.push_back(po);
+      }
     }
+    gate_terms.push_back(c.terminals.size());
     c.terminals.push_back(tp);
   }
   frame_shapes(c, t, r, true);
+  // Keep the contact places that clear every Activ (Cnt_e for the Cont, Gat_d for the GatPoly),
+  // the other gates' GatPoly (Gat_b) and every fixed Metal1 of another net (M1_b); a notch
+  // against their own net's is filled when the net's Metal1 is closed.
+  const auto& activ = c.layers["Activ"];
+  for (size_t gi : gate_terms) {
+    Terminal& tp = c.terminals[gi];
+    std::vector<Terminal::PadOption> keep;
+    for (const auto& po : tp.pads) {
+      bool ok = true;
+      for (const auto& ac : activ) {
+        ok = ok && gap(po.cont, ac) >= static_cast<double>(r.nm("Cnt_e")) && gap(po.poly, ac) >= static_cast<double>(r.nm("Gat_d"));
+        for (const auto& re : po.reach) ok = ok && (gap(re, ac) >= static_cast<double>(r.nm("Gat_d")));
+      }
+      for (size_t gj : gate_terms) {
+        if (gj == gi) continue;
+        for (const auto& q : c.terminals[gj].poly) {
+          ok = ok && gap(po.poly, q) >= static_cast<double>(gate_space(r));
+          for (const auto& re : po.reach) ok = ok && gap(re, q) >= static_cast<double>(gate_space(r));
+        }
+      }
+      for (const auto& other : c.terminals)
+        if (other.kind != Terminal::GatePad && other.net != tp.net) ok = ok && gap(po.core, other.m1) >= static_cast<double>(sp);
+      if (ok) keep.push_back(po);
+    }
+    if (keep.empty()) throw Error("shapes: the gate of " + tp.net + " at x=" + std::to_string(tp.x) + " has no place for its contact");
+    tp.pads = keep;
+  }
   return c;
+
 }
 }  // namespace bx

@@ -8,23 +8,24 @@
 #include "place.hpp"
 
 namespace bx {
-// A fixed piece of Metal1 that belongs to one net: a contacted diffusion column, a GatPoly
-// contact pad, or a rail.
+// A fixed piece of Metal1 that belongs to one net (a contacted diffusion column or a rail), or a
+// gate, whose GatPoly contact the router places.
 struct Terminal {
   std::string net;
-  Rect m1;
-  i64 x = 0;              // column x
+  Rect m1;                 // strip: Metal1 over the contacts, drawn to the track nodes it covers
+  i64 x = 0;               // column x
   enum Kind { Strip, GatePad, Rail } kind = Strip;
-  // A gate's GatPoly contact: where the router may put it along the track through the gap (its
-  // pad jogs off the gate column so that a neighbouring diffusion column can cross the gap),
-  // and the gate's own GatPoly, which its pad must clear for other gates by Gat_b.
+  int track_lo = 0, track_hi = -1;  // strip: the tracks whose nodes it covers
+  // A place for a gate's contact: on a track clear of every Activ, on the gate column or jogged
+  // off it so that a diffusion column beside the gate can cross the track.
   struct PadOption {
+    int track = 0;
     i64 dx = 0;
-    Rect poly, cont, core;           // GatPoly pad, its Cont, the Metal1 over the Cont
-    std::vector<Rect> endcaps;       // M1_c1 along x or along y: at least one is drawn
+    Rect poly, cont, core;   // GatPoly pad, its Cont, the Metal1 over the Cont (M1_c1 endcaps in y)
+    std::vector<Rect> reach; // GatPoly from the gate's fixed poly to the pad
   };
   std::vector<PadOption> pads;
-  std::vector<Rect> poly;
+  std::vector<Rect> poly;    // gate: GatPoly over its Activ and Gat_c past it
 };
 struct CellLayout {
   std::string name;
@@ -34,10 +35,20 @@ struct CellLayout {
   std::map<std::string, std::pair<i64, i64>> label_at;   // label point per port net
   std::vector<Terminal> terminals;
   std::vector<i64> sd_columns;
+  std::map<std::string, std::vector<Rect>> net_m2;       // in-cell Metal2 per net (OBS)
+  std::map<std::string, std::vector<Rect>> net_via1;     // in-cell Via1 per net (OBS)
+  int metal2_lines = 0;
   // Figures for the report and LEF.
   std::map<std::string, double> gate_area_um2;            // per gate net
   std::map<std::string, double> diff_area_um2;            // per drain/source net
 };
+// A finger's Activ in y: against its rail, as near as a contact that clears the rail allows.
+std::pair<i64, i64> finger_activ_y(const Template& t, const Rules& r, const Finger& f);
+// The tracks a strip over one of the finger's diffusion columns covers (first, last); a lone
+// strip (its net's only metal) runs on until it holds M1_d.
+std::pair<int, int> strip_tracks(const Template& t, const Rules& r, const Finger& f, bool lone);
+// A net that joins two diffusions and nothing else: where they share a column, its strip is lone.
+bool lone_net(const Netlist& n, const std::string& net);
 // Transistor shapes, terminals, wells, implants, rails, boundary.
 CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t, const Rules& r);
 // Rails and boundary alone (cells with no transistors).

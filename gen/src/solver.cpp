@@ -12,6 +12,7 @@ CpSolverResponse solve(const CpModelBuilder& m, const SolverLimits& lim, SolveIn
   p.set_max_deterministic_time(lim.max_deterministic_time);
   p.set_max_number_of_conflicts(lim.max_conflicts);
   p.set_log_search_progress(false);
+  if (lim.linearization >= 0) p.set_linearization_level(lim.linearization);
   Model model;
   model.Add(NewSatParameters(p));
   const CpModelProto proto = m.Build();

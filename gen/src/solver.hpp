@@ -10,9 +10,12 @@ struct SolverLimits {
   double max_deterministic_time = 20.0;
   long long max_conflicts = 2000000;
   int seed = 1;
+  int linearization = -1;  // CP-SAT linearization_level; -1 keeps the solver's default
 };
 struct SolveInfo {
   std::string stage, status;
+  std::string step;                              // route: the in-cell Metal2 step
+  int demand = -1, lanes = -1, m2_lines = -1;    // route: the step's gap count
   double deterministic_time = 0;
   long long conflicts = 0;
   int variables = 0, constraints = 0;

@@ -15,40 +15,16 @@
 #include "place.hpp"
 #include "rules.hpp"
 #include "template.hpp"
+#include "testkit.hpp"
 
 using namespace bx;
+using namespace bxtest;
 
 namespace {
-int failures = 0;
-void check(bool ok, const std::string& what) {
-  if (!ok) { std::cerr << "FAIL: " << what << "\n"; ++failures; }
-}
-// Expects f() to throw an Error whose message holds `needle`.
-void throws(const std::function<void()>& f, const std::string& needle, const std::string& what) {
-  try {
-    f();
-  } catch (const Error& e) {
-    if (std::string(e.what()).find(needle) == std::string::npos) {
-      std::cerr << "FAIL: " << what << ": message '" << e.what() << "' lacks '" << needle << "'\n";
-      ++failures;
-    }
-    return;
-  }
-  std::cerr << "FAIL: " << what << ": no error\n";
-  ++failures;
-}
-std::string slurp(const std::string& p) {
-  std::ifstream f(p, std::ios::binary);
-  std::stringstream s;
-  s << f.rdbuf();
-  return s.str();
-}
-std::string pdk() { const char* p = std::getenv("PDK_ROOT"); return p ? p : "/opt/pdk"; }
-const std::string kTech = "/ihp-sg13g2/libs.tech/klayout/tech";
-Rules kit() { return Rules::load(pdk(), "ihp-sg13g2"); }
 std::string layers_text() { return slurp(pdk() + kTech + "/drc/rule_decks/layers_def.drc"); }
 std::string lyp_text() { return slurp(pdk() + kTech + "/sg13g2.lyp"); }
 std::string json_text() { return slurp(pdk() + kTech + "/drc/rule_decks/sg13g2_tech_default.json"); }
+std::string deck_text() { return slurp(pdk() + kTech + "/drc/rule_decks/sg13g2_maximal.drc"); }
 
 void test_rules() {
   Rules r = kit();
@@ -68,13 +44,20 @@ void test_rules() {
   // Failures: each names what is wrong.
   throws([] { Rules::load(pdk(), "nokit"); }, "nokit", "a kit that is not there");
   throws([] { Rules::load("", "ihp-sg13g2"); }, "PDK_ROOT", "no PDK_ROOT");
-  throws([] { Rules::from_text("{\"drc_rules\": {\"M1_b\": 0.18,", layers_text(), lyp_text()); }, "garbled", "garbled JSON");
-  throws([] { Rules::from_text("[1, 2]", layers_text(), lyp_text()); }, "drc_rules", "JSON with no drc_rules");
-  Rules part = Rules::from_text("{\"drc_rules\": {\"M1_a\": 0.16, \"M1_b\": \"wide\"}}", layers_text(), lyp_text());
+  throws([] { Rules::from_text("{\"drc_rules\": {\"M1_b\": 0.18,", layers_text(), lyp_text(), deck_text()); }, "garbled", "garbled JSON");
+  throws([] { Rules::from_text("[1, 2]", layers_text(), lyp_text(), deck_text()); }, "drc_rules", "JSON with no drc_rules");
+  Rules part = Rules::from_text("{\"drc_rules\": {\"M1_a\": 0.16, \"M1_b\": \"wide\"}}", layers_text(), lyp_text(), deck_text());
   throws([&] { part.nm("M1_c"); }, "M1_c is missing", "a missing rule");
   throws([&] { part.nm("M1_b"); }, "M1_b is not a number", "a rule that is not a number");
-  throws([] { Rules::from_text(json_text(), "metal1_drw = get_polygons(8, 0)\n", lyp_text()); }, "layer", "a missing layer");
-  throws([] { Rules::from_text(json_text(), layers_text(), "<name>other</name>"); }, "prBoundary", "no prBoundary");
+  throws([] { Rules::from_text(json_text(), "metal1_drw = get_polygons(8, 0)\n", lyp_text(), deck_text()); }, "layer", "a missing layer");
+  throws([] { Rules::from_text(json_text(), layers_text(), "<name>other</name>", deck_text()); }, "prBoundary", "no prBoundary");
+  // M2.c1 from the DRC deck: the kit's 0.05, and a deck without the line fails naming it.
+  check(r.nm("M2_c1") == 50, "M2.c1 is 50 nm");
+  std::string deck = deck_text();
+  auto at = deck.find("output(\"M2.c1\"");
+  check(at != std::string::npos, "the kit's deck holds M2.c1");
+  std::string cut = deck.substr(0, at) + deck.substr(deck.find('\n', at));
+  throws([&] { Rules::from_text(json_text(), layers_text(), lyp_text(), cut); }, "M2.c1", "a deck without M2.c1");
 }
 
 Template tmpl_with_rail(const std::string& rail) {
@@ -196,20 +179,6 @@ void test_cases() {
 }  // namespace
 
 int main(int argc, char** argv) {
-  static const std::map<std::string, std::function<void()>> groups = {
-      {"rules", test_rules}, {"template", test_template}, {"netlist", test_netlist}, {"geom", test_geom},
-      {"gds", test_gds}, {"solver", test_solver}, {"cases", test_cases}};
-  if (argc != 2 || !groups.count(argv[1])) {
-    std::cerr << "usage: bxgen_tests GROUP\n";
-    return 2;
-  }
-  try {
-    groups.at(argv[1])();
-  } catch (const std::exception& e) {
-    std::cerr << "FAIL: unexpected error: " << e.what() << "\n";
-    return 1;
-  }
-  if (failures) std::cerr << failures << " check(s) failed in " << argv[1] << "\n";
-  else std::cout << argv[1] << ": all checks passed\n";
-  return failures ? 1 : 0;
+  return run_groups(argc, argv, {{"rules", test_rules}, {"template", test_template}, {"netlist", test_netlist},
+                                 {"geom", test_geom}, {"gds", test_gds}, {"solver", test_solver}, {"cases", test_cases}});
 }

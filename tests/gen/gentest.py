@@ -53,7 +53,7 @@ def run_bxgen(out, netlist, *args, template=TEMPLATE, pdk_root=PDK_ROOT):
     assert BXGEN.is_file(), f"{BXGEN} not built: run `make gen`"
     out = pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    cmd = [str(BXGEN), "--template", str(template), "--cell", str(netlist),
+    cmd = [str(BXGEN), "--kit", KIT, "--template", str(template), "--cell", str(netlist),
            "--gds", str(out / "cell.gds"), "--lef", str(out / "cell.lef"),
            "--report", str(out / "cell.json"), "--pdk-root", str(pdk_root), *map(str, args)]
     env = dict(os.environ, PDK_ROOT=str(pdk_root))

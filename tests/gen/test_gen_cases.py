@@ -1,13 +1,6 @@
-"""Generator cases (design review DR-6): the carry and sum cells as planned, run by
-tools/gen_cases.py.
-
-Two runs: the placement alone under bxgen's default limits (its proof and model size), and the
-whole cell with the router's deterministic time cut to 1 s, because the routing model of these
-cells does not fit yet and building it takes about a minute and 2 GB whatever the limit.
-A case not in a KNOWN_MISSES list must solve. A listed miss must fail as listed (a limit hit,
-clean, nothing written); one that starts solving is reported as a warning, not a failure, so
-that the list is brought up to date.
-"""
+"""Generator cases (design review DR-6): the ECDL carry and sum cells and their planned netlists,
+run by tools/gen_cases.py. A case not in a KNOWN_MISSES list must solve; a listed miss must fail
+as listed, and one that starts solving is a warning, so that the list is brought up to date."""
 import json
 import re
 import subprocess
@@ -16,29 +9,39 @@ import warnings
 
 import pytest
 
-from gentest import CASES, ROOT
+from gentest import CASES, KIT, ROOT
+
+CELL_CASES = [ROOT / "cells" / c / f"{c}.spice" for c in ("bx_ecdl_carry_x1", "bx_ecdl_sum_x1")]
+PLANNED = sorted(CASES.glob("ecdl_*.spice"))
+ALL = CELL_CASES + PLANNED
 
 # case -> (pattern of bxgen's message, reason)
 KNOWN_PLACE_MISSES = {
-    "ecdl_carry": (r"place: solver status FEASIBLE \(only OPTIMAL is accepted\)",
-                   "placement found but not proved OPTIMAL within 20 deterministic seconds: the "
-                   "diffusion-trail bound is weak with four finger widths in a row"),
+    "ecdl_carry": (r"place: INFEASIBLE \(proved\)",
+                   "the counted cut bound refuses every order of the planned carry (28 transistors, four "
+                   "finger widths) up to the width ceiling"),
+    "ecdl_sum": (r"place: solver status FEASIBLE \(only OPTIMAL is accepted\)",
+                 "the planned sum's placement is found but not proved within 20 deterministic seconds"),
 }
+ROUTE_PATTERN = r"route: (solver status UNKNOWN|INFEASIBLE)|place: (solver status FEASIBLE|INFEASIBLE)"
 KNOWN_ROUTE_MISSES = {
-    "ecdl_sum": (r"route: solver status UNKNOWN",
-                 "routing model too large (about 52,000 variables and 3.5 million constraints): "
-                 "spacing conflicts are written for every net on every pair of nearby shapes"),
-    "ecdl_carry": (r"(place: solver status FEASIBLE|route: solver status UNKNOWN)",
-                   "placement not proved; the routing model would be larger than the sum's"),
+    "bx_ecdl_carry_x1": (ROUTE_PATTERN, "no placement tried routes (signoff/pending, spec:gen:ecdl_route)"),
+    "bx_ecdl_sum_x1": (ROUTE_PATTERN, "no placement tried routes (signoff/pending, spec:gen:ecdl_route)"),
+    "ecdl_carry": (ROUTE_PATTERN, "placement refused, as above"),
+    "ecdl_sum": (ROUTE_PATTERN, "placement not proved, as above"),
 }
-CASE_FILES = sorted(CASES.glob("ecdl_*.spice"))
+# DR-15's expectation for the sum's routing model, counted on its placement
+SUM_VARIABLES = (15000, 25000)
+SUM_CONSTRAINTS = (20000, 50000)
+KNOWN_SIZE_MISS = ("constraints", "the same-track clauses between nets and the crossing clauses of each line between "
+                   "two columns come to 55,000 to 62,000 constraints on the sum's placements, past the plan's 50,000")
 
 pytestmark = pytest.mark.slow
 
 
 def run(*extra):
-    p = subprocess.run([sys.executable, str(ROOT / "tools" / "gen_cases.py"), "--json", *extra,
-                        *map(str, CASE_FILES)], capture_output=True, text=True, cwd=ROOT)
+    p = subprocess.run([sys.executable, str(ROOT / "tools" / "gen_cases.py"), "--json", "--kit", KIT, *extra,
+                        *map(str, ALL)], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 0, p.stderr
     return {r["case"]: r for r in json.loads(p.stdout)}
 
@@ -50,12 +53,13 @@ def placed():
 
 @pytest.fixture(scope="module")
 def routed():
+    # one deterministic second a routing solve: the first placement's model is built and measured
     return run("--route-dtime", "1")
 
 
 def test_cases_present():
-    assert [c.stem for c in CASE_FILES] == ["ecdl_carry", "ecdl_sum"]
-    names = {c.stem for c in CASE_FILES}
+    assert [c.stem for c in PLANNED] == ["ecdl_carry", "ecdl_sum"]
+    names = {c.stem for c in ALL}
     assert set(KNOWN_PLACE_MISSES) <= names and set(KNOWN_ROUTE_MISSES) <= names
 
 
@@ -73,17 +77,32 @@ def judge(r, case, misses, ok):
     assert re.search(pattern, r["message"]), f"{case} fails otherwise than listed: {r['message']}"
 
 
-@pytest.mark.parametrize("case", [c.stem for c in CASE_FILES])
+@pytest.mark.parametrize("case", [c.stem for c in ALL])
 def test_case_places(placed, case):
     def ok(r):
         assert [s["stage"] for s in r["solves"]] == ["place"] and r["solves"][0]["status"] == "OPTIMAL"
+        assert r["solves"][0]["deterministic_time"] <= 20
         assert r["written"] == ["c.json"]
     judge(placed[case], case, KNOWN_PLACE_MISSES, ok)
 
 
-@pytest.mark.parametrize("case", [c.stem for c in CASE_FILES])
+@pytest.mark.parametrize("case", [c.stem for c in ALL])
 def test_case_routes(routed, case):
     def ok(r):
-        assert all(s["status"] in ("OPTIMAL", "INFEASIBLE") for s in r["solves"][:-1]), r["solves"]
+        assert all(s["status"] in ("OPTIMAL", "INFEASIBLE", "REFUTED_BY_COUNT") for s in r["solves"][:-1]), r["solves"]
         assert r["solves"][-1]["stage"] == "route" and r["solves"][-1]["status"] == "OPTIMAL"
     judge(routed[case], case, KNOWN_ROUTE_MISSES, ok)
+
+
+def test_sum_routing_model_size(routed):
+    first = [s for s in routed["bx_ecdl_sum_x1"]["solves"] if s["stage"] == "route"]
+    assert first, "the sum's first routing model was not built"
+    size = {"variables": first[0]["variables"], "constraints": first[0]["constraints"]}
+    print(f"sum routing model, step {first[0]['step']}: {size['variables']} variables, "
+          f"{size['constraints']} constraints")
+    bounds = {"variables": SUM_VARIABLES, "constraints": SUM_CONSTRAINTS}
+    outside = [k for k, (lo, hi) in bounds.items() if not lo <= size[k] <= hi]
+    if outside == [KNOWN_SIZE_MISS[0]]:
+        warnings.warn(f"listed miss: {KNOWN_SIZE_MISS[1]}")
+        return
+    assert not outside, f"{outside} outside the plan's expectation: {size}"

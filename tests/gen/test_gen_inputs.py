@@ -55,6 +55,23 @@ def test_unknown_kit(tmp_path):
     assert_fails_cleanly(r, "nokit", "rules")
 
 
+def test_no_kit(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    p = subprocess.run([str(BXGEN), "--template", str(TEMPLATE), "--cell", str(INV), "--gds", str(out / "cell.gds"),
+                        "--lef", str(out / "cell.lef"), "--report", str(out / "cell.json")],
+                       capture_output=True, text=True, cwd=ROOT, env=dict(os.environ, PDK_ROOT=str(PDK_ROOT)))
+    assert p.returncode == 1 and "no kit given" in p.stderr, p.stderr
+    assert list(out.iterdir()) == []
+
+
+def test_deck_without_m2_c1(tmp_path):
+    deck = PDK_ROOT / TECH / "drc/rule_decks/sg13g2_maximal.drc"
+    text = "\n".join(l for l in deck.read_text().splitlines() if 'output("M2.c1"' not in l)
+    r = run_bxgen(tmp_path / "out", INV, pdk_root=kit_copy(tmp_path, {f"{TECH}/drc/rule_decks/sg13g2_maximal.drc": text}))
+    assert_fails_cleanly(r, "M2.c1")
+
+
 def test_garbled_rule_file(tmp_path):
     text = (PDK_ROOT / RULE_JSON).read_text()
     garbled = text[: len(text) // 2]
@@ -130,7 +147,7 @@ def test_rail_limit_site_lef_writes_nothing(tmp_path):
     # --site-lef alone stops at the template check too.
     t = template_with(tmp_path, RAIL, "width_um = 0.275 }")
     site = tmp_path / "site.lef"
-    p = subprocess.run([str(BXGEN), "--template", str(t), "--site-lef", str(site)],
+    p = subprocess.run([str(BXGEN), "--kit", KIT, "--template", str(t), "--site-lef", str(site)],
                        capture_output=True, text=True, cwd=ROOT, env=dict(os.environ, PDK_ROOT=str(PDK_ROOT)))
     assert p.returncode == 1 and "rail width" in p.stderr, p.stderr
     assert not site.exists()

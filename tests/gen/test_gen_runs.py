@@ -67,5 +67,8 @@ def test_two_runs_byte_equal(tmp_path, cell):
     assert a.rc == b.rc == 0, (a, b)
     assert a.gds.read_bytes() == b.gds.read_bytes()
     assert a.lef.read_bytes() == b.lef.read_bytes()
-    # The report holds deterministic times and conflict counts: equal too.
-    assert a.report.read_bytes() == b.report.read_bytes()
+    # The report holds deterministic times and conflict counts: equal too, but for the wall time,
+    # which is measured.
+    ra, rb = a.report_json(), b.report_json()
+    assert ra.pop("wall_s") >= 0 and rb.pop("wall_s") >= 0
+    assert ra == rb

@@ -1,0 +1,209 @@
+#include <chrono>
+#include <iostream>
+#include "netlist.hpp"
+#include "place.hpp"
+#include "template.hpp"
+#include "testkit.hpp"
+
+using namespace bxtest;
+
+namespace {
+Template bx336(const Rules& r) {
+  Template t = read_template("template/bx336.toml");
+  check_template(t, r);
+  return t;
+}
+
+// Fingers of n in fingers_of order, at the given gate centres (nm) and flips.
+std::vector<PlacedFinger> at(const Netlist& n, const std::vector<std::pair<i64, bool>>& where) {
+  std::vector<PlacedFinger> out;
+  const auto fingers = fingers_of(n);
+  for (size_t i = 0; i < fingers.size(); ++i) out.push_back({fingers[i], where[i].first, where[i].second});
+  return out;
+}
+
+int lanes_within(const Placement& p, int lo, int hi) {
+  int k = 0;
+  for (int line : p.lanes) k += line >= lo && line <= hi;
+  return k;
+}
+
+// Three outputs, each with a drain in both rows: demand 3. Every row can be one chain
+// Y1 | VSS | Y2 | Y3, with the P row above it.
+const char* kGap3 = R"(* three crossing nets
+.subckt gap3 A B C Y1 Y2 Y3 VDD VSS
+XN1 Y1 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XN2 Y2 B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XN3 Y3 C Y2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP1 Y1 A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XP2 Y2 B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XP3 Y3 C Y2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+.ends gap3
+)";
+
+void test_gap() {
+  Rules r = kit();
+  Template t = bx336(r);
+  SolverLimits lim;
+
+  // demand by hand
+  // sum: PMOS drains and sources vp S S_N dn DONE_N, NMOS S S_N na nan n01 n10 DONE_N
+  check(crossing_demand(read_netlist("cells/bx_ecdl_sum_x1/bx_ecdl_sum_x1.spice")) == 3, "sum demand 3 (S, S_N, DONE_N)");
+  check(crossing_demand(read_netlist("cells/bx_inv_x1/bx_inv_x1.spice")) == 1, "inverter demand 1 (Y)");
+  const Netlist gap3 = parse_netlist(kGap3);
+  check(crossing_demand(gap3) == 3, "gap3 demand 3");
+
+  // lanes_of by hand: M1_a 160 + M1_b 180 less the jog 85 (80 + 180 + 80 - 255) = 255 nm
+  const i64 clear = lane_clearance(r);
+  check(clear == 255, "lane clearance 255 nm");
+  Placement hand;
+  hand.sites = 5;
+  hand.width = 5 * t.site_w;  // site lines at 240, 720, 1200, 1680, 2160
+  Finger f;
+  hand.fingers = {{f, 720 + clear, false}, {f, 1680 + clear - 5, false}};
+  // 975: 735 from line 0, exactly 255 from line 1, 225 from line 2; 1930: 250 from line 3
+  check(lanes_of(hand, t, r) == std::vector<int>({0, 1}), "lanes_of: at the clearance a lane, 5 nm closer none");
+
+  // fixed placements of gap3: columns A, B, C; XN1 and XP1 flipped so that Y1 | VSS | Y2 | Y3
+  auto three = [&](i64 c) {
+    return at(gap3, {{720, true}, {1230, false}, {c, false}, {720, true}, {1230, false}, {c, false}});
+  };
+  // C abutting B at 1740: 5 sites, lines 720, 1200, 1680 lie 0, 30, 60 nm from A, B, C
+  const auto tight = three(1740);
+  // C a diffusion break (1020) from B at 2250: 6 sites, line 1680 is 450 from B and 570 from C
+  const auto apart = three(2250);
+  // C one site further at 2730: 7 sites, lines 1680 and 2160 both free
+  const auto spare = three(2730);
+  PlaceRequest req;
+  req.m2_lines = 0;
+  req.fixed = &tight;
+  throws([&] { place(gap3, t, r, lim, req); }, "INFEASIBLE", "two lanes for three nets refused");
+  req.m2_lines = 1;
+  Placement p = place(gap3, t, r, lim, req);
+  check(p.sites == 5 && p.lanes == std::vector<int>({0, 4}), "two lanes and one Metal2 line accepted, 5 sites");
+  req.m2_lines = 0;
+  req.fixed = &apart;
+  p = place(gap3, t, r, lim, req);
+  check(p.sites == 6 && p.lanes == std::vector<int>({0, 3, 5}), "three lanes for three nets accepted, 6 sites");
+  req.fixed = &spare;
+  p = place(gap3, t, r, lim, req);
+  check(p.sites == 7 && p.lanes == std::vector<int>({0, 3, 4, 6}), "one lane to spare accepted, 7 sites");
+  for (size_t i = 0; i < spare.size(); ++i)
+    check(p.fingers[i].x == spare[i].x && p.fingers[i].flip == spare[i].flip, "fixed finger " + spare[i].f.name + " kept");
+
+  // successors: a cut over a refused placement's lanes asks for more there
+  PlaceRequest loose;
+  loose.m2_lines = 0;
+  const Placement first = place(gap3, t, r, lim, loose);
+  check(static_cast<int>(first.lanes.size()) >= 3, "first placement holds the demand");
+  std::cout << "gap3: " << first.sites << " sites, lanes";
+  for (int k : first.lanes) std::cout << " " << k;
+  std::cout << "\n";
+  for (const auto& [lo, hi] : std::vector<std::pair<int, int>>{{0, first.sites - 1}, {1, first.sites - 2}}) {
+    PlaceRequest next = loose;
+    next.cuts = {{lo, hi, lanes_within(first, lo, hi)}};
+    const Placement second = place(gap3, t, r, lim, next);
+    std::cout << "gap3 with cut " << lo << ".." << hi << ": " << second.sites << " sites, lanes";
+    for (int k : second.lanes) std::cout << " " << k;
+    std::cout << "\n";
+    check(lanes_within(second, lo, hi) > lanes_within(first, lo, hi),
+          "successor adds a lane on lines " + std::to_string(lo) + ".." + std::to_string(hi));
+    check(second.sites >= first.sites, "successor no narrower");
+  }
+  PlaceRequest impossible = loose;
+  impossible.cuts = {{0, 0, 1}};
+  throws([&] { place(gap3, t, r, lim, impossible); }, "INFEASIBLE", "two lanes on one line refused");
+
+  // min_sites
+  PlaceRequest wide;
+  wide.min_sites = 5;
+  check(place(read_netlist("cells/bx_inv_x1/bx_inv_x1.spice"), t, r, lim, wide).sites == 5, "inverter widened to 5 sites");
+}
+
+const char* kInv3 = R"(* three fingers of one device each
+.subckt inv3 A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=3
+XMP Y A VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=3
+.ends inv3
+)";
+const char* kInv2 = R"(* two fingers of one device each
+.subckt inv2 A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=2
+XMP Y A VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=2
+.ends inv2
+)";
+// XP1 and XP2 differ only in their gate
+const char* kNand2 = R"(* two-input NAND
+.subckt nand2 A B Y VDD VSS
+XP1 Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XP2 Y B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XN1 Y A m VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XN2 m B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends nand2
+)";
+
+void test_symmetry() {
+  Rules r = kit();
+  Template t = bx336(r);
+  SolverLimits lim;
+
+  // three interchangeable fingers per row, in order; 585 + 2 x 510 + 585 = 2190 nm, 5 sites
+  const Netlist inv3 = parse_netlist(kInv3);
+  Placement p = place(inv3, t, r, lim);
+  check(p.sites == 5, "inv3 in 5 sites");
+  for (size_t i = 0; i + 1 < p.fingers.size(); ++i)
+    if (p.fingers[i].f.pmos == p.fingers[i + 1].f.pmos)
+      check(p.fingers[i].x < p.fingers[i + 1].x, "inv3 " + p.fingers[i].f.name + " left of " + p.fingers[i + 1].f.name);
+
+  // the same two-finger inverter in order and swapped: only the order is accepted
+  const Netlist inv2 = parse_netlist(kInv2);
+  const auto ordered = at(inv2, {{720, false}, {1230, false}, {720, false}, {1230, false}});
+  const auto swapped = at(inv2, {{1230, false}, {720, false}, {1230, false}, {720, false}});
+  PlaceRequest req;
+  req.fixed = &ordered;
+  check(place(inv2, t, r, lim, req).sites == 4, "inv2 in order accepted, 4 sites");
+  req.fixed = &swapped;
+  throws([&] { place(inv2, t, r, lim, req); }, "INFEASIBLE", "inv2 swapped refused");
+
+  // fingers that differ in their gate are not ordered: B left of A, sharing Y and m
+  const Netlist nand2 = parse_netlist(kNand2);
+  const auto b_first = at(nand2, {{1230, true}, {720, false}, {1230, false}, {720, false}});
+  req.fixed = &b_first;
+  check(place(nand2, t, r, lim, req).sites == 4, "nand2 with XP2 left of XP1 accepted, 4 sites");
+}
+
+void test_cases() {
+  Rules r = kit();
+  Template t = bx336(r);
+  SolverLimits lim;
+  auto run = [&](const std::string& cell) {
+    const auto start = std::chrono::steady_clock::now();
+    Placement p = place(read_netlist("cells/" + cell + "/" + cell + ".spice"), t, r, lim);
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::cout << cell << ": " << p.info.status << ", " << p.sites << " sites, " << p.lanes.size() << " lanes, "
+              << p.info.variables << " variables, " << p.info.constraints << " constraints, deterministic time "
+              << p.info.deterministic_time << " of " << lim.max_deterministic_time << ", " << p.info.conflicts
+              << " conflicts, wall " << wall << " s\n";
+    check(p.info.status == "OPTIMAL", cell + " OPTIMAL");
+    check(p.lanes == lanes_of(p, t, r), cell + " lanes");
+    return p;
+  };
+  // hand: one column, two PMOS edges of 585 nm: 1170 nm, 3 sites
+  check(run("bx_inv_x1").sites == 3, "bx_inv_x1 in 3 sites");
+  // hand: PMOS edge 585, pad pitch 480, NMOS edge 510: 1575 nm, 4 sites
+  check(run("bx_tie_x1").sites == 4, "bx_tie_x1 in 4 sites");
+  check(run("bx_c2_x1").sites <= 10, "bx_c2_x1 no wider than 10 sites");
+  // hand: the NMOS row is one chain of 16 (odd nets na, nan): 16 x 510 + 2 x 255 = 8670 nm, 19
+  // sites, a bound only; the counted cut bound refuses the orders that fit it
+  Placement sum = run("bx_ecdl_sum_x1");
+  check(sum.sites >= 19, "bx_ecdl_sum_x1 no narrower than its diffusion chain");
+  // hand: 14 NMOS at 510 nm and DI_N's lone PMOS column in a diffusion break give 17 sites, a
+  // bound only
+  Placement carry = run("bx_ecdl_carry_x1");
+  check(carry.sites >= 17, "bx_ecdl_carry_x1 no narrower than its diffusion chains");
+}
+}  // namespace
+
+int main(int argc, char** argv) {
+  return run_groups(argc, argv, {{"place_gap", test_gap}, {"place_symmetry", test_symmetry}, {"place_cases", test_cases}});
+}

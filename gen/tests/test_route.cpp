@@ -1,0 +1,136 @@
+#include "generator.hpp"
+#include "route.hpp"
+#include "template.hpp"
+#include "testkit.hpp"
+
+using namespace bx;
+using namespace bxtest;
+
+namespace {
+Template bx336(const Rules& r) {
+  Template t = read_template("template/bx336.toml");
+  check_template(t, r);
+  return t;
+}
+
+void test_grid() {
+  Rules r = kit();
+  Template t = bx336(r);
+  GridRules g = grid_rules(t, r);
+  // against a hand calculation from the kit's values
+  check(g.node_reach == 80 && g.wire_pitch == 340, "Metal1 half-width 0.08, wire pitch 0.16 + 0.18");
+  check(g.via_reach_v == 105 && g.via_reach_h == 145, "Via1 pad 0.19 + 2 x 0.01 standing, 0.19 + 2 x 0.05 lying");
+  check(g.m2_width == 200 && g.m2_endcap == 145, "Metal2 0.20 wide, 0.095 + M2.c1 0.05 past a Via1 centre");
+  // two nets on one line: 0.42 - 2 x 0.145 = 0.13 < Mn_b 0.21, 0.84 - 0.29 = 0.55
+  check(g.m2_line_sep == 2, "two nets on one Metal2 line two tracks apart");
+  // Mn_d 0.144: (0.42 + 0.29) x 0.20 = 0.142 is short, (0.84 + 0.29) x 0.20 = 0.226
+  check(g.m2_min_span == 2, "a Metal2 piece spans two tracks");
+  // M1_d 0.09 / 0.16 - 0.16 = 0.4025, on the 5 nm grid 0.405
+  check(g.m1_run == 405, "Metal1 run for M1_d 0.405");
+
+  // the wire pitch: just below M1_a + M1_b fails with the rule's name
+  Template low = t;
+  low.track_pitch = 335;
+  throws([&] { grid_rules(low, r); }, "M1_a + M1_b", "track pitch 0.335");
+  throws([&] { grid_rules(low, r); }, "(M1_b)", "track pitch 0.335 names M1_b");
+  // a standing Via1 pad beside a wire: 0.145 + 0.08 + 0.18 = 0.405; a lying one beside the
+  // 0.26 rail binds: 0.105 + 0.13 + 0.18 = 0.415
+  Template pad = t;
+  pad.track_pitch = 400;
+  throws([&] { grid_rules(pad, r); }, "standing Via1 pad", "track pitch 0.400");
+  pad.track_pitch = 410;
+  throws([&] { grid_rules(pad, r); }, "beside a rail", "track pitch 0.410");
+  pad.track_pitch = 415;
+  grid_rules(pad, r);
+  // Metal2 on the site lines: 0.20 + Mn_b 0.21
+  Template m2 = t;
+  m2.m2_pitch = 405;
+  throws([&] { grid_rules(m2, r); }, "(Mn_b)", "Metal2 pitch 0.405");
+  m2.m2_pitch = 410;
+  grid_rules(m2, r);
+  // steps
+  auto steps = route_steps();
+  check(steps.size() == 3 && steps[0].m2_lines == 0 && steps[1].m2_lines == 2 && steps[2].m2_lines == -1,
+        "Metal2 steps none, two, all");
+}
+
+// Two nets that each join the rows, a and b, and a gate g between them: a cell two sites wide.
+// The gate's contact can only stand at its column on the gap's tracks, so no Metal1 wire of a or b
+// crosses the gap anywhere a wire pitch from it: no lane, and two Metal2 lines at most.
+CellLayout two_nets(const Template& t, const Rules& r) {
+  CellLayout c;
+  c.name = "gap_case";
+  c.width = 2 * t.site_w;
+  c.height = t.height;
+  auto strip = [&](const std::string& net, i64 x, int lo, int hi) {
+    Terminal s{net, {x - 80, t.track_y(lo) - 80, x + 80, t.track_y(hi) + 80}, x, Terminal::Strip};
+    s.track_lo = lo;
+    s.track_hi = hi;
+    c.terminals.push_back(s);
+    c.sd_columns.push_back(x);
+  };
+  strip("a", 300, 1, 2);
+  strip("a", 300, 5, 7);
+  strip("b", 660, 1, 2);
+  strip("b", 660, 5, 7);
+  Terminal g{"g", {}, 480, Terminal::GatePad};
+  for (int k : {3, 4}) {
+    Terminal::PadOption po;
+    po.track = k;
+    po.poly = rect_c(480, t.track_y(k), gate_pad(r), gate_pad(r));
+    po.cont = rect_c(480, t.track_y(k), 160, 160);
+    po.core = rect_c(480, t.track_y(k), 160, 260);
+    g.pads.push_back(po);
+  }
+  c.terminals.push_back(g);
+  frame_shapes(c, t, r, true);
+  return c;
+}
+
+void test_gap_count() {
+  Rules r = kit();
+  Template t = bx336(r);
+  Netlist n = parse_netlist(".subckt gap_case a b g VDD VSS\n.ends\n");
+  CellLayout c = two_nets(t, r);
+  GapCount none = gap_count(n, c, t, r, 0);
+  check(none.demand == 2 && none.lanes == 0, "two nets join the rows, no lane beside the gate");
+  check(none.refuted(), "no Metal2: refuted");
+  GapCount one = gap_count(n, c, t, r, 1);
+  check(one.m2_lines == 1 && one.refuted(), "one Metal2 line: one short, refuted");
+  GapCount two = gap_count(n, c, t, r, 2);
+  check(two.m2_lines == 2 && !two.refuted(), "two Metal2 lines: just enough");
+  GapCount all = gap_count(n, c, t, r, -1);
+  check(all.m2_lines == 2, "every line of a two-site cell is two lines");
+  // a refuted step is not solved
+  SolverLimits lim;
+  RouteResult rr = route(n, c, t, r, lim, {"none", 0});
+  check(rr.refuted && !rr.feasible && rr.info.variables == 0 && rr.info.status == "REFUTED_BY_COUNT",
+        "a refuted step is skipped with the count as its proof");
+}
+
+GenResult draw(const std::string& cell) {
+  Rules r = kit();
+  Template t = bx336(r);
+  GenOptions o;
+  return generate(o, r, t, read_netlist("cells/" + cell + "/" + cell + ".spice"));
+}
+
+void test_route_cells() {
+  test_gap_count();
+  GenResult inv = draw("bx_inv_x1");
+  check(inv.placement.sites == 3 && inv.step == "none" && inv.layout.metal2_lines == 0, "bx_inv_x1: 3 sites, no Metal2");
+  GenResult tie = draw("bx_tie_x1");
+  check(tie.placement.sites == 4 && tie.step == "none" && tie.layout.metal2_lines == 0, "bx_tie_x1: 4 sites, no Metal2");
+  GenResult c2 = draw("bx_c2_x1");
+  check(c2.placement.sites <= 10, "bx_c2_x1 no wider than its earlier 10 sites");
+  check((c2.layout.metal2_lines > 0) == !c2.layout.net_m2.empty() && (c2.step == "none") == (c2.layout.metal2_lines == 0),
+        "bx_c2_x1: in-cell Metal2 counted with its step");
+  // every route solve of a drawn cell is proved or refuted, and the last one routed
+  for (const auto* g : {&inv, &tie, &c2})
+    for (const auto& s : g->solves)
+      check(s.status == "OPTIMAL" || s.status == "INFEASIBLE" || s.status == "REFUTED_BY_COUNT",
+            "solve " + s.stage + " " + s.status);
+}
+}  // namespace
+
+int main(int argc, char** argv) { return run_groups(argc, argv, {{"grid", test_grid}, {"route_cells", test_route_cells}}); }
