@@ -14,6 +14,13 @@ PDK_ROOT ?= /opt/pdk
 PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 KIT_RULES := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+# kit check, while the Makefile is read: nothing is built or written without the kit
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(KIT_RULES)),)
+$(error kit $(PDK) not found under PDK_ROOT=$(PDK_ROOT): no $(KIT_RULES))
+endif
+endif
+
 ORTOOLS_ROOT ?= /opt/or-tools
 NPROC    ?= $(shell nproc)
 SIGNOFF  ?= signoff
@@ -25,10 +32,13 @@ SIGNOFF_RUN = $(if $(SIGNOFF_TASKSET),taskset -c $(SIGNOFF_TASKSET) )$(SIGNOFF)
 VENV     := $(BUILD)/venv
 PYTHON   ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 
-# Generator (gen/, CMake).
+# Generator (gen/, CMake). `make GEN_PREBUILT=1 ...` draws with the bxgen already built and never
+# runs CMake, for faults that patch only a cell netlist.
 GEN_BUILD := $(BUILD)/gen-build
 BXGEN     := $(GEN_BUILD)/bxgen
 CMAKE_FLAGS ?= -DCMAKE_BUILD_TYPE=Release -DCMAKE_PREFIX_PATH=$(ORTOOLS_ROOT)
+# Deterministic solver time that the cells and every fault rebuild may spend together.
+GEN_BUDGET_DTIME := 150
 
 # Cells drawn from a template primitive rather than from transistors.
 BXGEN_ARGS_bx_tap := --primitive tap
@@ -49,18 +59,23 @@ include char/char.mk
 endif
 
 .DEFAULT_GOAL := all
-.PHONY: all gen cells extract cdl views datasheets check-gates check-switch test clean FORCE
+.PHONY: all gen cells gen-budget extract cdl views datasheets check-gates check-switch test clean FORCE
 .DELETE_ON_ERROR:
 
 all: cells extract $(CHAR_TARGETS) cdl
 
 # --- generator --------------------------------------------------------------------------
+ifeq ($(GEN_PREBUILT),1)
+$(BXGEN):
+	@echo "GEN_PREBUILT=1: no generator at $@ to draw with; build it first (make gen)" >&2; exit 1
+else
 # CMake decides what to rebuild; cells are remade only when bxgen itself changed.
 $(GEN_BUILD)/CMakeCache.txt: gen/CMakeLists.txt
 	cmake -S gen -B $(GEN_BUILD) $(CMAKE_FLAGS)
 
 $(BXGEN): $(GEN_BUILD)/CMakeCache.txt FORCE
 	cmake --build $(GEN_BUILD) -j $(NPROC)
+endif
 
 gen: $(BXGEN)
 
@@ -68,7 +83,7 @@ gen: $(BXGEN)
 define CELL_RULES
 $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef $(BUILD)/gen/$(1).json &: cells/$(1)/$(1).spice $(TEMPLATE) $(KIT_RULES) $(BXGEN)
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/gen
-	$(BXGEN) --template $(TEMPLATE) --cell cells/$(1)/$(1).spice $(BXGEN_ARGS_$(1)) \
+	$(BXGEN) --kit $(PDK) --template $(TEMPLATE) --cell cells/$(1)/$(1).spice $(BXGEN_ARGS_$(1)) \
 	  --gds $(BUILD)/gds/$(1).gds --lef $(BUILD)/lef/$(1).lef --report $(BUILD)/gen/$(1).json
 
 $(BUILD)/extracted/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).spice $(SIGNOFF_CFG)
@@ -80,10 +95,15 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 SITE_LEF := $(BUILD)/lef/$(LIBRARY)_site.lef
 $(SITE_LEF): $(TEMPLATE) $(KIT_RULES) $(BXGEN)
 	@mkdir -p $(BUILD)/lef
-	$(BXGEN) --template $(TEMPLATE) --site-lef $@
+	$(BXGEN) --kit $(PDK) --template $(TEMPLATE) --site-lef $@
 
 cells: $(GDS) $(LEF) $(REPORTS) $(SITE_LEF)
 extract: $(EXTRACTED)
+
+# --- generator budget: the cells and the fault rebuilds, in deterministic solver time -------
+gen-budget: $(REPORTS)
+	$(PYTHON) tools/gen_budget.py --budget $(GEN_BUDGET_DTIME) --signoff $(SIGNOFF_CFG) \
+	  --out $(BUILD)/gen/$(LIBRARY)_budget.json $(REPORTS)
 
 # --- CDL from the cell netlists (the schematic, never the layout) -------------------------
 $(CDL): tools/cdl.py $(foreach c,$(CELLS),cells/$(c)/$(c).spice cells/$(c)/cell.toml)
@@ -138,7 +158,7 @@ check-switch: tools/switch_level.py $(foreach c,$(ECDL_CELLS),cells/$(c)/$(c).sp
 	$(PYTHON) tools/switch_level.py $(foreach c,$(ECDL_CELLS),cells/$(c)/$(c).spice)
 
 # --- tests and sign-off -------------------------------------------------------------------
-test: all check-gates check-switch $(CHAR_TESTS)
+test: all check-gates check-switch gen-budget $(CHAR_TESTS)
 	ctest --test-dir $(GEN_BUILD) --output-on-failure
 	$(PYTHON) -m pytest -q tests/
 	$(SIGNOFF_RUN) run $(SIGNOFF_CFG)

@@ -12,7 +12,12 @@ layout comes from our own generator, every Liberty figure from our own ngspice r
 | command | what it does |
 |---|---|
 | `make` | builds the generator (`build/gen-build/bxgen`), draws each cell into `build/gds/`, `build/lef/`, `build/gen/`, extracts it with `signoff extract` into `build/extracted/`, characterises it (Liberty, Verilog) and writes `build/cdl/bx336.cdl` |
-| `make test` | own checks (`check-gates`: rectangular gates; `check-switch`: ECDL schematics at switch level; `char-specify`: each Verilog delay is its Liberty entry), generator unit tests (`ctest`), Python tests (`pytest tests/`), then `signoff run signoff/bx336.toml`, whole; fails when any of them fails |
+| `make test` | own checks (`check-gates`: rectangular gates; `check-switch`: ECDL schematics at switch level; `char-specify`: each Verilog delay is its Liberty entry; `gen-budget`: the cells' and fault rebuilds' deterministic solver time against `GEN_BUDGET_DTIME`), generator unit tests (`ctest`), Python tests (`pytest tests/`), then `signoff run signoff/bx336.toml`, whole; fails when any of them fails |
+
+The kit is `PDK` under `PDK_ROOT` (`ihp-sg13g2` under `/opt/pdk`); `bxgen` takes it from the
+`Makefile` and has no default, and `make PDK=nokit` stops before it writes anything.
+`make GEN_PREBUILT=1 build/gds/CELL.gds build/lef/CELL.lef` redraws a cell with the `bxgen`
+already built and never runs CMake, for faults that patch only a cell netlist.
 
 `make views` copies the generated views from `build/` into the committed `lef/`, `lib/`,
 `verilog/`, `cdl/`; CI never runs it. `make clean` removes what `make` built (not the venv).
@@ -48,7 +53,7 @@ layout comes from our own generator, every Liberty figure from our own ngspice r
 | `gen/` | the generator `bxgen` (C++17, CMake): kit rules, template check, netlist reader, CP-SAT placement and routing, GDS and LEF writers, unit tests |
 | `cells/<cell>/` | one folder per cell: hand-written netlist (the schematic), `cell.toml` |
 | `char/` | the characteriser: ngspice benches on `build/extracted/`, writes Liberty and Verilog into `build/` |
-| `tools/` | own tools: `cdl.py` (CDL from the netlists), `check_gates.py` (rectangular gates, KLayout), `switch_level.py` (ECDL trees over every legal vector), `check_specify.py` (each Verilog delay is the Liberty entry it names), `datasheet.py` and `kit_bench.py` (datasheets, kit comparisons), `gen_cases.py` (generator cases of DR-6) |
+| `tools/` | own tools: `cdl.py` (CDL from the netlists), `check_gates.py` (rectangular gates, KLayout), `switch_level.py` (ECDL trees over every legal vector), `check_specify.py` (each Verilog delay is the Liberty entry it names), `datasheet.py` and `kit_bench.py` (datasheets, kit comparisons), `gen_cases.py` (generator cases of DR-6), `gen_budget.py` (the library's solver budget, DR-19) |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, copied from `build/` by `make views` |
 | `signoff/` | `bx336.toml` (the sign-off configuration) and `pending` (open items) |
 | `tests/` | Python tests; `cases/` test inputs we write, `fixtures/` files from elsewhere, `faults/` planted-fault patches |
@@ -60,7 +65,8 @@ layout comes from our own generator, every Liberty figure from our own ngspice r
 
 | figure | where | made by |
 |---|---|---|
-| cell width, solver status, model size, deterministic time | `build/gen/<cell>.json` | `make` (bxgen) |
+| cell width, solver status, model size, deterministic time, in-cell Metal2 lines, wall time | `build/gen/<cell>.json` | `make` (bxgen) |
+| the library's deterministic solver time, fault rebuilds included | `build/gen/bx336_budget.json` | `make gen-budget` (part of `make test`) |
 | sign-off figures and verdict | `build/signoff/bx336/report.json` | `make test` (`signoff run`) |
 | step times of a CI run | `.ci/run` output | `.ci/run` |
 | delays, slews, energies per corner | `lib/bx336_<corner>.lib` | `make` then `make views` |
