@@ -84,9 +84,9 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00309004;
-      rise_capacitance : 0.00308611;
-      fall_capacitance : 0.00309396;
+      capacitance : 0.00292874;
+      rise_capacitance : 0.00292495;
+      fall_capacitance : 0.00293252;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0285625, 0.0423199, 0.078068, 0.179321, 0.46472", \
-            "0.0460054, 0.0602907, 0.0960834, 0.197691, 0.483292", \
-            "0.0731951, 0.0987475, 0.141503, 0.243156, 0.529008", \
-            "0.110484, 0.156699, 0.234626, 0.362241, 0.648027", \
-            "0.157344, 0.23501, 0.372969, 0.604823, 0.960678" \
+            "0.0272529, 0.0409384, 0.0766577, 0.177881, 0.463259", \
+            "0.0443982, 0.0589666, 0.0946994, 0.196264, 0.481849", \
+            "0.0705623, 0.0968652, 0.140182, 0.241788, 0.527589", \
+            "0.106224, 0.153629, 0.232589, 0.360937, 0.646657", \
+            "0.150629, 0.230101, 0.369701, 0.602808, 0.959372" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0205655, 0.0393142, 0.0893129, 0.233688, 0.642235", \
-            "0.0265651, 0.0412392, 0.0892811, 0.233765, 0.64224", \
-            "0.0499639, 0.0640681, 0.0985226, 0.233749, 0.642247", \
-            "0.0925863, 0.118614, 0.16151, 0.260435, 0.642242", \
-            "0.170423, 0.218562, 0.298547, 0.426816, 0.70915" \
+            "0.0196922, 0.0378676, 0.0881257, 0.232512, 0.641021", \
+            "0.0258858, 0.0404656, 0.0879791, 0.232538, 0.641003", \
+            "0.0485659, 0.0633625, 0.0975698, 0.232548, 0.641023", \
+            "0.0902811, 0.117258, 0.160927, 0.259685, 0.641029", \
+            "0.166667, 0.216112, 0.297153, 0.426137, 0.708306" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0261522, 0.0376868, 0.0673895, 0.151864, 0.390149", \
-            "0.0434055, 0.0560804, 0.0860341, 0.17081, 0.409226", \
-            "0.0710615, 0.0941901, 0.13282, 0.217572, 0.45615", \
-            "0.111493, 0.15376, 0.224595, 0.339944, 0.578339", \
-            "0.168409, 0.2409, 0.367889, 0.578976, 0.900069" \
+            "0.0249614, 0.0365266, 0.0661886, 0.150647, 0.38892", \
+            "0.0418959, 0.0549788, 0.0848558, 0.169609, 0.408003", \
+            "0.0685776, 0.0925644, 0.131682, 0.216417, 0.454948", \
+            "0.107565, 0.150932, 0.222751, 0.338796, 0.577174", \
+            "0.162072, 0.23635, 0.364879, 0.577154, 0.898943" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.016827, 0.0310322, 0.0700455, 0.183039, 0.503019", \
-            "0.0225903, 0.0334345, 0.0699305, 0.183109, 0.503028", \
-            "0.0442993, 0.0558803, 0.0809804, 0.183074, 0.503011", \
-            "0.0857207, 0.107708, 0.14302, 0.215042, 0.503074", \
-            "0.163504, 0.205899, 0.273668, 0.379227, 0.583964" \
+            "0.015577, 0.0298517, 0.0690323, 0.182124, 0.502054", \
+            "0.0223252, 0.0329028, 0.0690681, 0.182149, 0.502078", \
+            "0.0436183, 0.055461, 0.0803768, 0.182159, 0.502059", \
+            "0.0839822, 0.106674, 0.142613, 0.214527, 0.502134", \
+            "0.160036, 0.203748, 0.272602, 0.378784, 0.583398" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0033799, 0.00351615, 0.00361282, 0.00366585, 0.00368734", \
-            "0.00328879, 0.0033745, 0.00349832, 0.00360027, 0.00365276", \
-            "0.00332972, 0.00334958, 0.00340928, 0.00353002, 0.00362679", \
-            "0.00357815, 0.00351445, 0.00346876, 0.00348237, 0.0035705", \
-            "0.00452243, 0.00430129, 0.00403035, 0.00377439, 0.00364144" \
+            "0.00304081, 0.00318096, 0.00327283, 0.00332241, 0.00334282", \
+            "0.00297586, 0.00304756, 0.0031646, 0.00325921, 0.00330716", \
+            "0.00301711, 0.00303711, 0.00308614, 0.00319684, 0.00328551", \
+            "0.00327812, 0.00320785, 0.00315546, 0.00315978, 0.00323678", \
+            "0.00423718, 0.00400512, 0.00372536, 0.00346141, 0.00331852" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000256309, -0.000143208, -6.82922e-05, -2.89796e-05, -1.3201e-05", \
-            "-0.000403103, -0.000305773, -0.000181671, -9.0862e-05, -4.77489e-05", \
-            "-0.000415712, -0.000380148, -0.000294453, -0.00017195, -8.82494e-05", \
-            "-0.000153363, -0.000216637, -0.00025802, -0.00022386, -0.000137342", \
-            "0.000831621, 0.000617205, 0.000341945, 7.94751e-05, -4.85256e-05" \
+            "-0.000216301, -0.000103436, -3.26302e-05, 4.1266e-06, 1.87564e-05", \
+            "-0.000343453, -0.000254838, -0.000137687, -5.31963e-05, -1.33203e-05", \
+            "-0.000345729, -0.000315833, -0.000239404, -0.000127107, -5.03352e-05", \
+            "-7.32689e-05, -0.000142684, -0.00019163, -0.00016815, -9.26963e-05", \
+            "0.000926087, 0.000701892, 0.000417829, 0.000146354, 6.83566e-06" \
           );
         }
       }
@@ -210,7 +210,7 @@ library (bx336_slow_1p08V_125C) {
     }
   }
   cell (bx_c2_x1) {
-    area : 16.128;
+    area : 14.5152;
     cell_leakage_power : 875.497;
     leakage_power () {
       value : 1208.29;
@@ -258,18 +258,18 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00218171;
-      rise_capacitance : 0.00219447;
-      fall_capacitance : 0.00216895;
+      capacitance : 0.00217451;
+      rise_capacitance : 0.00217006;
+      fall_capacitance : 0.00217896;
       max_transition : 1.1;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00271894;
-      rise_capacitance : 0.0027201;
-      fall_capacitance : 0.00271778;
+      capacitance : 0.00309436;
+      rise_capacitance : 0.00310368;
+      fall_capacitance : 0.00308504;
       max_transition : 1.1;
     }
     pin (Q) {
@@ -289,22 +289,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.170515, 0.192459, 0.246301, 0.392564, 0.798088", \
-            "0.188351, 0.210267, 0.264075, 0.410403, 0.815929", \
-            "0.228857, 0.250684, 0.30456, 0.451164, 0.856939", \
-            "0.325135, 0.347014, 0.400768, 0.547446, 0.953633", \
-            "0.508598, 0.53256, 0.588695, 0.737129, 1.14423" \
+            "0.194953, 0.217215, 0.271525, 0.418283, 0.824065", \
+            "0.212476, 0.234692, 0.289074, 0.435853, 0.841611", \
+            "0.252626, 0.274721, 0.329059, 0.476164, 0.882193", \
+            "0.351652, 0.373764, 0.427944, 0.575216, 0.981814", \
+            "0.545497, 0.569742, 0.626522, 0.775558, 1.18294" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0866808, 0.111391, 0.179146, 0.376999, 0.938957", \
-            "0.0865035, 0.111451, 0.179119, 0.377022, 0.938934", \
-            "0.0867327, 0.111523, 0.179176, 0.377006, 0.938924", \
-            "0.0914059, 0.114722, 0.18046, 0.377079, 0.938921", \
-            "0.111786, 0.131946, 0.192284, 0.382781, 0.940262" \
+            "0.0935876, 0.118019, 0.185389, 0.382826, 0.944733", \
+            "0.0935338, 0.118148, 0.185372, 0.382782, 0.944606", \
+            "0.093697, 0.118114, 0.185392, 0.382725, 0.944542", \
+            "0.0972889, 0.120754, 0.186422, 0.38282, 0.944528", \
+            "0.117586, 0.138106, 0.198506, 0.388321, 0.945674" \
           );
         }
       }
@@ -318,22 +318,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.279226, 0.307902, 0.373096, 0.53822, 0.982538", \
-            "0.296419, 0.32508, 0.390304, 0.555499, 0.99983", \
-            "0.335936, 0.364505, 0.430001, 0.595783, 1.04049", \
-            "0.451779, 0.480265, 0.546405, 0.713899, 1.15997", \
-            "0.753044, 0.785154, 0.85732, 1.03191, 1.48348" \
+            "0.318265, 0.348093, 0.415615, 0.583504, 1.02907", \
+            "0.335054, 0.364884, 0.432477, 0.600437, 1.04604", \
+            "0.373734, 0.403426, 0.471209, 0.639803, 1.08593", \
+            "0.487868, 0.517304, 0.585419, 0.755674, 1.20359", \
+            "0.793912, 0.82639, 0.899518, 1.07553, 1.5286" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.105897, 0.127955, 0.186803, 0.35681, 0.841442", \
-            "0.105949, 0.128041, 0.186738, 0.356766, 0.841394", \
-            "0.105908, 0.127971, 0.186808, 0.35678, 0.841389", \
-            "0.106245, 0.128326, 0.186972, 0.356785, 0.841375", \
-            "0.119178, 0.139829, 0.195187, 0.359411, 0.841402" \
+            "0.116634, 0.138755, 0.197238, 0.366638, 0.850561", \
+            "0.116605, 0.138736, 0.197292, 0.366593, 0.850504", \
+            "0.116597, 0.13873, 0.197252, 0.366609, 0.850498", \
+            "0.11683, 0.138922, 0.197445, 0.366637, 0.850491", \
+            "0.129194, 0.149829, 0.204905, 0.368741, 0.850516" \
           );
         }
       }
@@ -347,22 +347,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.174275, 0.19641, 0.250403, 0.396598, 0.80186", \
-            "0.191075, 0.213127, 0.267221, 0.413565, 0.818775", \
-            "0.233366, 0.255179, 0.309193, 0.456092, 0.861778", \
-            "0.336844, 0.358625, 0.412197, 0.558935, 0.965284", \
-            "0.527466, 0.551341, 0.606774, 0.754668, 1.16213" \
+            "0.200872, 0.223276, 0.277707, 0.424069, 0.829262", \
+            "0.21732, 0.239665, 0.294158, 0.440747, 0.845851", \
+            "0.258913, 0.281006, 0.335411, 0.482582, 0.888202", \
+            "0.366174, 0.388113, 0.442128, 0.589431, 0.996027", \
+            "0.568795, 0.59307, 0.649408, 0.798159, 1.20593" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0865145, 0.111461, 0.179163, 0.377112, 0.939093", \
-            "0.0866749, 0.111356, 0.179099, 0.377037, 0.938999", \
-            "0.0867568, 0.111507, 0.179089, 0.377018, 0.938941", \
-            "0.0922261, 0.115307, 0.180759, 0.377101, 0.938924", \
-            "0.118032, 0.136191, 0.193977, 0.383873, 0.940949" \
+            "0.0935265, 0.118242, 0.185504, 0.383065, 0.945", \
+            "0.0935983, 0.118081, 0.185403, 0.382906, 0.944833", \
+            "0.0936251, 0.11824, 0.185366, 0.382797, 0.944639", \
+            "0.098055, 0.121205, 0.186461, 0.382815, 0.944506", \
+            "0.123618, 0.142456, 0.200398, 0.389488, 0.94631" \
           );
         }
       }
@@ -376,22 +376,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.282516, 0.311365, 0.376538, 0.541311, 0.985404", \
-            "0.29762, 0.326484, 0.39184, 0.556716, 1.0007", \
-            "0.340741, 0.369308, 0.434988, 0.600965, 1.04556", \
-            "0.477071, 0.505329, 0.571287, 0.739108, 1.18565", \
-            "0.845122, 0.876509, 0.947194, 1.11971, 1.57055" \
+            "0.3246, 0.35437, 0.421372, 0.588312, 1.03393", \
+            "0.339062, 0.368863, 0.43608, 0.603094, 1.04847", \
+            "0.38043, 0.409936, 0.477435, 0.645538, 1.09141", \
+            "0.512822, 0.541966, 0.609699, 0.77982, 1.22784", \
+            "0.884861, 0.916565, 0.987867, 1.162, 1.61422" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.105957, 0.128044, 0.186767, 0.35682, 0.841498", \
-            "0.105954, 0.128067, 0.18674, 0.356768, 0.841413", \
-            "0.105977, 0.128094, 0.18676, 0.356758, 0.84137", \
-            "0.106222, 0.12831, 0.186901, 0.356796, 0.841377", \
-            "0.117474, 0.137679, 0.192346, 0.357669, 0.84137" \
+            "0.116663, 0.138741, 0.197419, 0.366794, 0.850797", \
+            "0.1166, 0.138679, 0.197296, 0.36667, 0.850643", \
+            "0.116581, 0.138723, 0.197334, 0.366614, 0.850519", \
+            "0.116895, 0.139032, 0.197449, 0.366629, 0.850472", \
+            "0.127082, 0.147174, 0.20201, 0.367382, 0.850473" \
           );
         }
       }
@@ -402,11 +402,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00775809, 0.00798034, 0.00835769, 0.00902978, 0.0105506", \
-            "0.00771536, 0.00793341, 0.00830915, 0.00898587, 0.0105106", \
-            "0.00768744, 0.00789483, 0.0082805, 0.00899244, 0.010545", \
-            "0.0078852, 0.00807419, 0.00845532, 0.00921618, 0.0108341", \
-            "0.00869598, 0.00886805, 0.00923546, 0.0100222, 0.0117329" \
+            "0.00867614, 0.00890493, 0.00930021, 0.00998946, 0.0115151", \
+            "0.00861174, 0.00883597, 0.00923276, 0.00992882, 0.0114556", \
+            "0.00854865, 0.00875786, 0.00915595, 0.00988786, 0.0114468", \
+            "0.00869318, 0.00888084, 0.00926792, 0.0100458, 0.0116798", \
+            "0.0094692, 0.00964457, 0.0100203, 0.0108217, 0.0125493" \
           );
         }
       }
@@ -417,11 +417,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0144084, 0.0150303, 0.0162712, 0.0189301, 0.0255147", \
-            "0.0144009, 0.0150203, 0.0162613, 0.0189233, 0.02551", \
-            "0.0145453, 0.0151513, 0.0163975, 0.0190953, 0.0257118", \
-            "0.015723, 0.0162964, 0.0175447, 0.02034, 0.0270668", \
-            "0.0197858, 0.0204015, 0.0217444, 0.0247581, 0.0317776" \
+            "0.0163256, 0.0169709, 0.0182794, 0.0210348, 0.0276805", \
+            "0.0162964, 0.016942, 0.0182542, 0.0210147, 0.0276658", \
+            "0.0164057, 0.0170351, 0.0183472, 0.021145, 0.0278383", \
+            "0.0174878, 0.0180792, 0.0193746, 0.0222608, 0.0290928", \
+            "0.021565, 0.0221847, 0.0235543, 0.0266203, 0.033742" \
           );
         }
       }
@@ -432,11 +432,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00814471, 0.00838596, 0.00878113, 0.00943799, 0.0109232", \
-            "0.00810044, 0.00833623, 0.00874242, 0.0094212, 0.0109059", \
-            "0.00803267, 0.00824332, 0.00864854, 0.00939395, 0.0109371", \
-            "0.00823628, 0.00842063, 0.00880284, 0.00958876, 0.0112369", \
-            "0.00914589, 0.00931492, 0.00967855, 0.0104663, 0.0121983" \
+            "0.00911215, 0.00935321, 0.00975411, 0.0103948, 0.0118444", \
+            "0.00905197, 0.00928836, 0.00970178, 0.0103712, 0.0118196", \
+            "0.0089487, 0.00915527, 0.00956006, 0.0103016, 0.0118162", \
+            "0.00906861, 0.00925136, 0.00963552, 0.0104282, 0.0120729", \
+            "0.009933, 0.0101026, 0.0104705, 0.0112687, 0.0130126" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0144326, 0.0150671, 0.0163122, 0.0189453, 0.0255038", \
-            "0.0143697, 0.0150041, 0.0162603, 0.0189035, 0.0254581", \
-            "0.0145184, 0.0151215, 0.0163775, 0.0190884, 0.0256941", \
-            "0.0160284, 0.0165837, 0.0178103, 0.0206149, 0.0273719", \
-            "0.0212854, 0.0218829, 0.0231865, 0.0261349, 0.0331225" \
+            "0.0165808, 0.0172218, 0.0184921, 0.0211544, 0.0277325", \
+            "0.0164781, 0.0171222, 0.0184084, 0.0210828, 0.0276521", \
+            "0.0165342, 0.0171506, 0.0184377, 0.021182, 0.0277987", \
+            "0.0178424, 0.0184109, 0.0196677, 0.0225164, 0.0293001", \
+            "0.0230813, 0.02368, 0.0249952, 0.0279703, 0.0349914" \
           );
         }
       }

@@ -84,9 +84,9 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0032064;
-      rise_capacitance : 0.003202;
-      fall_capacitance : 0.00321081;
+      capacitance : 0.00304522;
+      rise_capacitance : 0.00304105;
+      fall_capacitance : 0.00304939;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0206518, 0.0295359, 0.0523535, 0.117121, 0.299316", \
-            "0.0343045, 0.0464782, 0.0697292, 0.134554, 0.316963", \
-            "0.0519095, 0.0734027, 0.110145, 0.177996, 0.360503", \
-            "0.0745175, 0.110346, 0.174369, 0.283288, 0.474058", \
-            "0.101296, 0.157928, 0.262716, 0.451194, 0.753589" \
+            "0.0197862, 0.028717, 0.0514456, 0.116208, 0.298393", \
+            "0.032914, 0.0455552, 0.0688829, 0.133679, 0.316046", \
+            "0.0497559, 0.0719616, 0.109119, 0.177163, 0.359611", \
+            "0.0713034, 0.108035, 0.172766, 0.282272, 0.473214", \
+            "0.0966129, 0.154382, 0.260285, 0.449627, 0.7526" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0147676, 0.0255631, 0.0577659, 0.15106, 0.415374", \
-            "0.0239901, 0.0316645, 0.0585292, 0.151089, 0.415333", \
-            "0.0420611, 0.055063, 0.0778239, 0.154092, 0.41533", \
-            "0.0745311, 0.0975782, 0.1371, 0.205327, 0.42249", \
-            "0.135749, 0.174358, 0.243485, 0.360795, 0.552484" \
+            "0.0143657, 0.024515, 0.0569163, 0.150223, 0.41458", \
+            "0.0236777, 0.0312217, 0.0579798, 0.150305, 0.414562", \
+            "0.0413091, 0.0543783, 0.0774692, 0.153441, 0.414559", \
+            "0.0727126, 0.0964828, 0.136433, 0.204873, 0.421801", \
+            "0.132728, 0.172236, 0.242186, 0.360134, 0.552053" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0188053, 0.0258372, 0.0436396, 0.0941851, 0.236646", \
-            "0.0322005, 0.042898, 0.0619244, 0.112624, 0.255189", \
-            "0.0512094, 0.070307, 0.10256, 0.158294, 0.300905", \
-            "0.0776428, 0.110521, 0.167912, 0.263727, 0.420099", \
-            "0.114521, 0.168008, 0.26489, 0.434463, 0.700436" \
+            "0.0181499, 0.0251251, 0.0429109, 0.0934532, 0.235911", \
+            "0.0310404, 0.0420401, 0.0612523, 0.11192, 0.254464", \
+            "0.0492461, 0.0689423, 0.101713, 0.157626, 0.300194", \
+            "0.0748154, 0.108425, 0.166535, 0.262837, 0.41942", \
+            "0.11007, 0.164676, 0.262659, 0.433066, 0.699578" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0112561, 0.0192747, 0.0424286, 0.110341, 0.303124", \
-            "0.0208361, 0.0254345, 0.0438005, 0.110318, 0.303165", \
-            "0.0371676, 0.0471052, 0.0645708, 0.115249, 0.303144", \
-            "0.0688856, 0.0880205, 0.11928, 0.170897, 0.315586", \
-            "0.13016, 0.164071, 0.221526, 0.314689, 0.458387" \
+            "0.0108407, 0.0186948, 0.0418647, 0.109734, 0.302548", \
+            "0.0207273, 0.0250802, 0.043471, 0.109771, 0.302591", \
+            "0.036607, 0.0466645, 0.0643819, 0.11481, 0.302579", \
+            "0.0672006, 0.0869475, 0.118736, 0.17062, 0.31513", \
+            "0.12762, 0.162256, 0.22053, 0.314202, 0.458168" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00410225, 0.00427695, 0.00446514, 0.00457206, 0.0046185", \
-            "0.00420126, 0.00413335, 0.00428202, 0.00444174, 0.0045405", \
-            "0.00434603, 0.0043087, 0.00427241, 0.00436805, 0.00450089", \
-            "0.00517387, 0.00496919, 0.00473259, 0.00453987, 0.00450447", \
-            "0.0078273, 0.00734086, 0.0066469, 0.0058375, 0.00515482" \
+            "0.00371686, 0.00386354, 0.00404994, 0.00415026, 0.0041937", \
+            "0.00382901, 0.00374471, 0.00387774, 0.00402594, 0.0041169", \
+            "0.00396493, 0.00392417, 0.00388289, 0.00396485, 0.00408449", \
+            "0.00481371, 0.00459975, 0.00435315, 0.00415011, 0.00410127", \
+            "0.00749222, 0.00698866, 0.00627946, 0.00545842, 0.00476362" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000522004, -0.000384877, -0.000243876, -0.000167486, -0.000135337", \
-            "-0.000622713, -0.000569258, -0.000416731, -0.000271466, -0.000192212", \
-            "-0.000497881, -0.000526829, -0.000495705, -0.000374353, -0.000253353", \
-            "0.000305777, 0.00010439, -0.000118094, -0.000262368, -0.000258442", \
-            "0.00294164, 0.00244174, 0.00173136, 0.000935479, 0.000319573" \
+            "-0.000458401, -0.000332449, -0.000196768, -0.000125186, -9.53264e-05", \
+            "-0.000537193, -0.000496264, -0.000355987, -0.000221326, -0.000148138", \
+            "-0.000406729, -0.000440501, -0.000419588, -0.000312398, -0.000202958", \
+            "0.000418057, 0.000204356, -2.87801e-05, -0.000185592, -0.000196791", \
+            "0.0030779, 0.00256069, 0.00183402, 0.0010252, 0.00039589" \
           );
         }
       }
@@ -210,7 +210,7 @@ library (bx336_typ_1p20V_25C) {
     }
   }
   cell (bx_c2_x1) {
-    area : 16.128;
+    area : 14.5152;
     cell_leakage_power : 218.704;
     leakage_power () {
       value : 191.962;
@@ -258,18 +258,18 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00226952;
-      rise_capacitance : 0.00228257;
-      fall_capacitance : 0.00225647;
+      capacitance : 0.00225888;
+      rise_capacitance : 0.00225192;
+      fall_capacitance : 0.00226583;
       max_transition : 1.1;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00280876;
-      rise_capacitance : 0.0028079;
-      fall_capacitance : 0.00280963;
+      capacitance : 0.00317709;
+      rise_capacitance : 0.00317781;
+      fall_capacitance : 0.00317638;
       max_transition : 1.1;
     }
     pin (Q) {
@@ -289,22 +289,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.108023, 0.121988, 0.156505, 0.250062, 0.509158", \
-            "0.1239, 0.137906, 0.17239, 0.266059, 0.525234", \
-            "0.160393, 0.174244, 0.20865, 0.302603, 0.562073", \
-            "0.233311, 0.247641, 0.282492, 0.376626, 0.636219", \
-            "0.35862, 0.375192, 0.412755, 0.508899, 0.771073" \
+            "0.122111, 0.136351, 0.17107, 0.26491, 0.524148", \
+            "0.137882, 0.15203, 0.186789, 0.280739, 0.540042", \
+            "0.174825, 0.188796, 0.223554, 0.317756, 0.577409", \
+            "0.251955, 0.266455, 0.301643, 0.396082, 0.655957", \
+            "0.385864, 0.402631, 0.440706, 0.537391, 0.799678" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0573557, 0.0732771, 0.117023, 0.245214, 0.608792", \
-            "0.0571599, 0.0734407, 0.117152, 0.245168, 0.608807", \
-            "0.0581656, 0.0738359, 0.117318, 0.245179, 0.608808", \
-            "0.0658315, 0.0800394, 0.12082, 0.246269, 0.608825", \
-            "0.0856503, 0.0976179, 0.133239, 0.25276, 0.612283" \
+            "0.0618079, 0.0776059, 0.121104, 0.248839, 0.612403", \
+            "0.0618028, 0.0774627, 0.121031, 0.248832, 0.612331", \
+            "0.0620579, 0.0779761, 0.121185, 0.248801, 0.612347", \
+            "0.0695965, 0.0838488, 0.124719, 0.249797, 0.612351", \
+            "0.0894174, 0.10166, 0.137625, 0.256553, 0.61565" \
           );
         }
       }
@@ -318,22 +318,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.195308, 0.214894, 0.259091, 0.368565, 0.658422", \
-            "0.21057, 0.230121, 0.274394, 0.384029, 0.673995", \
-            "0.250872, 0.270272, 0.314776, 0.425262, 0.715873", \
-            "0.371907, 0.391562, 0.436872, 0.549259, 0.841819", \
-            "0.665835, 0.689751, 0.743051, 0.867825, 1.17195" \
+            "0.221372, 0.241719, 0.287593, 0.399399, 0.690781", \
+            "0.23622, 0.256535, 0.3025, 0.414477, 0.705978", \
+            "0.27549, 0.295618, 0.341724, 0.454511, 0.746775", \
+            "0.395928, 0.41606, 0.462542, 0.576943, 0.871275", \
+            "0.69468, 0.71881, 0.772672, 0.898293, 1.20286" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0726918, 0.0864731, 0.122748, 0.227087, 0.524361", \
-            "0.0726354, 0.0863882, 0.122728, 0.227074, 0.524354", \
-            "0.072723, 0.0865133, 0.122763, 0.227088, 0.524355", \
-            "0.0744629, 0.0875695, 0.123163, 0.227203, 0.524352", \
-            "0.0858526, 0.0990176, 0.133291, 0.23326, 0.524824" \
+            "0.0798267, 0.0935483, 0.129891, 0.233961, 0.530735", \
+            "0.0797504, 0.0935974, 0.129817, 0.23397, 0.530751", \
+            "0.0798777, 0.0936079, 0.129971, 0.233963, 0.53073", \
+            "0.0807669, 0.0943149, 0.130231, 0.234065, 0.530759", \
+            "0.0930291, 0.106074, 0.140492, 0.239853, 0.531107" \
           );
         }
       }
@@ -347,22 +347,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.110166, 0.124313, 0.158917, 0.252425, 0.511351", \
-            "0.126642, 0.140707, 0.175309, 0.269104, 0.528112", \
-            "0.167283, 0.181103, 0.215564, 0.309661, 0.569205", \
-            "0.246872, 0.260914, 0.29537, 0.389561, 0.649192", \
-            "0.380061, 0.396932, 0.434259, 0.529627, 0.791842" \
+            "0.125776, 0.140033, 0.174879, 0.268491, 0.527361", \
+            "0.142005, 0.156158, 0.191035, 0.284901, 0.543845", \
+            "0.182976, 0.196915, 0.231641, 0.32595, 0.58551", \
+            "0.268016, 0.282331, 0.317273, 0.411779, 0.671651", \
+            "0.410598, 0.427775, 0.465836, 0.561943, 0.824407" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0571221, 0.0734169, 0.117146, 0.245198, 0.608852", \
-            "0.0574424, 0.0734002, 0.117194, 0.245175, 0.608821", \
-            "0.0579003, 0.0738416, 0.117264, 0.245167, 0.60881", \
-            "0.0674985, 0.0809169, 0.121475, 0.246673, 0.608819", \
-            "0.0918021, 0.102321, 0.135465, 0.253204, 0.612989" \
+            "0.0617644, 0.0775304, 0.121076, 0.248973, 0.612562", \
+            "0.0616474, 0.0776788, 0.121113, 0.248827, 0.612444", \
+            "0.0621962, 0.0778387, 0.12111, 0.248828, 0.612349", \
+            "0.070985, 0.0847815, 0.12525, 0.250204, 0.612331", \
+            "0.095936, 0.106623, 0.140071, 0.257204, 0.616405" \
           );
         }
       }
@@ -376,22 +376,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.197004, 0.216704, 0.26091, 0.370075, 0.659715", \
-            "0.212462, 0.232092, 0.276474, 0.385971, 0.675696", \
-            "0.260204, 0.279506, 0.323998, 0.434713, 0.725434", \
-            "0.408443, 0.42766, 0.472336, 0.584365, 0.877093", \
-            "0.783486, 0.806693, 0.858331, 0.979371, 1.27954" \
+            "0.224787, 0.245082, 0.290602, 0.401606, 0.692767", \
+            "0.239503, 0.259763, 0.305486, 0.41677, 0.707886", \
+            "0.285265, 0.305205, 0.351034, 0.463548, 0.755611", \
+            "0.431338, 0.451098, 0.496997, 0.610843, 0.905057", \
+            "0.811416, 0.834711, 0.886832, 1.00843, 1.30929" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.072649, 0.0863951, 0.122733, 0.227093, 0.52438", \
-            "0.0726144, 0.0863581, 0.122645, 0.22711, 0.524343", \
-            "0.0727161, 0.0864938, 0.122748, 0.22709, 0.524352", \
-            "0.0732335, 0.0869201, 0.122984, 0.22711, 0.52434", \
-            "0.0841357, 0.0966577, 0.130181, 0.229926, 0.524378" \
+            "0.0796433, 0.0936696, 0.129822, 0.234048, 0.530872", \
+            "0.0797099, 0.0936256, 0.129883, 0.233997, 0.530794", \
+            "0.0798759, 0.0935989, 0.129981, 0.233989, 0.530751", \
+            "0.0802031, 0.0939434, 0.130174, 0.234028, 0.530736", \
+            "0.090922, 0.103668, 0.137355, 0.236471, 0.530781" \
           );
         }
       }
@@ -402,11 +402,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0097912, 0.0100791, 0.0105914, 0.0114996, 0.0135419", \
-            "0.00975189, 0.0100488, 0.0105514, 0.0114879, 0.0135502", \
-            "0.00978093, 0.0100307, 0.0105464, 0.0115386, 0.013663", \
-            "0.0102906, 0.01053, 0.0110208, 0.0120666, 0.0143049", \
-            "0.0119143, 0.012114, 0.0125746, 0.0136176, 0.0159667" \
+            "0.010911, 0.0112153, 0.0117384, 0.0126636, 0.0147119", \
+            "0.0108363, 0.0111224, 0.011658, 0.0126109, 0.0146758", \
+            "0.0108246, 0.0110862, 0.0116068, 0.0126258, 0.0147646", \
+            "0.011313, 0.0115434, 0.0120396, 0.0131062, 0.0153657", \
+            "0.0128734, 0.013082, 0.0135604, 0.0146359, 0.0170155" \
           );
         }
       }
@@ -417,11 +417,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0196548, 0.0205991, 0.0225413, 0.0267338, 0.0369668", \
-            "0.0196993, 0.0206335, 0.0225801, 0.0267902, 0.037038", \
-            "0.0204225, 0.0213211, 0.0232623, 0.02756, 0.0378999", \
-            "0.0241067, 0.024971, 0.0269041, 0.0313493, 0.0419311", \
-            "0.0339615, 0.0349539, 0.0371714, 0.0421806, 0.0535759" \
+            "0.0221927, 0.0231612, 0.0252006, 0.0295514, 0.0399066", \
+            "0.0221957, 0.0231653, 0.0252084, 0.029577, 0.0399498", \
+            "0.0228375, 0.0237589, 0.0257851, 0.0302347, 0.0407135", \
+            "0.0264041, 0.0272797, 0.0292667, 0.0338275, 0.044564", \
+            "0.0363717, 0.0373728, 0.039619, 0.0446876, 0.0561746" \
           );
         }
       }
@@ -432,11 +432,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0103385, 0.010653, 0.011191, 0.0120838, 0.0140842", \
-            "0.0102759, 0.0105753, 0.0111192, 0.0120732, 0.0140998", \
-            "0.0102639, 0.0105083, 0.0110331, 0.0120723, 0.0142162", \
-            "0.0108352, 0.0110519, 0.0115335, 0.0125921, 0.0148725", \
-            "0.0126637, 0.0128565, 0.0133005, 0.0143299, 0.0166843" \
+            "0.0115255, 0.0118419, 0.0123848, 0.0132576, 0.0152158", \
+            "0.0114309, 0.0117296, 0.0122725, 0.0132134, 0.0151966", \
+            "0.011342, 0.0115967, 0.0121287, 0.013175, 0.015301", \
+            "0.0118443, 0.0120728, 0.0125561, 0.0136269, 0.0159141", \
+            "0.0136545, 0.0138504, 0.0143024, 0.0153463, 0.0177187" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0196231, 0.0205852, 0.0225352, 0.0266933, 0.0368863", \
-            "0.0196149, 0.0205563, 0.022522, 0.0267203, 0.0369287", \
-            "0.0205063, 0.0213935, 0.0233278, 0.0276481, 0.0379974", \
-            "0.0251602, 0.0259848, 0.0278487, 0.0322383, 0.0428361", \
-            "0.0378846, 0.0388454, 0.0409723, 0.0457906, 0.0569135" \
+            "0.0224338, 0.0233999, 0.0253903, 0.0296139, 0.0398672", \
+            "0.0223322, 0.0232919, 0.025301, 0.0295653, 0.0398237", \
+            "0.0230371, 0.023944, 0.025925, 0.0303149, 0.0407098", \
+            "0.0274486, 0.0282828, 0.0301918, 0.0346608, 0.0453252", \
+            "0.0403073, 0.0412692, 0.0434118, 0.048261, 0.0594161" \
           );
         }
       }

@@ -36,33 +36,52 @@ From *bx336 area* (`docs/area.md`, `make datasheets`):
 
 ## Generator cases (design review DR-6)
 
-`python3 tools/gen_cases.py --place-only` and `--route-dtime 1`, bxgen at this submission,
-default seed 1, one worker.
+`python3 tools/gen_cases.py --kit ihp-sg13g2 --place-only --jobs 4` and `--route-dtime 1 --jobs 4`,
+bxgen of issue 10 (sha256 302a887d3219), default seed 1, one worker a solve, 2026-12-21 00:40 UTC.
 
 | case | transistors | stage | status | variables | constraints | deterministic time | wall |
 |---|---|---|---|---|---|---|---|
-| ecdl_sum | 21 | place | OPTIMAL, 20 sites | 1433 | 3223 | 1.52 | 24 s |
-| ecdl_sum | 21 | route (limit 1) | UNKNOWN | 52064 | 3472011 | 1.02 | 55 s, 2.0 GB |
-| ecdl_carry | 28 | place (limit 20) | FEASIBLE, not proved | 2485 | 5648 | 20.03 | 281 s |
+| bx_ecdl_sum_x1 | 21 | place | OPTIMAL, 20 sites | 3120 | 9038 | 15.50 | 81 s |
+| bx_ecdl_sum_x1 | 21 | route, step none (limit 1) | UNKNOWN | 15871 | 59576 | 1.01 | — |
+| bx_ecdl_carry_x1 | 28 | place | OPTIMAL, 23 sites | 3797 | 11246 | 1.87 | 13 s |
+| bx_ecdl_carry_x1 | 28 | route, step none (limit 1) | UNKNOWN | 19054 | 72771 | 1.01 | — |
+| ecdl_sum (planned) | — | place (limit 20) | FEASIBLE, not proved | 3120 | 8658 | 20.00 | 84 s |
+| ecdl_carry (planned) | — | place | INFEASIBLE, proved from 1 to 44 sites | 5287 | 15376 | 1.26 | 9 s |
 
-Both are listed misses (`signoff/pending`, `spec:gen:*`). The margin on the default limit of
-20 deterministic seconds is recorded only where a case solves: the sum's placement uses 1.52
-of 20. The carry's placement and the sum's routing are the generator's open work for the ECDL
-cells (build-order step 3).
+The sum's routing model (first placement, no in-cell Metal2) holds 15,871 variables, inside
+the 15,000 to 25,000 of design review DR-15, and 59,576 constraints, past its 50,000. The
+figures of 52,064 variables and 3,472,011 constraints given here before came from the router
+before commit 733d3c1 and no longer hold. The margin on the placement limit of 20
+deterministic seconds: the sum uses 15.50 (margin 4.50), the carry 1.87 (margin 18.13).
 
-## The C-element's layout (build-order step 2)
+Routing at the default limits (20 deterministic seconds a solve), the probe build of this
+issue's bxgen with the placement count raised to 60 and the widening to 12 sites, 2026-12-20:
 
-`bxgen` on `cells/bx_c2_x1/bx_c2_x1.spice` (8 transistors, keepers at l = 0.8 um), report
-`build/gen/bx_c2_x1.json` of the `make` run of 2026-12-20 16:17 UTC (router with each net held to
-its terminals' span and one linear spacing constraint per net and shape pair):
+| cell | placements | every step | core (nets that fail together) | end |
+|---|---|---|---|---|
+| bx_ecdl_sum_x1 | 3 of 20 sites (each with the last core's cut) | INFEASIBLE, 7.7 to 9.4 deterministic s a step | DONE_N EN_N S S_N vp | run stopped by the machine's restart |
+| bx_ecdl_carry_x1 | 3 of 23 sites | INFEASIBLE, up to 9.7 a step | B CO CO_N e1 na vp | 4th placement FEASIBLE, not proved in 20: bxgen fails, 578 s wall |
 
-| figure | value |
-|---|---|
-| width | 10 sites, 4.8 um (area 16.1280 um2) |
-| placements tried | 13; routes proved INFEASIBLE before one routed: 12 |
-| routing model that routed | 4604 variables, 31410 constraints, deterministic time 1.78 |
-| deterministic time, all solves | 6.31 of a limit of 20 a solve |
-| wall time | about 45 s on one core (the first router, with a constraint per pair of nets: 150 s, 156,220 constraints) |
+Neither ECDL cell routes: rows `spec:gen:ecdl_route` and `spec:cell:*` in `signoff/pending`.
 
-The narrower placements fail in routing because the gap between the rows holds one Metal1
-track, which the GatPoly contacts share; the keepers' long gates (0.8 um) also cost width.
+## Cells drawn by the generator of issue 10
+
+`make` of 2026-12-21 00:05 UTC (reports `build/gen/<cell>.json`), and `taskset -c 0,1 make cells`
+from clean on a copy of the working tree, 2026-12-21 00:33 UTC: 102.6 s wall, 155.7 s user,
+of which about 68 s build the generator (CMake, two cores) and about 34 s draw the four cells.
+
+| cell | sites | width um | in-cell Metal2 lines (step) | solves | deterministic time | wall (one core) |
+|---|---|---|---|---|---|---|
+| bx_inv_x1 | 3 | 1.44 | 0 (none) | place, route | 0.04 | 0.2 s |
+| bx_tie_x1 | 4 | 1.92 | 0 (none) | place, route | 0.13 | 0.8 s |
+| bx_tap | 2 | 0.96 | 0 (primitive) | none | 0 | 0.0 s |
+| bx_c2_x1 | 9 | 4.32 | 2 (two) | 8: 8 sites every step INFEASIBLE, core solve; 9 sites none INFEASIBLE, two OPTIMAL | 8.15 | 32.6 s |
+
+The C-element's routing model that routed holds 3,637 variables and 13,524 constraints. It is
+one site narrower than with the first router (10 sites, 16.128 um2, now 14.515 um2); the
+inverter and the tie keep their widths. The six central cells in 60 s on two cores is not met:
+the ECDL cells do not route (`spec:gen:six_cells_60s`).
+
+The generator budget (`make gen-budget`, `make test` of 2026-12-21 00:05 UTC): the four cells
+8.32 deterministic s, the `spacing_deleted` rebuild 0.13 (counted at the clean tie's figure;
+the patched solve is not re-run), total 8.45 of 150.

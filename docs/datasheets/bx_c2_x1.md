@@ -40,9 +40,9 @@ Port order, direction and use from `build/lef/bx_c2_x1.lef`; function from `cell
 
 | | width x height (um) | area (um2) | sites | transistors |
 |---|---|---|---|---|
-| bx_c2_x1 | 4.80 x 3.36 | 16.1280 | 10 of bx336_site (0.48 um) | 8 |
+| bx_c2_x1 | 4.32 x 3.36 | 14.5152 | 9 of bx336_site (0.48 um) | 8 |
 | kit composite `c2_kit`: sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 | 1.92 x 3.78 + 2.40 x 3.78 + 1.92 x 3.78 | 23.5872 | 4 + 5 + 4 = 13 of CoreSite (0.48 um) | 4 + 6 + 4 = 14 |
-| ratio bx_c2_x1 / kit composite | | 0.684 | | 0.571 |
+| ratio bx_c2_x1 / kit composite | | 0.615 | | 0.571 |
 
 Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transistors counted in `build/extracted/bx_c2_x1.spice` (extracted by `signoff extract`). Kit: size from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, area from its typ_1p20V_25C Liberty, transistors counted in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl`.
 
@@ -50,8 +50,8 @@ Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transist
 
 | figure | unit | bx_c2_x1 typ_1p20V_25C | bx_c2_x1 slow_1p08V_125C |
 |---|---|---|---|
-| input capacitance, A | fF | 2.27 | 2.18 |
-| input capacitance, B | fF | 2.81 | 2.72 |
+| input capacitance, A | fF | 2.26 | 2.17 |
+| input capacitance, B | fF | 3.18 | 3.09 |
 | leakage, A=0, B=0, Q=0 | pW | 192 | 1208 |
 | leakage, A=0, B=1, Q=0 | pW | 188 | 1259 |
 | leakage, A=0, B=1, Q=1 | pW | 268 | 528 |
@@ -59,25 +59,25 @@ Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transist
 | leakage, A=1, B=0, Q=1 | pW | 249 | 631 |
 | leakage, A=1, B=1, Q=1 | pW | 225 | 359 |
 | leakage, cell (`cell_leakage_power`) | pW | 219 | 875 |
-| delay, Q rise (A → Q, when B) | ps | 209 | 305 |
-| transition, Q rise (A → Q, when B) | ps | 117 | 179 |
-| delay, Q fall (A → Q, when !B) | ps | 315 | 430 |
-| transition, Q fall (A → Q, when !B) | ps | 123 | 187 |
-| delay, Q rise (B → Q, when A) | ps | 216 | 309 |
-| transition, Q rise (B → Q, when A) | ps | 117 | 179 |
-| delay, Q fall (B → Q, when !A) | ps | 324 | 435 |
-| transition, Q fall (B → Q, when !A) | ps | 123 | 187 |
-| internal energy, Q rise (A → Q, when B) | fJ | 10.5 | 8.28 |
-| internal energy, Q fall (A → Q, when !B) | fJ | 23.3 | 16.4 |
-| internal energy, Q rise (B → Q, when A) | fJ | 11 | 8.65 |
-| internal energy, Q fall (B → Q, when !A) | fJ | 23.3 | 16.4 |
-| internal energy, Q rise + fall (A → Q) | fJ | 33.8 | 24.7 |
-| internal energy, Q rise + fall (B → Q) | fJ | 34.4 | 25 |
+| delay, Q rise (A → Q, when B) | ps | 224 | 329 |
+| transition, Q rise (A → Q, when B) | ps | 121 | 185 |
+| delay, Q fall (A → Q, when !B) | ps | 342 | 471 |
+| transition, Q fall (A → Q, when !B) | ps | 130 | 197 |
+| delay, Q rise (B → Q, when A) | ps | 232 | 335 |
+| transition, Q rise (B → Q, when A) | ps | 121 | 185 |
+| delay, Q fall (B → Q, when !A) | ps | 351 | 477 |
+| transition, Q fall (B → Q, when !A) | ps | 130 | 197 |
+| internal energy, Q rise (A → Q, when B) | fJ | 11.6 | 9.16 |
+| internal energy, Q fall (A → Q, when !B) | fJ | 25.8 | 18.3 |
+| internal energy, Q rise (B → Q, when A) | fJ | 12.1 | 9.56 |
+| internal energy, Q fall (B → Q, when !A) | fJ | 25.9 | 18.4 |
+| internal energy, Q rise + fall (A → Q) | fJ | 37.4 | 27.5 |
+| internal energy, Q rise + fall (B → Q) | fJ | 38.1 | 28 |
 
 | source | what |
 |---|---|
-| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-20 16:12 UTC; 12 ngspice run(s), 19.81 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
-| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-20 16:12 UTC; 12 ngspice run(s), 20.98 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
+| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 00:19 UTC; 12 ngspice run(s), 21.39 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
+| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 00:19 UTC; 12 ngspice run(s), 22.1 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
 
 Delay is input 50 % to output 50 %, transition the output's 20-80 % time, in both libraries. Internal energy is the Liberty `internal_power` entry (pJ in the file, fJ here). bx336 defines it as the energy drawn from VDD over the output edge less leakage and, on a rising output, less C_load·VDD² (the Liberty's header); the kit's file does not state its definition, so the split between the rise and fall entries may differ: compare the rise + fall row.
 
@@ -89,19 +89,19 @@ Every table value is a grid entry (picked, not interpolated).
 
 | figure | unit | bx_c2_x1 typ_1p20V_25C | kit composite typ_1p20V_25C | bx_c2_x1 slow_1p08V_125C | kit composite slow_1p08V_125C |
 |---|---|---|---|---|---|
-| area | um2 | 16.1280 | 23.5872 | 16.1280 | 23.5872 |
+| area | um2 | 14.5152 | 23.5872 | 14.5152 | 23.5872 |
 | transistors |  | 8 | 14 | 8 | 14 |
-| delay, Q rise (A → Q, when B) | ps | 209 | 159 | 305 | 225 |
-| delay, Q fall (A → Q, when !B) | ps | 315 | 255 | 430 | 378 |
-| transition, Q rise (A → Q, when B) | ps | 117 | 80.2 | 179 | 120 |
-| transition, Q fall (A → Q, when !B) | ps | 123 | 102 | 187 | 165 |
-| energy per A rise + fall cycle (from VDD, less C_load·VDD²) | fJ | 33.8 | 31.3 | 24.7 | 24.9 |
+| delay, Q rise (A → Q, when B) | ps | 224 | 159 | 329 | 225 |
+| delay, Q fall (A → Q, when !B) | ps | 342 | 255 | 471 | 378 |
+| transition, Q rise (A → Q, when B) | ps | 121 | 80.2 | 185 | 120 |
+| transition, Q fall (A → Q, when !B) | ps | 130 | 102 | 197 | 165 |
+| energy per A rise + fall cycle (from VDD, less C_load·VDD²) | fJ | 37.4 | 31.3 | 27.5 | 24.9 |
 
 | source | what |
 |---|---|
 | bx_c2_x1 | area from `build/lef/bx_c2_x1.lef`, transistors from `build/extracted/bx_c2_x1.spice`, figures from the Liberty above (extracted netlist, wiring capacitance included) |
-| kit composite, typ_1p20V_25C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-20 15:54 UTC (`build/benches/c2_kit/typ_1p20V_25C.json`, deck and log in `build/benches/c2_kit/typ_1p20V_25C`); ngspice-45, mos_tt, 1.2 V, 25 C; 1 ngspice run(s), 1.37 CPU s |
-| kit composite, slow_1p08V_125C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-20 15:54 UTC (`build/benches/c2_kit/slow_1p08V_125C.json`, deck and log in `build/benches/c2_kit/slow_1p08V_125C`); ngspice-45, mos_ss, 1.08 V, 125 C; 1 ngspice run(s), 1.56 CPU s |
+| kit composite, typ_1p20V_25C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 00:33 UTC (`build/benches/c2_kit/typ_1p20V_25C.json`, deck and log in `build/benches/c2_kit/typ_1p20V_25C`); ngspice-45, mos_tt, 1.2 V, 25 C; 1 ngspice run(s), 1.61 CPU s |
+| kit composite, slow_1p08V_125C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 00:33 UTC (`build/benches/c2_kit/slow_1p08V_125C.json`, deck and log in `build/benches/c2_kit/slow_1p08V_125C`); ngspice-45, mos_ss, 1.08 V, 125 C; 1 ngspice run(s), 1.57 CPU s |
 | kit composite, area and transistors | summed over the instances: `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, the kit's typ_1p20V_25C Liberty `area`, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` |
 
 The kit cells are simulated from their schematic SPICE (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`): no layout parasitics and no wire between the cells, which favours them. bx_c2_x1's figures come from its extracted netlist. Energy: bx_c2_x1's is the Liberty's internal energy of the two arcs summed (VDD over each edge's window, less leakage and, on the rising output, C_load·VDD²); the composite's is VDD times the charge from VDD over the two windows, less C_load·VDD² once, leakage not subtracted. Energy drawn while the side input moves is in neither.

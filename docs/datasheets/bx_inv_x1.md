@@ -38,22 +38,22 @@ Ours: size from `build/lef/bx_inv_x1.lef` (equal to the Liberty `area`), transis
 
 | figure | unit | bx_inv_x1 typ_1p20V_25C | kit typ_1p20V_25C | bx_inv_x1 slow_1p08V_125C | kit slow_1p08V_125C |
 |---|---|---|---|---|---|
-| input capacitance, A | fF | 3.21 | 2.87 | 3.09 | 2.7 |
+| input capacitance, A | fF | 3.05 | 2.87 | 2.93 | 2.7 |
 | leakage, A=0 | pW | 37.1 | 43.5 | 132 | 135 |
 | leakage, A=1 | pW | 53.3 | 82.5 | 462 | 478 |
 | leakage, cell (`cell_leakage_power`) | pW | 45.2 | 63 | 297 | 307 |
-| delay, Y rise (A → Y) | ps | 110 | 100 | 142 | 137 |
-| delay, Y fall (A → Y) | ps | 103 | 96.2 | 133 | 132 |
-| transition, Y rise (A → Y) | ps | 77.8 | 81.1 | 98.5 | 109 |
-| transition, Y fall (A → Y) | ps | 64.6 | 69 | 81 | 93.8 |
-| internal energy, Y rise (A → Y) | fJ | 4.27 | 1.67 | 3.41 | 1.3 |
-| internal energy, Y fall (A → Y) | fJ | -0.496 | 1.64 | -0.294 | 1.31 |
-| internal energy, Y rise + fall (A → Y) | fJ | 3.78 | 3.31 | 3.11 | 2.61 |
+| delay, Y rise (A → Y) | ps | 109 | 100 | 140 | 137 |
+| delay, Y fall (A → Y) | ps | 102 | 96.2 | 132 | 132 |
+| transition, Y rise (A → Y) | ps | 77.5 | 81.1 | 97.6 | 109 |
+| transition, Y fall (A → Y) | ps | 64.4 | 69 | 80.4 | 93.8 |
+| internal energy, Y rise (A → Y) | fJ | 3.88 | 1.67 | 3.09 | 1.3 |
+| internal energy, Y fall (A → Y) | fJ | -0.42 | 1.64 | -0.239 | 1.31 |
+| internal energy, Y rise + fall (A → Y) | fJ | 3.46 | 3.31 | 2.85 | 2.61 |
 
 | source | what |
 |---|---|
-| bx_inv_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-20 16:12 UTC; 7 ngspice run(s), 3.57 CPU s (`build/char/bx_inv_x1/typ_1p20V_25C.json`) |
-| bx_inv_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-20 16:12 UTC; 7 ngspice run(s), 4 CPU s (`build/char/bx_inv_x1/slow_1p08V_125C.json`) |
+| bx_inv_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 00:19 UTC; 7 ngspice run(s), 3.41 CPU s (`build/char/bx_inv_x1/typ_1p20V_25C.json`) |
+| bx_inv_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 00:19 UTC; 7 ngspice run(s), 3.65 CPU s (`build/char/bx_inv_x1/slow_1p08V_125C.json`) |
 | kit, typ_1p20V_25C | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, as shipped (the kit's own characterisation, not rerun here) |
 | kit, slow_1p08V_125C | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, as shipped (the kit's own characterisation, not rerun here) |
 
