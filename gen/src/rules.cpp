@@ -2,7 +2,7 @@
 #include <fstream>
 #include <regex>
 #include <sstream>
-#include "minijson.hpp"
+#include <nlohmann/json.hpp>
 
 namespace bx {
 namespace {
@@ -18,18 +18,17 @@ std::string slurp(const std::string& path) {
 Rules Rules::from_text(const std::string& json_text, const std::string& layers_text,
                        const std::string& lyp_text, const std::string& deck_text) {
   Rules r;
-  json::Value root;
+  nlohmann::json root;
   try {
-    root = json::parse(json_text);
-  } catch (const Error& e) {
+    root = nlohmann::json::parse(json_text);
+  } catch (const nlohmann::json::parse_error& e) {
     throw Error(std::string("rules: garbled rule file: ") + e.what());
   }
-  if (root.kind != json::Value::Object || !root.obj.count("drc_rules") ||
-      root.obj.at("drc_rules").kind != json::Value::Object)
+  if (!root.is_object() || !root.contains("drc_rules") || !root.at("drc_rules").is_object())
     throw Error("rules: the rule file has no drc_rules object");
-  for (const auto& [k, v] : root.obj.at("drc_rules").obj) {
-    if (v.kind == json::Value::Number) r.values_[k] = v.num;
-    else r.not_number_[k] = true;
+  for (const auto& [name, value] : root.at("drc_rules").items()) {
+    if (value.is_number()) r.values_[name] = value.get<double>();
+    else r.not_number_[name] = true;
   }
   // Layer names as the kit's deck spells them: `activ_drw = get_polygons(1, 0)`.
   static const std::map<std::string, std::string> want = {

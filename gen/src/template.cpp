@@ -1,29 +1,36 @@
 #include "template.hpp"
 #include <fstream>
 #include <sstream>
-#include "minitoml.hpp"
+#include <toml++/toml.hpp>
 
 namespace bx {
 namespace {
-const toml::Value& need(const toml::Table& t, const std::string& k) {
-  auto it = t.find(k);
-  if (it == t.end()) throw Error("template: missing key " + k);
-  return it->second;
+toml::node_view<const toml::node> need(const toml::table& t, const std::string& k) {
+  auto v = t.at_path(k);
+  if (!v) throw Error("template: missing key " + k);
+  return v;
 }
-double num(const toml::Table& t, const std::string& k) {
-  const auto& v = need(t, k);
-  if (v.kind != toml::Value::Number) throw Error("template: " + k + " is not a number");
-  return v.num;
+double num(const toml::table& t, const std::string& k) {
+  auto v = need(t, k);
+  if (!v.is_number()) throw Error("template: " + k + " is not a number");
+  return *v.value<double>();
 }
-std::string str(const toml::Table& t, const std::string& k) {
-  const auto& v = need(t, k);
-  if (v.kind != toml::Value::String) throw Error("template: " + k + " is not a string");
-  return v.str;
+std::string str(const toml::table& t, const std::string& k) {
+  auto v = need(t, k);
+  if (!v.is_string()) throw Error("template: " + k + " is not a string");
+  return *v.value<std::string>();
 }
-}  // namespace
 
-Template parse_template(const std::string& text) {
-  auto t = toml::parse(text);
+Template parse(const std::string& text, const std::string& source) {
+  toml::table t;
+  try {
+    t = toml::parse(text, std::string_view(source));
+  } catch (const toml::parse_error& e) {
+    const auto& at = e.source().begin;
+    throw Error("template: " + source + " is garbled on line " + std::to_string(at.line) + ", column " +
+                std::to_string(at.column) + ": " + std::string(e.description()));
+  }
+
   Template p;
   p.name = str(t, "name");
   p.site_name = str(t, "site.name");
@@ -37,20 +44,27 @@ Template parse_template(const std::string& text) {
   p.nwell_top = um_to_nm(num(t, "nwell_top_y_um"));
   p.psd_edge = um_to_nm(num(t, "psd_edge_y_um"));
   p.psd_top = um_to_nm(num(t, "psd_top_y_um"));
-  const auto& tr = need(t, "pins.metal1_tracks");
-  if (tr.kind != toml::Value::Array) throw Error("template: pins.metal1_tracks is not an array");
-  for (const auto& v : tr.arr) p.m1_tracks.push_back(static_cast<int>(v.num));
+  const toml::array* tracks = need(t, "pins.metal1_tracks").as_array();
+  if (!tracks) throw Error("template: pins.metal1_tracks is not an array");
+  for (const auto& track : *tracks) {
+    auto k = track.value<int>();
+    if (!k) throw Error("template: pins.metal1_tracks holds a value that is not a track number");
+    p.m1_tracks.push_back(*k);
+  }
   p.m2_x0 = um_to_nm(num(t, "pins.metal2_x0_um"));
   p.m2_pitch = um_to_nm(num(t, "pins.metal2_pitch_um"));
   return p;
 }
+}  // namespace
+
+Template parse_template(const std::string& text) { return parse(text, "the template text"); }
 
 Template read_template(const std::string& path) {
   std::ifstream f(path);
   if (!f) throw Error("template: cannot read " + path);
   std::stringstream ss;
   ss << f.rdbuf();
-  return parse_template(ss.str());
+  return parse(ss.str(), path);
 }
 
 i64 rail_width_limit(const Template& t, const Rules& r) {

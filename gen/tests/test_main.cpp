@@ -1,5 +1,3 @@
-// bxgen unit tests: one ctest per group (gen/CMakeLists.txt), run from the repository root.
-// Each check prints what failed and the group exits 1; a group that throws unexpectedly fails.
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -10,7 +8,6 @@
 #include "gds.hpp"
 #include "generator.hpp"
 #include "lef.hpp"
-#include "minijson.hpp"
 #include "netlist.hpp"
 #include "place.hpp"
 #include "rules.hpp"
@@ -84,7 +81,7 @@ void test_template() {
   Template wide = tmpl_with_rail("0.40");
   throws([&] { check_template(wide, r); }, "rail width", "a wide rail (M1_e)");
   throws([] { parse_template("name = \"x\"\n"); }, "missing key", "a template missing keys");
-  throws([] { parse_template("name = \n"); }, "bad value", "a garbled template");
+  throws([] { parse_template("name = \n"); }, "garbled", "a garbled template");
 }
 
 void test_netlist() {

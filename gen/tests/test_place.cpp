@@ -8,12 +8,6 @@
 using namespace bxtest;
 
 namespace {
-Template bx336(const Rules& r) {
-  Template t = read_template("template/bx336.toml");
-  check_template(t, r);
-  return t;
-}
-
 // Fingers of n in fingers_of order, at the given gate centres (nm) and flips.
 std::vector<PlacedFinger> at(const Netlist& n, const std::vector<std::pair<i64, bool>>& where) {
   std::vector<PlacedFinger> out;

@@ -7,12 +7,6 @@ using namespace bx;
 using namespace bxtest;
 
 namespace {
-Template bx336(const Rules& r) {
-  Template t = read_template("template/bx336.toml");
-  check_template(t, r);
-  return t;
-}
-
 void test_grid() {
   Rules r = kit();
   Template t = bx336(r);

@@ -7,6 +7,7 @@
 #include <sstream>
 #include <string>
 #include "rules.hpp"
+#include "template.hpp"
 #include "util.hpp"
 
 namespace bxtest {
@@ -38,6 +39,11 @@ inline std::string slurp(const std::string& p) {
 inline std::string pdk() { const char* p = std::getenv("PDK_ROOT"); return p ? p : "/opt/pdk"; }
 inline const std::string kTech = "/ihp-sg13g2/libs.tech/klayout/tech";
 inline Rules kit() { return Rules::load(pdk(), "ihp-sg13g2"); }
+inline Template bx336(const Rules& r) {
+  Template t = read_template("template/bx336.toml");
+  check_template(t, r);
+  return t;
+}
 
 // One ctest per group: the group's checks print what failed, and the run exits 1.
 inline int run_groups(int argc, char** argv, const std::map<std::string, std::function<void()>>& groups) {
