@@ -1,5 +1,8 @@
-"""Shared pieces of the bx336 characteriser: corners, the index grid, cell.toml, Liberty
-function strings, one ngspice run and its measurements (architecture section 6)."""
+"""What every bx336 characterisation deck shares.
+
+A figure that ngspice did not give is never replaced by a number. Every reader here raises
+CharError instead, and the caller writes no view.
+"""
 
 import itertools
 import math
@@ -28,7 +31,7 @@ MID = 2  # the grid point for the side-state search, pin capacitance and the Ver
 # Thresholds (the kit's): delay at 50 %, slew 20-80 %; a straight ramp lasts slew / 0.6.
 SLEW_LO, SLEW_HI = 0.2, 0.8
 RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)
-TMAX_PS = 10  # maximum time step (architecture section 6)
+TMAX_PS = 10  # maximum time step
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -45,7 +48,7 @@ def fmt(x):
     return "0" if s in ("-0", "0") else s
 
 
-# ---- cell.toml -------------------------------------------------------------------------
+# cell.toml
 
 def load_cell(name, cells_dir=None):
     path = Path(cells_dir or ROOT / "cells") / name / "cell.toml"
@@ -70,7 +73,7 @@ def load_cell(name, cells_dir=None):
     return cell
 
 
-# ---- statetable (kind "sequential") ------------------------------------------------------
+# statetable (kind "sequential")
 # cell.toml:
 #   [statetable]
 #   inputs = ["A", "B"]          # the Liberty statetable's input list, in its order
@@ -133,7 +136,7 @@ def signal_ports(cell):
     return [p for p in cell["ports"] if p not in SUPPLIES]
 
 
-# ---- Liberty function strings -----------------------------------------------------------
+# Liberty function strings
 # Grammar as OpenSTA reads it: '|' '+' lowest, then '&' '*' and juxtaposition, then '^',
 # then prefix '!' and postfix "'"; constants 0 and 1.
 
@@ -247,7 +250,7 @@ def when_string(state):
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
-# ---- the netlist ------------------------------------------------------------------------
+# the netlist
 
 def subckt_ports(netlist, name):
     """Port order of .subckt NAME in a SPICE file (continuation lines joined)."""
@@ -265,7 +268,7 @@ def subckt_ports(netlist, name):
     raise CharError(f"{netlist}: no .subckt {name}")
 
 
-# ---- ngspice ----------------------------------------------------------------------------
+# ngspice
 
 def kit_root():
     pdk_root = os.environ.get("PDK_ROOT")
@@ -319,6 +322,18 @@ def parse_measures(log_text, names):
         raise CharError(f"{len(missing)} of {len(names)} measures missing, first "
                         f"'{missing[0]}'{detail}")
     return found
+
+
+def source_power(measures, sources):
+    """Power (W) that each source delivers, port -> W. sources: (port, measure, volts), the
+    measure being the source's mean current. ngspice gives a voltage source's current as the
+    current into its positive terminal, so a source that delivers power reads negative."""
+    power = {}
+    for port, name, volts in sources:
+        if name not in measures:
+            raise CharError(f"measure '{name}' of the {port} source missing")
+        power[port] = -volts * measures[name]
+    return power
 
 
 def run_deck(run_dir, deck_lines, names, ngspice="ngspice"):

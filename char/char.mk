@@ -1,10 +1,3 @@
-# Characterisation (architecture section 6), included by the top Makefile:
-#   build/extracted/CELL.spice -> build/char/CELL/CORNER.json -> build/lib/bx336_CORNER.lib
-#                                 build/char/CELL/typ_1p20V_25C.json -> build/verilog/CELL.v
-# Uses CELLS, CORNERS, LIBRARY, BUILD, PYTHON and NPROC where the top Makefile sets them; adds
-# the libraries and Verilog models to CHAR_TARGETS. Its tests (tests/char) run under the top
-# Makefile's pytest of tests/; CHAR_TESTS gets char-specify, tools/check_specify.py on the built
-# views (each Verilog delay is the typical Liberty's entry it names).
 # Each characterise.py call runs CHAR_JOBS single-threaded ngspice processes: under make -j,
 # lower CHAR_JOBS.
 
@@ -28,8 +21,8 @@ $$(BUILD)/char/%/$(1).json: $$(BUILD)/extracted/%.spice cells/%/cell.toml $$(CHA
 endef
 $(foreach c,$(CHAR_CORNERS),$(eval $(call char_corner_rule,$(c))))
 
-$(BUILD)/lib/$(LIBRARY)_%.lib: $(foreach cell,$(CHAR_CELLS),$(BUILD)/char/$(cell)/%.json $(CHAR_LEF_DIR)/$(cell).lef) char/liberty.py char/bxchar.py
-	$(CHAR_PY) char/liberty.py --corner $* --char-dir $(BUILD)/char --lef-dir $(CHAR_LEF_DIR) \
+$(BUILD)/lib/$(LIBRARY)_%.lib: $(foreach cell,$(CHAR_CELLS),$(BUILD)/char/$(cell)/%.json $(CHAR_LEF_DIR)/$(cell).lef) char/write_liberty.py char/bxchar.py
+	$(CHAR_PY) char/write_liberty.py --corner $* --char-dir $(BUILD)/char --lef-dir $(CHAR_LEF_DIR) \
 	  --out $@ $(CHAR_CELLS)
 
 $(BUILD)/verilog/%.v: $(BUILD)/char/%/typ_1p20V_25C.json cells/%/cell.toml char/verilog.py char/bxchar.py

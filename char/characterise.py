@@ -1,22 +1,21 @@
 #!/usr/bin/env python3
-"""Characterise one bx336 cell at one corner with ngspice (architecture section 6).
+"""Characterisation of one bx336 cell at one corner with ngspice.
 
-    characterise.py CELL --corner CORNER --netlist build/extracted/CELL.spice \
-        --out build/char/CELL/CORNER.json [--jobs N]
+The figures come from transient decks that carry several copies of the cell, each copy with its
+own VDD source, input sources and load so that its currents are read apart. An input edge is a
+straight ramp from rail to rail lasting slew / 0.6. Delay runs from the input at 50 % of vdd to
+the output at 50 %, and transition is the output's 20-80 % time. The internal energy of an
+output edge is the energy drawn from VDD over the edge's window, less the VDD leakage over that
+window (the mean of the states at its two ends) and, for a rising output, less C_load * vdd^2.
+Pin capacitance is the charge that the input source delivers over a whole edge, over vdd.
 
-Each transient runs in its own folder, build/char/CELL/CORNER/run_NNN, one single-threaded
-ngspice per worker. Definitions (also written into the Liberty header):
-- input edge: a straight ramp from rail to rail lasting slew / 0.6 (slew is its 20-80 % time);
-- delay: input at 50 % of vdd to output at 50 %; transition: output 20-80 % time;
-- internal energy of an output edge: energy drawn from VDD over the edge's window, less the
-  leakage over that window (mean of the currents at its start and end) and, for a rising
-  output, less C_load * vdd^2 (the energy that charging the load takes from the supply);
-- pin capacitance: charge that the input source delivers over a whole edge, over vdd;
-- leakage: VDD current times vdd in each input state, after the DC operating point.
-An arc whose side inputs can be set several ways is measured in every such state at the middle
-grid point; only the slowest state is swept, for each output edge on its own.
-A statetable cell (kind "sequential") is characterised by sequential.py: each arc starts from
-the state it needs, set by the inputs in the deck, and has one output edge and its own `when`.
+The leakage of an input state is the power that every source of its copy delivers after the DC
+point, the input sources included. An input held at vdd drives gate current into the cell, and
+that power is dissipated in the cell as well.
+
+Where the side inputs of an arc can be set several ways, every such state is measured at the
+middle grid point and only the slowest is swept, for each output edge on its own. A statetable
+cell (kind "sequential") goes to sequential.py.
 """
 
 import argparse
@@ -53,6 +52,7 @@ class Deck:
         self.lines.append(f".include {Path(netlist).resolve()}")
         self.meas = []
         self.nodesets = []
+        self.sources = {}
 
     def node(self, k, port):
         return "0" if port == "VSS" else f"n{k}_{port}"
@@ -61,12 +61,15 @@ class Deck:
         """drive: pin -> number (a level) or list of (t_ns, level) points; loads: out -> pF."""
         v = self.vdd
         self.lines.append(f"vdd{k} {self.node(k, 'VDD')} 0 {v:g}")
+        self.sources[k] = [("VDD", f"vdd{k}", v)]
         for pin, d in drive.items():
             if isinstance(d, list):
                 pts = " ".join(f"{t:.6g}n {lv * v:g}" for t, lv in d)
                 self.lines.append(f"v{k}_{pin} {self.node(k, pin)} 0 PWL({pts})")
+                self.sources[k].append((pin, f"v{k}_{pin}", None))
             else:
                 self.lines.append(f"v{k}_{pin} {self.node(k, pin)} 0 {d * v:g}")
+                self.sources[k].append((pin, f"v{k}_{pin}", d * v))
         self.lines.append(f"x{k} " + " ".join(self.node(k, p) for p in self.order)
                           + f" {self.cell['name']}")
         for out, c in loads.items():
@@ -76,6 +79,18 @@ class Deck:
         name = name.lower()
         self.meas.append(name)
         self.lines.append(f".meas tran {name} {text}")
+
+    def measure_leakage(self, k):
+        """Mean current of every source of copy k over 0.5-1 ns; returns (port, measure, volts)
+        for each, as bxchar.source_power reads them."""
+        read = []
+        for port, source, volts in self.sources[k]:
+            if volts is None:
+                raise bc.CharError(f"leakage of copy {k}: source {source} is no constant level")
+            name = f"l{k}_{port}".lower()
+            self.measure(name, f"AVG i({source}) FROM=0.5n TO=1n")
+            read.append((port, name, volts))
+        return read
 
     def finish(self, tstop_ns):
         if self.nodesets:
@@ -217,13 +232,14 @@ def characterise(cell, corner, netlist, runner):
     deck = Deck(cell, corner, netlist, "leakage")
     states = [dict(zip(cell["inputs"], bits))
               for bits in itertools.product((0, 1), repeat=len(cell["inputs"]))]
+    leak_read = []
     for k, state in enumerate(states):
         deck.add_copy(k, dict(state), {})
         for o in cell["outputs"]:
             level = bc.evaluate(trees[o], state)
             deck.nodesets.append(f"v({deck.node(k, o)})={level * v:g}")
             deck.measure(f"o{k}_{o}", f"FIND v({deck.node(k, o)}) AT=1n")
-        deck.measure(f"l{k}", f"AVG i(vdd{k}) FROM=0.5n TO=1n")
+        leak_read.append(deck.measure_leakage(k))
     jobs = [(deck, 1.0)]
 
     # Pin capacitance: each input toggled in its first sensitising state, the output it
@@ -265,6 +281,7 @@ def characterise(cell, corner, netlist, runner):
 
     measured = runner.run(jobs)
     lm = measured[0]
+    leak_a = {}
     for k, state in enumerate(states):
         for o in cell["outputs"]:
             want = bc.evaluate(trees[o], state) * v
@@ -272,15 +289,14 @@ def characterise(cell, corner, netlist, runner):
             if abs(got - want) > SETTLED * v:
                 raise bc.CharError(f"leakage state {bc.when_string(state) or 'none'}: "
                                    f"{o} at {got:.4g} V, function says {want:g} V")
-        p_pw = -lm[f"l{k}"] * v * 1e12
+        power = bc.source_power(lm, leak_read[k])
         result["leakage"].append({"when": bc.when_string(state), "state": state,
-                                  "power_pw": p_pw})
+                                  "power_pw": sum(power.values()) * 1e12})
+        leak_a[tuple(sorted(state.items()))] = power["VDD"] / v
     result["cell_leakage_pw"] = sum(x["power_pw"] for x in result["leakage"]) / len(states)
-    leak_a = {tuple(sorted(x["state"].items())): x["power_pw"] * 1e-12 / v
-              for x in result["leakage"]}
 
     def edge_leak(pin, state, j):
-        """Mean leakage current of the states before and after edge j of pin."""
+        """Mean VDD leakage current of the states before and after edge j of pin."""
         ends = [tuple(sorted({**state, pin: b}.items())) for b in (0, 1)]
         return (leak_a[ends[0]] + leak_a[ends[1]]) / 2
 

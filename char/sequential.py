@@ -1,21 +1,23 @@
-"""Characterisation of a statetable cell (kind "sequential", architecture section 4.4), called by
-characterise.py. The decks are those of a combinational cell with one difference: the state.
+"""Characterisation of a statetable cell (kind "sequential").
 
-- arc: an input edge that changes an output, from a state that the inputs before it hold; its
-  `when` is the side inputs' levels, which the edge needs (a C-element: A rises with B = 1 and
-  Q = 0; A falls with B = 0 and Q = 1). Each arc has one output edge and its own timing group.
-- stimulus of one copy: at t = 0 the inputs sit at a vector that forces the arc's start state
-  (the DC point then has one solution); each other input moves to the arc's side level on its
-  own ramp, one at a time, with SIDE_SETTLE_NS after each; a measure checks that the output
-  still holds the start state just before the related pin switches; then the pin's edge and
-  its window (as in characterise.py). The pin's two arcs follow one another in one copy, the
-  rising edge first.
-- leakage: one copy per (input vector, state that it holds), the state set by a .nodeset on
-  the outputs and checked by a measure; `when` names the inputs and the outputs.
-- pin capacitance: the input charge over the pin's rising and falling arc edges at the middle
-  slew and load.
-Only one side state per output edge is supported (the slowest-state search of characterise.py
-is not built for this kind); a cell with more fails with a CharError.
+The decks are those of characterise.py, with the state as the one difference. An arc is an
+input edge that changes an output from a state that the inputs before it hold, and its `when`
+is the levels of the side inputs, which the edge needs (a C-element: A rises with B = 1 and
+Q = 0, A falls with B = 0 and Q = 1). Each arc has one output edge and its own timing group.
+
+A copy's inputs start at a vector that forces the arc's start state, so that the DC point has
+one solution. Each other input then moves to its side level on its own ramp, one at a time with
+SIDE_SETTLE_NS after each, and a measure checks that the output still holds the start state
+just before the related pin switches. A pin's rising and falling arcs follow one another in
+one copy, the rising edge first, and its capacitance comes from the input charge over those two
+edges at the middle slew and load.
+
+Leakage is taken in every input vector and every state that it holds, the state set by a
+.nodeset on the outputs and checked by a measure, and it counts every source of the copy as in
+characterise.py. Its `when` names the inputs and the outputs.
+
+Only one side state per output edge is supported, because the slowest-state search of
+characterise.py is not built for this kind. A cell that needs more stops with a CharError.
 """
 
 import itertools
@@ -217,13 +219,14 @@ def characterise(cell, corner, netlist, runner, ch, result):
         env = dict(zip(cell["inputs"], bits))
         for s in bc.stable_states(st, env):
             states.append((env, s))
+    leak_read = []
     for k, (env, s) in enumerate(states):
         deck.add_copy(k, dict(env), {})
         for o, tree in trees.items():
             level = bc.evaluate(tree, {**env, node: s})
             deck.nodesets.append(f"v({deck.node(k, o)})={level * v:g}")
             deck.measure(f"o{k}_{o}", f"FIND v({deck.node(k, o)}) AT=1n")
-        deck.measure(f"l{k}", f"AVG i(vdd{k}) FROM=0.5n TO=1n")
+        leak_read.append(deck.measure_leakage(k))
     jobs = [(deck, 1.0)]
 
     # Pin capacitance: each input through its arcs at the middle slew and load.
@@ -251,14 +254,14 @@ def characterise(cell, corner, netlist, runner, ch, result):
                 raise bc.CharError(f"leakage state {bc.when_string(env)} {node}={s}: {o} at "
                                    f"{got:.4g} V, the state needs {want * v:g} V")
             full[o] = int(want)
-        p_pw = -lm[f"l{k}"] * v * 1e12
+        power = bc.source_power(lm, leak_read[k])
         result["leakage"].append({"when": bc.when_string(full), "state": {**env, node: s},
-                                  "power_pw": p_pw})
-        leak_a[state_key({**env, node: s})] = p_pw * 1e-12 / v
+                                  "power_pw": sum(power.values()) * 1e12})
+        leak_a[state_key({**env, node: s})] = power["VDD"] / v
     result["cell_leakage_pw"] = sum(x["power_pw"] for x in result["leakage"]) / len(states)
 
     def edge_leak(before, after):
-        """Mean leakage current (A) of the states before and after an edge."""
+        """Mean VDD leakage current (A) of the states before and after an edge."""
         return (leak_a[state_key(before)] + leak_a[state_key(after)]) / 2
 
     cm = measured[1]

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Assemble build/lib/bx336_<corner>.lib from the characteriser's JSON files.
-
-    liberty.py --corner CORNER --char-dir build/char --lef-dir build/lef \
-        --out build/lib/bx336_CORNER.lib CELL ...
+"""Liberty library of one corner, assembled from the characteriser's JSON files.
 
 Area is the LEF SIZE (width x height) of each cell. Numbers are written with six significant
 digits, cells in the order given, so the same JSON gives the same file byte for byte.
@@ -18,17 +15,17 @@ import bxchar as bc
 
 HEADER = """\
 /* bx336 standard cells on a 3.36 um row, IHP SG13G2, corner {corner}
-   ({process} models, {vdd:g} V, {temp:g} C). Written by char/liberty.py from ngspice runs of
+   ({process} models, {vdd:g} V, {temp:g} C). Written by char/write_liberty.py from ngspice runs of
    char/characterise.py on each cell's extracted netlist; do not edit.
    Definitions:
    - input edges are straight ramps from rail to rail lasting slew / 0.6;
    - delay from input at 50 % to output at 50 % of vdd; transition is the 20-80 % time;
    - internal_power (pJ): energy drawn from VDD over the output edge's window, less the
-     leakage over that window and, where the output rises, less C_load * vdd^2;
+     VDD leakage over that window and, where the output rises, less C_load * vdd^2;
    - capacitance: charge that the input source delivers over a whole edge, over vdd
      (rise: input rising; fall: input falling); capacitance is their mean;
-   - leakage_power: VDD current times vdd at the DC point of each input state;
-     cell_leakage_power is their mean.
+   - leakage_power: power that VDD and the input sources deliver at the DC point of each
+     input state; cell_leakage_power is their mean.
    Where side inputs can be set several ways, each table is that of the slowest side state
    at the middle grid point (slew {mid_slew:g} ns, load {mid_load:g} pF). */
 library (bx336_{corner}) {{

@@ -1,15 +1,15 @@
 /* bx336 standard cells on a 3.36 um row, IHP SG13G2, corner slow_1p08V_125C
-   (mos_ss models, 1.08 V, 125 C). Written by char/liberty.py from ngspice runs of
+   (mos_ss models, 1.08 V, 125 C). Written by char/write_liberty.py from ngspice runs of
    char/characterise.py on each cell's extracted netlist; do not edit.
    Definitions:
    - input edges are straight ramps from rail to rail lasting slew / 0.6;
    - delay from input at 50 % to output at 50 % of vdd; transition is the 20-80 % time;
    - internal_power (pJ): energy drawn from VDD over the output edge's window, less the
-     leakage over that window and, where the output rises, less C_load * vdd^2;
+     VDD leakage over that window and, where the output rises, less C_load * vdd^2;
    - capacitance: charge that the input source delivers over a whole edge, over vdd
      (rise: input rising; fall: input falling); capacitance is their mean;
-   - leakage_power: VDD current times vdd at the DC point of each input state;
-     cell_leakage_power is their mean.
+   - leakage_power: power that VDD and the input sources deliver at the DC point of each
+     input state; cell_leakage_power is their mean.
    Where side inputs can be set several ways, each table is that of the slowest side state
    at the middle grid point (slew 0.16 ns, load 0.012 pF). */
 library (bx336_slow_1p08V_125C) {
@@ -63,13 +63,13 @@ library (bx336_slow_1p08V_125C) {
   }
   cell (bx_inv_x1) {
     area : 4.8384;
-    cell_leakage_power : 297.126;
+    cell_leakage_power : 299.273;
     leakage_power () {
       value : 131.811;
       when : "!A";
     }
     leakage_power () {
-      value : 462.442;
+      value : 466.735;
       when : "A";
     }
     pg_pin (VDD) {
@@ -211,7 +211,7 @@ library (bx336_slow_1p08V_125C) {
   }
   cell (bx_c2_x1) {
     area : 14.5152;
-    cell_leakage_power : 875.497;
+    cell_leakage_power : 877.839;
     leakage_power () {
       value : 1208.29;
       when : "!A&!B&!Q";
@@ -221,19 +221,19 @@ library (bx336_slow_1p08V_125C) {
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 527.619;
+      value : 530.524;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 1267.46;
+      value : 1270.16;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 630.994;
+      value : 633.826;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 359.231;
+      value : 364.846;
       when : "A&B&Q";
     }
     pg_pin (VDD) {

@@ -1,15 +1,15 @@
 /* bx336 standard cells on a 3.36 um row, IHP SG13G2, corner typ_1p20V_25C
-   (mos_tt models, 1.2 V, 25 C). Written by char/liberty.py from ngspice runs of
+   (mos_tt models, 1.2 V, 25 C). Written by char/write_liberty.py from ngspice runs of
    char/characterise.py on each cell's extracted netlist; do not edit.
    Definitions:
    - input edges are straight ramps from rail to rail lasting slew / 0.6;
    - delay from input at 50 % to output at 50 % of vdd; transition is the 20-80 % time;
    - internal_power (pJ): energy drawn from VDD over the output edge's window, less the
-     leakage over that window and, where the output rises, less C_load * vdd^2;
+     VDD leakage over that window and, where the output rises, less C_load * vdd^2;
    - capacitance: charge that the input source delivers over a whole edge, over vdd
      (rise: input rising; fall: input falling); capacitance is their mean;
-   - leakage_power: VDD current times vdd at the DC point of each input state;
-     cell_leakage_power is their mean.
+   - leakage_power: power that VDD and the input sources deliver at the DC point of each
+     input state; cell_leakage_power is their mean.
    Where side inputs can be set several ways, each table is that of the slowest side state
    at the middle grid point (slew 0.16 ns, load 0.012 pF). */
 library (bx336_typ_1p20V_25C) {
@@ -63,13 +63,13 @@ library (bx336_typ_1p20V_25C) {
   }
   cell (bx_inv_x1) {
     area : 4.8384;
-    cell_leakage_power : 45.1909;
+    cell_leakage_power : 57.4249;
     leakage_power () {
       value : 37.1212;
       when : "!A";
     }
     leakage_power () {
-      value : 53.2605;
+      value : 77.7286;
       when : "A";
     }
     pg_pin (VDD) {
@@ -211,29 +211,29 @@ library (bx336_typ_1p20V_25C) {
   }
   cell (bx_c2_x1) {
     area : 14.5152;
-    cell_leakage_power : 218.704;
+    cell_leakage_power : 232.241;
     leakage_power () {
       value : 191.962;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 187.792;
+      value : 187.793;
       when : "!A&B&!Q";
     }
     leakage_power () {
-      value : 268.448;
+      value : 284.933;
       when : "!A&B&Q";
     }
     leakage_power () {
-      value : 189.285;
+      value : 205.239;
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 249.312;
+      value : 265.632;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 225.423;
+      value : 257.885;
       when : "A&B&Q";
     }
     pg_pin (VDD) {

@@ -1,19 +1,10 @@
 #!/usr/bin/env python3
-"""Each Verilog `specify` delay is the Liberty table entry it claims to be.
+"""Each Verilog `specify` delay must be the Liberty table entry it claims to be.
 
-    check_specify.py --lib build/lib/bx336_typ_1p20V_25C.lib [--tolerance-ns 1e-4] FILE.v ...
-
-A model written by char/verilog.py names its entry in its header ("index_1[i] = S ns input slew
-and index_2[j] = L pF load"); each path line is `(P => O) = (rise, fall);`, optionally followed
-by a comment `rise: cell_rise when "W"; fall: cell_fall when "W"` that names the timing group
-of each edge (statetable cells, whose arcs carry a `when`). The check:
-- the claimed entry's index values are the Liberty table's index_1[i] and index_2[j];
-- rise is cell_rise and fall is cell_fall at [i][j] of the timing group of O related to P (the
-  one with that `when`, else the only one with that table), within the tolerance;
-- every (related pin, output) pair with a timing group in the Liberty has a path.
-signoff's `liberty` check asks only that a delay lies within its tables' range; which entry it
-is, is ours to test (signoff help models). Exit 0 when every path agrees, 1 otherwise, with one
-line per problem. Reads Liberty with tools/datasheet.py's reader.
+char/verilog.py names that entry (index_1[i] and index_2[j]) in a model's header, and for a
+statetable cell it names the timing group of each edge by its `when` in a comment after the
+path. signoff's `liberty` check asks only that a delay lies within its tables' range, so which
+entry it is, is checked here. Liberty is read with tools/datasheet.py's reader.
 """
 
 import argparse

@@ -1,19 +1,13 @@
 #!/usr/bin/env python3
-"""Datasheets (specification S-12) and the area comparison of the bx336 cells.
+"""Datasheet pages of the bx336 cells, and their area table against the kit's sg13g2_stdcell.
 
-    datasheet.py [--out-dir docs/datasheets] CELL...     one page per cell: CELL.md, CELL.png
-    datasheet.py --area docs/area.md CELL...             the area table against the kit
-    ... --composite CELL=benches/DECK.sp                 set a kit-cell composite beside CELL
-
-Reads what `make` wrote into build/ (LEF, generator report, extracted netlist, Liberty per
-corner), each cell's cells/<cell>/cell.toml, and the kit's sg13g2_stdcell Liberty, LEF and
-CDL. A composite (the same function from several kit cells, e.g. the C-element) is the deck's
-`.subckt <deck name>`; its figures are the bench's output, build/benches/<deck name>/
-<corner>.json, written by tools/kit_bench.py. Every Liberty file and bench output is read whole
-before anything is written: a missing, garbled or stale one ends the run with exit 1 and no
-page. The layout picture needs the `klayout` module
-(/opt/eda/bin/python3 has it); nothing else beyond the standard library is used.
-Driven by `make datasheets`; never by `make` or `make test` (the pages are committed files).
+The figures come from what `make` left in build/, from each cell's cell.toml and from the kit's
+Liberty, LEF and CDL. A composite (the same function built from kit cells, such as the
+C-element's) is the `.subckt` of a bench deck, and its figures are what tools/kit_bench.py wrote
+into build/benches/. Every input is read and checked before anything is written, so a missing,
+garbled or stale file ends the run with exit 1 and no page. Liberty is read with liberty-parser,
+and the layout picture needs the `klayout` module. The pages are committed files, so only
+`make datasheets` runs this tool, never `make` or `make test`.
 """
 
 import argparse
@@ -26,6 +20,10 @@ import struct
 import sys
 import tomllib
 import zlib
+
+from liberty.parser import ExceptionWithLineNum, parse_multi_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import EscapedString, WithUnit
 
 TOOL = "tools/datasheet.py"
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
@@ -42,24 +40,37 @@ class DatasheetError(Exception):
 
 
 class LibertyError(DatasheetError):
-    def __init__(self, path, line, what):
+    def __init__(self, path, what, line=0):
         super().__init__(f"{path}:{line}: {what}" if line else f"{path}: {what}")
 
 
-# --- Liberty: a small reader for groups, simple and complex attributes ---------------------
+# liberty files
 
-_PUNCT = set("(){}:;,")
-_TOKEN = re.compile(r'"(?:[^"\\]|\\[\s\S])*"|[(){}:;,]|[^\s(){}:;,"\\]+|\\')
+def _text(value):
+    """An attribute value or argument of liberty-parser as text, without quotes."""
+    if isinstance(value, EscapedString):
+        return value.value
+    if isinstance(value, WithUnit):
+        return f"{value.value:g}{value.unit}"
+    return str(value)
 
 
 class Group:
-    """`kind (args) { ... }`: simple attributes, complex attributes and subgroups, in order."""
+    """A liberty-parser group as text: simple attributes by name (the last one wins), complex
+    attributes as lists of argument lists, subgroups in order, and where it sits in the file."""
 
-    def __init__(self, kind, args, line):
-        self.kind, self.args, self.line = kind, args, line
-        self.simple = {}     # name -> value (last one wins)
-        self.complex = {}    # name -> list of argument lists
-        self.groups = []
+    def __init__(self, group, within=""):
+        self.kind = group.group_name
+        self.args = [_text(a) for a in group.args]
+        self.where = f"{within}{self.kind} ({', '.join(self.args)})"
+        self.simple, self.complex = {}, {}
+        for attribute in group.attributes:
+            if isinstance(attribute.value, list):
+                self.complex.setdefault(attribute.name, []).append(
+                    [_text(a) for a in attribute.value])
+            else:
+                self.simple[attribute.name] = _text(attribute.value)
+        self.groups = [Group(g, self.where + " > ") for g in group.groups]
 
     @property
     def name(self):
@@ -69,146 +80,57 @@ class Group:
         return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
 
 
-def _tokens(text, path):
-    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
-    if "/*" in text:
-        raise LibertyError(path, text[:text.index("/*")].count("\n") + 1, "unclosed comment")
-    line = 1
-    pos = 0
-    for m in _TOKEN.finditer(text):
-        gap = text[pos:m.start()]
-        if gap.strip():
-            raise LibertyError(path, line + text[pos:m.start()].count("\n"),
-                               f"unexpected text {gap.strip()[:20]!r}")
-        line += gap.count("\n")
-        pos = m.end()
-        tok = m.group(0)
-        if tok == "\\":                     # line continuation
-            continue
-        yield tok, line
-        line += tok.count("\n")
-    if text[pos:].strip():
-        raise LibertyError(path, line, f"unexpected text {text[pos:].strip()[:20]!r}")
-
-
-def _unquote(tok):
-    return tok[1:-1] if tok.startswith('"') else tok
+def _refusal(cause):
+    """Why liberty-parser stopped, in words."""
+    if isinstance(cause, UnexpectedToken):
+        if cause.actual is None:
+            return "the file ends early, in an unfinished group or attribute"
+        expected, found = ("".join(x) if isinstance(x, list) else x
+                           for x in (cause.expected, cause.actual))
+        return f"expected {expected.replace(' | ', ' or ')}, found {found!r}"
+    if isinstance(cause, UnexpectedEndOfFile):
+        return "the file ends early"
+    return str(cause) or type(cause).__name__
 
 
 def parse_liberty(text, path="<liberty>"):
-    """Parse Liberty text; returns the `library` group. Raises LibertyError on any garble."""
-    toks = list(_tokens(text, path))
-    n = len(toks)
-    if not n:
-        raise LibertyError(path, 1, "empty: no library group")
-    i = 0
-
-    def peek():
-        return toks[i] if i < n else ("<end of file>", toks[-1][1] if toks else 1)
-
-    def take(expect=None):
-        nonlocal i
-        tok, line = peek()
-        if i >= n:
-            raise LibertyError(path, line, f"file ends early (expected {expect or 'more'})")
-        if expect is not None and tok != expect:
-            raise LibertyError(path, line, f"expected {expect!r}, found {tok!r}")
-        i += 1
-        return tok, line
-
-    def word():
-        tok, line = take()
-        if tok in _PUNCT:
-            raise LibertyError(path, line, f"expected a name, found {tok!r}")
-        return tok, line
-
-    def args():
-        take("(")
-        out = []
-        if peek()[0] == ")":
-            take(")")
-            return out
-        while True:
-            tok, _ = word()
-            out.append(_unquote(tok))
-            tok, line = take()
-            if tok == ")":
-                return out
-            if tok != ",":
-                raise LibertyError(path, line, f"expected ',' or ')', found {tok!r}")
-
-    def body(group):
-        while True:
-            tok, line = peek()
-            if tok == "}":
-                take("}")
-                return
-            if i >= n:
-                raise LibertyError(path, line, f"group {group.kind} ({group.name}) of line "
-                                   f"{group.line} is not closed")
-            name, line = word()
-            tok, _ = peek()
-            if tok == ":":
-                take(":")
-                parts = []
-                while peek()[0] != ";":
-                    t, tl = take()
-                    if t in ("{", "}", "(", ")"):
-                        raise LibertyError(path, tl, f"attribute {name}: expected ';', found {t!r}")
-                    parts.append(_unquote(t))
-                take(";")
-                if not parts:
-                    raise LibertyError(path, line, f"attribute {name} has no value")
-                group.simple[name] = " ".join(parts)
-            elif tok == "(":
-                a = args()
-                if peek()[0] == "{":
-                    take("{")
-                    g = Group(name, a, line)
-                    body(g)
-                    group.groups.append(g)
-                else:
-                    take(";")
-                    group.complex.setdefault(name, []).append(a)
-            else:
-                raise LibertyError(path, peek()[1], f"after {name!r}: expected ':' or '(', "
-                                   f"found {tok!r}")
-
-    kind, line = word()
-    if kind != "library":
-        raise LibertyError(path, line, f"expected 'library', found {kind!r}")
-    lib = Group(kind, args(), line)
+    """The `library` group of Liberty text. Raises LibertyError on any garble."""
+    if not text.strip():
+        raise LibertyError(path, "empty: no library group", 1)
+    try:
+        tops = parse_multi_liberty(text)
+    except ExceptionWithLineNum as e:
+        raise LibertyError(path, _refusal(e.e), e.line_num + 1) from None
+    if [g.group_name for g in tops] != ["library"]:
+        raise LibertyError(path, "the file holds " + ", ".join(g.group_name for g in tops)
+                           + " at its top, not one library group")
+    lib = Group(tops[0])
     lib.path = lib.shown = path
-    take("{")
-    body(lib)
-    if i != n:
-        raise LibertyError(path, peek()[1], f"text after the library group: {peek()[0]!r}")
     return lib
 
 
 def read_liberty(path):
     if not os.path.isfile(path):
-        raise LibertyError(path, 0, "missing (run `make` for bx336's own Liberty; the kit's "
+        raise LibertyError(path, "missing (run `make` for bx336's own Liberty; the kit's "
                            "comes with $PDK_ROOT)")
     with open(path, encoding="utf-8", errors="replace") as f:
         lib = parse_liberty(f.read(), path)
     check_tables(lib)
-    lib.path = path
     lib.shown = shown(path, os.environ.get("PDK_ROOT", "/opt/pdk"))
     for key, unit in UNITS.items():
         got = lib.simple.get(key)
         if got != unit:
-            raise LibertyError(path, lib.line, f"{key} is {got!r}, this tool reads {unit!r}")
+            raise LibertyError(path, f"{key} is {got!r}, this tool reads {unit!r}")
     cap = lib.complex.get("capacitive_load_unit")
     if not cap or [a.lower() for a in cap[0]] != ["1", "pf"]:
-        raise LibertyError(path, lib.line, "capacitive_load_unit is not (1, pf)")
+        raise LibertyError(path, "capacitive_load_unit is not (1, pf)")
     return lib
 
 
 def lib_cell(lib, name):
     cells = lib.sub("cell", name)
     if not cells:
-        raise LibertyError(lib.path, 0, f"cell {name} not in the file")
+        raise LibertyError(lib.path, f"cell {name} not in the file")
     return cells[0]
 
 
@@ -216,7 +138,7 @@ def _floats(lib, g, items, what):
     try:
         return [float(x) for x in ",".join(items).split(",")]
     except ValueError:
-        raise LibertyError(lib.path, g.line, f"{what} holds a value that is not a number")
+        raise LibertyError(lib.path, f"{g.where}: an entry of {what} is not a number")
 
 
 def check_tables(lib):
@@ -233,8 +155,8 @@ def check_tables(lib):
                 for k in ("index_1", "index_2", "index_3"):
                     src = sub.complex.get(k) or (tmpl.complex.get(k) if tmpl else None)
                     if src:
-                        dims.append(len(_floats(lib, sub, src[0], f"{sub.kind} {k}")))
-                vals = [_floats(lib, sub, [r], f"{sub.kind} values") for r in rows[0]]
+                        dims.append(len(_floats(lib, sub, src[0], k)))
+                vals = [_floats(lib, sub, [r], "values") for r in rows[0]]
                 got = [len(v) for v in vals]
                 if len(dims) == 1:
                     ok = sum(got) == dims[0]
@@ -243,7 +165,7 @@ def check_tables(lib):
                 else:
                     ok = True                   # 3-D tables: numbers only
                 if not ok:
-                    raise LibertyError(lib.path, sub.line, f"{sub.kind}: values are not "
+                    raise LibertyError(lib.path, f"{sub.where}: values are not "
                                        + " x ".join(map(str, dims)) + " as its indices")
             walk(sub)
     walk(lib)
@@ -252,8 +174,8 @@ def check_tables(lib):
 class Table:
     """A 2-D table, rows by input slew (ns), columns by output load (pF)."""
 
-    def __init__(self, slews, loads, values, where):
-        self.slews, self.loads, self.values, self.where = slews, loads, values, where
+    def __init__(self, slews, loads, values):
+        self.slews, self.loads, self.values = slews, loads, values
 
 
 def read_table(lib, g):
@@ -262,27 +184,27 @@ def read_table(lib, g):
     tmpl = [t for t in lib.groups
             if t.kind in ("lu_table_template", "power_lut_template") and t.name == g.name]
     if not tmpl:
-        raise LibertyError(lib.path, g.line, f"{g.kind}: template {g.name!r} not defined")
+        raise LibertyError(lib.path, f"{g.where}: template {g.name!r} not defined")
     tmpl = tmpl[0]
     var = [tmpl.simple.get("variable_1"), tmpl.simple.get("variable_2")]
     idx = []
     for k in ("index_1", "index_2"):
         src = g.complex.get(k) or tmpl.complex.get(k)
         if not src:
-            raise LibertyError(lib.path, g.line, f"{g.kind}: no {k}")
-        idx.append(_floats(lib, g, src[0], f"{g.kind} {k}"))
+            raise LibertyError(lib.path, f"{g.where}: no {k}")
+        idx.append(_floats(lib, g, src[0], k))
     rows = g.complex.get("values")
     if not rows:
-        raise LibertyError(lib.path, g.line, f"{g.kind}: no values")
-    values = [_floats(lib, g, [r], f"{g.kind} values") for r in rows[0]]
+        raise LibertyError(lib.path, f"{g.where}: no values")
+    values = [_floats(lib, g, [r], "values") for r in rows[0]]
     if len(values) != len(idx[0]) or any(len(r) != len(idx[1]) for r in values):
-        raise LibertyError(lib.path, g.line, f"{g.kind}: values are not "
+        raise LibertyError(lib.path, f"{g.where}: values are not "
                            f"{len(idx[0])} x {len(idx[1])} as index_1 x index_2")
     if var[0] in SLEW_VARS and var[1] in LOAD_VARS:
-        return Table(idx[0], idx[1], values, (lib.path, g.line))
+        return Table(idx[0], idx[1], values)
     if var[0] in LOAD_VARS and var[1] in SLEW_VARS:
-        return Table(idx[1], idx[0], [list(c) for c in zip(*values)], (lib.path, g.line))
-    raise LibertyError(lib.path, tmpl.line, f"template {tmpl.name}: variables {var} are not "
+        return Table(idx[1], idx[0], [list(c) for c in zip(*values)])
+    raise LibertyError(lib.path, f"{tmpl.where}: variables {var} are not "
                        "input slew and output load")
 
 
@@ -619,8 +541,8 @@ def picture(gds, png, lyp):
     try:
         import klayout.lay as lay
     except ImportError:
-        raise DatasheetError(f"{sys.executable} has no klayout module for the picture: run "
-                             "with /opt/eda/bin/python3 (KLAYOUT_PY), or --no-picture")
+        raise DatasheetError(f"{sys.executable} has no klayout module for the picture: "
+                             "install requirements.txt, or pass --no-picture")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -816,15 +738,14 @@ def statetable_rows(lib, lc):
     """(inputs, node, rows) of a cell's Liberty statetable; rows are lists of words."""
     st = lc.sub("statetable")
     if len(st) != 1 or len(st[0].args) != 2 or "table" not in st[0].simple:
-        raise LibertyError(lib.path, lc.line, f"cell {lc.name}: no single statetable with a "
-                           "table")
+        raise LibertyError(lib.path, f"{lc.where}: no single statetable with a table")
     ins, node = st[0].args[0].split(), st[0].args[1]
     rows = []
     for r in re.sub(r"\\\s*\n", " ", st[0].simple["table"]).split(","):
         parts = [p.split() for p in r.split(":")]
         if len(parts) != 3 or len(parts[0]) != len(ins) or len(parts[1]) != 1 \
                 or len(parts[2]) != 1:
-            raise LibertyError(lib.path, st[0].line, f"statetable row {r.strip()!r} is not "
+            raise LibertyError(lib.path, f"{st[0].where}: row {r.strip()!r} is not "
                                "'inputs : now : next'")
         rows.append(parts[0] + parts[1] + parts[2])
     return ins, node, rows
@@ -1061,7 +982,7 @@ def write_all(files):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="+")
-    ap.add_argument("--out-dir", default="docs/datasheets", help="where CELL.md and CELL.png go")
+    ap.add_argument("--out-dir", default="doc/datasheets", help="where CELL.md and CELL.png go")
     ap.add_argument("--area", metavar="FILE", help="write the area table to FILE instead")
     ap.add_argument("--build", default="build")
     ap.add_argument("--cells-dir", default="cells")

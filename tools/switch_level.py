@@ -1,34 +1,45 @@
 #!/usr/bin/env python3
-"""Switch-level check of an N-core ECDL cell (architecture section 4.1; DR-1, DR-7).
+"""Switch-level check of an N-core ECDL cell over every legal input vector.
 
-    switch_level.py [--legal FILE] [--cell-toml FILE] [-v] NETLIST ...
-
-For each netlist (one `.subckt` of `sg13_lv_nmos` and `sg13_lv_pmos`), the cell's `legal.txt`
-and `cell.toml` are read from the netlist's folder unless named. For every input vector that the
-legal expression allows, the cell is evaluated with switches (an NMOS conducts when its gate is
-1, a PMOS when it is 0) and the check proves:
-- when the enable network conducts: exactly one of the two differential trees conducts to VSS,
-  the two rails are not joined through the trees, and the tree that conducts is the one the
-  cell's function asks for (the tree under an output conducts exactly when that output's
-  function is 0: under Q the 0-list tree, under Q_N the 1-list tree);
-- when it does not: the rails keep their precharged value 0 (presets on: disabled; presets off:
-  waiting, architecture section 4.2; second review, case 3);
+The cell is one `.subckt` of `sg13_lv_nmos` and `sg13_lv_pmos`; its `legal.txt` and `cell.toml`
+are read from the netlist's folder unless named. Each device is taken as a switch (an NMOS
+conducts when its gate is 1, a PMOS when it is 0), and for every vector that the legal
+expression allows the check proves that:
+- when the enable network conducts, exactly one of the two differential trees conducts to VSS,
+  the trees do not join the two rails, and the tree that conducts is the one the cell's function
+  asks for (the tree under an output conducts exactly when that output's function is 0, so the
+  0-list tree is placed under Q and the 1-list tree under Q_N);
+- when it does not conduct, the rails keep their precharged value 0 (presets on: disabled;
+  presets off: waiting);
 - every output, DONE_N included, equals its function in cell.toml on that vector.
-Exit 0 when every legal vector passes; 1 with one line per failing vector; 2 when the files
-cannot be read (a garbled or missing netlist, an unknown device, a missing port).
 
-How the parts are found (structurally, from the netlist alone; names do not matter):
+The parts are recognised from the connections alone, so device and net names do not matter.
 - latch: the one pair of nets (Q, Q_N) with an NMOS Q-VSS gated by Q_N, an NMOS Q_N-VSS gated
-  by Q, and PMOS Q-vp gated by Q_N and Q_N-vp gated by Q on one common net vp;
+  by Q, and PMOS Q-vp gated by Q_N and Q_N-vp gated by Q on one common net vp; Q and Q_N must
+  be ports;
 - enable network: the PMOS channel-connected to vp (through PMOS channels, not through VDD),
-  other than the latch PMOS; it conducts when vp reaches VDD through conducting PMOS;
+  other than the latch PMOS, none of them reaching VSS; it conducts when vp reaches VDD through
+  conducting PMOS;
 - presets: NMOS between Q or Q_N and VSS gated by the cell.toml `precharge` port, one each;
-- trees: every other NMOS channel-connected to Q or Q_N through nets other than VSS and VDD.
-  Their gates must be input ports and their internal nets no ports. The tree under an output is
-  what conducts from that output to VSS; the two may share devices (terms shared, §7.2.2);
+- trees: every other NMOS channel-connected to Q or Q_N through nets other than VSS, none of
+  them reaching VDD. Their gates, like the enable network's, must be input ports, and their
+  internal nets must be no ports and touch no PMOS. The tree under an output is what conducts
+  from that output to VSS, and the two trees may share devices;
 - the rest (DONE_N's NOR) is evaluated as static CMOS once Q and Q_N are known.
-The legal expression takes port names, `!`, `&`, `^`, `|` (binding in that order) and
-parentheses; cell.toml's output functions take the same, and may name other outputs.
+Every NMOS bulk must be on VSS and every PMOS bulk on VDD. The legal expression takes port
+names, `!`, `&`, `^`, `|` (binding in that order) and parentheses; cell.toml's output functions
+take the same, and may name other outputs.
+
+Exit status (with several netlists, the highest that any of them gives):
+  0  every legal vector passes.
+  1  the check ran and found a fault: a legal vector fails (one FAIL line each), or no legal
+     vector enables the cell.
+  2  an input cannot be read: a missing file, a netlist that is not one `.subckt` of
+     `sg13_lv_nmos` and `sg13_lv_pmos` device lines with VDD and VSS among its ports, a
+     cell.toml or legal.txt that does not parse or does not fit the netlist's ports, output
+     functions that name each other in a cycle, or a wrong command line.
+  3  the netlist reads, but its latch, presets, enable network or trees are not recognised as
+     described above (or a bulk is off its supply); no vector of that cell was checked.
 """
 
 import argparse
@@ -42,11 +53,15 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 SUPPLY_HI, SUPPLY_LO = "VDD", "VSS"
 
 
-class CheckError(Exception):
-    """The inputs cannot be read as the check needs them (exit 2)."""
+class InputError(Exception):
+    """An input cannot be read or parsed (exit 2)."""
 
 
-# ---- expressions ---------------------------------------------------------------------------
+class StructureError(Exception):
+    """The netlist reads, but the cell's parts are not recognised in it (exit 3)."""
+
+
+# expressions
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
@@ -65,7 +80,7 @@ def parse_expr(text, where="expression"):
         elif m.group(3) in "!&|^()":
             toks.append((m.group(3), None))
         else:
-            raise CheckError(f"{where}: unexpected '{m.group(3)}' in '{text}'")
+            raise InputError(f"{where}: unexpected '{m.group(3)}' in '{text}'")
         pos = m.end()
         while pos < len(text) and text[pos].isspace():
             pos += 1
@@ -78,7 +93,7 @@ def parse_expr(text, where="expression"):
     def take(kind):
         nonlocal i
         if toks[i][0] != kind:
-            raise CheckError(f"{where}: expected '{kind}' in '{text}'")
+            raise InputError(f"{where}: expected '{kind}' in '{text}'")
         i += 1
         return toks[i - 1]
 
@@ -104,10 +119,10 @@ def parse_expr(text, where="expression"):
             return node
         if k in ("v", "c"):
             return take(k)
-        raise CheckError(f"{where}: an operand is missing in '{text}'")
+        raise InputError(f"{where}: an operand is missing in '{text}'")
 
     if peek() == "end":
-        raise CheckError(f"{where}: empty")
+        raise InputError(f"{where}: empty")
     tree = binary(0)
     take("end")
     return tree
@@ -133,7 +148,7 @@ def evaluate(expr, env):
     return {"&": a & b, "|": a | b, "^": a ^ b}[k]
 
 
-# ---- netlist -------------------------------------------------------------------------------
+# netlist
 
 def read_netlist(path):
     """One .subckt of sg13_lv_nmos / sg13_lv_pmos: (name, ports, devices)."""
@@ -141,7 +156,7 @@ def read_netlist(path):
         with open(path) as f:
             raw = f.read().splitlines()
     except OSError as e:
-        raise CheckError(f"{path}: {e.strerror}") from None
+        raise InputError(f"{path}: {e.strerror}") from None
     lines = []
     for n, line in enumerate(raw, 1):
         s = line.strip()
@@ -150,56 +165,53 @@ def read_netlist(path):
         s = re.split(r"\s[;$]", s, maxsplit=1)[0].strip()
         if s.startswith("+"):
             if not lines:
-                raise CheckError(f"{path}:{n}: continuation with nothing before it")
+                raise InputError(f"{path}:{n}: continuation with nothing before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + s[1:])
         else:
             lines.append((n, s))
     heads = [k for k, (_, s) in enumerate(lines) if s.lower().startswith(".subckt")]
     ends = [k for k, (_, s) in enumerate(lines) if s.lower().startswith(".ends")]
     if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
-        raise CheckError(f"{path}: one .subckt ... .ends expected "
+        raise InputError(f"{path}: one .subckt ... .ends expected "
                          f"({len(heads)} .subckt, {len(ends)} .ends)")
     head = lines[heads[0]][1].split()
     if len(head) < 3:
-        raise CheckError(f"{path}: .subckt with no ports")
+        raise InputError(f"{path}: .subckt with no ports")
     name, ports = head[1], head[2:]
     if len(set(ports)) != len(ports):
-        raise CheckError(f"{path}: a port is named twice")
+        raise InputError(f"{path}: a port is named twice")
     devices = {}
     for n, s in lines[heads[0] + 1:ends[0]]:
         f = s.split()
         if not f[0][0].upper() == "X":
-            raise CheckError(f"{path}:{n}: '{f[0]}' is no device this check knows "
+            raise InputError(f"{path}:{n}: '{f[0]}' is no device this check knows "
                              f"(only X ... {NMOS} / {PMOS})")
         pos = [t for t in f[1:] if "=" not in t]
         params = [t for t in f[1:] if "=" in t]
         if len(pos) != 5 or f[1:6] != pos:
-            raise CheckError(f"{path}:{n}: '{s}' is not 'X d g s b model w=.. l=..'")
+            raise InputError(f"{path}:{n}: '{s}' is not 'X d g s b model w=.. l=..'")
         model = pos[4]
         if model not in (NMOS, PMOS):
-            raise CheckError(f"{path}:{n}: unknown device '{model}' (only {NMOS}, {PMOS})")
+            raise InputError(f"{path}:{n}: unknown device '{model}' (only {NMOS}, {PMOS})")
         kv = {}
         for p in params:
             k, _, v = p.partition("=")
             if not k or not v or not re.fullmatch(r"[0-9.]+(?:[eE][-+]?\d+)?[a-zA-Z]*", v):
-                raise CheckError(f"{path}:{n}: parameter '{p}' is garbled")
+                raise InputError(f"{path}:{n}: parameter '{p}' is garbled")
             kv[k.lower()] = v
         for k in ("w", "l"):
             if k not in kv:
-                raise CheckError(f"{path}:{n}: {f[0]} has no {k}")
+                raise InputError(f"{path}:{n}: {f[0]} has no {k}")
         if f[0] in devices:
-            raise CheckError(f"{path}:{n}: device {f[0]} named twice")
+            raise InputError(f"{path}:{n}: device {f[0]} named twice")
         d, g, s_, b = pos[:4]
-        bulk = SUPPLY_LO if model == NMOS else SUPPLY_HI
-        if b != bulk:
-            raise CheckError(f"{path}:{n}: {f[0]} has its bulk on {b}, not {bulk}")
         devices[f[0]] = {"name": f[0], "type": "n" if model == NMOS else "p",
-                         "d": d, "g": g, "s": s_}
+                         "d": d, "g": g, "s": s_, "b": b}
     if not devices:
-        raise CheckError(f"{path}: no device")
+        raise InputError(f"{path}: no device")
     for sup in (SUPPLY_HI, SUPPLY_LO):
         if sup not in ports:
-            raise CheckError(f"{path}: {sup} is no port")
+            raise InputError(f"{path}: {sup} is no port")
     return name, ports, devices
 
 
@@ -208,23 +220,23 @@ def read_cell(toml_path, ports):
         with open(toml_path, "rb") as f:
             cell = tomllib.load(f)
     except OSError as e:
-        raise CheckError(f"{toml_path}: {e.strerror}") from None
+        raise InputError(f"{toml_path}: {e.strerror}") from None
     except tomllib.TOMLDecodeError as e:
-        raise CheckError(f"{toml_path}: {e}") from None
+        raise InputError(f"{toml_path}: {e}") from None
     for key in ("kind", "ports", "inputs", "outputs", "precharge"):
         if key not in cell:
-            raise CheckError(f"{toml_path}: key '{key}' missing")
+            raise InputError(f"{toml_path}: key '{key}' missing")
     if cell["kind"] != "ecdl":
-        raise CheckError(f"{toml_path}: kind '{cell['kind']}' is not 'ecdl'")
+        raise InputError(f"{toml_path}: kind '{cell['kind']}' is not 'ecdl'")
     if list(cell["ports"]) != list(ports):
-        raise CheckError(f"{toml_path}: ports {cell['ports']} are not the netlist's {ports}")
+        raise InputError(f"{toml_path}: ports {cell['ports']} are not the netlist's {ports}")
     if cell["precharge"] not in cell["inputs"]:
-        raise CheckError(f"{toml_path}: precharge '{cell['precharge']}' is no input")
+        raise InputError(f"{toml_path}: precharge '{cell['precharge']}' is no input")
     funcs = {o: parse_expr(t, f"{toml_path}: output {o}") for o, t in cell["outputs"].items()}
     known = set(cell["inputs"]) | set(funcs)
     for o, e in funcs.items():
         if not names_of(e) <= known:
-            raise CheckError(f"{toml_path}: output {o} names {sorted(names_of(e) - known)}")
+            raise InputError(f"{toml_path}: output {o} names {sorted(names_of(e) - known)}")
     return cell, funcs
 
 
@@ -234,13 +246,13 @@ def output_values(funcs, env):
     while left:
         ready = [o for o, e in left.items() if names_of(e) <= set(env) | set(vals)]
         if not ready:
-            raise CheckError(f"output functions form a cycle: {sorted(left)}")
+            raise InputError(f"output functions form a cycle: {sorted(left)}")
         for o in ready:
             vals[o] = evaluate(left.pop(o), {**env, **vals})
     return vals
 
 
-# ---- structure -----------------------------------------------------------------------------
+# structure
 
 def channel(dev):
     return {dev["d"], dev["s"]}
@@ -259,7 +271,7 @@ def reach(devs, starts, skip, stop, bad, what):
             found.add(d["name"])
             for other in channel(d) - {net}:
                 if other == bad:
-                    raise CheckError(f"{what} {d['name']} reaches {bad}")
+                    raise StructureError(f"{what} {d['name']} reaches {bad}")
                 if other != stop and other not in seen:
                     seen.add(other)
                     todo.append(other)
@@ -267,6 +279,10 @@ def reach(devs, starts, skip, stop, bad, what):
 
 
 def find_parts(devices, ports, inputs, precharge, where):
+    for d in devices.values():
+        bulk = SUPPLY_LO if d["type"] == "n" else SUPPLY_HI
+        if d["b"] != bulk:
+            raise StructureError(f"{where}: {d['name']} has its bulk on {d['b']}, not {bulk}")
     ns = [d for d in devices.values() if d["type"] == "n"]
     ps = [d for d in devices.values() if d["type"] == "p"]
     pairs = []
@@ -285,39 +301,40 @@ def find_parts(devices, ports, inputs, precharge, where):
                     pairs.append((q, qn, vp, {n1["name"], a["name"], b["name"], p2[0]["name"]}))
     latches = {frozenset((q, qn)): (q, qn, vp, names) for q, qn, vp, names in pairs}
     if len(latches) != 1:
-        raise CheckError(f"{where}: {len(latches)} cross-coupled latches found, one expected")
+        raise StructureError(f"{where}: {len(latches)} cross-coupled latches found, "
+                             "one expected")
     q, qn, vp, latch = next(iter(latches.values()))
     if q in ports and qn in ports and ports.index(q) > ports.index(qn):
         q, qn = qn, q                       # Q is the rail the port list names first
     for net in (q, qn):
         if net not in ports:
-            raise CheckError(f"{where}: latch rail {net} is no port")
+            raise StructureError(f"{where}: latch rail {net} is no port")
     presets = {}
     for net in (q, qn):
         found = [d["name"] for d in ns if channel(d) == {net, SUPPLY_LO} and d["g"] == precharge]
         if len(found) != 1:
-            raise CheckError(f"{where}: {len(found)} presets on {net} gated by {precharge}, "
-                             "one expected")
+            raise StructureError(f"{where}: {len(found)} presets on {net} gated by {precharge}, "
+                                 "one expected")
         presets[net] = found[0]
     # enable network: PMOS reached from vp through PMOS channels, stopping at VDD
     enable, _ = reach(ps, [vp], latch, SUPPLY_HI, SUPPLY_LO, f"{where}: enable PMOS")
     if not enable:
-        raise CheckError(f"{where}: no enable PMOS above {vp}")
+        raise StructureError(f"{where}: no enable PMOS above {vp}")
     # trees: NMOS reached from Q or Q_N through NMOS channels, not through the supplies
     used = latch | set(presets.values())
     tree, seen = reach(ns, [q, qn], used, SUPPLY_LO, SUPPLY_HI, f"{where}: tree NMOS")
     internal = seen - {q, qn}
     for net in internal:
         if net in ports:
-            raise CheckError(f"{where}: tree net {net} is a port")
+            raise StructureError(f"{where}: tree net {net} is a port")
         for d in ps:
             if net in channel(d) or d["g"] == net:
-                raise CheckError(f"{where}: PMOS {d['name']} touches tree net {net}")
+                raise StructureError(f"{where}: PMOS {d['name']} touches tree net {net}")
     for name in enable | tree:
         if devices[name]["g"] not in inputs:
-            raise CheckError(f"{where}: {name} is gated by {devices[name]['g']}, no input")
+            raise StructureError(f"{where}: {name} is gated by {devices[name]['g']}, no input")
     if not tree:
-        raise CheckError(f"{where}: no tree under {q} or {qn}")
+        raise StructureError(f"{where}: no tree under {q} or {qn}")
     static = set(devices) - latch - set(presets.values()) - enable - tree
     return {"q": q, "qn": qn, "vp": vp, "latch": latch, "presets": presets,
             "enable": enable, "tree": tree, "internal": internal, "static": static}
@@ -345,7 +362,7 @@ def conducts(dev, values):
     return g == 1 if dev["type"] == "n" else g == 0
 
 
-# ---- the check -----------------------------------------------------------------------------
+# the check
 
 def check_vector(env, devices, parts, funcs):
     """Problems of one legal vector (empty when it passes), and the state's name."""
@@ -416,7 +433,8 @@ def check_vector(env, devices, parts, funcs):
 
 
 def check_cell(netlist, legal_path=None, toml_path=None, verbose=False, out=sys.stdout):
-    """Returns the list of failure lines for one cell; raises CheckError when unreadable."""
+    """The failure lines of one cell. Raises InputError when an input cannot be read and
+    StructureError when the cell's parts are not recognised."""
     folder = os.path.dirname(os.path.abspath(netlist))
     legal_path = legal_path or os.path.join(folder, "legal.txt")
     toml_path = toml_path or os.path.join(folder, "cell.toml")
@@ -426,13 +444,13 @@ def check_cell(netlist, legal_path=None, toml_path=None, verbose=False, out=sys.
         with open(legal_path) as f:
             legal_lines = [line for line in f.read().splitlines() if line.strip()]
     except OSError as e:
-        raise CheckError(f"{legal_path}: {e.strerror}") from None
+        raise InputError(f"{legal_path}: {e.strerror}") from None
     if len(legal_lines) != 1:
-        raise CheckError(f"{legal_path}: one line expected, {len(legal_lines)} found")
+        raise InputError(f"{legal_path}: one line expected, {len(legal_lines)} found")
     legal = parse_expr(legal_lines[0], legal_path)
     inputs = list(cell["inputs"])
     if not names_of(legal) <= set(inputs):
-        raise CheckError(f"{legal_path}: names {sorted(names_of(legal) - set(inputs))}, "
+        raise InputError(f"{legal_path}: names {sorted(names_of(legal) - set(inputs))}, "
                          "no inputs")
     parts = find_parts(devices, ports, set(inputs), cell["precharge"], netlist)
     if verbose:
@@ -460,23 +478,30 @@ def check_cell(netlist, legal_path=None, toml_path=None, verbose=False, out=sys.
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("netlists", nargs="+")
     ap.add_argument("--legal", help="legal expression file (default: legal.txt beside the netlist)")
     ap.add_argument("--cell-toml", help="cell.toml (default: beside the netlist)")
     ap.add_argument("-v", "--verbose", action="store_true", help="print the parts found")
     a = ap.parse_args(argv)
-    failed = False
+    status = 0
     for netlist in a.netlists:
         try:
             failures = check_cell(netlist, a.legal, a.cell_toml, a.verbose)
-        except CheckError as e:
-            print(f"switch_level: {e}", file=sys.stderr)
-            return 2
+        except InputError as e:
+            print(f"switch_level: cannot read: {e}", file=sys.stderr)
+            status = max(status, 2)
+            continue
+        except StructureError as e:
+            print(f"switch_level: cell not recognised: {e}", file=sys.stderr)
+            status = max(status, 3)
+            continue
         for line in failures:
             print(f"FAIL {line}")
-        failed |= bool(failures)
-    return 1 if failed else 0
+        if failures:
+            status = max(status, 1)
+    return status
 
 
 if __name__ == "__main__":

@@ -136,7 +136,7 @@ class CElement(unittest.TestCase):
         lef.mkdir()
         (lef / f"{CELL}.lef").write_text(f"MACRO {CELL}\n  SIZE 4.8 BY 3.36 ;\nEND {CELL}\n")
         cls.lib = cls.tmp / "lib.lib"
-        subprocess.run([sys.executable, str(ROOT / "char/liberty.py"), "--corner", CORNER,
+        subprocess.run([sys.executable, str(ROOT / "char/write_liberty.py"), "--corner", CORNER,
                         "--char-dir", str(cls.tmp / "char"), "--lef-dir", str(lef),
                         "--out", str(cls.lib), CELL], check=True, capture_output=True)
         cls.vdir = cls.tmp / "verilog"

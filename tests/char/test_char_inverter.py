@@ -16,6 +16,8 @@ sys.path.insert(0, str(ROOT / "char"))
 import bxchar as bc  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import charcase as cc  # noqa: E402
+sys.path.insert(0, str(ROOT / "tools"))
+import datasheet as ds  # noqa: E402
 
 CORNER = "typ_1p20V_25C"
 I = J = bc.MID  # the grid point compared: slew 0.16 ns, load 0.012 pF
@@ -86,7 +88,7 @@ class Inverter(unittest.TestCase):
         texts = []
         for n in (1, 2):
             out = self.tmp / f"lib{n}.lib"
-            subprocess.run([sys.executable, str(ROOT / "char/liberty.py"), "--corner", CORNER,
+            subprocess.run([sys.executable, str(ROOT / "char/write_liberty.py"), "--corner", CORNER,
                             "--char-dir", str(char_dir), "--lef-dir", str(lef), "--out",
                             str(out), "bx_inv_x1"], check=True, capture_output=True)
             texts.append(out.read_text())
@@ -98,17 +100,17 @@ class Inverter(unittest.TestCase):
         v = (vdir / "bx_inv_x1.v").read_text()
         rise, fall = re.search(r"\(A => Y\) = \(([^,]+), ([^)]+)\);", v).groups()
 
-        def middle(table):
-            block = re.search(table + r" \(bx336_delay_5x5\) \{.*?values \((.*?)\);",
-                              texts[0], re.S).group(1)
-            rows = re.findall(r'"([^"]+)"', block)
-            return rows[I].split(", ")[J]
+        lib = ds.parse_liberty(texts[0], "lib1.lib")
+        (timing,) = ds.lib_cell(lib, "bx_inv_x1").sub("pin", "Y")[0].sub("timing")
 
-        self.assertEqual(rise, middle("cell_rise"))
-        self.assertEqual(fall, middle("cell_fall"))
+        def middle(table):
+            return ds.read_table(lib, timing.sub(table)[0]).values[I][J]
+
+        self.assertEqual(float(rise), middle("cell_rise"))
+        self.assertEqual(float(fall), middle("cell_fall"))
         # and the Liberty's own tables carry each edge where it belongs
-        self.close(float(middle("cell_rise")), self.check["tpd_r"] * 1e9, 0.02, "lib cell_rise")
-        self.close(float(middle("cell_fall")), self.check["tpd_f"] * 1e9, 0.02, "lib cell_fall")
+        self.close(middle("cell_rise"), self.check["tpd_r"] * 1e9, 0.02, "lib cell_rise")
+        self.close(middle("cell_fall"), self.check["tpd_f"] * 1e9, 0.02, "lib cell_fall")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,5 @@
-"""Helpers for the tests of the generator executable (build/gen-build/bxgen).
-
-bxgen is run as a subprocess; every run writes into the test's tmp_path, never into build/.
-KLayout checks run as `klayout -b -r SCRIPT -rd ...`: the venv pytest runs in is made from
-/usr/bin/python3 without system site packages, so `import klayout.db` fails there.
-"""
+"""Running bxgen and the KLayout checks for the generator's tests. Every run writes into the
+test's tmp_path, never into build/; KLayout scripts run in the `klayout` executable (-b -r)."""
 import json
 import os
 import pathlib

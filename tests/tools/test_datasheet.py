@@ -1,4 +1,5 @@
-"""tools/datasheet.py: refuses a bad Liberty, interpolates kit tables, picks the right entry."""
+"""The Liberty files written here hold one cell with one arc, its table in either order of the
+template's variables; interpolation is checked on the kit's own typ file."""
 import os
 import pathlib
 import subprocess
@@ -59,9 +60,11 @@ def run_tool(tmp_path, ours, kit):
 @pytest.mark.parametrize("ours, kit, says", [
     (None, GOOD, "bx336_typ_1p20V_25C.lib: missing"),
     ("", GOOD, "bx336_typ_1p20V_25C.lib:1: empty"),
-    (GOOD[:-3], GOOD, "is not closed"),                                  # cut short
+    (GOOD[:-3], GOOD, "bx336_typ_1p20V_25C.lib:21: the file ends early"),  # cut short
     (GOOD.replace('"3, 4"', '"3"'), GOOD, "values are not 2 x 2"),     # a short row
-    (GOOD.replace("area : 4.8384;", "area 4.8384;"), GOOD, "expected ':' or '('"),
+    (GOOD.replace("area : 4.8384;", "area 4.8384;"), GOOD,
+     "bx336_typ_1p20V_25C.lib:11: expected '(' or ':', found '4.8384'"),
+    (GOOD + GOOD, GOOD, "holds library, library at its top"),
     (GOOD, GOOD.replace('"1, 2"', '"1, x2"'), "sg13g2_stdcell_typ_1p20V_25C.lib"),  # kit's
     (GOOD, None, "sg13g2_stdcell_typ_1p20V_25C.lib: missing"),
 ])
@@ -71,6 +74,13 @@ def test_bad_liberty_fails_and_writes_nothing(tmp_path, ours, kit, says):
     assert says in r.stderr, r.stderr
     assert "datasheet: error:" in r.stderr and "Traceback" not in r.stderr
     assert not out.exists() or not any(out.iterdir())
+
+
+def test_units_read_quoted_or_bare(tmp_path):
+    path = tmp_path / "bare.lib"
+    path.write_text(GOOD.replace('"1ns"', "1ns").replace('"1V"', "1V"))
+    lib = datasheet.read_liberty(str(path))
+    assert (lib.simple["time_unit"], lib.simple["voltage_unit"]) == ("1ns", "1V")
 
 
 KIT_TYP = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \

@@ -1,6 +1,5 @@
-"""tools/switch_level.py: the two ECDL cells pass; a cut tree, two conducting trees and the two
-planted carry faults fail (exit 1, listing vectors); a garbled netlist, a missing file and an
-unknown device are refused (exit 2). Each cell's legal.txt is the `legal` of its [[cell]] in
+"""The planted variants of bx_ecdl_carry_x1 in tests/cases/ecdl/ are judged against the carry's
+own cell.toml and legal.txt. Each cell's legal.txt is the `legal` of its [[cell]] in
 signoff/bx336.toml."""
 
 import pathlib
@@ -32,18 +31,50 @@ def carry_case(name):
                CASES / f"{name}.spice")
 
 
+def test_exit_0_every_legal_vector_passes():
+    rc, out = run(CARRY / f"{CARRY.name}.spice")
+    assert rc == 0, out
+    assert "0 failing" in out
+
+
+def test_exit_1_a_legal_vector_fails():
+    rc, out = carry_case("carry_tree_cut")
+    assert rc == 1, out
+    fails = [line for line in out.splitlines() if line.startswith("FAIL")]
+    assert len(fails) == 2 and all("no tree conducts" in f and "CI=1" in f for f in fails), out
+
+
+def test_exit_2_an_input_cannot_be_read():
+    rc, out = carry_case("carry_garbled")
+    assert rc == 2, out
+    assert "cannot read" in out and "is not 'X d g s b" in out
+
+
+def test_exit_3_the_cell_is_not_recognised():
+    rc, out = carry_case("carry_latch_open")
+    assert rc == 3, out
+    assert "cell not recognised" in out and "0 cross-coupled latches found" in out
+
+
+def test_help_gives_every_status():
+    rc, out = run("--help")
+    assert rc == 0, out
+    for status in range(4):
+        assert f"\n  {status}  " in out, out
+
+
+def test_several_netlists_give_the_highest_status():
+    rc, out = run("--legal", CARRY / "legal.txt", "--cell-toml", CARRY / "cell.toml",
+                  CASES / "carry_tree_cut.spice", CASES / "carry_latch_open.spice")
+    assert rc == 3, out
+    assert "no tree conducts" in out and "cell not recognised" in out
+
+
 @pytest.mark.parametrize("cell", ECDL)
 def test_cells_pass(cell):
     rc, out = run(ROOT / "cells" / cell / f"{cell}.spice")
     assert rc == 0, out
     assert "0 failing" in out
-
-
-def test_tree_cut_fails():
-    rc, out = carry_case("carry_tree_cut")
-    assert rc == 1, out
-    fails = [line for line in out.splitlines() if line.startswith("FAIL")]
-    assert len(fails) == 2 and all("no tree conducts" in f and "CI=1" in f for f in fails), out
 
 
 def test_both_trees_fail():
@@ -52,16 +83,22 @@ def test_both_trees_fail():
     assert "both trees conduct" in out
 
 
-@pytest.mark.parametrize("name, says", [("carry_garbled", "is not 'X d g s b"),
-                                        ("carry_unknown_device", "unknown device")])
-def test_refused(name, says):
-    rc, out = carry_case(name)
-    assert rc == 2 and says in out, out
+def test_unknown_device_cannot_be_read():
+    rc, out = carry_case("carry_unknown_device")
+    assert rc == 2 and "unknown device" in out, out
 
 
 def test_missing_file(tmp_path):
     rc, out = run(tmp_path / "nothing.spice")
     assert rc == 2 and "nothing.spice" in out, out
+
+
+def test_bulk_off_its_supply_is_not_recognised(tmp_path):
+    netlist = tmp_path / "carry.spice"
+    text = (CARRY / f"{CARRY.name}.spice").read_text()
+    netlist.write_text(text.replace("XTA   na   A    VSS VSS", "XTA   na   A    VSS VDD"))
+    rc, out = run("--legal", CARRY / "legal.txt", "--cell-toml", CARRY / "cell.toml", netlist)
+    assert rc == 3 and "XTA has its bulk on VDD" in out, out
 
 
 @pytest.mark.parametrize("fault", ["tree_cut", "start_swap"])
@@ -78,7 +115,7 @@ def test_precedence():
     assert sl.evaluate(sl.parse_expr("A | B & C"), env) == 1      # & before |
     assert sl.evaluate(sl.parse_expr("!A ^ A"), env) == 1         # ! before ^
     assert sl.evaluate(sl.parse_expr("A ^ A | A"), env) == 1      # ^ before |
-    with pytest.raises(sl.CheckError):
+    with pytest.raises(sl.InputError):
         sl.parse_expr("A & | B")
 
 

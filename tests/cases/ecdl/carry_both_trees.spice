@@ -1,4 +1,4 @@
-* Test case for tools/switch_level.py (tests/tools/test_switch_level.py): bx_ecdl_carry_x1 with
+* deliberate test bug, an input of tests/tools/test_switch_level.py: bx_ecdl_carry_x1 with
 * XTBN0 gated by B instead of B_N. With A = 0, B = 1 the 0-list path A_N.B pulls CO while nm
 * pulls CO_N through CI = 1: both trees conduct. Must fail.
 .subckt bx_ecdl_carry_x1 A A_N B B_N CI CI_N DI_N START_N CO CO_N DONE_N VDD VSS

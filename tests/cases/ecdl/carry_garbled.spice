@@ -1,4 +1,4 @@
-* Test case for tools/switch_level.py (tests/tools/test_switch_level.py): bx_ecdl_carry_x1 with
+* deliberate test bug, an input of tests/tools/test_switch_level.py: bx_ecdl_carry_x1 with
 * a device line that lost its gate node. Must be refused.
 .subckt bx_ecdl_carry_x1 A A_N B B_N CI CI_N DI_N START_N CO CO_N DONE_N VDD VSS
 * enable network: START_N (at VDD) in series with [A, B] | [A_N, B_N] | [DI_N]; three in series at most

@@ -1,4 +1,4 @@
-* Test case for tools/switch_level.py (tests/tools/test_switch_level.py): bx_ecdl_carry_x1 with
+* deliberate test bug, an input of tests/tools/test_switch_level.py: bx_ecdl_carry_x1 with
 * its NMOS tree cut at the 01-list node nm. XTC (CO_N, gated by CI) has its source on a node of
 * its own, nmc; the vectors A != B, CI = 1 lose their path to CO_N and no tree conducts. The
 * same cut as tests/faults/tree_cut.patch. Must fail.

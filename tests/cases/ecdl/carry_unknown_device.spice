@@ -1,4 +1,4 @@
-* Test case for tools/switch_level.py (tests/tools/test_switch_level.py): bx_ecdl_carry_x1 with
+* deliberate test bug, an input of tests/tools/test_switch_level.py: bx_ecdl_carry_x1 with
 * one tree device of a model the check does not know (sg13_hv_nmos). Must be refused.
 .subckt bx_ecdl_carry_x1 A A_N B B_N CI CI_N DI_N START_N CO CO_N DONE_N VDD VSS
 * enable network: START_N (at VDD) in series with [A, B] | [A_N, B_N] | [DI_N]; three in series at most

@@ -1,0 +1,35 @@
+* deliberate test bug: bx_ecdl_carry_x1 with its latch opened, an input for
+* tests/tools/test_switch_level.py. XNL2 (CO_N to VSS) is gated by CO_N, its own drain, instead of
+* by CO, so the two latch NMOS are no longer cross-coupled. The netlist reads, but
+* tools/switch_level.py finds no cross-coupled latch in it and must exit 3.
+.subckt bx_ecdl_carry_x1 A A_N B B_N CI CI_N DI_N START_N CO CO_N DONE_N VDD VSS
+* enable network: START_N (at VDD) in series with [A, B] | [A_N, B_N] | [DI_N]; three in series at most
+XPS  e1 START_N VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+XPA  e2 A       e1  VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+XPB  vp B       e2  VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+XPAN e3 A_N     e1  VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+XPBN vp B_N     e3  VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+XPD  vp DI_N    e1  VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+* latch, powered from vp, opened at XNL2
+XPL1 CO   CO_N vp  VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+XPL2 CO_N CO   vp  VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+XNL1 CO   CO_N VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XNL2 CO_N CO_N VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+* presets: both rails low while START_N is high
+XNP1 CO   START_N VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XNP2 CO_N START_N VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+* differential tree, as in the cell (cells/bx_ecdl_carry_x1/tree.md)
+XTA   na   A    VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XTAN  nan  A_N  VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XTB1  CO_N B    na  VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XTBN1 nm   B_N  na  VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XTB0  nm   B    nan VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XTBN0 CO   B_N  nan VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XTC   CO_N CI   nm  VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XTCN  CO   CI_N nm  VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+* DONE_N = NOR(CO, CO_N)
+XPN1 dn     CO   VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+XPN2 DONE_N CO_N dn  VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+XNN1 DONE_N CO   VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XNN2 DONE_N CO_N VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+.ends bx_ecdl_carry_x1

@@ -8,13 +8,13 @@ Python 3 standard library only; ngspice 45 and `$PDK_ROOT/ihp-sg13g2`.
 | `bxchar.py` | corners, index grid, thresholds, `cell.toml`, Liberty function strings, one ngspice run and its `.meas` results |
 | `characterise.py` | one cell at one corner: `build/char/CELL/CORNER.json`, runs in `build/char/CELL/CORNER/run_NNN` |
 | `sequential.py` | the same for a statetable cell (`kind = "sequential"`, the C-element), called by `characterise.py` |
-| `liberty.py` | `build/lib/bx336_CORNER.lib` from the JSON files and the LEF `SIZE` |
+| `write_liberty.py` | `build/lib/bx336_CORNER.lib` from the JSON files and the LEF `SIZE` |
 | `verilog.py` | `build/verilog/CELL.v`, behavioural, `specify` from the typical Liberty |
 | `char.mk` | make rules, included by the top Makefile (`make char`, `make char-test`) |
 
     python3 char/characterise.py bx_inv_x1 --corner typ_1p20V_25C \
         --netlist build/extracted/bx_inv_x1.spice --out build/char/bx_inv_x1/typ_1p20V_25C.json
-    python3 char/liberty.py --corner typ_1p20V_25C --out build/lib/bx336_typ_1p20V_25C.lib bx_inv_x1 bx_tie_x1 bx_tap
+    python3 char/write_liberty.py --corner typ_1p20V_25C --out build/lib/bx336_typ_1p20V_25C.lib bx_inv_x1 bx_tie_x1 bx_tap
     python3 char/verilog.py bx_inv_x1 bx_tie_x1 bx_tap
 
 ## Corners and benches
@@ -42,9 +42,9 @@ the cell, each with its own VDD source, input sources and load.
 | input edge | straight ramp rail to rail lasting slew / 0.6 (slew = 20-80 % time) |
 | delay | input 50 % to output 50 % of vdd |
 | transition | output 20-80 % time; `slew_derate_from_library : 1` |
-| internal energy | energy from VDD over the edge's window, less the leakage over it (mean of the states before and after, from the leakage deck) and, for a rising output, less C_load vdd^2; pJ |
+| internal energy | energy from VDD over the edge's window, less the VDD leakage over it (mean of the states before and after, from the leakage deck) and, for a rising output, less C_load vdd^2; pJ |
 | pin capacitance | charge from the input source over a whole edge, over vdd; `capacitance` is the mean of rise and fall |
-| leakage | VDD current times vdd at the DC point of each input state; `cell_leakage_power` is the mean |
+| leakage | power that every source of the copy delivers (VDD and the input sources, -V I each) at the DC point of each input state; `cell_leakage_power` is the mean |
 | side state | every sensitising state is simulated at the middle point; the slowest (largest delay), per output edge, is swept |
 | Verilog delay | `cell_rise`, `cell_fall` of `bx336_typ_1p20V_25C.lib` at index_1[2], index_2[2] (0.16 ns, 0.012 pF) |
 

@@ -36,9 +36,13 @@ The PMOS stack against the NMOS keeper is the weaker write and sets the margin.
 Bench `benches/c2_write.sp`: the loop is broken at Q, a source holds Q (and so both keeper
 gates) at the old state while A and B ask for the new one; the DC point of x is the fight of
 stack and keeper. `vm` is the output inverter's switching point (a copy of XPO, XNO with gate on
-drain). Limits, asserted by `tests/benches/test_c2_write.py` at both corners: x_low < 0.2 vdd,
-x_high > 0.7 vdd, and vm between them; the verdict function is tested just inside and just past
-each limit.
+drain). The limits are signoff's `spec` rows `c2_write_low` (x_low below 0.2 vdd) and
+`c2_write_high` (x_high above 0.7 vdd), judged in every `signoff run` at both corners.
+`tests/benches/test_c2_write.py` tests the deck itself. Every figure must be present and parsed,
+and x_low at tt is held within 10 % of a hand calculation. The keeper PMOS in saturation
+(12.8 uA) drives the NMOS stack in triode (2.68 kOhm), both figures from a second ngspice run of
+the devices alone (`tests/cases/benches/c2_write_parts.sp`), which gives 34.3 mV against the
+bench's 34.98 mV.
 
 | corner | x_low (V) | x_low / vdd | x_high (V) | x_high / vdd | vm / vdd | margin low (vm - x_low) | margin high (x_high - vm) |
 |---|---|---|---|---|---|---|---|
@@ -49,12 +53,12 @@ Run: `build/venv/bin/python -m pytest tests/benches/test_c2_write.py` (ngspice 4
 `cornerMOSlv.lib` mos_tt / mos_ss), 2026-12-20, on the schematic netlist; the same bench on the
 extraction of a trial layout (bxgen, 10 sites, 4.8 x 3.36 um, `signoff extract` into a scratch
 folder) gave the same figures to four digits (a DC point: wiring capacitance does not enter).
-The lead's estimate (x_low 0.030 V at ss; x_high 0.89 V of 1.08 at ss, 0.93 V of 1.2 at tt)
+A hand estimate (x_low 0.030 V at ss; x_high 0.89 V of 1.08 at ss, 0.93 V of 1.2 at tt)
 agrees. The high write is tighter at tt (0.771 vdd) than at ss (0.822 vdd).
 
 ## Figures at the middle table entry (0.16 ns, 0.012 pF)
 
-From `char/characterise.py` on the extraction of the trial layout above (not yet the lead's
+From `char/characterise.py` on the extraction of the trial layout above (not yet
 `build/extracted/bx_c2_x1.spice`), 2026-12-20; 12 ngspice runs per corner, about 21 CPU s.
 
 | figure | tt | ss |
@@ -73,7 +77,7 @@ series against the NMOS keeper.
 ## Not run
 
 - Mismatch (Monte Carlo) of the write margin; the ff corner; supply below 1.08 V.
-- The write margin on the lead's own extraction (`build/extracted/bx_c2_x1.spice`), and the
-  characterisation on it: both ran on a trial layout's extraction only.
+- The write margin on the extraction of the library's layout (`build/extracted/bx_c2_x1.spice`).
+  The figures above are from the schematic and a trial layout; the Liberty in `lib/` is
+  characterised on the library's extraction by every `make`.
 - Input energy of a side input that switches without moving Q (not in the Liberty).
-- The datasheet comparison against a kit-cell C-element (issue 3).
