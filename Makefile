@@ -1,6 +1,4 @@
-# bx336: build the library from source (make) and judge it (make test).
-# Architecture sections 1, 5, 6, 8 and 11. Cells are added to CELLS, and only there.
-
+# cells are added here, and only here
 CELLS    := bx_inv_x1 bx_tie_x1 bx_tap bx_c2_x1
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
 LIBRARY  := bx336
@@ -24,7 +22,7 @@ endif
 ORTOOLS_ROOT ?= /opt/or-tools
 NPROC    ?= $(shell nproc)
 SIGNOFF  ?= signoff
-# `make test SIGNOFF_TASKSET=0,1` times signoff on two cores (DR-8).
+# `make test SIGNOFF_TASKSET=0,1` times signoff on two cores.
 SIGNOFF_TASKSET ?=
 SIGNOFF_RUN = $(if $(SIGNOFF_TASKSET),taskset -c $(SIGNOFF_TASKSET) )$(SIGNOFF)
 
@@ -64,7 +62,7 @@ endif
 
 all: cells extract $(CHAR_TARGETS) cdl
 
-# --- generator --------------------------------------------------------------------------
+# generator
 ifeq ($(GEN_PREBUILT),1)
 $(BXGEN):
 	@echo "GEN_PREBUILT=1: no generator at $@ to draw with; build it first (make gen)" >&2; exit 1
@@ -79,7 +77,7 @@ endif
 
 gen: $(BXGEN)
 
-# --- cells: layout, LEF, report (one bxgen run writes all three) -------------------------
+# cells: layout, LEF, report (one bxgen run writes all three)
 define CELL_RULES
 $(BUILD)/gds/$(1).gds $(BUILD)/lef/$(1).lef $(BUILD)/gen/$(1).json &: cells/$(1)/$(1).spice $(TEMPLATE) $(KIT_RULES) $(BXGEN)
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef $(BUILD)/gen
@@ -100,19 +98,19 @@ $(SITE_LEF): $(TEMPLATE) $(KIT_RULES) $(BXGEN)
 cells: $(GDS) $(LEF) $(REPORTS) $(SITE_LEF)
 extract: $(EXTRACTED)
 
-# --- generator budget: the cells and the fault rebuilds, in deterministic solver time -------
+# generator budget: the cells and the fault rebuilds, in deterministic solver time
 gen-budget: $(REPORTS)
 	$(PYTHON) tools/gen_budget.py --budget $(GEN_BUDGET_DTIME) --signoff $(SIGNOFF_CFG) \
 	  --out $(BUILD)/gen/$(LIBRARY)_budget.json $(REPORTS)
 
-# --- CDL from the cell netlists (the schematic, never the layout) -------------------------
+# CDL from the cell netlists (the schematic, never the layout)
 $(CDL): tools/cdl.py $(foreach c,$(CELLS),cells/$(c)/$(c).spice cells/$(c)/cell.toml)
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/cdl.py --out $@ $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 
 cdl: $(CDL)
 
-# --- committed views: copied from build/ on purpose, never written by CI (DR-13) ---------
+# committed views: copied from build/ on purpose, never written by CI
 VIEW_DIRS := lef:lef lib:lib verilog:v cdl:cdl
 views: all
 	@set -e; for pair in $(VIEW_DIRS); do \
@@ -124,10 +122,10 @@ views: all
 	  echo "views: $$n file(s) $$dir/*.$$ext from $(BUILD)/$$dir/"; \
 	done
 
-# --- datasheets (S-12) and the area table: committed files, so never part of all or test ---
-# tools/datasheet.py draws the layout picture with the klayout module of KLAYOUT_PY.
-KLAYOUT_PY    ?= /opt/eda/bin/python3
-DATASHEET_DIR := docs/datasheets
+# datasheets and the area table: committed files, so never part of all or test
+# tools/datasheet.py reads Liberty with liberty-parser and draws the layout picture with the klayout
+# module, both pinned in requirements.txt.
+DATASHEET_DIR := doc/datasheets
 # The same function built from kit cells, set beside a cell (CELL=DECK): the deck's bench runs
 # at each corner (tools/kit_bench.py, one single-threaded ngspice) into build/benches/DECK/.
 COMPOSITES    := bx_c2_x1=benches/c2_kit.sp
@@ -139,17 +137,17 @@ endef
 $(foreach d,$(COMPOSITE_DECKS),$(eval $(call COMPOSITE_RULES,$(d))))
 COMPOSITE_OUT := $(foreach d,$(COMPOSITE_DECKS),$(CORNERS:%=$(BUILD)/benches/$(basename $(notdir $(d)))/%.json))
 datasheets: all $(COMPOSITE_OUT)
-	$(KLAYOUT_PY) tools/datasheet.py --build $(BUILD) --corners $(CORNERS) \
+	$(PYTHON) tools/datasheet.py --build $(BUILD) --corners $(CORNERS) \
 	  $(COMPOSITES:%=--composite %) --out-dir $(DATASHEET_DIR) $(CELLS)
-	$(KLAYOUT_PY) tools/datasheet.py --build $(BUILD) --corners $(CORNERS) \
-	  $(COMPOSITES:%=--composite %) --area docs/area.md $(CELLS)
+	$(PYTHON) tools/datasheet.py --build $(BUILD) --corners $(CORNERS) \
+	  $(COMPOSITES:%=--composite %) --area doc/area.md $(CELLS)
 
-# --- own layout checks: rectangular gates (S-14), KLayout Python on every cell's GDS ---------
+# own layout checks: rectangular gates, KLayout Python on every cell's GDS
 KLAYOUT ?= klayout
 check-gates: $(GDS)
 	$(KLAYOUT) -b -r tools/check_gates.py -rd gds="$(GDS)"
 
-# --- own ECDL check: switch-level proof over every legal vector (architecture section 4.1) --
+# own ECDL check: switch-level proof over every legal vector
 # It proves schematics, so it runs on every cell folder with a legal.txt, drawn yet or not;
 # their cell.toml and legal.txt sit beside the netlist.
 ECDL_CELLS := $(patsubst cells/%/legal.txt,%,$(wildcard cells/*/legal.txt))
@@ -157,9 +155,9 @@ check-switch: tools/switch_level.py $(foreach c,$(ECDL_CELLS),cells/$(c)/$(c).sp
 	@test -n "$(strip $(ECDL_CELLS))" || { echo "check-switch: no ECDL cell (one with legal.txt) under cells/"; exit 1; }
 	$(PYTHON) tools/switch_level.py $(foreach c,$(ECDL_CELLS),cells/$(c)/$(c).spice)
 
-# --- tests and sign-off -------------------------------------------------------------------
+# tests and sign-off
 test: all check-gates check-switch gen-budget $(CHAR_TESTS)
-	ctest --test-dir $(GEN_BUILD) --output-on-failure
+	ctest --test-dir $(GEN_BUILD) --output-on-failure -j $(NPROC)
 	$(PYTHON) -m pytest -q tests/
 	$(SIGNOFF_RUN) run $(SIGNOFF_CFG)
 

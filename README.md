@@ -33,8 +33,9 @@ already built and never runs CMake, for faults that patch only a cell netlist.
 | OpenROAD, OpenROAD-flow-scripts | — | machine image; used from the 2-bit slice on (build-order step 4) |
 | CMake, g++ (C++17) | 3.20+, 12 | Debian `cmake`, `g++` |
 | Boost (Boost.Polygon) | 1.83 | Debian `libboost-dev` |
+| nlohmann-json, toml++ | 3.11, 3.4 | Debian `nlohmann-json3-dev`, `libtomlplusplus-dev` (the generator's rule and template readers) |
 | OR-Tools (CP-SAT) | as installed | `/opt/or-tools` (CMake package `ortools`) |
-| Python | 3.11+ with `venv` | Debian `python3-venv`; packages pinned in `requirements.txt`, installed into `build/venv` |
+| Python | 3.11+ with `venv` | Debian `python3-venv`; packages pinned in `requirements.txt` (pytest, liberty-parser for every Liberty the tools read, klayout for the datasheets' pictures), installed into `build/venv` |
 | `signoff` | 1.6 | the sign-off command, on `PATH` |
 
 `signoff run signoff/bx336.toml` ends with one verdict line:
@@ -57,8 +58,9 @@ already built and never runs CMake, for faults that patch only a cell netlist.
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed views, copied from `build/` by `make views` |
 | `signoff/` | `bx336.toml` (the sign-off configuration) and `pending` (open items) |
 | `tests/` | Python tests; `cases/` test inputs we write, `fixtures/` files from elsewhere, `faults/` planted-fault patches |
-| `docs/review.md` | each design-review finding and the test or run that covers it |
-| `doc/design_review.rst` | cases of the second review of the plan that held |
+| `doc/design_review.rst` | the design review table: every finding (DR-1 to DR-19, the second review's four cases), its severity, fix, and the test or run that covers it |
+| `doc/runs.md` | measured figures (*bx336 runs*), each naming its run |
+| `doc/area.md`, `doc/datasheets/` | the area table against the kit and one datasheet per cell, written by `make datasheets` |
 | `build/` | everything generated (ignored by git) |
 
 ## Where figures live
@@ -70,7 +72,7 @@ already built and never runs CMake, for faults that patch only a cell netlist.
 | sign-off figures and verdict | `build/signoff/bx336/report.json` | `make test` (`signoff run`) |
 | step times of a CI run | `.ci/run` output | `.ci/run` |
 | delays, slews, energies per corner | `lib/bx336_<corner>.lib` | `make` then `make views` |
-| per-cell datasheet | `docs/datasheets/<cell>.md` | `make datasheets` (tools/datasheet.py) from the built views; each names its run |
+| per-cell datasheet | `doc/datasheets/<cell>.md` | `make datasheets` (tools/datasheet.py) from the built views; each names its run |
 | the C-element from kit cells (delay, energy) | `build/benches/c2_kit/<corner>.json` | `make datasheets` (tools/kit_bench.py on `benches/c2_kit.sp`; choice in `benches/c2_kit.md`) |
 
 Corners: `typ_1p20V_25C` (tt, 1.20 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).

@@ -45,7 +45,7 @@ before xor2 has moved S, Q rises, and the loop keeps the wrong 1 (both corners).
 dips 4 % and recovers. The NAND/o21ai composite moves Q by about 1 mV either way.
 
 Delay, transition and energy of the composite are on the datasheet
-(`docs/datasheets/bx_c2_x1.md`, section "Against the same function from kit cells").
+(`doc/datasheets/bx_c2_x1.md`, section "Against the same function from kit cells").
 
 ## Conditions
 

@@ -26,13 +26,14 @@ figure above is for `signoff run` alone.
 
 ## Area against the kit
 
-From *bx336 area* (`docs/area.md`, `make datasheets`):
+From *bx336 area* (written by `make datasheets`, make run of 2026-12-21 00:19 UTC):
 
 | cell | bx336 (um2) | kit equivalent (um2) | ratio |
 |---|---|---|---|
 | bx_inv_x1 | 4.8384 (1.44 x 3.36) | sg13g2_inv_1: 5.4432 (1.44 x 3.78) | 0.889 |
 | bx_tie_x1 | 6.4512 (1.92 x 3.36) | sg13g2_tiehi + sg13g2_tielo: 14.5152 | 0.444 |
 | bx_tap | 3.2256 (0.96 x 3.36) | none: kit cells tie their wells in the rails | — |
+| bx_c2_x1 | 14.5152 (4.32 x 3.36) | sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1: 23.5872 | 0.615 |
 
 ## Generator cases (design review DR-6)
 
@@ -66,7 +67,7 @@ Neither ECDL cell routes: rows `spec:gen:ecdl_route` and `spec:cell:*` in `signo
 
 ## Cells drawn by the generator of issue 10
 
-`make` of 2026-12-21 00:05 UTC (reports `build/gen/<cell>.json`), and `taskset -c 0,1 make cells`
+`.ci/run` of the working tree, 2026-12-21 00:19 UTC (reports `build/gen/<cell>.json`), and `taskset -c 0,1 make cells`
 from clean on a copy of the working tree, 2026-12-21 00:33 UTC: 102.6 s wall, 155.7 s user,
 of which about 68 s build the generator (CMake, two cores) and about 34 s draw the four cells.
 
@@ -82,6 +83,6 @@ one site narrower than with the first router (10 sites, 16.128 um2, now 14.515 u
 inverter and the tie keep their widths. The six central cells in 60 s on two cores is not met:
 the ECDL cells do not route (`spec:gen:six_cells_60s`).
 
-The generator budget (`make gen-budget`, `make test` of 2026-12-21 00:05 UTC): the four cells
+The generator budget (`make gen-budget`, the same `.ci/run`): the four cells
 8.32 deterministic s, the `spacing_deleted` rebuild 0.13 (counted at the clean tie's figure;
 the patched solve is not re-run), total 8.45 of 150.

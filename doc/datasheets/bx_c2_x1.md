@@ -54,11 +54,11 @@ Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transist
 | input capacitance, B | fF | 3.18 | 3.09 |
 | leakage, A=0, B=0, Q=0 | pW | 192 | 1208 |
 | leakage, A=0, B=1, Q=0 | pW | 188 | 1259 |
-| leakage, A=0, B=1, Q=1 | pW | 268 | 528 |
-| leakage, A=1, B=0, Q=0 | pW | 189 | 1267 |
-| leakage, A=1, B=0, Q=1 | pW | 249 | 631 |
-| leakage, A=1, B=1, Q=1 | pW | 225 | 359 |
-| leakage, cell (`cell_leakage_power`) | pW | 219 | 875 |
+| leakage, A=0, B=1, Q=1 | pW | 285 | 531 |
+| leakage, A=1, B=0, Q=0 | pW | 205 | 1270 |
+| leakage, A=1, B=0, Q=1 | pW | 266 | 634 |
+| leakage, A=1, B=1, Q=1 | pW | 258 | 365 |
+| leakage, cell (`cell_leakage_power`) | pW | 232 | 878 |
 | delay, Q rise (A → Q, when B) | ps | 224 | 329 |
 | transition, Q rise (A → Q, when B) | ps | 121 | 185 |
 | delay, Q fall (A → Q, when !B) | ps | 342 | 471 |
@@ -76,8 +76,8 @@ Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transist
 
 | source | what |
 |---|---|
-| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 00:19 UTC; 12 ngspice run(s), 21.39 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
-| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 00:19 UTC; 12 ngspice run(s), 22.1 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
+| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 00:51 UTC; 12 ngspice run(s), 19.32 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
+| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 00:51 UTC; 12 ngspice run(s), 21.33 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
 
 Delay is input 50 % to output 50 %, transition the output's 20-80 % time, in both libraries. Internal energy is the Liberty `internal_power` entry (pJ in the file, fJ here). bx336 defines it as the energy drawn from VDD over the output edge less leakage and, on a rising output, less C_load·VDD² (the Liberty's header); the kit's file does not state its definition, so the split between the rise and fall entries may differ: compare the rise + fall row.
 
@@ -100,8 +100,8 @@ Every table value is a grid entry (picked, not interpolated).
 | source | what |
 |---|---|
 | bx_c2_x1 | area from `build/lef/bx_c2_x1.lef`, transistors from `build/extracted/bx_c2_x1.spice`, figures from the Liberty above (extracted netlist, wiring capacitance included) |
-| kit composite, typ_1p20V_25C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 00:33 UTC (`build/benches/c2_kit/typ_1p20V_25C.json`, deck and log in `build/benches/c2_kit/typ_1p20V_25C`); ngspice-45, mos_tt, 1.2 V, 25 C; 1 ngspice run(s), 1.61 CPU s |
-| kit composite, slow_1p08V_125C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 00:33 UTC (`build/benches/c2_kit/slow_1p08V_125C.json`, deck and log in `build/benches/c2_kit/slow_1p08V_125C`); ngspice-45, mos_ss, 1.08 V, 125 C; 1 ngspice run(s), 1.57 CPU s |
+| kit composite, typ_1p20V_25C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 00:51 UTC (`build/benches/c2_kit/typ_1p20V_25C.json`, deck and log in `build/benches/c2_kit/typ_1p20V_25C`); ngspice-45, mos_tt, 1.2 V, 25 C; 1 ngspice run(s), 1.16 CPU s |
+| kit composite, slow_1p08V_125C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 00:51 UTC (`build/benches/c2_kit/slow_1p08V_125C.json`, deck and log in `build/benches/c2_kit/slow_1p08V_125C`); ngspice-45, mos_ss, 1.08 V, 125 C; 1 ngspice run(s), 1.8 CPU s |
 | kit composite, area and transistors | summed over the instances: `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, the kit's typ_1p20V_25C Liberty `area`, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` |
 
 The kit cells are simulated from their schematic SPICE (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`): no layout parasitics and no wire between the cells, which favours them. bx_c2_x1's figures come from its extracted netlist. Energy: bx_c2_x1's is the Liberty's internal energy of the two arcs summed (VDD over each edge's window, less leakage and, on the rising output, C_load·VDD²); the composite's is VDD times the charge from VDD over the two windows, less C_load·VDD² once, leakage not subtracted. Energy drawn while the side input moves is in neither.

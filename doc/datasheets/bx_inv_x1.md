@@ -40,8 +40,8 @@ Ours: size from `build/lef/bx_inv_x1.lef` (equal to the Liberty `area`), transis
 |---|---|---|---|---|---|
 | input capacitance, A | fF | 3.05 | 2.87 | 2.93 | 2.7 |
 | leakage, A=0 | pW | 37.1 | 43.5 | 132 | 135 |
-| leakage, A=1 | pW | 53.3 | 82.5 | 462 | 478 |
-| leakage, cell (`cell_leakage_power`) | pW | 45.2 | 63 | 297 | 307 |
+| leakage, A=1 | pW | 77.7 | 82.5 | 467 | 478 |
+| leakage, cell (`cell_leakage_power`) | pW | 57.4 | 63 | 299 | 307 |
 | delay, Y rise (A → Y) | ps | 109 | 100 | 140 | 137 |
 | delay, Y fall (A → Y) | ps | 102 | 96.2 | 132 | 132 |
 | transition, Y rise (A → Y) | ps | 77.5 | 81.1 | 97.6 | 109 |
@@ -52,8 +52,8 @@ Ours: size from `build/lef/bx_inv_x1.lef` (equal to the Liberty `area`), transis
 
 | source | what |
 |---|---|
-| bx_inv_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 00:19 UTC; 7 ngspice run(s), 3.41 CPU s (`build/char/bx_inv_x1/typ_1p20V_25C.json`) |
-| bx_inv_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 00:19 UTC; 7 ngspice run(s), 3.65 CPU s (`build/char/bx_inv_x1/slow_1p08V_125C.json`) |
+| bx_inv_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 00:51 UTC; 7 ngspice run(s), 3.18 CPU s (`build/char/bx_inv_x1/typ_1p20V_25C.json`) |
+| bx_inv_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 00:51 UTC; 7 ngspice run(s), 3.95 CPU s (`build/char/bx_inv_x1/slow_1p08V_125C.json`) |
 | kit, typ_1p20V_25C | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, as shipped (the kit's own characterisation, not rerun here) |
 | kit, slow_1p08V_125C | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, as shipped (the kit's own characterisation, not rerun here) |
 
