@@ -53,6 +53,14 @@ GridRules grid_rules(const Template& t, const Rules& r) {
 std::vector<RouteStep> route_steps() { return {{"none", 0}, {"two", 2}, {"all", -1}}; }
 
 namespace {
+// A shape that keeps M1_b from a strip of another net only while the strip takes one of its two
+// shapes: the strip (a terminal index) and whether its endcaps must lie along the track.
+struct Need {
+  int strip;
+  bool along;
+};
+using Needs = std::vector<Need>;
+
 // A literal that may be a constant: fixed metal is owned without a variable.
 struct Own {
   int net;
@@ -75,11 +83,13 @@ struct Grid {
   std::vector<int> fixed;                  // per node: net of the strip that covers it, or -1
   std::vector<int> fixed_strip;            // per node: the strip's terminal index, or -1
   std::vector<std::vector<int>> cand;      // per node: nets that may own it
-  // per node on a Metal2 line: (net, standing) for a Via1 the net may drop there, and for an
-  // access point a port net may take there
-  std::vector<std::vector<std::pair<int, bool>>> via_ok, acc_ok;
+  std::map<std::pair<int, int>, Needs> cand_needs;  // (node, net): the strip shapes its square needs
+  // per node on a Metal2 line: a Via1 a net may drop there, and an access point a port net may
+  // take there
+  struct Drop { int net; bool standing; Needs needs; };
+  std::vector<std::vector<Drop>> via_ok, acc_ok;
   std::vector<char> big;                   // node on fixed Metal1 of at least M1_d
-  struct Pad { int term, node, net; const Terminal::PadOption* po; };
+  struct Pad { int term, node, net; const Terminal::PadOption* po; Needs needs; };
   std::vector<std::vector<Pad>> pads;      // per gate terminal
   std::vector<int> gate_terms;
   int kc = 0;                              // the gap's lower track: rows cross over (kc, kc + 1)
@@ -115,12 +125,19 @@ void either(CpModelBuilder& m, const BoolVar& target, const std::vector<BoolVar>
   for (const auto& b : list) m.AddImplication(b, target);
 }
 
-// Does this Metal1 shape of net n keep M1_b from every fixed shape of another net? A notch it
-// leaves against its own net is filled when the net's Metal1 is closed.
-bool clear_of_fixed(const Grid& G, const Rect& s, const std::string& net, const Rules& r) {
+// Does this Metal1 shape of net n keep M1_b from every fixed shape of another net, given the
+// shapes of the strips in `needs`? A notch it leaves against its own net is filled when the
+// net's Metal1 is closed.
+bool clear_of_fixed(const Grid& G, const Rect& s, const std::string& net, const Rules& r, Needs& needs) {
   const double sp = static_cast<double>(r.nm("M1_b"));
-  for (const auto& T : G.c->terminals)
-    if (T.kind != Terminal::GatePad && T.net != net && gap(s, T.m1) < sp) return false;
+  needs.clear();
+  for (size_t k = 0; k < G.c->terminals.size(); ++k) {
+    const auto& T = G.c->terminals[k];
+    if (T.kind == Terminal::GatePad || T.net == net) continue;
+    const bool across = gap(s, T.m1) >= sp, along = T.m1_along.w() > 0 && gap(s, T.m1_along) >= sp;
+    if (!across && !along) return false;
+    if (T.m1_along.w() > 0 && across != along) needs.push_back({static_cast<int>(k), along});
+  }
   return true;
 }
 
@@ -222,7 +239,10 @@ Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const
       } else if (G.xs[i] < span[n].first || G.xs[i] > span[n].second) {
         continue;
       }
-      if (clear_of_fixed(G, G.square(v), G.nets[n], r)) G.cand[v].push_back(n);
+      Needs needs;
+      if (!clear_of_fixed(G, G.square(v), G.nets[n], r, needs)) continue;
+      G.cand[v].push_back(n);
+      if (!needs.empty()) G.cand_needs[{v, n}] = needs;
     }
   }
   // Via1 and access points on the Metal2 lines
@@ -236,9 +256,10 @@ Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const
         for (bool standing : {true, false}) {
           if (standing && !G.can_stand(v)) continue;
           const Rect vp = G.via_pad(v, standing, r);
-          if (vp.x0 < r.nm("M1_b") / 2 || vp.x1 > W - r.nm("M1_b") / 2 || !clear_of_fixed(G, vp, G.nets[n], r)) continue;
-          G.via_ok[v].push_back({n, standing});
-          if (G.port[n] && contains(t.m1_tracks, k)) G.acc_ok[v].push_back({n, standing});
+          Needs needs;
+          if (vp.x0 < r.nm("M1_b") / 2 || vp.x1 > W - r.nm("M1_b") / 2 || !clear_of_fixed(G, vp, G.nets[n], r, needs)) continue;
+          G.via_ok[v].push_back({n, standing, needs});
+          if (G.port[n] && contains(t.m1_tracks, k)) G.acc_ok[v].push_back({n, standing, needs});
         }
       }
     }
@@ -254,7 +275,9 @@ Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const
       if (i < 0) continue;
       int v = G.id(i, po.track);
       if (!G.has(v, n)) continue;
-      ps.push_back({static_cast<int>(k), v, n, &po});
+      Needs needs;
+      if (!clear_of_fixed(G, po.core, T.net, r, needs)) continue;
+      ps.push_back({static_cast<int>(k), v, n, &po, needs});
     }
     if (ps.empty()) throw Error("route: the gate of " + T.net + " at x=" + std::to_string(T.x) + " has no contact place on the grid");
     G.pads.push_back(ps);
@@ -307,17 +330,33 @@ int lane_bound(const Grid& G) {
   return count;
 }
 
+// Does every piece of this Metal1 hold `least` in area? Pieces that touch are one.
+bool pieces_hold(const std::vector<Rect>& rs, double least) {
+  auto pieces = merge(rs);
+  std::vector<int> comp(pieces.size());
+  for (size_t i = 0; i < pieces.size(); ++i) comp[i] = static_cast<int>(i);
+  std::function<int(int)> find = [&](int i) { return comp[i] == i ? i : comp[i] = find(comp[i]); };
+  for (size_t i = 0; i < pieces.size(); ++i)
+    for (size_t j = i + 1; j < pieces.size(); ++j)
+      if (gap(pieces[i], pieces[j]) == 0) comp[find(static_cast<int>(i))] = find(static_cast<int>(j));
+  std::map<int, long double> areas;
+  for (size_t i = 0; i < pieces.size(); ++i) areas[find(static_cast<int>(i))] += static_cast<long double>(pieces[i].w()) * pieces[i].h();
+  for (const auto& [k, a] : areas)
+    if (a < least) return false;
+  return true;
+}
+
 struct HEdge { int a, b; std::map<int, BoolVar> use; };
 struct VEdge { int a, b; int n; BoolVar u; bool fixed; };  // b = -1 - net: the rail of that net
 
 // The satisfaction model has no objective, so a solution may carry wires nothing needs: a
 // wire that dangles, or one that only closes a loop. They are taken out while the net stays
-// one tree and every Via1 keeps its M1_d way. Taking metal away breaks no spacing; a notch it
-// opens between two wires of one net is filled by the closing that follows.
+// one tree and every piece of its Metal1 keeps M1_d. Taking metal away breaks no spacing; a
+// notch it opens between two wires of one net is filled by the closing that follows.
 void prune(const Grid& G, const std::vector<HEdge>& hedges, const std::vector<VEdge>& vedges,
            std::vector<int>& node_net, std::vector<int>& hnet, std::vector<char>& vuse, const std::vector<char>& keep,
            const std::vector<int>& pad_sel, const std::vector<std::vector<int>>& via_net,
-           const std::vector<std::vector<int>>& m2_net, i64 loop_edge) {
+           const std::vector<std::vector<int>>& m2_net, i64 loop_edge, const std::function<bool(int)>& area_ok) {
   const int NV = G.nodes(), T = G.T, NL = static_cast<int>(via_net.size());
   std::vector<std::vector<int>> h_at(NV), v_at(NV);
   for (size_t e = 0; e < hedges.size(); ++e) {
@@ -328,33 +367,6 @@ void prune(const Grid& G, const std::vector<HEdge>& hedges, const std::vector<VE
     v_at[vedges[i].a].push_back(static_cast<int>(i));
     if (vedges[i].b >= 0) v_at[vedges[i].b].push_back(static_cast<int>(i));
   }
-  auto hedge = [&](int a, int b) {
-    for (int e : h_at[a]) if (hedges[e].b == b || hedges[e].a == b) return e;
-    return -1;
-  };
-  auto area_ok = [&](int n) {
-    for (int l = 0; l < NL; ++l)
-      for (int k = 1; k < T; ++k) {
-        if (via_net[l][k] != n) continue;
-        int a = G.id(G.m2col[l], k);
-        if (G.big[a]) continue;
-        bool ok = false;
-        for (int i : v_at[a]) ok = ok || (vuse[i] && vedges[i].n == n);
-        for (int dir : {-1, 1}) {
-          int i = G.col(a), j = i;
-          bool run = true;
-          while (run && std::llabs(G.xs[j] - G.xs[i]) < G.gr.m1_run) {
-            int nj = j + dir;
-            int e = (nj < 0 || nj >= G.nx) ? -1 : hedge(G.id(j, k), G.id(nj, k));
-            run = e >= 0 && hnet[e] == n;
-            j = nj;
-          }
-          ok = ok || run;
-        }
-        if (!ok) return false;
-      }
-    return true;
-  };
   auto connected = [&](int n) {
     const int m2 = 1000000, gate = 2000000, rail = 3000000;
     std::map<int, std::vector<int>> adj;
@@ -484,6 +496,38 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
     for (const auto& o : own[v]) bs.push_back(o.v);
     m.AddAtMostOne(bs);
   }
+
+  // strip shapes: endcaps across the track (false) or along it
+  std::map<int, BoolVar> along;
+  for (size_t k = 0; k < c.terminals.size(); ++k)
+    if (c.terminals[k].m1_along.w() > 0) along[static_cast<int>(k)] = m.NewBoolVar();
+  auto hold = [&](const BoolVar& lit, const Needs& needs) {
+    for (const auto& q : needs) m.AddImplication(lit, q.along ? along.at(q.strip) : along.at(q.strip).Not());
+  };
+  for (const auto& [key, needs] : G.cand_needs)
+    if (auto o = own_of(key.first, key.second)) hold(*o, needs);
+  // strips of two nets keep M1_b in the shapes they take
+  for (size_t a = 0; a < c.terminals.size(); ++a)
+    for (size_t b = a + 1; b < c.terminals.size(); ++b) {
+      const auto &A = c.terminals[a], &B = c.terminals[b];
+      const int ia = static_cast<int>(a), ib = static_cast<int>(b);
+      if (A.kind == Terminal::GatePad || B.kind == Terminal::GatePad || A.net == B.net) continue;
+      if (!along.count(ia) && !along.count(ib)) continue;
+      bool some = false;
+      for (bool sa : {false, true})
+        for (bool sb : {false, true}) {
+          if ((sa && !along.count(ia)) || (sb && !along.count(ib))) continue;
+          if (gap(sa ? A.m1_along : A.m1, sb ? B.m1_along : B.m1) >= static_cast<double>(r.nm("M1_b"))) {
+            some = true;
+            continue;
+          }
+          std::vector<BoolVar> other;
+          if (along.count(ia)) other.push_back(sa ? along.at(ia).Not() : along.at(ia));
+          if (along.count(ib)) other.push_back(sb ? along.at(ib).Not() : along.at(ib));
+          m.AddBoolOr(other);
+        }
+      if (!some) throw Error("route: strips of " + A.net + " and " + B.net + " closer than M1_b");
+    }
 
   // Metal1 along the tracks: an edge between neighbouring columns per net
   std::vector<HEdge> hedges;
@@ -621,6 +665,7 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
     for (const auto& p : G.pads[g]) {
       BoolVar b = m.NewBoolVar();
       m.AddImplication(b, *own_of(p.node, p.net));
+      hold(b, p.needs);
       pc[g].push_back(b);
     }
     m.AddExactlyOne(pc[g]);
@@ -669,10 +714,11 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
         own2[l][k].push_back({n, b, false});
         all.push_back(b);
         std::vector<BoolVar> ways;
-        for (const auto& [vn, standing] : G.via_ok[v]) {
-          if (vn != n) continue;
+        for (const auto& d : G.via_ok[v]) {
+          if (d.net != n) continue;
           BoolVar w = m.NewBoolVar();
-          landings.push_back({n, v, l, standing, false, w});
+          hold(w, d.needs);
+          landings.push_back({n, v, l, d.standing, false, w});
           ways.push_back(w);
         }
         if (ways.empty()) continue;
@@ -765,10 +811,11 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
     for (int k = 1; k < T; ++k) {
       int a = G.id(G.m2col[l], k);
       std::map<int, std::vector<BoolVar>> ways;
-      for (const auto& [n, standing] : G.acc_ok[a]) {
+      for (const auto& d : G.acc_ok[a]) {
         BoolVar w = m.NewBoolVar();
-        landings.push_back({n, a, l, standing, true, w});
-        ways[n].push_back(w);
+        hold(w, d.needs);
+        landings.push_back({d.net, a, l, d.standing, true, w});
+        ways[d.net].push_back(w);
       }
       for (auto& [n, ws] : ways) {
         BoolVar b = m.NewBoolVar();
@@ -805,37 +852,90 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
       if (!joined && gap(pad, other) < m1_b) m.AddBoolOr({L.v.Not(), M.v.Not()});
     }
   }
+  // M1_d: the piece under a Via1 holds at least its pad, the run of its track through it, and the
+  // strips and GatPoly contacts on that run; a wire across the tracks holds M1_d by itself
+  std::map<std::pair<int, int>, std::vector<BoolVar>> across_at;  // (node, net): wires across the tracks
+  for (const auto& e : vedges) {
+    across_at[{e.a, e.n}].push_back(e.u);
+    if (e.b >= 0) across_at[{e.b, e.n}].push_back(e.u);
+  }
+  const double m1_d = r.um("M1_d") * 1e6;
   for (int l = 0; l < NL; ++l)
-    for (int k = 1; k < T; ++k) {
-      if (via[l][k].empty()) continue;
-      int a = G.id(G.m2col[l], k);
-      // M1_d: a Via1 lands on a strip of that area, a wire across the tracks, or a long run
-      if (G.big[a]) continue;
+    for (int k = 1; k < T; ++k)
       for (auto& [n, b] : via[l][k]) {
+        const int i = G.m2col[l], a0 = G.id(i, k);
+        if (G.big[a0]) continue;
+        const i64 y = t.track_y(k), h = gr.node_reach;
+        std::vector<Rect> pads;
+        for (const auto& d : G.via_ok[a0])
+          if (d.net == n) pads.push_back(G.via_pad(a0, d.standing, r));
+        auto edge = [&](int j) -> std::optional<BoolVar> {  // (j, j + 1) on track k
+          const auto& use = hedges[hedge_at.at({G.id(j, k), G.id(j + 1, k)})].use;
+          auto it = use.find(n);
+          if (it == use.end()) return std::nullopt;
+          return it->second;
+        };
+        int lo = i, hi = i;
+        while (lo > 0 && G.xs[i] - G.xs[lo] < gr.m1_run && edge(lo - 1)) --lo;
+        while (hi + 1 < G.nx && G.xs[hi] - G.xs[i] < gr.m1_run && edge(hi)) ++hi;
         std::vector<BoolVar> ways = {b.Not()};
-        for (const auto& e : vedges)
-          if (e.n == n && (e.a == a || e.b == a)) ways.push_back(e.u);
-        for (int dir : {-1, 1}) {
-          std::vector<BoolVar> run;
-          int i = G.col(a), j = i;
-          bool ok = true;
-          while (ok && std::llabs(G.xs[j] - G.xs[i]) < gr.m1_run) {
-            int nj = j + dir;
-            if (nj < 0 || nj >= G.nx) { ok = false; break; }
-            const auto& e = hedges[hedge_at.at({G.id(std::min(j, nj), k), G.id(std::max(j, nj), k)})];
-            auto it = e.use.find(n);
-            if (it == e.use.end()) { ok = false; break; }
-            run.push_back(it->second);
-            j = nj;
+        bool always = false;
+        auto way = [&](int from, int to, std::vector<BoolVar> all, const std::vector<BoolVar>& any) {
+          for (int j = from; j < to; ++j) all.push_back(*edge(j));
+          if (all.empty() && any.empty()) always = true;
+          else if (all.size() == 1 && any.empty()) ways.push_back(all[0]);
+          else if (all.empty() && any.size() == 1) ways.push_back(any[0]);
+          else {
+            BoolVar w = m.NewBoolVar();
+            if (!all.empty()) m.AddBoolAnd(all).OnlyEnforceIf(w);
+            if (!any.empty()) m.AddBoolOr(any).OnlyEnforceIf(w);
+            ways.push_back(w);
           }
-          if (!ok) continue;
-          BoolVar all = m.NewBoolVar();
-          m.AddBoolAnd(run).OnlyEnforceIf(all);
-          ways.push_back(all);
+        };
+        for (int j = lo; j <= hi; ++j) {
+          auto it = across_at.find({G.id(j, k), n});
+          if (it != across_at.end()) way(std::min(i, j), std::max(i, j), {}, it->second);
         }
-        m.AddBoolOr(ways);
+        // the least area of a run over columns from..to, whichever shape its pad and strips take
+        auto run_area = [&](int from, int to, const Rect* core) {
+          std::vector<Rect> base = {{G.xs[from] - h, y - h, G.xs[to] + h, y + h}};
+          if (core) base.push_back(*core);
+          std::vector<const Terminal*> strips;
+          for (int j = from; j <= to; ++j)
+            if (G.fixed[G.id(j, k)] == n) strips.push_back(&c.terminals[G.fixed_strip[G.id(j, k)]]);
+          long double least = -1;
+          for (const auto& pad : pads)
+            for (size_t pick = 0; pick < (size_t{1} << strips.size()); ++pick) {
+              std::vector<Rect> rs = base;
+              rs.push_back(pad);
+              bool possible = true;
+              for (size_t q = 0; q < strips.size(); ++q) {
+                const bool al = (pick >> q) & 1;
+                possible = possible && (!al || strips[q]->m1_along.w() > 0);
+                rs.push_back(al ? strips[q]->m1_along : strips[q]->m1);
+              }
+              if (possible) least = least < 0 ? area(rs) : std::min(least, area(rs));
+            }
+          return static_cast<double>(least);
+        };
+        int least_to = hi + 1;
+        for (int from = i; from >= lo && !always; --from) {
+          int to = i;
+          while (to < least_to && run_area(from, to, nullptr) < m1_d) ++to;
+          for (size_t g = 0; g < G.pads.size(); ++g)
+            for (size_t q = 0; q < G.pads[g].size(); ++q) {
+              const auto& P = G.pads[g][q];
+              const int j = G.col(P.node);
+              if (P.net != n || G.trk(P.node) != k || j < from || j >= to) continue;
+              int reach = std::max(i, j);
+              while (reach < to && run_area(from, reach, &P.po->core) < m1_d) ++reach;
+              if (reach < to) way(from, reach, {pc[g][q]}, {});
+            }
+          if (to < least_to) way(from, to, {}, {});
+          least_to = to;
+        }
+        if (!always) m.AddBoolOr(ways);
       }
-    }
   for (int n = 0; n < NN; ++n) {
     if (!G.port[n]) continue;
     std::map<int, std::vector<BoolVar>> by_line;
@@ -989,41 +1089,54 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   for (size_t i = 0; i < accs.size(); ++i)
     if (val(accs[i].v)) { acc_on[i] = 1; keep[accs[i].node] = 1; }
   for (int v = 0; v < NV; ++v) if (G.fixed[v] >= 0) keep[v] = 1;
+  std::vector<char> strip_along(c.terminals.size(), 0);
+  for (const auto& [k, b] : along) strip_along[k] = val(b);
+
+  // each net's Metal1 as the arrays stand
+  const i64 h = gr.node_reach;
+  auto metal1 = [&](int n) {
+    std::vector<Rect> rs;
+    for (size_t k = 0; k < c.terminals.size(); ++k) {
+      const auto& T2 = c.terminals[k];
+      if (T2.kind == Terminal::Strip && T2.net == G.nets[n]) rs.push_back(strip_along[k] ? T2.m1_along : T2.m1);
+    }
+    for (int v = 0; v < NV; ++v)
+      if (node_net[v] == n && G.fixed[v] < 0) rs.push_back(G.square(v));
+    for (size_t e = 0; e < hedges.size(); ++e)
+      if (hnet[e] == n) {
+        i64 y = t.track_y(G.trk(hedges[e].a));
+        rs.push_back({G.xs[G.col(hedges[e].a)] - h, y - h, G.xs[G.col(hedges[e].b)] + h, y + h});
+      }
+    for (size_t i = 0; i < vedges.size(); ++i) {
+      const auto& e = vedges[i];
+      if (e.n != n || e.fixed || !vuse[i]) continue;
+      i64 x = G.xs[G.col(e.a)];
+      i64 ya = t.track_y(G.trk(e.a));
+      if (e.b >= 0) rs.push_back({x - h, ya - h, x + h, t.track_y(G.trk(e.b)) + h});
+      else if (G.nets[e.n] == "VSS") rs.push_back({x - h, 0, x + h, ya + h});
+      else rs.push_back({x - h, ya - h, x + h, t.height});
+    }
+    for (size_t g = 0; g < G.pads.size(); ++g)
+      if (G.pads[g][pad_sel[g]].net == n) rs.push_back(G.pads[g][pad_sel[g]].po->core);
+    for (const auto& L : landings)
+      if (L.net == n && !L.access && val(L.v)) rs.push_back(G.via_pad(L.node, L.standing, r));
+    return rs;
+  };
   prune(G, hedges, vedges, node_net, hnet, vuse, keep, pad_sel, via_net, m2_net,
-        gr.via_reach_h + gr.node_reach + r.nm("M1_b"));
+        gr.via_reach_h + gr.node_reach + r.nm("M1_b"), [&](int n) {
+          std::vector<Rect> rs = metal1(n);
+          auto rail = c.net_m1.find(G.nets[n]);
+          if (rail != c.net_m1.end()) rs.insert(rs.end(), rail->second.begin(), rail->second.end());
+          return pieces_hold(rs, m1_d);
+        });
 
   // draw
-  const i64 h = gr.node_reach;
-  auto put1 = [&](int n, const Rect& s) {
-    c.layers["Metal1"].push_back(s);
-    c.net_m1[G.nets[n]].push_back(s);
-  };
-  for (const auto& T2 : c.terminals) {
-    if (T2.kind != Terminal::Strip) continue;
-    c.layers["Metal1"].push_back(T2.m1);
-    c.net_m1[T2.net].push_back(T2.m1);
-  }
-  for (int v = 0; v < NV; ++v)
-    if (node_net[v] >= 0 && G.fixed[v] < 0) put1(node_net[v], G.square(v));
-  for (size_t e = 0; e < hedges.size(); ++e)
-    if (hnet[e] >= 0) {
-      i64 y = t.track_y(G.trk(hedges[e].a));
-      put1(hnet[e], {G.xs[G.col(hedges[e].a)] - h, y - h, G.xs[G.col(hedges[e].b)] + h, y + h});
-    }
-  for (size_t i = 0; i < vedges.size(); ++i) {
-    const auto& e = vedges[i];
-    if (e.fixed || !vuse[i]) continue;
-    i64 x = G.xs[G.col(e.a)];
-    i64 ya = t.track_y(G.trk(e.a));
-    if (e.b >= 0) put1(e.n, {x - h, ya - h, x + h, t.track_y(G.trk(e.b)) + h});
-    else if (G.nets[e.n] == "VSS") put1(e.n, {x - h, 0, x + h, ya + h});
-    else put1(e.n, {x - h, ya - h, x + h, t.height});
-  }
+  for (int n = 0; n < NN; ++n)
+    for (const auto& s : metal1(n)) c.net_m1[G.nets[n]].push_back(s);
   for (size_t g = 0; g < G.pads.size(); ++g) {
     const auto& P = G.pads[g][pad_sel[g]];
     for (const auto& s : poly_of(*P.po)) c.layers["GatPoly"].push_back(s);
     c.layers["Cont"].push_back(P.po->cont);
-    put1(P.net, P.po->core);
   }
   const i64 v1 = r.nm("V1_a");
   for (int l = 0; l < NL; ++l) {
@@ -1035,8 +1148,6 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
       Rect cut = rect_c(x, t.track_y(k), v1, v1);
       c.layers["Via1"].push_back(cut);
       c.net_via1[G.nets[n]].push_back(cut);
-      for (const auto& L : landings)
-        if (!L.access && L.line == l && L.node == G.id(G.m2col[l], k) && val(L.v)) put1(n, G.via_pad(L.node, L.standing, r));
     }
     for (int k = 1; k < T; ++k) {
       int n = m2_net[l][k];
@@ -1072,20 +1183,9 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
             throw Error("route: Metal1 of " + a->first + " and " + b->first + " closer than M1_b after notch filling");
   // Every piece of Metal1 and Metal2 must hold its minimum area; the clauses make it so, and a
   // layout that breaks it is refused here rather than written.
-  const double m1_d = r.um("M1_d") * 1e6, mn_d = r.um("Mn_d") * 1e6;
-  for (const auto& [net, rs] : c.net_m1) {
-    auto pieces = merge(rs);
-    std::vector<int> comp(pieces.size());
-    for (size_t i = 0; i < pieces.size(); ++i) comp[i] = static_cast<int>(i);
-    std::function<int(int)> find = [&](int i) { return comp[i] == i ? i : comp[i] = find(comp[i]); };
-    for (size_t i = 0; i < pieces.size(); ++i)
-      for (size_t j = i + 1; j < pieces.size(); ++j)
-        if (gap(pieces[i], pieces[j]) == 0) comp[find(static_cast<int>(i))] = find(static_cast<int>(j));
-    std::map<int, long double> areas;
-    for (size_t i = 0; i < pieces.size(); ++i) areas[find(static_cast<int>(i))] += static_cast<long double>(pieces[i].w()) * pieces[i].h();
-    for (auto& [k, a] : areas)
-      if (a < m1_d) throw Error("route: a Metal1 piece of " + net + " is below M1_d");
-  }
+  const double mn_d = r.um("Mn_d") * 1e6;
+  for (const auto& [net, rs] : c.net_m1)
+    if (!pieces_hold(rs, m1_d)) throw Error("route: a Metal1 piece of " + net + " is below M1_d");
   for (const auto& [net, rs] : c.net_m2)
     for (const auto& s : rs)
       if (static_cast<double>(s.w()) * static_cast<double>(s.h()) < mn_d) throw Error("route: a Metal2 piece of " + net + " is below Mn_d");

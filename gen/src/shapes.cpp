@@ -197,17 +197,22 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
     i64 first = 0;
     Rect m1 = contact_column(t, r, xc, col.y0, col.y1, first);
     add(c, "Cont", {xc - a / 2, first, xc + a / 2, first + a});
-    if (col.net != "VDD" && col.net != "VSS" && !n.is_port(col.net) && uses[col.net] == 1)
-      grow_lone(t, r, m1, (col.y0 + col.y1) / 2 > t.height / 2, col.net, xc);
+    const bool lone = col.net != "VDD" && col.net != "VSS" && !n.is_port(col.net) && uses[col.net] == 1;
+    if (lone) grow_lone(t, r, m1, (col.y0 + col.y1) / 2 > t.height / 2, col.net, xc);
     // The strip covers every track node closer to its contact's Metal1 than M1_b, so that the
     // router sees it as nodes of its net and nothing of another net comes nearer.
     Terminal st{col.net, m1, xc, Terminal::Strip};
     std::tie(st.track_lo, st.track_hi) = covered(t, r, m1);
-    if (st.track_hi >= st.track_lo) {
-      st.m1.y0 = std::min(st.m1.y0, t.track_y(st.track_lo) - nh);
-      st.m1.y1 = std::max(st.m1.y1, t.track_y(st.track_hi) + nh);
-    }
     if (st.track_hi < st.track_lo) throw Error("shapes: the diffusion column at x=" + std::to_string(xc) + " covers no track");
+    st.m1.y0 = std::min(st.m1.y0, t.track_y(st.track_lo) - nh);
+    st.m1.y1 = std::max(st.m1.y1, t.track_y(st.track_hi) + nh);
+    // endcaps along the track
+    if (!lone && st.track_lo == st.track_hi) {
+      const i64 ty = t.track_y(st.track_lo);
+      Rect along{xc - a / 2 - c1, std::min(first, ty - nh), xc + a / 2 + c1, std::max(first + a, ty + nh)};
+      if (covered(t, r, along) == std::make_pair(st.track_lo, st.track_hi) && along.x0 >= sp / 2 && along.x1 <= c.width - sp / 2)
+        st.m1_along = along;
+    }
     c.terminals.push_back(st);
     c.sd_columns.push_back(xc);
   }
@@ -262,8 +267,9 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
   }
   frame_shapes(c, t, r, true);
   // Keep the contact places that clear every Activ (Cnt_e for the Cont, Gat_d for the GatPoly),
-  // the other gates' GatPoly (Gat_b) and every fixed Metal1 of another net (M1_b); a notch
-  // against their own net's is filled when the net's Metal1 is closed.
+  // the other gates' GatPoly (Gat_b) and every fixed Metal1 of another net in one of its shapes
+  // (M1_b); the router holds a strip to the shape a chosen place needs. A notch against their
+  // own net's is filled when the net's Metal1 is closed.
   const auto& activ = c.layers["Activ"];
   for (size_t gi : gate_terms) {
     Terminal& tp = c.terminals[gi];
@@ -282,7 +288,9 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
         }
       }
       for (const auto& other : c.terminals)
-        if (other.kind != Terminal::GatePad && other.net != tp.net) ok = ok && gap(po.core, other.m1) >= static_cast<double>(sp);
+        if (other.kind != Terminal::GatePad && other.net != tp.net)
+          ok = ok && (gap(po.core, other.m1) >= static_cast<double>(sp) ||
+                      (other.m1_along.w() > 0 && gap(po.core, other.m1_along) >= static_cast<double>(sp)));
       if (ok) keep.push_back(po);
     }
     if (keep.empty()) throw Error("shapes: the gate of " + tp.net + " at x=" + std::to_string(tp.x) + " has no place for its contact");

@@ -16,6 +16,9 @@ struct Terminal {
   i64 x = 0;               // column x
   enum Kind { Strip, GatePad, Rail } kind = Strip;
   int track_lo = 0, track_hi = -1;  // strip: the tracks whose nodes it covers
+  // A strip on one track may instead take its contact's M1_c1 endcaps along the track (the kit
+  // accepts either pair of opposite sides); empty where it has no such choice. The router picks.
+  Rect m1_along;
   // A place for a gate's contact: on a track clear of every Activ, on the gate column or jogged
   // off it so that a diffusion column beside the gate can cross the track.
   struct PadOption {

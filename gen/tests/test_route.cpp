@@ -7,6 +7,23 @@ using namespace bx;
 using namespace bxtest;
 
 namespace {
+// A strip on one track may take its contact's endcaps along the track: over the inverter's
+// contacts that is 0.26 um by 0.18 um, on the track the strip covers.
+void test_strip_shapes() {
+  Rules r = kit();
+  Template t = bx336(r);
+  Netlist n = read_netlist("cells/bx_inv_x1/bx_inv_x1.spice");
+  CellLayout c = device_shapes(n, place(n, t, r, SolverLimits{}), t, r);
+  int strips = 0;
+  for (const auto& s : c.terminals) {
+    if (s.kind != Terminal::Strip) continue;
+    ++strips;
+    check(s.track_lo == s.track_hi && s.m1_along.w() == 260 && s.m1_along.h() == 180, "inverter strip with endcaps along");
+    check(s.m1_along.y0 <= t.track_y(s.track_lo) - 80 && s.m1_along.y1 >= t.track_y(s.track_lo) + 80, "along shape on its track");
+  }
+  check(strips == 4, "inverter: four strips");
+}
+
 void test_grid() {
   Rules r = kit();
   Template t = bx336(r);
@@ -46,6 +63,7 @@ void test_grid() {
   auto steps = route_steps();
   check(steps.size() == 3 && steps[0].m2_lines == 0 && steps[1].m2_lines == 2 && steps[2].m2_lines == -1,
         "Metal2 steps none, two, all");
+  test_strip_shapes();
 }
 
 // Two nets that each join the rows, a and b, and a gate g between them: a cell two sites wide.
