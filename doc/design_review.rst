@@ -170,8 +170,8 @@ Figures cite *bx336 runs* by its section.
      - ctest ``grid`` (a pitch just below width plus spacing fails naming ``M1_b`` or
        ``Mn_b``, one at it passes); ``test_sum_routing_model_size`` in
        ``tests/gen/test_gen_cases.py``
-     - partly: the sum's first routing model holds 15,871 variables (inside 15,000 to
-       25,000) and 59,576 constraints (past 50,000), a listed miss
+     - partly: the sum's first routing model holds 16,084 variables (inside 15,000 to
+       25,000) and 60,778 constraints (past 50,000), a listed miss
        (``spec:gen:sum_model_size``); the ECDL cells do not route (``spec:gen:ecdl_route``)
    * - DR-16
      - Metal2 line ends and minimum area missing
@@ -217,9 +217,9 @@ Figures cite *bx336 runs* by its section.
        deterministic units; ``GEN_PREBUILT=1`` for netlist-only faults
      - ``make gen-budget`` (part of ``make test``), ``tests/gen/test_gen_budget.py``;
        ``taskset -c 0,1 make cells`` from clean
-     - partly: 8.45 of 150 deterministic seconds for the four cells and the fault rebuild;
-       ``make cells`` 102.6 s on two cores for four cells (generator build included); the six
-       central cells in 60 s not met (``spec:gen:six_cells_60s``)
+     - partly: 3.82 of 150 deterministic seconds for the four cells and the fault rebuild;
+       ``make cells`` 104.3 s on two cores for four cells, about 90 s of it the generator's
+       build; the six central cells in 60 s not met (``spec:gen:six_cells_60s``)
    * - case 1
      - a late carry rail lets the next bit enable with no carry-in
      - carry *i*'s CI, CI_N arrive after DI_N from carry *i-1*: the latch decides on offset

@@ -84,9 +84,9 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00292874;
-      rise_capacitance : 0.00292495;
-      fall_capacitance : 0.00293252;
+      capacitance : 0.00302471;
+      rise_capacitance : 0.00302079;
+      fall_capacitance : 0.00302864;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0272529, 0.0409384, 0.0766577, 0.177881, 0.463259", \
-            "0.0443982, 0.0589666, 0.0946994, 0.196264, 0.481849", \
-            "0.0705623, 0.0968652, 0.140182, 0.241788, 0.527589", \
-            "0.106224, 0.153629, 0.232589, 0.360937, 0.646657", \
-            "0.150629, 0.230101, 0.369701, 0.602808, 0.959372" \
+            "0.0272509, 0.0409574, 0.076696, 0.177929, 0.46331", \
+            "0.0443715, 0.0589705, 0.0947223, 0.196305, 0.481896", \
+            "0.0704323, 0.096822, 0.14019, 0.241815, 0.52763", \
+            "0.105925, 0.153463, 0.232537, 0.360949, 0.646685", \
+            "0.150045, 0.229733, 0.36952, 0.602757, 0.959386" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0196922, 0.0378676, 0.0881257, 0.232512, 0.641021", \
-            "0.0258858, 0.0404656, 0.0879791, 0.232538, 0.641003", \
-            "0.0485659, 0.0633625, 0.0975698, 0.232548, 0.641023", \
-            "0.0902811, 0.117258, 0.160927, 0.259685, 0.641029", \
-            "0.166667, 0.216112, 0.297153, 0.426137, 0.708306" \
+            "0.0195636, 0.0377111, 0.0879818, 0.232368, 0.640876", \
+            "0.0257592, 0.0403146, 0.0878388, 0.232392, 0.640857", \
+            "0.048346, 0.0632257, 0.0974179, 0.232403, 0.640878", \
+            "0.0900127, 0.117058, 0.160782, 0.259532, 0.640883", \
+            "0.166176, 0.215771, 0.296934, 0.425986, 0.708152" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0249614, 0.0365266, 0.0661886, 0.150647, 0.38892", \
-            "0.0418959, 0.0549788, 0.0848558, 0.169609, 0.408003", \
-            "0.0685776, 0.0925644, 0.131682, 0.216417, 0.454948", \
-            "0.107565, 0.150932, 0.222751, 0.338796, 0.577174", \
-            "0.162072, 0.23635, 0.364879, 0.577154, 0.898943" \
+            "0.0249666, 0.0365507, 0.0662259, 0.150691, 0.388966", \
+            "0.0418702, 0.054986, 0.0848806, 0.169647, 0.408047", \
+            "0.068458, 0.0925239, 0.131693, 0.216445, 0.454987", \
+            "0.107285, 0.150779, 0.2227, 0.338808, 0.577203", \
+            "0.161518, 0.235999, 0.364708, 0.577105, 0.898957" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.015577, 0.0298517, 0.0690323, 0.182124, 0.502054", \
-            "0.0223252, 0.0329028, 0.0690681, 0.182149, 0.502078", \
-            "0.0436183, 0.055461, 0.0803768, 0.182159, 0.502059", \
-            "0.0839822, 0.106674, 0.142613, 0.214527, 0.502134", \
-            "0.160036, 0.203748, 0.272602, 0.378784, 0.583398" \
+            "0.01545, 0.0297329, 0.0689176, 0.182011, 0.501941", \
+            "0.0222218, 0.032788, 0.0689564, 0.182035, 0.501965", \
+            "0.0434663, 0.0553336, 0.0802462, 0.182043, 0.501946", \
+            "0.0837235, 0.106475, 0.142479, 0.2144, 0.502019", \
+            "0.15956, 0.203442, 0.272402, 0.378647, 0.583271" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00304081, 0.00318096, 0.00327283, 0.00332241, 0.00334282", \
-            "0.00297586, 0.00304756, 0.0031646, 0.00325921, 0.00330716", \
-            "0.00301711, 0.00303711, 0.00308614, 0.00319684, 0.00328551", \
-            "0.00327812, 0.00320785, 0.00315546, 0.00315978, 0.00323678", \
-            "0.00423718, 0.00400512, 0.00372536, 0.00346141, 0.00331852" \
+            "0.00307285, 0.00321721, 0.00331161, 0.00336237, 0.00338278", \
+            "0.00300746, 0.00308109, 0.00320132, 0.0032983, 0.0033482", \
+            "0.00304821, 0.00306944, 0.00312038, 0.00323389, 0.00332439", \
+            "0.00330977, 0.00323949, 0.00318796, 0.00319434, 0.0032735", \
+            "0.00427007, 0.00403713, 0.00375722, 0.00349402, 0.00335308" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000216301, -0.000103436, -3.26302e-05, 4.1266e-06, 1.87564e-05", \
-            "-0.000343453, -0.000254838, -0.000137687, -5.31963e-05, -1.33203e-05", \
-            "-0.000345729, -0.000315833, -0.000239404, -0.000127107, -5.03352e-05", \
-            "-7.32689e-05, -0.000142684, -0.00019163, -0.00016815, -9.26963e-05", \
-            "0.000926087, 0.000701892, 0.000417829, 0.000146354, 6.83566e-06" \
+            "-0.000267695, -0.0001523, -7.93739e-05, -4.16738e-05, -2.66977e-05", \
+            "-0.000397833, -0.000306755, -0.000186666, -0.000100126, -5.93508e-05", \
+            "-0.000400845, -0.000370126, -0.000291195, -0.000175927, -9.72548e-05", \
+            "-0.000128348, -0.000197634, -0.000245584, -0.000219631, -0.000141318", \
+            "0.000872181, 0.000647244, 0.000363062, 9.26232e-05, -4.43794e-05" \
           );
         }
       }
@@ -211,13 +211,13 @@ library (bx336_slow_1p08V_125C) {
   }
   cell (bx_c2_x1) {
     area : 14.5152;
-    cell_leakage_power : 877.839;
+    cell_leakage_power : 877.876;
     leakage_power () {
-      value : 1208.29;
+      value : 1208.32;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 1259.39;
+      value : 1259.58;
       when : "!A&B&!Q";
     }
     leakage_power () {
@@ -258,18 +258,18 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00217451;
-      rise_capacitance : 0.00217006;
-      fall_capacitance : 0.00217896;
+      capacitance : 0.00250128;
+      rise_capacitance : 0.00257958;
+      fall_capacitance : 0.00242298;
       max_transition : 1.1;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00309436;
-      rise_capacitance : 0.00310368;
-      fall_capacitance : 0.00308504;
+      capacitance : 0.00249673;
+      rise_capacitance : 0.00249869;
+      fall_capacitance : 0.00249478;
       max_transition : 1.1;
     }
     pin (Q) {
@@ -289,22 +289,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.194953, 0.217215, 0.271525, 0.418283, 0.824065", \
-            "0.212476, 0.234692, 0.289074, 0.435853, 0.841611", \
-            "0.252626, 0.274721, 0.329059, 0.476164, 0.882193", \
-            "0.351652, 0.373764, 0.427944, 0.575216, 0.981814", \
-            "0.545497, 0.569742, 0.626522, 0.775558, 1.18294" \
+            "0.20122, 0.223745, 0.2785, 0.425585, 0.831373", \
+            "0.220003, 0.242488, 0.297291, 0.444473, 0.850262", \
+            "0.261616, 0.283976, 0.338755, 0.486319, 0.892436", \
+            "0.362157, 0.384366, 0.438929, 0.586731, 0.993593", \
+            "0.559273, 0.583543, 0.640519, 0.789924, 1.19753" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0935876, 0.118019, 0.185389, 0.382826, 0.944733", \
-            "0.0935338, 0.118148, 0.185372, 0.382782, 0.944606", \
-            "0.093697, 0.118114, 0.185392, 0.382725, 0.944542", \
-            "0.0972889, 0.120754, 0.186422, 0.38282, 0.944528", \
-            "0.117586, 0.138106, 0.198506, 0.388321, 0.945674" \
+            "0.0961179, 0.120722, 0.187921, 0.385319, 0.947048", \
+            "0.0961669, 0.120736, 0.187987, 0.385294, 0.94698", \
+            "0.0962867, 0.12074, 0.18801, 0.385271, 0.946952", \
+            "0.0994879, 0.123135, 0.188871, 0.385348, 0.946941", \
+            "0.12091, 0.141631, 0.201765, 0.391307, 0.948211" \
           );
         }
       }
@@ -318,22 +318,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.318265, 0.348093, 0.415615, 0.583504, 1.02907", \
-            "0.335054, 0.364884, 0.432477, 0.600437, 1.04604", \
-            "0.373734, 0.403426, 0.471209, 0.639803, 1.08593", \
-            "0.487868, 0.517304, 0.585419, 0.755674, 1.20359", \
-            "0.793912, 0.82639, 0.899518, 1.07553, 1.5286" \
+            "0.32319, 0.352979, 0.420326, 0.587927, 1.03369", \
+            "0.339818, 0.369637, 0.437109, 0.604821, 1.05059", \
+            "0.378385, 0.408039, 0.475727, 0.644157, 1.09042", \
+            "0.49227, 0.521684, 0.589799, 0.760064, 1.20808", \
+            "0.798866, 0.831148, 0.904077, 1.07998, 1.53304" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.116634, 0.138755, 0.197238, 0.366638, 0.850561", \
-            "0.116605, 0.138736, 0.197292, 0.366593, 0.850504", \
-            "0.116597, 0.13873, 0.197252, 0.366609, 0.850498", \
-            "0.11683, 0.138922, 0.197445, 0.366637, 0.850491", \
-            "0.129194, 0.149829, 0.204905, 0.368741, 0.850516" \
+            "0.119518, 0.141628, 0.200272, 0.369636, 0.853608", \
+            "0.119509, 0.141607, 0.20017, 0.369655, 0.853554", \
+            "0.11958, 0.141687, 0.200278, 0.369613, 0.853527", \
+            "0.119836, 0.141919, 0.20039, 0.369656, 0.853525", \
+            "0.131946, 0.152551, 0.20769, 0.371722, 0.853544" \
           );
         }
       }
@@ -347,22 +347,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.200872, 0.223276, 0.277707, 0.424069, 0.829262", \
-            "0.21732, 0.239665, 0.294158, 0.440747, 0.845851", \
-            "0.258913, 0.281006, 0.335411, 0.482582, 0.888202", \
-            "0.366174, 0.388113, 0.442128, 0.589431, 0.996027", \
-            "0.568795, 0.59307, 0.649408, 0.798159, 1.20593" \
+            "0.198998, 0.221564, 0.276401, 0.423385, 0.829111", \
+            "0.215736, 0.238285, 0.293155, 0.440307, 0.845964", \
+            "0.257707, 0.279993, 0.334773, 0.48244, 0.888601", \
+            "0.365009, 0.387008, 0.441266, 0.588955, 0.995984", \
+            "0.568729, 0.592725, 0.648755, 0.797282, 1.20489" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0935265, 0.118242, 0.185504, 0.383065, 0.945", \
-            "0.0935983, 0.118081, 0.185403, 0.382906, 0.944833", \
-            "0.0936251, 0.11824, 0.185366, 0.382797, 0.944639", \
-            "0.098055, 0.121205, 0.186461, 0.382815, 0.944506", \
-            "0.123618, 0.142456, 0.200398, 0.389488, 0.94631" \
+            "0.0960967, 0.120791, 0.188016, 0.38543, 0.947203", \
+            "0.0961874, 0.120683, 0.187968, 0.385313, 0.947067", \
+            "0.0962318, 0.120843, 0.187946, 0.385283, 0.946973", \
+            "0.100449, 0.123659, 0.189021, 0.385344, 0.946923", \
+            "0.126803, 0.145385, 0.203169, 0.391948, 0.948625" \
           );
         }
       }
@@ -376,22 +376,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.3246, 0.35437, 0.421372, 0.588312, 1.03393", \
-            "0.339062, 0.368863, 0.43608, 0.603094, 1.04847", \
-            "0.38043, 0.409936, 0.477435, 0.645538, 1.09141", \
-            "0.512822, 0.541966, 0.609699, 0.77982, 1.22784", \
-            "0.884861, 0.916565, 0.987867, 1.162, 1.61422" \
+            "0.324023, 0.353882, 0.421173, 0.588564, 1.03433", \
+            "0.339292, 0.36916, 0.436618, 0.604116, 1.04983", \
+            "0.381812, 0.411393, 0.479081, 0.647581, 1.09392", \
+            "0.514995, 0.544156, 0.611997, 0.782413, 1.23092", \
+            "0.88774, 0.919158, 0.990116, 1.16422, 1.61672" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.116663, 0.138741, 0.197419, 0.366794, 0.850797", \
-            "0.1166, 0.138679, 0.197296, 0.36667, 0.850643", \
-            "0.116581, 0.138723, 0.197334, 0.366614, 0.850519", \
-            "0.116895, 0.139032, 0.197449, 0.366629, 0.850472", \
-            "0.127082, 0.147174, 0.20201, 0.367382, 0.850473" \
+            "0.119461, 0.141573, 0.20024, 0.369603, 0.85354", \
+            "0.119473, 0.141579, 0.200181, 0.369639, 0.853532", \
+            "0.119444, 0.141605, 0.200239, 0.369642, 0.853524", \
+            "0.119764, 0.141898, 0.200428, 0.36964, 0.853522", \
+            "0.129547, 0.149524, 0.204577, 0.370343, 0.853526" \
           );
         }
       }
@@ -402,11 +402,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00867614, 0.00890493, 0.00930021, 0.00998946, 0.0115151", \
-            "0.00861174, 0.00883597, 0.00923276, 0.00992882, 0.0114556", \
-            "0.00854865, 0.00875786, 0.00915595, 0.00988786, 0.0114468", \
-            "0.00869318, 0.00888084, 0.00926792, 0.0100458, 0.0116798", \
-            "0.0094692, 0.00964457, 0.0100203, 0.0108217, 0.0125493" \
+            "0.00901976, 0.009265, 0.00968361, 0.0103849, 0.0118985", \
+            "0.00896347, 0.00920663, 0.00963053, 0.0103444, 0.0118606", \
+            "0.00893689, 0.00916264, 0.00958568, 0.01034, 0.0118929", \
+            "0.00909081, 0.00929405, 0.00970618, 0.0105149, 0.0121615", \
+            "0.0098556, 0.0100403, 0.0104349, 0.0112687, 0.0130289" \
           );
         }
       }
@@ -417,11 +417,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0163256, 0.0169709, 0.0182794, 0.0210348, 0.0276805", \
-            "0.0162964, 0.016942, 0.0182542, 0.0210147, 0.0276658", \
-            "0.0164057, 0.0170351, 0.0183472, 0.021145, 0.0278383", \
-            "0.0174878, 0.0180792, 0.0193746, 0.0222608, 0.0290928", \
-            "0.021565, 0.0221847, 0.0235543, 0.0266203, 0.033742" \
+            "0.0165688, 0.0172232, 0.0185367, 0.0212818, 0.0279178", \
+            "0.0165117, 0.0171665, 0.0184858, 0.0212392, 0.0278793", \
+            "0.0166034, 0.0172409, 0.0185618, 0.0213579, 0.0280376", \
+            "0.0176656, 0.0182632, 0.0195698, 0.0224646, 0.0292815", \
+            "0.0217411, 0.0223627, 0.0237385, 0.026814, 0.0339202" \
           );
         }
       }
@@ -432,11 +432,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00911215, 0.00935321, 0.00975411, 0.0103948, 0.0118444", \
-            "0.00905197, 0.00928836, 0.00970178, 0.0103712, 0.0118196", \
-            "0.0089487, 0.00915527, 0.00956006, 0.0103016, 0.0118162", \
-            "0.00906861, 0.00925136, 0.00963552, 0.0104282, 0.0120729", \
-            "0.009933, 0.0101026, 0.0104705, 0.0112687, 0.0130126" \
+            "0.00953708, 0.00978877, 0.0102102, 0.0108953, 0.0123942", \
+            "0.00948515, 0.00973213, 0.0101638, 0.0108712, 0.0123693", \
+            "0.00939548, 0.00961384, 0.0100375, 0.0108093, 0.0123702", \
+            "0.00954331, 0.0097351, 0.010135, 0.0109524, 0.0126312", \
+            "0.0104375, 0.0106126, 0.0109918, 0.0118095, 0.0135796" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0165808, 0.0172218, 0.0184921, 0.0211544, 0.0277325", \
-            "0.0164781, 0.0171222, 0.0184084, 0.0210828, 0.0276521", \
-            "0.0165342, 0.0171506, 0.0184377, 0.021182, 0.0277987", \
-            "0.0178424, 0.0184109, 0.0196677, 0.0225164, 0.0293001", \
-            "0.0230813, 0.02368, 0.0249952, 0.0279703, 0.0349914" \
+            "0.0162754, 0.0169329, 0.0182408, 0.02096, 0.0275783", \
+            "0.0162214, 0.0168797, 0.0181982, 0.0209274, 0.0275442", \
+            "0.0163437, 0.0169743, 0.0182892, 0.0210788, 0.0277467", \
+            "0.0176964, 0.0182758, 0.0195537, 0.0224367, 0.0292687", \
+            "0.02295, 0.0235503, 0.0248719, 0.0278644, 0.0349217" \
           );
         }
       }

@@ -69,7 +69,7 @@ library (bx336_typ_1p20V_25C) {
       when : "!A";
     }
     leakage_power () {
-      value : 77.7286;
+      value : 77.7285;
       when : "A";
     }
     pg_pin (VDD) {
@@ -84,9 +84,9 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00304522;
-      rise_capacitance : 0.00304105;
-      fall_capacitance : 0.00304939;
+      capacitance : 0.0031412;
+      rise_capacitance : 0.00313688;
+      fall_capacitance : 0.00314551;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0197862, 0.028717, 0.0514456, 0.116208, 0.298393", \
-            "0.032914, 0.0455552, 0.0688829, 0.133679, 0.316046", \
-            "0.0497559, 0.0719616, 0.109119, 0.177163, 0.359611", \
-            "0.0713034, 0.108035, 0.172766, 0.282272, 0.473214", \
-            "0.0966129, 0.154382, 0.260285, 0.449627, 0.7526" \
+            "0.0197777, 0.0287226, 0.0514641, 0.116236, 0.298424", \
+            "0.032866, 0.0455482, 0.0688914, 0.1337, 0.316074", \
+            "0.0496192, 0.0719001, 0.109107, 0.177173, 0.359633", \
+            "0.071039, 0.107878, 0.172693, 0.282261, 0.473225", \
+            "0.0961543, 0.154077, 0.260113, 0.449557, 0.752591" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0143657, 0.024515, 0.0569163, 0.150223, 0.41458", \
-            "0.0236777, 0.0312217, 0.0579798, 0.150305, 0.414562", \
-            "0.0413091, 0.0543783, 0.0774692, 0.153441, 0.414559", \
-            "0.0727126, 0.0964828, 0.136433, 0.204873, 0.421801", \
-            "0.132728, 0.172236, 0.242186, 0.360134, 0.552053" \
+            "0.0142684, 0.0244098, 0.0568207, 0.150128, 0.414487", \
+            "0.0236075, 0.0311339, 0.0578782, 0.150211, 0.414468", \
+            "0.0411831, 0.0542769, 0.0773859, 0.153342, 0.414466", \
+            "0.072494, 0.096324, 0.136327, 0.204787, 0.421705", \
+            "0.132353, 0.171981, 0.242014, 0.360028, 0.551967" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0181499, 0.0251251, 0.0429109, 0.0934532, 0.235911", \
-            "0.0310404, 0.0420401, 0.0612523, 0.11192, 0.254464", \
-            "0.0492461, 0.0689423, 0.101713, 0.157626, 0.300194", \
-            "0.0748154, 0.108425, 0.166535, 0.262837, 0.41942", \
-            "0.11007, 0.164676, 0.262659, 0.433066, 0.699578" \
+            "0.0181483, 0.0251359, 0.0429312, 0.0934784, 0.235938", \
+            "0.0309983, 0.0420326, 0.0612631, 0.11194, 0.254489", \
+            "0.0491217, 0.0688829, 0.101702, 0.157638, 0.300214", \
+            "0.07456, 0.10828, 0.166472, 0.262827, 0.419433", \
+            "0.109646, 0.16439, 0.262501, 0.433002, 0.69957" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0108407, 0.0186948, 0.0418647, 0.109734, 0.302548", \
-            "0.0207273, 0.0250802, 0.043471, 0.109771, 0.302591", \
-            "0.036607, 0.0466645, 0.0643819, 0.11481, 0.302579", \
-            "0.0672006, 0.0869475, 0.118736, 0.17062, 0.31513", \
-            "0.12762, 0.162256, 0.22053, 0.314202, 0.458168" \
+            "0.0107764, 0.0186277, 0.0417962, 0.109665, 0.302479", \
+            "0.0206637, 0.0250107, 0.043399, 0.109703, 0.302522", \
+            "0.0364835, 0.0465797, 0.0643161, 0.11474, 0.302511", \
+            "0.0669919, 0.0868062, 0.118635, 0.17055, 0.315056", \
+            "0.127285, 0.162014, 0.220378, 0.314105, 0.458099" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00371686, 0.00386354, 0.00404994, 0.00415026, 0.0041937", \
-            "0.00382901, 0.00374471, 0.00387774, 0.00402594, 0.0041169", \
-            "0.00396493, 0.00392417, 0.00388289, 0.00396485, 0.00408449", \
-            "0.00481371, 0.00459975, 0.00435315, 0.00415011, 0.00410127", \
-            "0.00749222, 0.00698866, 0.00627946, 0.00545842, 0.00476362" \
+            "0.00375592, 0.00390549, 0.00409626, 0.00419886, 0.0042441", \
+            "0.00386911, 0.00378456, 0.00392094, 0.00407274, 0.0041661", \
+            "0.00400303, 0.00396305, 0.00392345, 0.00400865, 0.00413129", \
+            "0.00485349, 0.00463899, 0.00439251, 0.00419103, 0.00414567", \
+            "0.00753452, 0.00702922, 0.00631882, 0.0054979, 0.00480562" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000458401, -0.000332449, -0.000196768, -0.000125186, -9.53264e-05", \
-            "-0.000537193, -0.000496264, -0.000355987, -0.000221326, -0.000148138", \
-            "-0.000406729, -0.000440501, -0.000419588, -0.000312398, -0.000202958", \
-            "0.000418057, 0.000204356, -2.87801e-05, -0.000185592, -0.000196791", \
-            "0.0030779, 0.00256069, 0.00183402, 0.0010252, 0.00039589" \
+            "-0.000524566, -0.000393876, -0.000255436, -0.000182124, -0.000151589", \
+            "-0.000606575, -0.000561825, -0.000418107, -0.000280213, -0.000205363", \
+            "-0.000474847, -0.000508005, -0.000485136, -0.000374319, -0.000261795", \
+            "0.000351176, 0.000136635, -9.61453e-05, -0.000250842, -0.000258414", \
+            "0.00301328, 0.00249435, 0.00176656, 0.000958018, 0.000330928" \
           );
         }
       }
@@ -258,18 +258,18 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00225888;
-      rise_capacitance : 0.00225192;
-      fall_capacitance : 0.00226583;
+      capacitance : 0.00259084;
+      rise_capacitance : 0.0026711;
+      fall_capacitance : 0.00251058;
       max_transition : 1.1;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00317709;
-      rise_capacitance : 0.00317781;
-      fall_capacitance : 0.00317638;
+      capacitance : 0.00258134;
+      rise_capacitance : 0.00257783;
+      fall_capacitance : 0.00258485;
       max_transition : 1.1;
     }
     pin (Q) {
@@ -289,22 +289,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.122111, 0.136351, 0.17107, 0.26491, 0.524148", \
-            "0.137882, 0.15203, 0.186789, 0.280739, 0.540042", \
-            "0.174825, 0.188796, 0.223554, 0.317756, 0.577409", \
-            "0.251955, 0.266455, 0.301643, 0.396082, 0.655957", \
-            "0.385864, 0.402631, 0.440706, 0.537391, 0.799678" \
+            "0.126579, 0.140918, 0.176029, 0.270158, 0.529482", \
+            "0.143454, 0.157795, 0.19288, 0.287167, 0.546579", \
+            "0.180898, 0.195078, 0.230088, 0.32468, 0.584502", \
+            "0.259432, 0.273992, 0.309398, 0.404153, 0.664255", \
+            "0.395601, 0.412369, 0.450529, 0.547338, 0.809739" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0618079, 0.0776059, 0.121104, 0.248839, 0.612403", \
-            "0.0618028, 0.0774627, 0.121031, 0.248832, 0.612331", \
-            "0.0620579, 0.0779761, 0.121185, 0.248801, 0.612347", \
-            "0.0695965, 0.0838488, 0.124719, 0.249797, 0.612351", \
-            "0.0894174, 0.10166, 0.137625, 0.256553, 0.61565" \
+            "0.0631612, 0.0791602, 0.122644, 0.250309, 0.613807", \
+            "0.0633904, 0.0792247, 0.122665, 0.250317, 0.613783", \
+            "0.0636874, 0.0792413, 0.122635, 0.250333, 0.613775", \
+            "0.0710556, 0.0855188, 0.126416, 0.251371, 0.613795", \
+            "0.09265, 0.104622, 0.140332, 0.258732, 0.617383" \
           );
         }
       }
@@ -318,22 +318,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.221372, 0.241719, 0.287593, 0.399399, 0.690781", \
-            "0.23622, 0.256535, 0.3025, 0.414477, 0.705978", \
-            "0.27549, 0.295618, 0.341724, 0.454511, 0.746775", \
-            "0.395928, 0.41606, 0.462542, 0.576943, 0.871275", \
-            "0.69468, 0.71881, 0.772672, 0.898293, 1.20286" \
+            "0.224667, 0.245012, 0.290851, 0.402456, 0.693828", \
+            "0.239434, 0.259757, 0.305699, 0.417509, 0.709006", \
+            "0.278691, 0.298788, 0.344846, 0.457588, 0.749859", \
+            "0.398998, 0.419116, 0.465635, 0.580069, 0.874465", \
+            "0.698554, 0.722401, 0.776131, 0.901574, 1.20607" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0798267, 0.0935483, 0.129891, 0.233961, 0.530735", \
-            "0.0797504, 0.0935974, 0.129817, 0.23397, 0.530751", \
-            "0.0798777, 0.0936079, 0.129971, 0.233963, 0.53073", \
-            "0.0807669, 0.0943149, 0.130231, 0.234065, 0.530759", \
-            "0.0930291, 0.106074, 0.140492, 0.239853, 0.531107" \
+            "0.0816287, 0.0955128, 0.13175, 0.235953, 0.532736", \
+            "0.0816314, 0.0955143, 0.131808, 0.235935, 0.532733", \
+            "0.0817664, 0.0955523, 0.131833, 0.235967, 0.53272", \
+            "0.0826516, 0.0962156, 0.132166, 0.236006, 0.532711", \
+            "0.0950019, 0.108091, 0.142323, 0.241833, 0.533073" \
           );
         }
       }
@@ -347,22 +347,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.125776, 0.140033, 0.174879, 0.268491, 0.527361", \
-            "0.142005, 0.156158, 0.191035, 0.284901, 0.543845", \
-            "0.182976, 0.196915, 0.231641, 0.32595, 0.58551", \
-            "0.268016, 0.282331, 0.317273, 0.411779, 0.671651", \
-            "0.410598, 0.427775, 0.465836, 0.561943, 0.824407" \
+            "0.124695, 0.139096, 0.174176, 0.268191, 0.527402", \
+            "0.14115, 0.155414, 0.190546, 0.28477, 0.544078", \
+            "0.182232, 0.196298, 0.231236, 0.325851, 0.585742", \
+            "0.267411, 0.281664, 0.316578, 0.411124, 0.671178", \
+            "0.411115, 0.428033, 0.46571, 0.561451, 0.82362" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0617644, 0.0775304, 0.121076, 0.248973, 0.612562", \
-            "0.0616474, 0.0776788, 0.121113, 0.248827, 0.612444", \
-            "0.0621962, 0.0778387, 0.12111, 0.248828, 0.612349", \
-            "0.070985, 0.0847815, 0.12525, 0.250204, 0.612331", \
-            "0.095936, 0.106623, 0.140071, 0.257204, 0.616405" \
+            "0.0632834, 0.0790557, 0.122581, 0.250371, 0.613861", \
+            "0.0632043, 0.0792281, 0.122674, 0.250284, 0.613812", \
+            "0.0637081, 0.0794134, 0.122702, 0.250323, 0.613785", \
+            "0.0726445, 0.0864038, 0.126745, 0.251642, 0.613781", \
+            "0.0984267, 0.108905, 0.142031, 0.258896, 0.617789" \
           );
         }
       }
@@ -376,22 +376,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.224787, 0.245082, 0.290602, 0.401606, 0.692767", \
-            "0.239503, 0.259763, 0.305486, 0.41677, 0.707886", \
-            "0.285265, 0.305205, 0.351034, 0.463548, 0.755611", \
-            "0.431338, 0.451098, 0.496997, 0.610843, 0.905057", \
-            "0.811416, 0.834711, 0.886832, 1.00843, 1.30929" \
+            "0.224906, 0.245275, 0.291036, 0.402377, 0.693682", \
+            "0.240393, 0.26072, 0.306636, 0.418269, 0.709655", \
+            "0.286855, 0.306845, 0.352804, 0.465601, 0.75799", \
+            "0.432969, 0.452715, 0.498659, 0.612724, 0.907292", \
+            "0.813903, 0.837033, 0.88881, 1.01009, 1.31101" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0796433, 0.0936696, 0.129822, 0.234048, 0.530872", \
-            "0.0797099, 0.0936256, 0.129883, 0.233997, 0.530794", \
-            "0.0798759, 0.0935989, 0.129981, 0.233989, 0.530751", \
-            "0.0802031, 0.0939434, 0.130174, 0.234028, 0.530736", \
-            "0.090922, 0.103668, 0.137355, 0.236471, 0.530781" \
+            "0.0816314, 0.0955121, 0.131746, 0.235951, 0.532725", \
+            "0.0817034, 0.0955002, 0.131841, 0.235938, 0.53273", \
+            "0.0818, 0.0956098, 0.131893, 0.235951, 0.532709", \
+            "0.0820853, 0.0958786, 0.132083, 0.236005, 0.532726", \
+            "0.092833, 0.105378, 0.138934, 0.238271, 0.532742" \
           );
         }
       }
@@ -402,11 +402,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.010911, 0.0112153, 0.0117384, 0.0126636, 0.0147119", \
-            "0.0108363, 0.0111224, 0.011658, 0.0126109, 0.0146758", \
-            "0.0108246, 0.0110862, 0.0116068, 0.0126258, 0.0147646", \
-            "0.011313, 0.0115434, 0.0120396, 0.0131062, 0.0153657", \
-            "0.0128734, 0.013082, 0.0135604, 0.0146359, 0.0170155" \
+            "0.0113347, 0.0116592, 0.0122324, 0.0131929, 0.0152399", \
+            "0.0112848, 0.0115995, 0.0121616, 0.013152, 0.0152182", \
+            "0.0112578, 0.0115413, 0.012104, 0.0131655, 0.0153202", \
+            "0.0117225, 0.0119743, 0.0124956, 0.0136095, 0.0159069", \
+            "0.013268, 0.0134804, 0.0139747, 0.0150831, 0.0175075" \
           );
         }
       }
@@ -417,11 +417,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0221927, 0.0231612, 0.0252006, 0.0295514, 0.0399066", \
-            "0.0221957, 0.0231653, 0.0252084, 0.029577, 0.0399498", \
-            "0.0228375, 0.0237589, 0.0257851, 0.0302347, 0.0407135", \
-            "0.0264041, 0.0272797, 0.0292667, 0.0338275, 0.044564", \
-            "0.0363717, 0.0373728, 0.039619, 0.0446876, 0.0561746" \
+            "0.0224833, 0.0234665, 0.0255166, 0.029861, 0.040206", \
+            "0.0224655, 0.0234431, 0.0254982, 0.0298656, 0.0402289", \
+            "0.0230829, 0.0240163, 0.0260564, 0.0305153, 0.0409876", \
+            "0.0266393, 0.0275192, 0.0295185, 0.0340993, 0.0448365", \
+            "0.0366226, 0.0376228, 0.0398706, 0.0449479, 0.0564336" \
           );
         }
       }
@@ -432,11 +432,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0115255, 0.0118419, 0.0123848, 0.0132576, 0.0152158", \
-            "0.0114309, 0.0117296, 0.0122725, 0.0132134, 0.0151966", \
-            "0.011342, 0.0115967, 0.0121287, 0.013175, 0.015301", \
-            "0.0118443, 0.0120728, 0.0125561, 0.0136269, 0.0159141", \
-            "0.0136545, 0.0138504, 0.0143024, 0.0153463, 0.0177187" \
+            "0.0120402, 0.0123724, 0.0129399, 0.0138678, 0.0158854", \
+            "0.0119606, 0.0122724, 0.0128428, 0.0138291, 0.0158722", \
+            "0.0118953, 0.012163, 0.0127166, 0.0137974, 0.0159742", \
+            "0.0124375, 0.0126742, 0.0131753, 0.0142748, 0.0166017", \
+            "0.0142831, 0.014482, 0.0149449, 0.0160099, 0.0184135" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0224338, 0.0233999, 0.0253903, 0.0296139, 0.0398672", \
-            "0.0223322, 0.0232919, 0.025301, 0.0295653, 0.0398237", \
-            "0.0230371, 0.023944, 0.025925, 0.0303149, 0.0407098", \
-            "0.0274486, 0.0282828, 0.0301918, 0.0346608, 0.0453252", \
-            "0.0403073, 0.0412692, 0.0434118, 0.048261, 0.0594161" \
+            "0.022102, 0.0230884, 0.0251299, 0.0294343, 0.039745", \
+            "0.0220955, 0.0230726, 0.0251256, 0.029466, 0.0397911", \
+            "0.0228738, 0.0237974, 0.0258166, 0.0302698, 0.0407345", \
+            "0.0272915, 0.028137, 0.030069, 0.0345862, 0.0453195", \
+            "0.040183, 0.041141, 0.0432839, 0.048143, 0.0593368" \
           );
         }
       }

@@ -37,20 +37,21 @@ From *bx336 area* (written by `make datasheets`, make run of 2026-12-21 00:19 UT
 
 ## Generator cases (design review DR-6)
 
-`python3 tools/gen_cases.py --kit ihp-sg13g2 --place-only --jobs 4` and `--route-dtime 1 --jobs 4`,
-bxgen of issue 10 (sha256 302a887d3219), default seed 1, one worker a solve, 2026-12-21 00:40 UTC.
+`python3 tools/gen_cases.py --kit ihp-sg13g2 --place-only --jobs 4`, 2026-12-21 00:40 UTC, and
+`--route-dtime 1 --jobs 3` with the bxgen of commit 3744c30 (sha256 0e20d16d9fc2), 01:58 UTC;
+default seed 1, one worker a solve. The placements are the same in both runs.
 
 | case | transistors | stage | status | variables | constraints | deterministic time | wall |
 |---|---|---|---|---|---|---|---|
 | bx_ecdl_sum_x1 | 21 | place | OPTIMAL, 20 sites | 3120 | 9038 | 15.50 | 81 s |
-| bx_ecdl_sum_x1 | 21 | route, step none (limit 1) | UNKNOWN | 15871 | 59576 | 1.01 | — |
+| bx_ecdl_sum_x1 | 21 | route, step none (limit 1) | UNKNOWN | 16084 | 60778 | 1.01 | — |
 | bx_ecdl_carry_x1 | 28 | place | OPTIMAL, 23 sites | 3797 | 11246 | 1.87 | 13 s |
-| bx_ecdl_carry_x1 | 28 | route, step none (limit 1) | UNKNOWN | 19054 | 72771 | 1.01 | — |
+| bx_ecdl_carry_x1 | 28 | route, step none (limit 1) | UNKNOWN | 19309 | 74351 | 1.01 | — |
 | ecdl_sum (planned) | — | place (limit 20) | FEASIBLE, not proved | 3120 | 8658 | 20.00 | 84 s |
 | ecdl_carry (planned) | — | place | INFEASIBLE, proved from 1 to 44 sites | 5287 | 15376 | 1.26 | 9 s |
 
-The sum's routing model (first placement, no in-cell Metal2) holds 15,871 variables, inside
-the 15,000 to 25,000 of design review DR-15, and 59,576 constraints, past its 50,000. The
+The sum's routing model (first placement, no in-cell Metal2) holds 16,084 variables, inside
+the 15,000 to 25,000 of design review DR-15, and 60,778 constraints, past its 50,000. The
 figures of 52,064 variables and 3,472,011 constraints given here before came from the router
 before commit 733d3c1 and no longer hold. The margin on the placement limit of 20
 deterministic seconds: the sum uses 15.50 (margin 4.50), the carry 1.87 (margin 18.13).
@@ -63,26 +64,36 @@ issue's bxgen with the placement count raised to 60 and the widening to 12 sites
 | bx_ecdl_sum_x1 | 3 of 20 sites (each with the last core's cut) | INFEASIBLE, 7.7 to 9.4 deterministic s a step | DONE_N EN_N S S_N vp | run stopped by the machine's restart |
 | bx_ecdl_carry_x1 | 3 of 23 sites | INFEASIBLE, up to 9.7 a step | B CO CO_N e1 na vp | 4th placement FEASIBLE, not proved in 20: bxgen fails, 578 s wall |
 
+The same with the router of commit 3744c30 (strip endcaps across or along the track, Via1 M1_d
+by piece area), a build of its sources in a scratch folder, 2026-12-21 before 02:10 UTC:
+
+| cell | placements | every step | end |
+|---|---|---|---|
+| bx_ecdl_sum_x1 | 3 of 20 sites | INFEASIBLE | 4th placement FEASIBLE, not proved in 20: bxgen fails, 769 s wall |
+| bx_ecdl_sum_x1, at least 24 sites (a debug hook) | 3 of 24 sites | INFEASIBLE | 473 s wall, 89.5 deterministic s |
+| bx_ecdl_carry_x1 | 3 of 23 sites | INFEASIBLE | 4th placement FEASIBLE, not proved in 20: bxgen fails, 621 s wall |
+
 Neither ECDL cell routes: rows `spec:gen:ecdl_route` and `spec:cell:*` in `signoff/pending`.
 
 ## Cells drawn by the generator of issue 10
 
-`.ci/run` of the working tree, 2026-12-21 00:19 UTC (reports `build/gen/<cell>.json`), and `taskset -c 0,1 make cells`
-from clean on a copy of the working tree, 2026-12-21 00:33 UTC: 102.6 s wall, 155.7 s user,
-of which about 68 s build the generator (CMake, two cores) and about 34 s draw the four cells.
+`taskset -c 0,1 make cells` from clean on an archive of commit 3744c30, 2026-12-21 01:56 UTC:
+104.3 s wall, 168.8 s user. The generator's CMake build takes about 90 s of it and the four cells
+about 14 s (reports `build/gen/<cell>.json` of that run):
 
 | cell | sites | width um | in-cell Metal2 lines (step) | solves | deterministic time | wall (one core) |
 |---|---|---|---|---|---|---|
-| bx_inv_x1 | 3 | 1.44 | 0 (none) | place, route | 0.04 | 0.2 s |
-| bx_tie_x1 | 4 | 1.92 | 0 (none) | place, route | 0.13 | 0.8 s |
+| bx_inv_x1 | 3 | 1.44 | 0 (none) | place, route none OPTIMAL | 0.04 | 0.3 s |
+| bx_tie_x1 | 4 | 1.92 | 0 (none) | place, route none OPTIMAL | 0.28 | 1.7 s |
 | bx_tap | 2 | 0.96 | 0 (primitive) | none | 0 | 0.0 s |
-| bx_c2_x1 | 9 | 4.32 | 2 (two) | 8: 8 sites every step INFEASIBLE, core solve; 9 sites none INFEASIBLE, two OPTIMAL | 8.15 | 32.6 s |
+| bx_c2_x1 | 9 | 4.32 | 2 (two) | place; route none INFEASIBLE, two OPTIMAL | 3.23 | 12.2 s |
 
-The C-element's routing model that routed holds 3,637 variables and 13,524 constraints. It is
-one site narrower than with the first router (10 sites, 16.128 um2, now 14.515 um2); the
-inverter and the tie keep their widths. The six central cells in 60 s on two cores is not met:
-the ECDL cells do not route (`spec:gen:six_cells_60s`).
+The C-element's routing model that routed holds 6,219 variables and 21,291 constraints. It is
+one site narrower than with the first router (10 sites, 16.128 um2, now 14.515 um2), and the
+inverter and the tie keep their widths. The six central cells in 60 s on two cores is not met.
+The ECDL cells do not route, and the generator's build alone takes longer than 60 s on two
+cores (`spec:gen:six_cells_60s`).
 
-The generator budget (`make gen-budget`, the same `.ci/run`): the four cells
-8.32 deterministic s, the `spacing_deleted` rebuild 0.13 (counted at the clean tie's figure;
-the patched solve is not re-run), total 8.45 of 150.
+The generator budget (`make gen-budget` in `make test` of the working tree at commit 3744c30,
+2026-12-21 02:05 UTC): the four cells 3.55 deterministic s, the `spacing_deleted` rebuild 0.28
+(counted at the clean tie's figure, the patched solve is not re-run), total 3.82 of 150.

@@ -50,34 +50,34 @@ Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transist
 
 | figure | unit | bx_c2_x1 typ_1p20V_25C | bx_c2_x1 slow_1p08V_125C |
 |---|---|---|---|
-| input capacitance, A | fF | 2.26 | 2.17 |
-| input capacitance, B | fF | 3.18 | 3.09 |
+| input capacitance, A | fF | 2.59 | 2.5 |
+| input capacitance, B | fF | 2.58 | 2.5 |
 | leakage, A=0, B=0, Q=0 | pW | 192 | 1208 |
-| leakage, A=0, B=1, Q=0 | pW | 188 | 1259 |
+| leakage, A=0, B=1, Q=0 | pW | 188 | 1260 |
 | leakage, A=0, B=1, Q=1 | pW | 285 | 531 |
 | leakage, A=1, B=0, Q=0 | pW | 205 | 1270 |
 | leakage, A=1, B=0, Q=1 | pW | 266 | 634 |
 | leakage, A=1, B=1, Q=1 | pW | 258 | 365 |
 | leakage, cell (`cell_leakage_power`) | pW | 232 | 878 |
-| delay, Q rise (A → Q, when B) | ps | 224 | 329 |
-| transition, Q rise (A → Q, when B) | ps | 121 | 185 |
-| delay, Q fall (A → Q, when !B) | ps | 342 | 471 |
-| transition, Q fall (A → Q, when !B) | ps | 130 | 197 |
-| delay, Q rise (B → Q, when A) | ps | 232 | 335 |
-| transition, Q rise (B → Q, when A) | ps | 121 | 185 |
-| delay, Q fall (B → Q, when !A) | ps | 351 | 477 |
-| transition, Q fall (B → Q, when !A) | ps | 130 | 197 |
-| internal energy, Q rise (A → Q, when B) | fJ | 11.6 | 9.16 |
-| internal energy, Q fall (A → Q, when !B) | fJ | 25.8 | 18.3 |
-| internal energy, Q rise (B → Q, when A) | fJ | 12.1 | 9.56 |
-| internal energy, Q fall (B → Q, when !A) | fJ | 25.9 | 18.4 |
-| internal energy, Q rise + fall (A → Q) | fJ | 37.4 | 27.5 |
-| internal energy, Q rise + fall (B → Q) | fJ | 38.1 | 28 |
+| delay, Q rise (A → Q, when B) | ps | 230 | 339 |
+| transition, Q rise (A → Q, when B) | ps | 123 | 188 |
+| delay, Q fall (A → Q, when !B) | ps | 345 | 476 |
+| transition, Q fall (A → Q, when !B) | ps | 132 | 200 |
+| delay, Q rise (B → Q, when A) | ps | 231 | 335 |
+| transition, Q rise (B → Q, when A) | ps | 123 | 188 |
+| delay, Q fall (B → Q, when !A) | ps | 353 | 479 |
+| transition, Q fall (B → Q, when !A) | ps | 132 | 200 |
+| internal energy, Q rise (A → Q, when B) | fJ | 12.1 | 9.59 |
+| internal energy, Q fall (A → Q, when !B) | fJ | 26.1 | 18.6 |
+| internal energy, Q rise (B → Q, when A) | fJ | 12.7 | 10 |
+| internal energy, Q fall (B → Q, when !A) | fJ | 25.8 | 18.3 |
+| internal energy, Q rise + fall (A → Q) | fJ | 38.2 | 28.1 |
+| internal energy, Q rise + fall (B → Q) | fJ | 38.5 | 28.3 |
 
 | source | what |
 |---|---|
-| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 00:51 UTC; 12 ngspice run(s), 19.32 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
-| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 00:51 UTC; 12 ngspice run(s), 21.33 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
+| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 01:55 UTC; 12 ngspice run(s), 20.96 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
+| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 01:56 UTC; 12 ngspice run(s), 23.71 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
 
 Delay is input 50 % to output 50 %, transition the output's 20-80 % time, in both libraries. Internal energy is the Liberty `internal_power` entry (pJ in the file, fJ here). bx336 defines it as the energy drawn from VDD over the output edge less leakage and, on a rising output, less C_load·VDD² (the Liberty's header); the kit's file does not state its definition, so the split between the rise and fall entries may differ: compare the rise + fall row.
 
@@ -91,17 +91,17 @@ Every table value is a grid entry (picked, not interpolated).
 |---|---|---|---|---|---|
 | area | um2 | 14.5152 | 23.5872 | 14.5152 | 23.5872 |
 | transistors |  | 8 | 14 | 8 | 14 |
-| delay, Q rise (A → Q, when B) | ps | 224 | 159 | 329 | 225 |
-| delay, Q fall (A → Q, when !B) | ps | 342 | 255 | 471 | 378 |
-| transition, Q rise (A → Q, when B) | ps | 121 | 80.2 | 185 | 120 |
-| transition, Q fall (A → Q, when !B) | ps | 130 | 102 | 197 | 165 |
-| energy per A rise + fall cycle (from VDD, less C_load·VDD²) | fJ | 37.4 | 31.3 | 27.5 | 24.9 |
+| delay, Q rise (A → Q, when B) | ps | 230 | 159 | 339 | 225 |
+| delay, Q fall (A → Q, when !B) | ps | 345 | 255 | 476 | 378 |
+| transition, Q rise (A → Q, when B) | ps | 123 | 80.2 | 188 | 120 |
+| transition, Q fall (A → Q, when !B) | ps | 132 | 102 | 200 | 165 |
+| energy per A rise + fall cycle (from VDD, less C_load·VDD²) | fJ | 38.2 | 31.3 | 28.1 | 24.9 |
 
 | source | what |
 |---|---|
 | bx_c2_x1 | area from `build/lef/bx_c2_x1.lef`, transistors from `build/extracted/bx_c2_x1.spice`, figures from the Liberty above (extracted netlist, wiring capacitance included) |
-| kit composite, typ_1p20V_25C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 00:51 UTC (`build/benches/c2_kit/typ_1p20V_25C.json`, deck and log in `build/benches/c2_kit/typ_1p20V_25C`); ngspice-45, mos_tt, 1.2 V, 25 C; 1 ngspice run(s), 1.16 CPU s |
-| kit composite, slow_1p08V_125C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 00:51 UTC (`build/benches/c2_kit/slow_1p08V_125C.json`, deck and log in `build/benches/c2_kit/slow_1p08V_125C`); ngspice-45, mos_ss, 1.08 V, 125 C; 1 ngspice run(s), 1.8 CPU s |
+| kit composite, typ_1p20V_25C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 02:00 UTC (`build/benches/c2_kit/typ_1p20V_25C.json`, deck and log in `build/benches/c2_kit/typ_1p20V_25C`); ngspice-45, mos_tt, 1.2 V, 25 C; 1 ngspice run(s), 1.51 CPU s |
+| kit composite, slow_1p08V_125C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 02:00 UTC (`build/benches/c2_kit/slow_1p08V_125C.json`, deck and log in `build/benches/c2_kit/slow_1p08V_125C`); ngspice-45, mos_ss, 1.08 V, 125 C; 1 ngspice run(s), 1.05 CPU s |
 | kit composite, area and transistors | summed over the instances: `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, the kit's typ_1p20V_25C Liberty `area`, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` |
 
 The kit cells are simulated from their schematic SPICE (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`): no layout parasitics and no wire between the cells, which favours them. bx_c2_x1's figures come from its extracted netlist. Energy: bx_c2_x1's is the Liberty's internal energy of the two arcs summed (VDD over each edge's window, less leakage and, on the rising output, C_load·VDD²); the composite's is VDD times the charge from VDD over the two windows, less C_load·VDD² once, leakage not subtracted. Energy drawn while the side input moves is in neither.
