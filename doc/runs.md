@@ -18,11 +18,12 @@ its copy, then rebuilds one cell and runs the kit's DRC), `drc` 37 s, `abutment`
 | run | debian | tools | venv | make | test | total |
 |---|---|---|---|---|---|---|
 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit a46d3a8, 8 cores, 2026-12-20 15:27-15:41 UTC | 0 s | 2 s | 11 s | 49 s | 760 s | 822 s |
+| the same on a clean clone of commit 76e2b89, 8 cores shared with a three-core generator job, 2026-12-21 02:17-02:35 UTC | 0 s | 3 s | 33 s | 95 s | 974 s | 1105 s |
 
-Of the 760 s of `make test`: pytest 605 s (of which the DR-6 generator cases take about 560 s:
-the carry's unproved placement runs 280 s each in the placement run and in the routing run),
-ctest 6 s, `signoff run` about 150 s. Not run: `.ci/run` on a two-core machine; the two-core
-figure above is for `signoff run` alone.
+Of the 760 s of `make test` at a46d3a8: pytest 605 s (of which the DR-6 generator cases take
+about 560 s), ctest 6 s, `signoff run` about 150 s. At 76e2b89: ctest 152 s (most of it the
+placement of both ECDL cells in `place_cases`), pytest 550 s, and the `faults` check of
+`signoff run` 243 s. `.ci/run` was not run on a two-core machine.
 
 ## Area against the kit
 
