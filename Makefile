@@ -72,7 +72,7 @@ $(GEN_BUILD)/CMakeCache.txt: gen/CMakeLists.txt
 	cmake -S gen -B $(GEN_BUILD) $(CMAKE_FLAGS)
 
 $(BXGEN): $(GEN_BUILD)/CMakeCache.txt FORCE
-	cmake --build $(GEN_BUILD) -j $(NPROC)
+	cmake --build $(GEN_BUILD) -j $(NPROC) --target bxgen
 endif
 
 gen: $(BXGEN)
@@ -157,6 +157,7 @@ check-switch: tools/switch_level.py $(foreach c,$(ECDL_CELLS),cells/$(c)/$(c).sp
 
 # tests and sign-off
 test: all check-gates check-switch gen-budget $(CHAR_TESTS)
+	cmake --build $(GEN_BUILD) -j $(NPROC)
 	ctest --test-dir $(GEN_BUILD) --output-on-failure -j $(NPROC)
 	$(PYTHON) -m pytest -q tests/
 	$(SIGNOFF_RUN) run $(SIGNOFF_CFG)

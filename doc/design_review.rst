@@ -218,7 +218,7 @@ Figures cite *bx336 runs* by its section.
      - ``make gen-budget`` (part of ``make test``), ``tests/gen/test_gen_budget.py``;
        ``taskset -c 0,1 make cells`` from clean
      - partly: 3.82 of 150 deterministic seconds for the four cells and the fault rebuild;
-       ``make cells`` 104.3 s on two cores for four cells, about 90 s of it the generator's
+       ``make cells`` 82.4 s on two cores for four cells, about 60 s of it the generator's
        build; the six central cells in 60 s not met (``spec:gen:six_cells_60s``)
    * - case 1
      - a late carry rail lets the next bit enable with no carry-in

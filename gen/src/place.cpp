@@ -1,4 +1,5 @@
 #include "place.hpp"
+#include "ortools/sat/cp_model.h"
 #include "shapes.hpp"
 #include <algorithm>
 #include <cstdlib>

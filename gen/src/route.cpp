@@ -1,4 +1,5 @@
 #include "route.hpp"
+#include "ortools/sat/cp_model.h"
 #include <algorithm>
 #include <cmath>
 #include <functional>

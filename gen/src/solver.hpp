@@ -1,9 +1,14 @@
-// CP-SAT call shared by the placement and routing stages: one worker, a fixed seed, limits by
-// deterministic time and conflict count, never by seconds (architecture section 5).
+// The CP-SAT call of the placement and routing stages: one worker, a fixed seed, limits by
+// deterministic time and conflict count, never by seconds.
 #pragma once
 #include <string>
-#include "ortools/sat/cp_model.h"
 #include "util.hpp"
+
+// cp_model.h takes seconds to compile: only the solving stages include it
+namespace operations_research::sat {
+class CpModelBuilder;
+class CpSolverResponse;
+}  // namespace operations_research::sat
 
 namespace bx {
 struct SolverLimits {
