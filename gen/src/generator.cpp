@@ -1,5 +1,3 @@
-// The generator's stages in order: place, shapes, route, with the widening loop (architecture
-// section 5), and the report JSON.
 #include <algorithm>
 #include <cstdio>
 #include <iostream>

@@ -1,6 +1,3 @@
-// bxgen: draws one bx336 cell from its netlist and the template (architecture section 5).
-//   bxgen --template template/bx336.toml --cell cells/bx_inv_x1/bx_inv_x1.spice \
-//         --gds build/gds/bx_inv_x1.gds --lef build/lef/bx_inv_x1.lef --report build/gen/bx_inv_x1.json
 #include <chrono>
 #include <cstdio>
 #include <filesystem>

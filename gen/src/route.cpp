@@ -439,14 +439,19 @@ void prune(const Grid& G, const std::vector<HEdge>& hedges, const std::vector<VE
 }
 }  // namespace
 
-GapCount gap_count(const Netlist& n, const CellLayout& c, const Template& t, const Rules& r, int m2_lines) {
-  Grid G = build_grid(n, c, t, r);
+namespace {
+GapCount count_gap(const Grid& G, int m2_lines) {
   GapCount gc;
   gc.demand = G.gap_cut ? static_cast<int>(G.crossing.size()) : 0;
   gc.lanes = G.gap_cut ? lane_bound(G) : 0;
   int lines = static_cast<int>(G.m2col.size());
   gc.m2_lines = m2_lines < 0 ? lines : std::min(m2_lines, lines);
   return gc;
+}
+}  // namespace
+
+GapCount gap_count(const Netlist& n, const CellLayout& c, const Template& t, const Rules& r, int m2_lines) {
+  return count_gap(build_grid(n, c, t, r), m2_lines);
 }
 
 RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim,
@@ -456,10 +461,8 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   Grid G = build_grid(nl, c, t, r);
   const int NN = static_cast<int>(G.nets.size()), NV = G.nodes(), T = G.T;
   const int lines_all = static_cast<int>(G.m2col.size());
-  const int lines = step.m2_lines < 0 ? lines_all : std::min(step.m2_lines, lines_all);
-  res.count.demand = G.gap_cut ? static_cast<int>(G.crossing.size()) : 0;
-  res.count.lanes = G.gap_cut ? lane_bound(G) : 0;
-  res.count.m2_lines = lines;
+  res.count = count_gap(G, step.m2_lines);
+  const int lines = res.count.m2_lines;
   if (res.count.refuted()) {
     res.refuted = true;
     res.info.status = "REFUTED_BY_COUNT";
