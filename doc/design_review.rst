@@ -86,7 +86,7 @@ Figures cite *bx336 runs* by its section.
        model; carry and sum netlists as generator cases with deterministic time and margin
      - ``tests/gen/test_gen_cases.py`` through ``tools/gen_cases.py``; *bx336 runs*,
        generator cases
-     - partly: both cells place OPTIMAL (sum 20 sites, 15.50 of 20; carry 23 sites, 1.87 of
+     - partly: both cells place OPTIMAL (sum 20 sites, 13.73 of 20; carry 23 sites, 1.87 of
        20) but do not route; the planned netlists do not place; listed misses
        (``spec:gen:*``)
    * - DR-7
@@ -205,9 +205,12 @@ Figures cite *bx336 runs* by its section.
        rows), symmetry breaking, the diffusion-break bound; a failed core returns as a lane
        cut
      - ctest ``place_gap`` (demand one past the lanes refused, a lane to spare accepted, a
-       refused placement's successor adds a lane at the cut), ``place_symmetry``
+       refused placement's successor adds a lane at the cut), ``place_stub`` (the cut bound
+       with a boxed strip's stub: a track to spare accepted, one past refused, the Metal2
+       escape at its reach and 5 nm beyond), ``place_symmetry``
      - covered by the unit tests; the carry's fourth placement with three cuts is not proved
-       within 20 deterministic seconds (*bx336 runs*, generator cases)
+       within 20 deterministic seconds, and no placement of either ECDL cell routes (*bx336
+       runs*, generator cases)
    * - DR-19
      - the generator budget does not hold
      - the carry's placement not OPTIMAL at its 20-unit limit; three generator builds in CI;

@@ -2,6 +2,7 @@
 #include "ortools/sat/cp_model.h"
 #include "shapes.hpp"
 #include <algorithm>
+#include <array>
 #include <cstdlib>
 #include <functional>
 #include <map>
@@ -280,9 +281,34 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
   for (int i = 0; i < nf; ++i)
     for (const auto* s : {&F[i].d, &F[i].g, &F[i].s})
       if (!n.is_supply(*s) && (net_fingers[*s].empty() || net_fingers[*s].back() != i)) net_fingers[*s].push_back(i);
+  // a net leaves a shared diffusion column when it has a terminal elsewhere: another finger's
+  // diffusion, a gate, or a pin
+  std::map<std::string, int> ends;
+  std::map<std::string, bool> leaves;
+  for (const auto& f : F) { ends[f.d]++; ends[f.s]++; }
+  for (const auto& [net, c] : ends) leaves[net] = !n.is_supply(net) && (c > 2 || n.is_port(net) || gate_count.count(net));
   const i64 wire = G(r.nm("M1_a") + r.nm("M1_b"));
   std::vector<std::pair<int, int>> covers(nf);
   for (int i = 0; i < nf; ++i) covers[i] = strip_tracks(t, r, F[i], lone_net(n, F[i].d) || lone_net(n, F[i].s));
+  // A strip within escape_reach of a site line may leave through a Via1 on its own track and
+  // Metal2, in a step with in-cell Metal2.
+  const i64 escape = G(escape_reach(r));
+  std::vector<std::array<BoolVar, 2>> esc(nf);
+  for (int i = 0; i < nf; ++i)
+    for (int side = 0; side < 2; ++side) {
+      esc[i][side] = m.NewBoolVar();
+      if (escape < 0 || req.m2_lines == 0) { m.FixVariable(esc[i][side], false); continue; }
+      // offset of the strip past the site line on its left
+      const i64 pitch = G(t.m2_pitch), x0 = G(t.m2_x0);
+      IntVar from = m.NewIntVar({0, max_sites * site + pitch});
+      m.AddEquality(from, x[i] + (side ? half_of(i) : -half_of(i)) - x0 + pitch);
+      IntVar off = m.NewIntVar({0, pitch - 1});
+      m.AddModuloEquality(off, from, pitch);
+      BoolVar after = m.NewBoolVar(), before = m.NewBoolVar();
+      m.AddLessOrEqual(off, escape).OnlyEnforceIf(after);
+      m.AddGreaterOrEqual(off, pitch - escape).OnlyEnforceIf(before);
+      m.AddBoolOr({after, before}).OnlyEnforceIf(esc[i][side]);
+    }
   for (int k = 0; k < nf; ++k) {
     // near[j]: a strip of finger j stands within a wire pitch of column k
     std::vector<BoolVar> near(nf);
@@ -319,9 +345,11 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
       capacity += pass;
     }
     LinearExpr count;
+    std::map<std::string, BoolVar> across_of;
     for (const auto& [net, v] : net_fingers) {
       if (net == F[k].g || v.size() - std::count(v.begin(), v.end(), k) < 2) continue;
       BoolVar on_left = m.NewBoolVar(), on_right = m.NewBoolVar(), across = m.NewBoolVar();
+      across_of[net] = across;
       for (int i : v) {
         if (i == k) continue;
         for (bool to_left : {true, false}) {
@@ -334,6 +362,78 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
       count += across;
     }
     m.AddLessOrEqual(count, capacity - 1);
+    // The lines beside the gate. A strip that two fingers share is boxed on its track by the
+    // strips of two other nets, so its net leaves it on a track of its own at that column (a
+    // stub) unless it leaves through Metal2. Such a strip beside the gate in its row, or in the
+    // other row within a wire pitch, takes a track at the line whether or not its net crosses
+    // the gate column. A net with stubs in both rows takes two: joined across the column, they
+    // would close it to every other net.
+    auto clause_of = [&](std::vector<BoolVar> lits, const BoolVar& then) {
+      std::vector<BoolVar> c = {then};
+      for (auto& l : lits) c.push_back(l.Not());
+      m.AddBoolOr(c);
+    };
+    std::map<std::string, BoolVar> stub_other;
+    auto stub_var = [&](std::map<std::string, BoolVar>& mp, const std::string& net) {
+      auto it = mp.find(net);
+      if (it != mp.end()) return it->second;
+      return mp[net] = m.NewBoolVar();
+    };
+    for (int j = 0; j < nf; ++j) {
+      if (F[j].pmos == F[k].pmos) continue;
+      const std::pair<int, int> key{std::min(j, k), std::max(j, k)};
+      const bool j_first = j < k;
+      for (bool f : {false, true}) {
+        // j left of k faces k with its right strip, j right of k with its left one; an aligned
+        // partner with both
+        for (bool j_left : {true, false}) {
+          const std::string& net = j_left ? right(j, f) : left(j, f);
+          if (!leaves[net] || net == F[k].g) continue;
+          BoolVar side = j_first == j_left ? order.at(key) : order.at(key).Not();
+          for (int q = 0; q < nf; ++q) {
+            if (q == j || F[q].pmos != F[j].pmos) continue;
+            const BoolVar shared_there = j_left ? share.at({j, q}) : share.at({q, j});
+            const BoolVar stays = esc[j][j_left ? 1 : 0].Not();
+            clause_of({near[j], lit(j, f), side, shared_there, stays}, stub_var(stub_other, net));
+            if (aligned.count(key)) clause_of({aligned.at(key), lit(j, f), shared_there, stays}, stub_var(stub_other, net));
+          }
+        }
+      }
+    }
+    for (bool to_left : {true, false}) {
+      std::vector<BoolVar> shared_side;
+      for (int j = 0; j < nf; ++j)
+        if (j != k && F[j].pmos == F[k].pmos) shared_side.push_back(to_left ? share.at({j, k}) : share.at({k, j}));
+      std::map<std::string, BoolVar> stub_own;
+      for (bool f : {false, true}) {
+        const std::string& net = to_left ? left(k, f) : right(k, f);
+        if (!leaves[net] || net == F[k].g) continue;
+        for (const auto& sh : shared_side) clause_of({sh, lit(k, f), esc[k][to_left ? 0 : 1].Not()}, stub_var(stub_own, net));
+      }
+      LinearExpr demand_side;
+      std::set<std::string> nets_here;
+      for (const auto& [net, b] : across_of) nets_here.insert(net);
+      for (const auto& [net, b] : stub_own) nets_here.insert(net);
+      for (const auto& [net, b] : stub_other) nets_here.insert(net);
+      for (const auto& net : nets_here) {
+        std::vector<BoolVar> ways;
+        if (across_of.count(net)) ways.push_back(across_of.at(net));
+        if (stub_own.count(net)) ways.push_back(stub_own.at(net));
+        if (stub_other.count(net)) ways.push_back(stub_other.at(net));
+        if (ways.size() == 1) demand_side += ways[0];
+        else {
+          BoolVar uses = m.NewBoolVar();
+          for (const auto& w : ways) m.AddImplication(w, uses);
+          demand_side += uses;
+        }
+        if (stub_own.count(net) && stub_other.count(net)) {
+          BoolVar two = m.NewBoolVar();
+          clause_of({stub_own.at(net), stub_other.at(net)}, two);
+          demand_side += two;
+        }
+      }
+      if (!stub_own.empty() || !stub_other.empty()) m.AddLessOrEqual(demand_side, capacity - 1);
+    }
   }
 
   // lanes

@@ -98,6 +98,9 @@ i64 gate_pad_jog(const Rules& r, i64 l) {
   return need > 0 ? ((need + g - 1) / g) * g : 0;
 }
 i64 lane_clearance(const Rules& r) { return r.nm("M1_a") + r.nm("M1_b") - gate_pad_jog(r, r.nm("Gat_a")); }
+i64 escape_reach(const Rules& r) {
+  return contacted_gate_pitch(r) - r.nm("Cnt_a") / 2 - via1_pad_long(r) / 2 - r.nm("M1_b");
+}
 i64 via1_pad_short(const Rules& r) { return r.nm("V1_a") + 2 * r.nm("V1_c"); }
 i64 via1_pad_long(const Rules& r) { return r.nm("V1_a") + 2 * r.nm("V1_c1"); }
 }  // namespace bx

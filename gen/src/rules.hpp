@@ -56,6 +56,9 @@ i64 gate_pad_jog(const Rules& r, i64 l);
 // Least distance from a gate column to a site line that a Metal1 wire of another net crosses
 // the gap on: two Metal1 half-widths and M1_b, less the jog of the gate's contact.
 i64 lane_clearance(const Rules& r);
+// Farthest a site line may stand from a contacted diffusion column for a Via1 on it, on the
+// column's track, to keep M1_b from the strips a contacted gate pitch to either side.
+i64 escape_reach(const Rules& r);
 // Metal1 pad under a Via1 in its short direction: V1_a + 2 V1_c.
 i64 via1_pad_short(const Rules& r);
 // Metal1 pad under a Via1 in its long direction: V1_a + 2 V1_c1.

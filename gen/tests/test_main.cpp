@@ -38,6 +38,8 @@ void test_rules() {
   check(gate_pad(r) == 300 && gate_pad_pitch(r) == 480, "gate pad 0.30, pitch 0.48");
   check(gate_contact_m1_pitch(r) == 340, "gate contact Metal1 pitch 0.34");
   check(via1_pad_short(r) == 210 && via1_pad_long(r) == 290, "Via1 pad 0.21 x 0.29");
+  // 0.51 - Cnt_a / 2 0.08 - 0.29 / 2 - M1_b 0.18 = 0.105
+  check(escape_reach(r) == 105, "Metal2 escape reach of a strip 0.105");
   // Failures: each names what is wrong.
   throws([] { Rules::load(pdk(), "nokit"); }, "nokit", "a kit that is not there");
   throws([] { Rules::load("", "ihp-sg13g2"); }, "PDK_ROOT", "no PDK_ROOT");

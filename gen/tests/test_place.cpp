@@ -114,6 +114,74 @@ void test_gap() {
   check(place(read_netlist("cells/bx_inv_x1/bx_inv_x1.spice"), t, r, lim, wide).sites == 5, "inverter widened to 5 sites");
 }
 
+// XL and XK share X's strip; X also drives XF's gate, left of both, so at XK's column X does not
+// cross but leaves its boxed strip on a track of its own. c0 (XL's gate) and c1..c4 cross XK.
+const char* kStub = R"(* a boxed strip beside a gate
+.subckt stub c0 c1 c2 c3 c4 G VSS
+XF VSS X VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XC1 VSS c1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XC2 VSS c2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XC3 VSS c3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XC4 VSS c4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XL X c0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XK X G VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD0 VSS c0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD1 VSS c1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD2 VSS c2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD3 VSS c3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XD4 VSS c4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends stub
+)";
+
+void test_stub() {
+  Rules r = kit();
+  Template t = bx336(r);
+  SolverLimits lim;
+  // XK's column, no PMOS near: tracks 2..7 less its contact leave 5 for c0..c4 and X's stub
+  const Netlist full = parse_netlist(kStub);
+  std::string four_text = kStub;
+  for (const std::string dev : {"XC4", "XD4"}) {
+    const size_t at_dev = four_text.find(dev + " ");
+    four_text.erase(at_dev, four_text.find('\n', at_dev) + 1 - at_dev);
+  }
+  const Netlist four = parse_netlist(four_text);
+  // every finger its own chain a diffusion break (1020 nm) apart, but XL and XK abutting (510)
+  auto row = [&](const Netlist& n, i64 shift) {
+    std::vector<std::pair<i64, bool>> where;
+    i64 x = 510 + shift;
+    for (const auto& f : fingers_of(n)) {
+      where.push_back({x, f.name == "XK"});
+      x += f.name == "XL" ? 510 : 1020;
+    }
+    return at(n, where);
+  };
+  PlaceRequest req;
+  req.m2_lines = 0;
+  // four crossing nets and the stub: 5 of 5 tracks
+  const auto fits = row(four, 0);
+  req.fixed = &fits;
+  check(place(four, t, r, lim, req).sites == 21, "stub with four crossing nets accepted, 21 sites");
+  // five crossing nets and the stub: one past; without the stub 5 of 5 would pass
+  const auto over = row(full, 0);
+  req.fixed = &over;
+  throws([&] { place(full, t, r, lim, req); }, "INFEASIBLE", "stub with five crossing nets refused");
+  // X's strip stands at 5865 nm. The Via1 pad (290 nm long) on a site line keeps M1_b (180) from
+  // the strips 510 nm to either side (80 half wide) when the line is at most 510 - 80 - 145 - 180
+  // = 105 nm from the strip: shifted by 30 nm the strip stands 105 nm from the line at 6000, and
+  // leaves through Metal2 in a step that has it; shifted by 25 nm, 110 nm, it does not.
+  check(escape_reach(r) == 105, "Metal2 escape reach 105 nm");
+  req.m2_lines = -1;
+  const auto reach = row(full, 30);
+  req.fixed = &reach;
+  check(place(full, t, r, lim, req).sites == 25, "stub at 105 nm from a site line leaves in Metal2, 25 sites");
+  const auto beyond = row(full, 25);
+  req.fixed = &beyond;
+  throws([&] { place(full, t, r, lim, req); }, "INFEASIBLE", "stub at 110 nm from a site line refused");
+  req.m2_lines = 0;
+  req.fixed = &reach;
+  throws([&] { place(full, t, r, lim, req); }, "INFEASIBLE", "stub near a site line refused without Metal2");
+}
+
 const char* kInv3 = R"(* three fingers of one device each
 .subckt inv3 A Y VDD VSS
 XMN Y A VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=3
@@ -199,5 +267,5 @@ void test_cases() {
 }  // namespace
 
 int main(int argc, char** argv) {
-  return run_groups(argc, argv, {{"place_gap", test_gap}, {"place_symmetry", test_symmetry}, {"place_cases", test_cases}});
+  return run_groups(argc, argv, {{"place_gap", test_gap}, {"place_stub", test_stub}, {"place_symmetry", test_symmetry}, {"place_cases", test_cases}});
 }

@@ -39,24 +39,47 @@ From *bx336 area* (written by `make datasheets`, make run of 2026-12-21 00:19 UT
 
 ## Generator cases (design review DR-6)
 
-`python3 tools/gen_cases.py --kit ihp-sg13g2 --place-only --jobs 4`, 2026-12-21 00:40 UTC, and
-`--route-dtime 1 --jobs 3` with the bxgen of commit 3744c30 (sha256 0e20d16d9fc2), 01:58 UTC;
-default seed 1, one worker a solve. The placements are the same in both runs.
+`python3 tools/gen_cases.py --kit ihp-sg13g2 --place-only --jobs 2` on the four cases,
+2026-12-21 06:59 UTC, and `--route-dtime 1 --jobs 2` on the two cells, 07:01 UTC, with the bxgen
+of issue 10's cut bound with stubs (sha256 43708dae384a); default seed 1, one worker a solve.
+The placements are the same in both runs.
 
 | case | transistors | stage | status | variables | constraints | deterministic time | wall |
 |---|---|---|---|---|---|---|---|
-| bx_ecdl_sum_x1 | 21 | place | OPTIMAL, 20 sites | 3120 | 9038 | 15.50 | 81 s |
-| bx_ecdl_sum_x1 | 21 | route, step none (limit 1) | UNKNOWN | 16084 | 60778 | 1.01 | — |
-| bx_ecdl_carry_x1 | 28 | place | OPTIMAL, 23 sites | 3797 | 11246 | 1.87 | 13 s |
-| bx_ecdl_carry_x1 | 28 | route, step none (limit 1) | UNKNOWN | 19309 | 74351 | 1.01 | — |
-| ecdl_sum (planned) | — | place (limit 20) | FEASIBLE, not proved | 3120 | 8658 | 20.00 | 84 s |
-| ecdl_carry (planned) | — | place | INFEASIBLE, proved from 1 to 44 sites | 5287 | 15376 | 1.26 | 9 s |
+| bx_ecdl_sum_x1 | 21 | place | OPTIMAL, 20 sites | 3723 | 14794 | 13.73 | 104 s |
+| bx_ecdl_sum_x1 | 21 | route, step none (limit 1) | UNKNOWN | 16239 | 59791 | 1.01 | — |
+| bx_ecdl_carry_x1 | 28 | place | OPTIMAL, 23 sites | 4531 | 21466 | 1.87 | 17 s |
+| bx_ecdl_carry_x1 | 28 | route, step none (limit 1) | UNKNOWN | 19670 | 75406 | 1.01 | — |
+| ecdl_sum (planned) | — | place (limit 20) | FEASIBLE, not proved | 3723 | 14414 | 20.10 | 119 s |
+| ecdl_carry (planned) | — | place | INFEASIBLE, proved from 1 to 44 sites | 6159 | 29384 | 0.92 | 7 s |
 
-The sum's routing model (first placement, no in-cell Metal2) holds 16,084 variables, inside
-the 15,000 to 25,000 of design review DR-15, and 60,778 constraints, past its 50,000. The
-figures of 52,064 variables and 3,472,011 constraints given here before came from the router
-before commit 733d3c1 and no longer hold. The margin on the placement limit of 20
-deterministic seconds: the sum uses 15.50 (margin 4.50), the carry 1.87 (margin 18.13).
+The sum's routing model (first placement, no in-cell Metal2) holds 16,239 variables, inside
+the 15,000 to 25,000 of design review DR-15, and 59,791 constraints, past its 50,000. The
+margin on the placement limit of 20 deterministic seconds: the sum uses 13.73 (margin 6.27),
+the carry 1.87 (margin 18.13). The sum's placement puts its PMOS row over the right half and
+the differential tree under an empty PMOS row; before the stubs were counted it placed in 20
+sites in 15.50 deterministic seconds (3120 variables, 9038 constraints, run of 00:40 UTC).
+
+Routing of these two placements, a scratch build of the same sources that routes a given
+placement with CP-SAT's interleaved search (8 subsolvers on one thread) and a limit of 150
+deterministic seconds a solve, 2026-12-21 05:50 to 06:50 UTC:
+
+| cell | step | status | deterministic time |
+|---|---|---|---|
+| bx_ecdl_sum_x1 | all | INFEASIBLE | 28.7 |
+| bx_ecdl_sum_x1 | all, one family of clauses left out (each of six in turn) | INFEASIBLE | 25.2 to 29.2 |
+| bx_ecdl_sum_x1 | all, every family left out | UNKNOWN | 305 (limit 300) |
+| bx_ecdl_carry_x1 | none, two, all | INFEASIBLE | 24.8, 30.3, 31.0 |
+| bx_ecdl_carry_x1 | all, every family left out | UNKNOWN | 303 (limit 300) |
+
+The six families: same-track spacing between nets, Via1 landings, `M1_d`, access points,
+GatPoly pad clashes, the gap cut. Nets of the sum routed alone as a set (the others left
+free), step all: {S, S_N, n01, n10} OPTIMAL in 33.7, {S, S_N, n01, n10, na, nan} OPTIMAL in
+140.1, {S, S_N, n01, n10, CI, CI_N, B, B_N} OPTIMAL in 83.0, {S, S_N, n01, n10, na, nan, CI,
+CI_N, B, B_N} INFEASIBLE in 31.9 deterministic seconds. On the sum's 20-site placement of a
+first version of the bound (stubs of the gate's own row only), {S, S_N, n01, n10} was the
+smallest failing set (every three of them route): the column x = 4.33 um holds an S strip in
+both rows, each boxed by other nets' strips, so S takes two of the five free tracks there.
 
 Routing at the default limits (20 deterministic seconds a solve), the probe build of this
 issue's bxgen with the placement count raised to 60 and the widening to 12 sites, 2026-12-20:
