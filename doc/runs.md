@@ -20,6 +20,7 @@ its copy, then rebuilds one cell and runs the kit's DRC), `drc` 37 s, `abutment`
 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit a46d3a8, 8 cores, 2026-12-20 15:27-15:41 UTC | 0 s | 2 s | 11 s | 49 s | 760 s | 822 s |
 | the same on a clean clone of commit 76e2b89, 8 cores shared with a three-core generator job, 2026-12-21 02:17-02:35 UTC | 0 s | 3 s | 33 s | 95 s | 974 s | 1105 s |
 | the same on a clean clone of commit 8897a38, 8 cores, 2026-12-21 03:27-03:41 UTC | 0 s | 2 s | 34 s | 68 s | 756 s | 860 s |
+| `env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=$PDK_ROOT PDK=$PDK bash .ci/run` (the machine's PDK names another kit; the Makefile sets its own) on a clean clone of commit 0e9d74e, 8 cores, with up to three one-core generator jobs beside it for its last 10 minutes, 2026-12-21 07:04-07:20 UTC | 1 s | 2 s | 40 s | 91 s | 829 s | 963 s |
 
 Of the 760 s of `make test` at a46d3a8: pytest 605 s (of which the DR-6 generator cases take
 about 560 s), ctest 6 s, `signoff run` about 150 s. At 76e2b89: ctest 152 s (most of it the
