@@ -74,10 +74,26 @@ deterministic seconds a solve, 2026-12-21 05:50 to 06:50 UTC:
 | bx_ecdl_carry_x1 | all, every family left out | UNKNOWN | 303 (limit 300) |
 
 The six families: same-track spacing between nets, Via1 landings, `M1_d`, access points,
-GatPoly pad clashes, the gap cut. Nets of the sum routed alone as a set (the others left
-free), step all: {S, S_N, n01, n10} OPTIMAL in 33.7, {S, S_N, n01, n10, na, nan} OPTIMAL in
-140.1, {S, S_N, n01, n10, CI, CI_N, B, B_N} OPTIMAL in 83.0, {S, S_N, n01, n10, na, nan, CI,
-CI_N, B, B_N} INFEASIBLE in 31.9 deterministic seconds. On the sum's 20-site placement of a
+GatPoly pad clashes, the gap cut. Nets of the sum routed alone as a set (the others' trees
+not asked for), step all, deterministic seconds:
+
+| nets | status | deterministic time |
+|---|---|---|
+| S, S_N, n01, n10, na, nan, CI, CI_N, B, B_N | INFEASIBLE | 31.9 |
+| S, S_N, n01, n10, na, nan | OPTIMAL | 140.1 |
+| S, S_N, n01, n10, CI, CI_N, B, B_N | OPTIMAL | 83.0 |
+| S, S_N, na, nan, CI, CI_N, B, B_N | OPTIMAL | 68.2 |
+| n01, n10, na, nan, CI, CI_N, B, B_N | INFEASIBLE | 33.4 |
+| n01, n10, na, nan, B, B_N | INFEASIBLE | 33.7 |
+| n01, na, nan, B, B_N | INFEASIBLE | 34.3 |
+| each four of n01, na, nan, B, B_N | OPTIMAL | 34.0 to 112.6 |
+| S, S_N, n01, n10 | OPTIMAL | 33.7 |
+
+In the smallest failing set, nan's strips at 0.29 and 2.33 um enclose n01's and na's strips, a
+B gate and a B_N gate, all of whose nets leave the arc; the column of A's gate at 1.56 um then
+holds A's contact and five passing nets on its six free tracks, and no track is left for the
+Metal2 landings that the crossings out of the arc need. The placement's cut bound counts 5 of
+5 there and passes. On the sum's 20-site placement of a
 first version of the bound (stubs of the gate's own row only), {S, S_N, n01, n10} was the
 smallest failing set (every three of them route): the column x = 4.33 um holds an S strip in
 both rows, each boxed by other nets' strips, so S takes two of the five free tracks there.
