@@ -309,6 +309,16 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
       m.AddGreaterOrEqual(off, pitch - escape).OnlyEnforceIf(before);
       m.AddBoolOr({after, before}).OnlyEnforceIf(esc[i][side]);
     }
+  auto clause_of = [&](std::vector<BoolVar> lits, const BoolVar& then) {
+    std::vector<BoolVar> c = {then};
+    for (auto& l : lits) c.push_back(l.Not());
+    m.AddBoolOr(c);
+  };
+  auto stub_var = [&](std::map<std::string, BoolVar>& mp, const std::string& net) {
+    auto it = mp.find(net);
+    if (it != mp.end()) return it->second;
+    return mp[net] = m.NewBoolVar();
+  };
   for (int k = 0; k < nf; ++k) {
     // near[j]: a strip of finger j stands within a wire pitch of column k
     std::vector<BoolVar> near(nf);
@@ -368,17 +378,7 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     // other row within a wire pitch, takes a track at the line whether or not its net crosses
     // the gate column. A net with stubs in both rows takes two: joined across the column, they
     // would close it to every other net.
-    auto clause_of = [&](std::vector<BoolVar> lits, const BoolVar& then) {
-      std::vector<BoolVar> c = {then};
-      for (auto& l : lits) c.push_back(l.Not());
-      m.AddBoolOr(c);
-    };
     std::map<std::string, BoolVar> stub_other;
-    auto stub_var = [&](std::map<std::string, BoolVar>& mp, const std::string& net) {
-      auto it = mp.find(net);
-      if (it != mp.end()) return it->second;
-      return mp[net] = m.NewBoolVar();
-    };
     for (int j = 0; j < nf; ++j) {
       if (F[j].pmos == F[k].pmos) continue;
       const std::pair<int, int> key{std::min(j, k), std::max(j, k)};

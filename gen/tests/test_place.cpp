@@ -167,9 +167,9 @@ void test_stub() {
   throws([&] { place(full, t, r, lim, req); }, "INFEASIBLE", "stub with five crossing nets refused");
   // X's strip stands at 5865 nm. The Via1 pad (290 nm long) on a site line keeps M1_b (180) from
   // the strips 510 nm to either side (80 half wide) when the line is at most 510 - 80 - 145 - 180
-  // = 105 nm from the strip: shifted by 30 nm the strip stands 105 nm from the line at 6000, and
-  // leaves through Metal2 in a step that has it; shifted by 25 nm, 110 nm, it does not.
-  check(escape_reach(r) == 105, "Metal2 escape reach 105 nm");
+  // = 105 nm from the strip (escape_reach, checked in the rules test): shifted by 30 nm the strip
+  // stands 105 nm from the line at 6000 and leaves through Metal2 in a step that has it; shifted
+  // by 25 nm, 110 nm, it does not.
   req.m2_lines = -1;
   const auto reach = row(full, 30);
   req.fixed = &reach;
