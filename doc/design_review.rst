@@ -170,9 +170,10 @@ Figures cite *bx336 runs* by its section.
      - ctest ``grid`` (a pitch just below width plus spacing fails naming ``M1_b`` or
        ``Mn_b``, one at it passes); ``test_sum_routing_model_size`` in
        ``tests/gen/test_gen_cases.py``
-     - partly: the sum's first routing model holds 16,084 variables (inside 15,000 to
-       25,000) and 60,778 constraints (past 50,000), a listed miss
-       (``spec:gen:sum_model_size``); the ECDL cells do not route (``spec:gen:ecdl_route``)
+     - partly: the sum's step without in-cell Metal2 is refuted by its crossing pairs; its
+       first model built (two Metal2 lines) holds 28,472 variables and 109,340 constraints,
+       past both bounds, a listed miss (``spec:gen:sum_model_size``); the ECDL cells do not
+       route (``spec:gen:ecdl_route``)
    * - DR-16
      - Metal2 line ends and minimum area missing
      - two nets on one Metal2 line at adjacent tracks leave 0.13 um against ``Mn_b`` 0.21; a
@@ -193,9 +194,14 @@ Figures cite *bx336 runs* by its section.
      - steps none, two lines, all lines, each with its gap count; a refuted step is skipped
        with status ``REFUTED_BY_COUNT``; the count is a cut in the router
      - ctest ``route_cells`` (``gap_count`` on a hand-built two-net cell: none and one line
-       refuted, two lines not; a refuted step is not solved); the generator report names each
-       solve's step, demand, lanes and lines
-     - partly: the unit test passes; the sum has no routed step to report
+       refuted, two lines not; a refuted step is not solved; the C-element's step none refuted
+       by its crossing pairs, the inverter's and the tie's routed with none), ctest
+       ``crossings`` (pairs of nets whose Metal1 must cross: a strip inside an arc and one
+       outside it on either side, one only inside; a strip on each side of a parting and its
+       mirror, both on one side); the generator report names each solve's step, demand, lanes,
+       lines and crossing pairs
+     - partly: the unit tests pass; step none is refuted by count on the C-element (one
+       pair), the sum (11) and the carry (13); neither ECDL cell has a routed step
    * - DR-18
      - widening adds no lane
      - the 20-site optimum keeps the 19-site order plus an empty site; 15 route solves on the

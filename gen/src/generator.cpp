@@ -53,10 +53,12 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
       rr.info.demand = rr.count.demand;
       rr.info.lanes = rr.count.lanes;
       rr.info.m2_lines = rr.count.m2_lines;
+      rr.info.crossings = rr.count.crossings;
       g.solves.push_back(rr.info);
       std::cerr << "bxgen: route " << step.name << " " << rr.info.status << ", gap " << rr.count.demand << " nets, "
-                << rr.count.lanes << " lanes, " << rr.count.m2_lines << " Metal2 lines, " << rr.info.variables
-                << " variables, " << rr.info.constraints << " constraints, deterministic time "
+                << rr.count.lanes << " lanes, " << rr.count.m2_lines << " Metal2 lines, " << rr.count.crossings
+                << " crossing pairs, " << rr.info.variables << " variables, " << rr.info.constraints
+                << " constraints, deterministic time "
                 << rr.info.deterministic_time << "\n";
       if (!rr.core.empty()) {
         g.solves.push_back(rr.core_info);
@@ -102,7 +104,7 @@ std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& 
     s << (i ? ",\n" : "\n") << "    {\"stage\": \"" << v.stage << "\", \"status\": \"" << v.status << "\"";
     if (!v.step.empty())
       s << ", \"step\": \"" << v.step << "\", \"demand\": " << v.demand << ", \"lanes\": " << v.lanes
-        << ", \"m2_lines\": " << v.m2_lines;
+        << ", \"m2_lines\": " << v.m2_lines << ", \"crossings\": " << v.crossings;
     s << ", \"deterministic_time\": " << v.deterministic_time << ", \"conflicts\": " << v.conflicts
       << ", \"variables\": " << v.variables << ", \"constraints\": " << v.constraints << "}";
   }

@@ -1,6 +1,7 @@
 #include "route.hpp"
 #include "ortools/sat/cp_model.h"
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <functional>
 #include <map>
@@ -439,9 +440,45 @@ void prune(const Grid& G, const std::vector<HEdge>& hedges, const std::vector<VE
 }
 }  // namespace
 
+std::vector<std::string> crossing_pairs(const CellLayout& c, const Netlist& n, const Template& t) {
+  // strips by row: 0 the NMOS row (below the gap), 1 the PMOS row
+  const i64 mid = (t.n_act_top + t.p_act_bot) / 2;
+  std::map<std::string, std::array<std::set<i64>, 2>> at;
+  for (const auto& T : c.terminals) {
+    if (T.kind != Terminal::Strip || n.is_supply(T.net)) continue;
+    const int row = T.m1.y0 > mid ? 1 : 0;
+    if (row == 0 ? T.track_lo == 1 : T.track_hi == t.track_count - 1) at[T.net][row].insert(T.x);
+  }
+  std::set<std::pair<std::string, std::string>> pairs;
+  auto add = [&](const std::string& a, const std::string& b) { pairs.insert({std::min(a, b), std::max(a, b)}); };
+  for (const auto& [a, sa] : at)
+    for (const auto& [b, sb] : at) {
+      if (a == b) continue;
+      for (int row = 0; row < 2; ++row) {
+        // b inside the arc of a over this row, and b outside it too
+        if (sa[row].size() < 2) continue;
+        const i64 lo = *sa[row].begin(), hi = *sa[row].rbegin();
+        bool in = false, out = !sb[1 - row].empty();
+        for (i64 x : sb[row]) (x > lo && x < hi ? in : out) = true;
+        if (in && out) add(a, b);
+      }
+      // b on both sides of a parting of a: from its strip p in the NMOS row to q in the PMOS row
+      for (i64 p : sa[0])
+        for (i64 q : sa[1]) {
+          const bool left = (!sb[0].empty() && *sb[0].begin() < p) || (!sb[1].empty() && *sb[1].begin() < q);
+          const bool right = (!sb[0].empty() && *sb[0].rbegin() > p) || (!sb[1].empty() && *sb[1].rbegin() > q);
+          if (left && right) add(a, b);
+        }
+    }
+  std::vector<std::string> out;
+  for (const auto& [a, b] : pairs) out.push_back(a + "/" + b);
+  return out;
+}
+
 namespace {
 GapCount count_gap(const Grid& G, int m2_lines) {
   GapCount gc;
+  gc.crossings = static_cast<int>(crossing_pairs(*G.c, *G.nl, *G.t).size());
   gc.demand = G.gap_cut ? static_cast<int>(G.crossing.size()) : 0;
   gc.lanes = G.gap_cut ? lane_bound(G) : 0;
   int lines = static_cast<int>(G.m2col.size());

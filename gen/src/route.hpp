@@ -31,10 +31,22 @@ std::vector<RouteStep> route_steps();
 
 // The gap count of a step: nets that must cross between the rows against Metal1 lanes (an upper
 // bound over the grid) and the step's Metal2 lines. A step it refutes is not solved.
+// `crossings` counts the pairs of nets whose Metal1 must cross (crossing_pairs): without in-cell
+// Metal2 one is enough to refute the step.
 struct GapCount {
-  int demand = 0, lanes = 0, m2_lines = 0;
-  bool refuted() const { return demand > lanes + m2_lines; }
+  int demand = 0, lanes = 0, m2_lines = 0, crossings = 0;
+  bool refuted() const { return demand > lanes + m2_lines || (m2_lines == 0 && crossings > 0); }
 };
+
+// Pairs of nets that cannot both be drawn in Metal1 alone, counted from the strips that reach
+// their row's outer track (a wire can pass between any other strip and its rail). Metal1 is one
+// layer and no net passes between such a strip and its rail, so the Metal1 of a net joining two
+// strips of one row closes the strips between them off from the rest of the cell, and the Metal1
+// of a net joining a strip of each row parts the cell into a left and a right side. A net with a
+// strip inside such an arc and another outside it (a strip of the other row is always outside),
+// or with a strip on each side of such a parting, must cross it on Metal2. Supplies drop to their
+// rails and count in neither role. The pairs, each as "a/b" in name order.
+std::vector<std::string> crossing_pairs(const CellLayout& c, const Netlist& n, const Template& t);
 
 struct RouteResult {
   bool feasible = false;  // false on a proved INFEASIBLE or a step the count refutes

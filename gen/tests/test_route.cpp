@@ -120,6 +120,72 @@ void test_gap_count() {
         "a refuted step is skipped with the count as its proof");
 }
 
+// Strips of a hand netlist at fixed gate centres (nm) and flips, drawn by device_shapes.
+CellLayout drawn(const Netlist& n, const Template& t, const Rules& r, const std::vector<std::pair<i64, bool>>& where) {
+  std::vector<PlacedFinger> fx;
+  const auto fingers = fingers_of(n);
+  for (size_t i = 0; i < fingers.size(); ++i) fx.push_back({fingers[i], where[i].first, where[i].second});
+  PlaceRequest req;
+  req.fixed = &fx;
+  return device_shapes(n, place(n, t, r, SolverLimits{}, req), t, r);
+}
+
+// NMOS row VSS | N1 | a | N2 | b | N3 | a, and N4's b strip beside it or not.
+const char* kArc = R"(* crossing pairs: an arc of a over b
+.subckt arc G1 G2 G3 G4 VDD VSS
+XN1 a G1 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XN2 b G2 a VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XN3 a G3 b VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XN4 b G4 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+.ends arc
+)";
+// y joins the rows (N1 and P1 on one gate column); b has a strip in each row.
+const char* kParting = R"(* crossing pairs: a parting by y
+.subckt parting A B C VDD VSS
+XN1 y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XP1 y A VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+XN2 b B VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XP2 b C VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+.ends parting
+)";
+
+void test_crossings() {
+  Rules r = kit();
+  Template t = bx336(r);
+  // a N1 VSS N4 b N3 a N2 b (the placer's 6-site optimum): b inside a's arc at 1.275 um and outside
+  // it at 2.295 um
+  const Netlist arc = parse_netlist(kArc);
+  auto right = drawn(arc, t, r, {{510, true}, {2040, false}, {1530, false}, {1020, false}});
+  check(crossing_pairs(right, arc, t) == std::vector<std::string>({"a/b"}), "b inside a's arc and outside on the right: a/b");
+  // its mirror image in the 2.88 um cell: b outside on the left
+  auto left = drawn(arc, t, r, {{2370, false}, {840, true}, {1350, true}, {1860, true}});
+  check(crossing_pairs(left, arc, t) == std::vector<std::string>({"a/b"}), "b outside on the left: a/b");
+  // without N4, b's one strip stays inside the arc: VSS N1 a N3 b N2 a
+  const Netlist inside = parse_netlist(R"(* b only inside the arc
+.subckt arc_in G1 G2 G3 VDD VSS
+XN1 a G1 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XN2 b G2 a VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+XN3 a G3 b VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+.ends arc_in
+)");
+  auto in = drawn(inside, t, r, {{510, false}, {1530, true}, {1020, true}});
+  check(crossing_pairs(in, inside, t).empty(), "b only inside a's arc: no pair");
+
+  // y's strips at 0.84 um (NMOS) and 1.35 um (PMOS); b's at 0.33 um (PMOS) and 1.86 um (NMOS)
+  const Netlist parting = parse_netlist(kParting);
+  auto across = drawn(parting, t, r, {{1095, true}, {1095, false}, {1605, false}, {585, true}});
+  check(crossing_pairs(across, parting, t) == std::vector<std::string>({"b/y"}), "b on both sides of y's parting: b/y");
+  auto mirrored = drawn(parting, t, r, {{1305, false}, {1305, true}, {795, true}, {1815, false}});
+  check(crossing_pairs(mirrored, parting, t) == std::vector<std::string>({"b/y"}), "mirrored: b/y");
+  // b's strips at 1.35 um (NMOS) and 0.33 um (PMOS), both left of y's at 2.37 um
+  auto one_side = drawn(parting, t, r, {{2115, false}, {2115, false}, {1605, true}, {585, true}});
+  check(crossing_pairs(one_side, parting, t).empty(), "b's strips both left of y's: no pair");
+  // the count refutes the step without in-cell Metal2 only
+  GapCount none = gap_count(parting, across, t, r, 0), two = gap_count(parting, across, t, r, 2);
+  check(none.crossings == 1 && none.refuted(), "one pair refutes the step none");
+  check(two.crossings == 1 && !two.refuted(), "with Metal2 lines the pair may cross: not refuted");
+}
+
 GenResult draw(const std::string& cell) {
   Rules r = kit();
   Template t = bx336(r);
@@ -137,6 +203,13 @@ void test_route_cells() {
   check(c2.placement.sites <= 10, "bx_c2_x1 no wider than its earlier 10 sites");
   check((c2.layout.metal2_lines > 0) == !c2.layout.net_m2.empty() && (c2.step == "none") == (c2.layout.metal2_lines == 0),
         "bx_c2_x1: in-cell Metal2 counted with its step");
+  // Metal1 alone: the inverter and the tie route with no pair that must cross; the C-element's
+  // step none is refuted by its pairs (the solver proved it INFEASIBLE before the count was made)
+  for (const auto* g : {&inv, &tie, &c2})
+    for (const auto& s : g->solves)
+      if (s.stage == "route" && s.step == "none")
+        check(g == &c2 ? s.crossings >= 1 && s.status == "REFUTED_BY_COUNT" : s.crossings == 0 && s.status == "OPTIMAL",
+              "step none and its crossing pairs: " + s.status + ", " + std::to_string(s.crossings));
   // every route solve of a drawn cell is proved or refuted, and the last one routed
   for (const auto* g : {&inv, &tie, &c2})
     for (const auto& s : g->solves)
@@ -145,4 +218,4 @@ void test_route_cells() {
 }
 }  // namespace
 
-int main(int argc, char** argv) { return run_groups(argc, argv, {{"grid", test_grid}, {"route_cells", test_route_cells}}); }
+int main(int argc, char** argv) { return run_groups(argc, argv, {{"grid", test_grid}, {"crossings", test_crossings}, {"route_cells", test_route_cells}}); }

@@ -33,8 +33,12 @@ KNOWN_ROUTE_MISSES = {
 # DR-15's expectation for the sum's routing model, counted on its placement
 SUM_VARIABLES = (15000, 25000)
 SUM_CONSTRAINTS = (20000, 50000)
-KNOWN_SIZE_MISS = ("constraints", "the same-track clauses between nets and the crossing clauses of each line between "
-                   "two columns come to 55,000 to 62,000 constraints on the sum's placements, past the plan's 50,000")
+# The step without in-cell Metal2 is refuted by its crossing pairs and no longer built, so the
+# first model built is the step of two Metal2 lines, which holds the Metal2 nodes and Via1 ways too.
+KNOWN_SIZE_MISS = (["variables", "constraints"],
+                   "the sum's first model built is its step of two Metal2 lines (the step without in-cell Metal2 "
+                   "is refuted by its crossing pairs): 28,472 variables and 109,340 constraints on its 20-site "
+                   "placement, past the plan's 25,000 and 50,000; the step none model held 16,239 and 59,791")
 
 pytestmark = pytest.mark.slow
 
@@ -95,14 +99,14 @@ def test_case_routes(routed, case):
 
 
 def test_sum_routing_model_size(routed):
-    first = [s for s in routed["bx_ecdl_sum_x1"]["solves"] if s["stage"] == "route"]
+    first = [s for s in routed["bx_ecdl_sum_x1"]["solves"] if s["stage"] == "route" and s["status"] != "REFUTED_BY_COUNT"]
     assert first, "the sum's first routing model was not built"
     size = {"variables": first[0]["variables"], "constraints": first[0]["constraints"]}
     print(f"sum routing model, step {first[0]['step']}: {size['variables']} variables, "
           f"{size['constraints']} constraints")
     bounds = {"variables": SUM_VARIABLES, "constraints": SUM_CONSTRAINTS}
     outside = [k for k, (lo, hi) in bounds.items() if not lo <= size[k] <= hi]
-    if outside == [KNOWN_SIZE_MISS[0]]:
+    if outside == KNOWN_SIZE_MISS[0]:
         warnings.warn(f"listed miss: {KNOWN_SIZE_MISS[1]}")
         return
     assert not outside, f"{outside} outside the plan's expectation: {size}"

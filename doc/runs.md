@@ -117,6 +117,36 @@ by piece area), a build of its sources in a scratch folder, 2026-12-21 before 02
 
 Neither ECDL cell routes: rows `spec:gen:ecdl_route` and `spec:cell:*` in `signoff/pending`.
 
+## Pairs of nets that must cross (issue 10, 2026-12-21)
+
+`crossing_pairs` counts, from a placement's strips, the pairs of nets whose Metal1 must cross:
+a strip inside the arc of another net's Metal1 over its row with a strip outside it, or strips
+on both sides of a net that joins the rows. Without in-cell Metal2 one pair refutes the step, so
+step none is now skipped with the count as its proof. Runs of `bxgen` at the default limits on
+the working tree, 2026-12-21 from 11:23 UTC:
+
+| cell | placement | crossing pairs | step none | step two | step all |
+|---|---|---|---|---|---|
+| bx_c2_x1 | 9 sites | 1 | refuted (was INFEASIBLE in 0.76 deterministic s) | OPTIMAL, 2.47 | - |
+| bx_inv_x1, bx_tie_x1 | 3, 4 sites | 0 | OPTIMAL | - | - |
+| bx_ecdl_sum_x1 | 20 sites, 13.73 deterministic s | 11 | refuted | INFEASIBLE, 10.60 | INFEASIBLE, 10.39; core DONE_N EN_N S S_N vp |
+| bx_ecdl_carry_x1 | 23 sites, 1.87 | 13 | refuted | INFEASIBLE, 10.71 | INFEASIBLE, 10.91; core CO CO_N e1 nan |
+| bx_ecdl_carry_x1, 2nd placement | 23 sites, 1.67 | 16 | refuted | INFEASIBLE, 10.55 | INFEASIBLE, 10.55; core CO CO_N e1 na |
+
+With step none refuted, each placement of an ECDL cell run so far ends in proofs within the default
+limit, and the widening loop goes on to the next placement instead of failing on UNKNOWN.
+
+The GDS and LEF of bx_c2_x1, bx_inv_x1 and bx_tie_x1 are byte-equal to those drawn before the
+count. Before it, the ECDL cells' step none took 22 to 25 deterministic s to prove INFEASIBLE on
+each placement (scratch runs with the limit raised).
+
+Scratch builds of the same day (debug hooks, not committed; 8 interleaved subsolvers, limits 60
+to 150 deterministic s) found no placement of either cell that routes: the sum at 20, 22, 23,
+24 and 26 sites and the carry at 23, 25, 27 and 28 sites, with and without P/N gate alignment,
+with one or two tracks of slack in the cut bound, and with the placement bounded to 4 (sum, 23
+sites) or 6 (sum, 20 sites) crossing pairs, are all INFEASIBLE at their last step in 18 to 32
+deterministic s. The nets that fail together are in `signoff/pending`, row `spec:gen:ecdl_route`.
+
 ## Cells drawn by the generator of issue 10
 
 `taskset -c 0,1 make cells` from clean on an archive of commit 3744c30, 2026-12-21 01:56 UTC:
