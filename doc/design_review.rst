@@ -198,10 +198,13 @@ Figures cite *bx336 runs* by its section.
        by its crossing pairs, the inverter's and the tie's routed with none), ctest
        ``crossings`` (pairs of nets whose Metal1 must cross: a strip inside an arc and one
        outside it on either side, one only inside; a strip on each side of a parting and its
-       mirror, both on one side); the generator report names each solve's step, demand, lanes,
-       lines and crossing pairs
+       mirror, both on one side; the least cover of the pairs by hand on five graphs, garbled
+       pairs refused; two Metal2 lines hold four nets, one net past refuted, at the room not);
+       the generator report names each solve's step, demand, lanes, lines, crossing pairs,
+       the nets that must take Metal2 and the room for them
      - partly: the unit tests pass; step none is refuted by count on the C-element (one
-       pair), the sum (11) and the carry (13); neither ECDL cell has a routed step
+       pair), the sum (11) and the carry (13), and the carry's step two (five nets must take
+       Metal2, two lines hold four); neither ECDL cell has a routed step
    * - DR-18
      - widening adds no lane
      - the 20-site optimum keeps the 19-site order plus an empty site; 15 route solves on the
@@ -226,7 +229,9 @@ Figures cite *bx336 runs* by its section.
        deterministic units; ``GEN_PREBUILT=1`` for netlist-only faults
      - ``make gen-budget`` (part of ``make test``), ``tests/gen/test_gen_budget.py``;
        ``taskset -c 0,1 make cells`` from clean
-     - partly: 3.82 of 150 deterministic seconds for the four cells and the fault rebuild;
+     - partly: 3.06 of 150 deterministic seconds for the four cells and the fault rebuild
+       (``make gen-budget`` in the CI run of commit cfd95eb; 3.82 before step none was refuted
+       by count);
        ``make cells`` 82.4 s on two cores for four cells, about 60 s of it the generator's
        build; the six central cells in 60 s not met (``spec:gen:six_cells_60s``)
    * - case 1

@@ -54,10 +54,12 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
       rr.info.lanes = rr.count.lanes;
       rr.info.m2_lines = rr.count.m2_lines;
       rr.info.crossings = rr.count.crossings;
+      rr.info.cover = rr.count.cover;
+      rr.info.m2_nets = rr.count.m2_nets;
       g.solves.push_back(rr.info);
       std::cerr << "bxgen: route " << step.name << " " << rr.info.status << ", gap " << rr.count.demand << " nets, "
                 << rr.count.lanes << " lanes, " << rr.count.m2_lines << " Metal2 lines, " << rr.count.crossings
-                << " crossing pairs, " << rr.info.variables << " variables, " << rr.info.constraints
+                << " crossing pairs (" << rr.count.cover << " nets must take Metal2, room for " << rr.count.m2_nets << "), " << rr.info.variables << " variables, " << rr.info.constraints
                 << " constraints, deterministic time "
                 << rr.info.deterministic_time << "\n";
       if (!rr.core.empty()) {
@@ -104,7 +106,8 @@ std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& 
     s << (i ? ",\n" : "\n") << "    {\"stage\": \"" << v.stage << "\", \"status\": \"" << v.status << "\"";
     if (!v.step.empty())
       s << ", \"step\": \"" << v.step << "\", \"demand\": " << v.demand << ", \"lanes\": " << v.lanes
-        << ", \"m2_lines\": " << v.m2_lines << ", \"crossings\": " << v.crossings;
+        << ", \"m2_lines\": " << v.m2_lines << ", \"crossings\": " << v.crossings
+        << ", \"cover\": " << v.cover << ", \"m2_nets\": " << v.m2_nets;
     s << ", \"deterministic_time\": " << v.deterministic_time << ", \"conflicts\": " << v.conflicts
       << ", \"variables\": " << v.variables << ", \"constraints\": " << v.constraints << "}";
   }

@@ -475,14 +475,62 @@ std::vector<std::string> crossing_pairs(const CellLayout& c, const Netlist& n, c
   return out;
 }
 
+int pieces_per_line(const GridRules& g, int tracks) {
+  const int piece = g.m2_min_span + 1, gap = g.m2_line_sep - 1;
+  return tracks < piece ? 0 : (tracks + gap) / (piece + gap);
+}
+
+namespace {
+// Least number of further nets that meet every edge not yet met, or budget + 1 when more are
+// needed: branch on a net of most edges, taken or all its neighbours taken.
+int cover_from(const std::vector<std::pair<int, int>>& edges, std::vector<char>& taken, int budget) {
+  std::map<int, std::vector<int>> nb;
+  for (const auto& [a, b] : edges)
+    if (!taken[a] && !taken[b]) { nb[a].push_back(b); nb[b].push_back(a); }
+  if (nb.empty()) return 0;
+  if (budget <= 0) return 1;
+  int v = nb.begin()->first;
+  for (const auto& [u, n] : nb) if (n.size() > nb[v].size()) v = u;
+  taken[v] = 1;
+  int best = 1 + cover_from(edges, taken, budget - 1);
+  taken[v] = 0;
+  const std::vector<int>& around = nb[v];
+  if (static_cast<int>(around.size()) < best && static_cast<int>(around.size()) <= budget) {
+    for (int u : around) taken[u] = 1;
+    best = std::min(best, static_cast<int>(around.size()) + cover_from(edges, taken, budget - static_cast<int>(around.size())));
+    for (int u : around) taken[u] = 0;
+  }
+  return std::min(best, budget + 1);
+}
+}  // namespace
+
+int least_cover(const std::vector<std::string>& pairs) {
+  std::map<std::string, int> id;
+  std::vector<std::pair<int, int>> edges;
+  for (const auto& p : pairs) {
+    const size_t k = p.find('/');
+    if (k == std::string::npos || k == 0 || k + 1 == p.size() || p.find('/', k + 1) != std::string::npos)
+      throw Error("route: crossing pair '" + p + "' is not two nets joined by /");
+    const std::string a = p.substr(0, k), b = p.substr(k + 1);
+    if (a == b) throw Error("route: crossing pair '" + p + "' names one net twice");
+    for (const auto* n : {&a, &b}) id.emplace(*n, static_cast<int>(id.size()));
+    edges.push_back({id.at(a), id.at(b)});
+  }
+  std::vector<char> taken(id.size(), 0);
+  return cover_from(edges, taken, static_cast<int>(edges.size()));
+}
+
 namespace {
 GapCount count_gap(const Grid& G, int m2_lines) {
   GapCount gc;
-  gc.crossings = static_cast<int>(crossing_pairs(*G.c, *G.nl, *G.t).size());
+  const auto pairs = crossing_pairs(*G.c, *G.nl, *G.t);
+  gc.crossings = static_cast<int>(pairs.size());
+  gc.cover = least_cover(pairs);
   gc.demand = G.gap_cut ? static_cast<int>(G.crossing.size()) : 0;
   gc.lanes = G.gap_cut ? lane_bound(G) : 0;
   int lines = static_cast<int>(G.m2col.size());
   gc.m2_lines = m2_lines < 0 ? lines : std::min(m2_lines, lines);
+  gc.m2_nets = gc.m2_lines * pieces_per_line(G.gr, G.T - 1);
   return gc;
 }
 }  // namespace

@@ -31,12 +31,20 @@ std::vector<RouteStep> route_steps();
 
 // The gap count of a step: nets that must cross between the rows against Metal1 lanes (an upper
 // bound over the grid) and the step's Metal2 lines. A step it refutes is not solved.
-// `crossings` counts the pairs of nets whose Metal1 must cross (crossing_pairs): without in-cell
-// Metal2 one is enough to refute the step.
+// `crossings` counts the pairs of nets whose Metal1 must cross (crossing_pairs); in each pair one
+// net takes Metal2, so at least `cover` nets do (least_cover), and the step's lines hold Metal2 of
+// at most `m2_nets` nets (pieces_per_line a line). Without in-cell Metal2 one pair refutes a step.
 struct GapCount {
-  int demand = 0, lanes = 0, m2_lines = 0, crossings = 0;
-  bool refuted() const { return demand > lanes + m2_lines || (m2_lines == 0 && crossings > 0); }
+  int demand = 0, lanes = 0, m2_lines = 0, crossings = 0, cover = 0, m2_nets = 0;
+  bool refuted() const { return demand > lanes + m2_lines || cover > m2_nets; }
 };
+
+// Metal2 pieces of distinct nets that one site line of `tracks` nodes holds: a piece spans
+// m2_min_span + 1 nodes, and two nets keep m2_line_sep tracks apart.
+int pieces_per_line(const GridRules& g, int tracks);
+// The fewest nets that meet every pair ("a/b"): a least vertex cover. Throws on a pair that is not
+// two names joined by "/".
+int least_cover(const std::vector<std::string>& pairs);
 
 // Pairs of nets that cannot both be drawn in Metal1 alone, counted from the strips that reach
 // their row's outer track (a wire can pass between any other strip and its rail). Metal1 is one

@@ -21,7 +21,7 @@ struct SolveInfo {
   std::string stage, status;
   std::string step;                              // route: the in-cell Metal2 step
   int demand = -1, lanes = -1, m2_lines = -1;    // route: the step's gap count
-  int crossings = -1;                            // route: pairs of nets that must cross (crossing_pairs)
+  int crossings = -1, cover = -1, m2_nets = -1;  // route: pairs that must cross, nets that must take Metal2, room
   double deterministic_time = 0;
   long long conflicts = 0;
   int variables = 0, constraints = 0;

@@ -184,6 +184,34 @@ XN3 a G3 b VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
   GapCount none = gap_count(parting, across, t, r, 0), two = gap_count(parting, across, t, r, 2);
   check(none.crossings == 1 && none.refuted(), "one pair refutes the step none");
   check(two.crossings == 1 && !two.refuted(), "with Metal2 lines the pair may cross: not refuted");
+
+  // least_cover by hand: a star is met by its centre, a triangle by two, a path of three pairs
+  // by two, a ring of five by three; the order of the pairs does not matter
+  using V = std::vector<std::string>;
+  check(least_cover({}) == 0 && least_cover(V{"a/b"}) == 1, "no pair: 0; one pair: 1");
+  check(least_cover(V{"a/b", "a/c", "a/d"}) == 1 && least_cover(V{"a/d", "a/c", "a/b"}) == 1, "star: its centre");
+  check(least_cover(V{"a/b", "b/c", "a/c"}) == 2 && least_cover(V{"a/c", "b/c", "a/b"}) == 2, "triangle: two");
+  check(least_cover(V{"a/b", "b/c", "c/d"}) == 2 && least_cover(V{"c/d", "b/c", "a/b"}) == 2, "path: two");
+  check(least_cover(V{"a/b", "b/c", "c/d", "d/e", "a/e"}) == 3, "ring of five: three");
+  throws([] { least_cover(V{"ab"}); }, "not two nets", "a pair without /");
+  throws([] { least_cover(V{"a/b/c"}); }, "not two nets", "a pair of three names");
+  throws([] { least_cover(V{"/b"}); }, "not two nets", "a pair with an empty name");
+  throws([] { least_cover(V{"a/a"}); }, "one net twice", "a net paired with itself");
+  // a site line of 7 tracks holds two nets' Metal2 (3 tracks a piece, one track between: 1-3,
+  // 5-7); of 6 tracks one
+  const GridRules g = grid_rules(t, r);
+  check(g.m2_min_span == 2 && g.m2_line_sep == 2, "Metal2 pieces span two pitches, nets two tracks apart");
+  check(pieces_per_line(g, 7) == 2 && pieces_per_line(g, 6) == 1 && pieces_per_line(g, 3) == 1 && pieces_per_line(g, 2) == 0,
+        "pieces a line: 7 tracks 2, 6 tracks 1, 3 tracks 1, 2 tracks 0");
+  check(two.m2_nets == 4 && two.cover == 1, "two lines of the bx336 template: room for four nets");
+  // a step is refuted when more nets must take Metal2 than its lines hold, one past; at the room not
+  GapCount over;
+  over.m2_lines = 2;
+  over.m2_nets = 4;
+  over.cover = 5;
+  check(over.refuted(), "five nets must take Metal2, two lines hold four: refuted");
+  over.cover = 4;
+  check(!over.refuted(), "four nets on two lines: not refuted");
 }
 
 GenResult draw(const std::string& cell) {

@@ -121,20 +121,31 @@ Neither ECDL cell routes: rows `spec:gen:ecdl_route` and `spec:cell:*` in `signo
 
 `crossing_pairs` counts, from a placement's strips, the pairs of nets whose Metal1 must cross:
 a strip inside the arc of another net's Metal1 over its row with a strip outside it, or strips
-on both sides of a net that joins the rows. Without in-cell Metal2 one pair refutes the step, so
-step none is now skipped with the count as its proof. Runs of `bxgen` at the default limits on
-the working tree, 2026-12-21 from 11:23 UTC:
+on both sides of a net that joins the rows. In each pair one net takes Metal2, so the least
+cover of the pairs (`least_cover`) is the fewest nets that do; a site line of the template holds
+Metal2 of two nets (`pieces_per_line`: a piece spans three tracks, nets keep a track between),
+so the step of two lines holds four. A step whose cover exceeds its room is skipped with the
+count as its proof; without in-cell Metal2 one pair is enough. Runs of `bxgen` at the default
+limits on the working tree, 2026-12-21 from 11:22 UTC (step two of the carry's 1st, 2nd and
+4th placements was still solved in the first runs, INFEASIBLE in 10.7, 10.6 and 10.8
+deterministic s, and is refuted by the cover in the second runs, from 11:49 UTC):
 
-| cell | placement | crossing pairs | step none | step two | step all |
-|---|---|---|---|---|---|
-| bx_c2_x1 | 9 sites | 1 | refuted (was INFEASIBLE in 0.76 deterministic s) | OPTIMAL, 2.47 | - |
-| bx_inv_x1, bx_tie_x1 | 3, 4 sites | 0 | OPTIMAL | - | - |
-| bx_ecdl_sum_x1 | 20 sites, 13.73 deterministic s | 11 | refuted | INFEASIBLE, 10.60 | INFEASIBLE, 10.39; core DONE_N EN_N S S_N vp |
-| bx_ecdl_carry_x1 | 23 sites, 1.87 | 13 | refuted | INFEASIBLE, 10.71 | INFEASIBLE, 10.91; core CO CO_N e1 nan |
-| bx_ecdl_carry_x1, 2nd placement | 23 sites, 1.67 | 16 | refuted | INFEASIBLE, 10.55 | INFEASIBLE, 10.55; core CO CO_N e1 na |
+| cell | placement | crossing pairs | nets that must take Metal2 | step none | step two (room 4) | step all |
+|---|---|---|---|---|---|---|
+| bx_c2_x1 | 9 sites | 1 | 1 | refuted (was INFEASIBLE in 0.76 deterministic s) | OPTIMAL, 2.47 | - |
+| bx_inv_x1, bx_tie_x1 | 3, 4 sites | 0 | 0 | OPTIMAL | - | - |
+| bx_ecdl_sum_x1, 1st | 20 sites, 13.73 deterministic s | 11 | 4 | refuted | INFEASIBLE, 10.60 | INFEASIBLE, 10.39; core DONE_N EN_N S S_N vp |
+| bx_ecdl_sum_x1, 2nd | 20 sites, 2.16 | 10 | 4 | refuted | INFEASIBLE, 11.21 | INFEASIBLE, 11.79; core CI CI_N S S_N n01 n10 vp |
+| bx_ecdl_sum_x1, 3rd | FEASIBLE, not proved in 20: bxgen fails, 768 s wall | | | | | |
+| bx_ecdl_carry_x1, 1st | 23 sites, 1.87 | 13 | 5 | refuted | refuted | INFEASIBLE, 10.91; core CO CO_N e1 nan |
+| bx_ecdl_carry_x1, 2nd | 23 sites, 1.67 | 16 | 6 | refuted | refuted | INFEASIBLE, 10.55; core CO CO_N e1 na |
+| bx_ecdl_carry_x1, 3rd | 23 sites, 1.36 | 12 | 4 | refuted | INFEASIBLE, 11.46 | INFEASIBLE, 10.77; core B B_N CO_N e1 na nm vp |
+| bx_ecdl_carry_x1, 4th | 25 sites, 16.92 | 14 | 5 | refuted | refuted | INFEASIBLE, 10.81; core CO CO_N e1 nan |
+| bx_ecdl_carry_x1, 5th | FEASIBLE, not proved in 20: bxgen fails, 941 s wall (first run) | | | | | |
 
-With step none refuted, each placement of an ECDL cell run so far ends in proofs within the default
-limit, and the widening loop goes on to the next placement instead of failing on UNKNOWN.
+With step none refuted, every route step of these placements ends in a proof within the default
+limit, and the loop goes on to the next placement with the core's cut; it now stops where a
+placement with its cuts is not proved OPTIMAL in 20 deterministic s.
 
 The GDS and LEF of bx_c2_x1, bx_inv_x1 and bx_tie_x1 are byte-equal to those drawn before the
 count. Before it, the ECDL cells' step none took 22 to 25 deterministic s to prove INFEASIBLE on
@@ -173,4 +184,6 @@ The ECDL cells do not route, and the generator's build alone takes about 60 s on
 
 The generator budget (`make gen-budget` in `make test` of the working tree at commit 3744c30,
 2026-12-21 02:05 UTC): the four cells 3.55 deterministic s, the `spacing_deleted` rebuild 0.28
-(counted at the clean tie's figure, the patched solve is not re-run), total 3.82 of 150.
+(counted at the clean tie's figure, the patched solve is not re-run), total 3.82 of 150. In the CI
+run of commit cfd95eb (2026-12-21 11:32 UTC, a clean clone), where the C-element's step none is
+refuted by count, the total is 3.06 of 150, bx_c2_x1 2.47 of it.
