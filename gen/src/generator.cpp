@@ -59,8 +59,8 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
       g.solves.push_back(rr.info);
       std::cerr << "bxgen: route " << step.name << " " << rr.info.status << ", gap " << rr.count.demand << " nets, "
                 << rr.count.lanes << " lanes, " << rr.count.m2_lines << " Metal2 lines, " << rr.count.crossings
-                << " crossing pairs (" << rr.count.cover << " nets must take Metal2, room for " << rr.count.m2_nets << "), " << rr.info.variables << " variables, " << rr.info.constraints
-                << " constraints, deterministic time "
+                << " crossing pairs (" << rr.count.cover << " nets must take Metal2, room for " << rr.count.m2_nets
+                << "), " << rr.info.variables << " variables, " << rr.info.constraints << " constraints, deterministic time "
                 << rr.info.deterministic_time << "\n";
       if (!rr.core.empty()) {
         g.solves.push_back(rr.core_info);

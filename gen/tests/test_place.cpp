@@ -8,14 +8,6 @@
 using namespace bxtest;
 
 namespace {
-// Fingers of n in fingers_of order, at the given gate centres (nm) and flips.
-std::vector<PlacedFinger> at(const Netlist& n, const std::vector<std::pair<i64, bool>>& where) {
-  std::vector<PlacedFinger> out;
-  const auto fingers = fingers_of(n);
-  for (size_t i = 0; i < fingers.size(); ++i) out.push_back({fingers[i], where[i].first, where[i].second});
-  return out;
-}
-
 int lanes_within(const Placement& p, int lo, int hi) {
   int k = 0;
   for (int line : p.lanes) k += line >= lo && line <= hi;

@@ -122,9 +122,7 @@ void test_gap_count() {
 
 // Strips of a hand netlist at fixed gate centres (nm) and flips, drawn by device_shapes.
 CellLayout drawn(const Netlist& n, const Template& t, const Rules& r, const std::vector<std::pair<i64, bool>>& where) {
-  std::vector<PlacedFinger> fx;
-  const auto fingers = fingers_of(n);
-  for (size_t i = 0; i < fingers.size(); ++i) fx.push_back({fingers[i], where[i].first, where[i].second});
+  const std::vector<PlacedFinger> fx = at(n, where);
   PlaceRequest req;
   req.fixed = &fx;
   return device_shapes(n, place(n, t, r, SolverLimits{}, req), t, r);

@@ -6,6 +6,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include "place.hpp"
 #include "rules.hpp"
 #include "template.hpp"
 #include "util.hpp"
@@ -43,6 +44,14 @@ inline Template bx336(const Rules& r) {
   Template t = read_template("template/bx336.toml");
   check_template(t, r);
   return t;
+}
+
+// Fingers of n in fingers_of order, at the given gate centres (nm) and flips.
+inline std::vector<PlacedFinger> at(const Netlist& n, const std::vector<std::pair<i64, bool>>& where) {
+  std::vector<PlacedFinger> out;
+  const auto fingers = fingers_of(n);
+  for (size_t i = 0; i < fingers.size(); ++i) out.push_back({fingers[i], where[i].first, where[i].second});
+  return out;
 }
 
 // One ctest per group: the group's checks print what failed, and the run exits 1.
