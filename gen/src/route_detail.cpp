@@ -1,0 +1,349 @@
+#include "route_internal.hpp"
+#include <algorithm>
+#include <functional>
+#include <map>
+#include <set>
+
+namespace bx {
+using namespace operations_research::sat;
+
+namespace {
+// Does every piece of this Metal1 hold `least` in area? Pieces that touch are one.
+bool pieces_hold(const std::vector<Rect>& rs, double least) {
+  auto pieces = merge(rs);
+  std::vector<int> comp(pieces.size());
+  for (size_t i = 0; i < pieces.size(); ++i) comp[i] = static_cast<int>(i);
+  std::function<int(int)> find = [&](int i) { return comp[i] == i ? i : comp[i] = find(comp[i]); };
+  for (size_t i = 0; i < pieces.size(); ++i)
+    for (size_t j = i + 1; j < pieces.size(); ++j)
+      if (gap(pieces[i], pieces[j]) == 0) comp[find(static_cast<int>(i))] = find(static_cast<int>(j));
+  std::map<int, long double> areas;
+  for (size_t i = 0; i < pieces.size(); ++i) areas[find(static_cast<int>(i))] += static_cast<long double>(pieces[i].w()) * pieces[i].h();
+  for (const auto& [k, a] : areas)
+    if (a < least) return false;
+  return true;
+}
+
+// The satisfaction model has no objective, so a solution may carry wires nothing needs: a
+// wire that dangles, or one that only closes a loop. They are taken out while the net stays
+// one tree and every piece of its Metal1 keeps M1_d. Taking metal away breaks no spacing; a
+// notch it opens between two wires of one net is filled by the closing that follows.
+void prune(const Grid& G, const std::vector<HEdge>& hedges, const std::vector<VEdge>& vedges,
+           std::vector<int>& node_net, std::vector<int>& hnet, std::vector<char>& vuse, const std::vector<char>& keep,
+           const std::vector<int>& pad_sel, const std::vector<std::vector<int>>& via_net,
+           const std::vector<std::vector<int>>& m2_net, i64 loop_edge, const std::function<bool(int)>& area_ok) {
+  const int NV = G.nodes(), T = G.T, NL = static_cast<int>(via_net.size());
+  std::vector<std::vector<int>> h_at(NV), v_at(NV);
+  for (size_t e = 0; e < hedges.size(); ++e) {
+    h_at[hedges[e].a].push_back(static_cast<int>(e));
+    h_at[hedges[e].b].push_back(static_cast<int>(e));
+  }
+  for (size_t i = 0; i < vedges.size(); ++i) {
+    v_at[vedges[i].a].push_back(static_cast<int>(i));
+    if (vedges[i].b >= 0) v_at[vedges[i].b].push_back(static_cast<int>(i));
+  }
+  auto connected = [&](int n) {
+    const int m2 = 1000000, gate = 2000000, rail = 3000000;
+    std::map<int, std::vector<int>> adj;
+    std::set<int> need;
+    auto link = [&](int a, int b) { adj[a].push_back(b); adj[b].push_back(a); };
+    for (int v = 0; v < NV; ++v) if (node_net[v] == n) need.insert(v);
+    for (size_t e = 0; e < hedges.size(); ++e) if (hnet[e] == n) link(hedges[e].a, hedges[e].b);
+    for (size_t i = 0; i < vedges.size(); ++i)
+      if (vuse[i] && vedges[i].n == n) link(vedges[i].a, vedges[i].b >= 0 ? vedges[i].b : rail);
+    for (size_t g = 0; g < G.pads.size(); ++g) {
+      const auto& P = G.pads[g][pad_sel[g]];
+      if (P.net != n) continue;
+      need.insert(gate + static_cast<int>(g));
+      link(gate + static_cast<int>(g), P.node);
+    }
+    for (int l = 0; l < NL; ++l)
+      for (int k = 1; k < T; ++k) {
+        if (m2_net[l][k] != n) continue;
+        need.insert(m2 + l * T + k);
+        if (k + 1 < T && m2_net[l][k + 1] == n) link(m2 + l * T + k, m2 + l * T + k + 1);
+        if (via_net[l][k] == n) link(G.id(G.m2col[l], k), m2 + l * T + k);
+      }
+    if (need.empty()) return true;
+    int root = G.supply[n] ? rail : *need.begin();
+    std::set<int> seen = {root};
+    std::vector<int> todo = {root};
+    while (!todo.empty()) {
+      int a = todo.back();
+      todo.pop_back();
+      for (int b : adj[a]) if (seen.insert(b).second) todo.push_back(b);
+    }
+    for (int v : need) if (!seen.count(v)) return false;
+    return true;
+  };
+  for (bool changed = true; changed;) {
+    changed = false;
+    // dangling wires
+    for (int v = 0; v < NV; ++v) {
+      int n = node_net[v];
+      if (n < 0 || keep[v]) continue;
+      std::vector<int> hs, vs;
+      for (int e : h_at[v]) if (hnet[e] == n) hs.push_back(e);
+      for (int i : v_at[v]) if (vuse[i] && vedges[i].n == n) vs.push_back(i);
+      if (hs.size() + vs.size() > 1) continue;
+      node_net[v] = -1;
+      for (int e : hs) hnet[e] = -1;
+      for (int i : vs) vuse[i] = 0;
+      if (area_ok(n)) { changed = true; continue; }
+      node_net[v] = n;
+      for (int e : hs) hnet[e] = n;
+      for (int i : vs) vuse[i] = 1;
+    }
+    if (changed) continue;
+    // wires that only close a loop
+    for (size_t e = 0; e < hedges.size() && !changed; ++e) {
+      int n = hnet[e];
+      if (n < 0 || G.xs[G.col(hedges[e].b)] - G.xs[G.col(hedges[e].a)] < loop_edge) continue;
+      hnet[e] = -1;
+      if (connected(n) && area_ok(n)) changed = true;
+      else hnet[e] = n;
+    }
+    for (size_t i = 0; i < vedges.size() && !changed; ++i) {
+      if (!vuse[i] || vedges[i].fixed) continue;
+      vuse[i] = 0;
+      if (connected(vedges[i].n) && area_ok(vedges[i].n)) changed = true;
+      else vuse[i] = 1;
+    }
+  }
+}
+
+// the solution, as plain arrays
+struct Solution {
+  std::vector<int> node_net, hnet, pad_sel;
+  std::vector<char> vuse, keep;
+  std::vector<std::vector<int>> via_net, m2_net;
+  std::vector<char> acc_on, landing_on, strip_along;
+};
+
+Solution read_solution(const Detail& detail, const CpSolverResponse& resp) {
+  const Grid& G = detail.G;
+  const int NV = G.nodes(), T = G.T, NL = detail.NL;
+  auto val = [&](const BoolVar& b) { return SolutionBooleanValue(resp, b); };
+  Solution solution;
+  solution.node_net.assign(NV, -1);
+  solution.hnet.assign(detail.hedges.size(), -1);
+  solution.pad_sel.assign(G.pads.size(), -1);
+  solution.vuse.assign(detail.vedges.size(), 0);
+  solution.keep.assign(NV, 0);
+  for (int v = 0; v < NV; ++v)
+    for (const auto& o : detail.own[v]) if (o.fixed || val(o.v)) solution.node_net[v] = o.net;
+  for (size_t e = 0; e < detail.hedges.size(); ++e)
+    for (const auto& [n, u] : detail.hedges[e].use) if (val(u)) solution.hnet[e] = n;
+  for (size_t e = 0; e < detail.vedges.size(); ++e) solution.vuse[e] = detail.vedges[e].fixed || val(detail.vedges[e].u);
+  for (size_t g = 0; g < G.pads.size(); ++g)
+    for (size_t q = 0; q < G.pads[g].size(); ++q)
+      if (val(detail.pc[g][q])) { solution.pad_sel[g] = static_cast<int>(q); solution.keep[G.pads[g][q].node] = 1; }
+  solution.via_net.assign(NL, std::vector<int>(T, -1));
+  solution.m2_net.assign(NL, std::vector<int>(T, -1));
+  for (int l = 0; l < NL; ++l)
+    for (int k = 1; k < T; ++k) {
+      for (auto& [n, b] : detail.via[l][k]) if (val(b)) { solution.via_net[l][k] = n; solution.keep[G.id(G.m2col[l], k)] = 1; }
+      for (const auto& o : detail.own2[l][k]) if (val(o.v)) solution.m2_net[l][k] = o.net;
+    }
+  solution.acc_on.assign(detail.accs.size(), 0);
+  for (size_t i = 0; i < detail.accs.size(); ++i)
+    if (val(detail.accs[i].v)) { solution.acc_on[i] = 1; solution.keep[detail.accs[i].node] = 1; }
+  for (int v = 0; v < NV; ++v) if (G.fixed[v] >= 0) solution.keep[v] = 1;
+  solution.landing_on.assign(detail.landings.size(), 0);
+  for (size_t i = 0; i < detail.landings.size(); ++i) solution.landing_on[i] = val(detail.landings[i].v);
+  solution.strip_along.assign(G.c->terminals.size(), 0);
+  for (const auto& [k, b] : detail.along) solution.strip_along[k] = val(b);
+  return solution;
+}
+
+// each net's Metal1 as the arrays stand
+std::vector<Rect> metal1(const Detail& detail, const Solution& solution, int n) {
+  const Grid& G = detail.G;
+  const CellLayout& c = *G.c;
+  const Template& t = *G.t;
+  const auto& hedges = detail.hedges;
+  const i64 h = G.gr.node_reach;
+  std::vector<Rect> rs;
+  for (size_t k = 0; k < c.terminals.size(); ++k) {
+    const auto& T2 = c.terminals[k];
+    if (T2.kind == Terminal::Strip && T2.net == G.nets[n]) rs.push_back(solution.strip_along[k] ? T2.m1_along : T2.m1);
+  }
+  for (int v = 0; v < G.nodes(); ++v)
+    if (solution.node_net[v] == n && G.fixed[v] < 0) rs.push_back(G.square(v));
+  for (size_t e = 0; e < hedges.size(); ++e)
+    if (solution.hnet[e] == n) {
+      i64 y = t.track_y(G.trk(hedges[e].a));
+      rs.push_back({G.xs[G.col(hedges[e].a)] - h, y - h, G.xs[G.col(hedges[e].b)] + h, y + h});
+    }
+  for (size_t i = 0; i < detail.vedges.size(); ++i) {
+    const auto& e = detail.vedges[i];
+    if (e.n != n || e.fixed || !solution.vuse[i]) continue;
+    i64 x = G.xs[G.col(e.a)];
+    i64 ya = t.track_y(G.trk(e.a));
+    if (e.b >= 0) rs.push_back({x - h, ya - h, x + h, t.track_y(G.trk(e.b)) + h});
+    else if (G.nets[e.n] == "VSS") rs.push_back({x - h, 0, x + h, ya + h});
+    else rs.push_back({x - h, ya - h, x + h, t.height});
+  }
+  for (size_t g = 0; g < G.pads.size(); ++g)
+    if (G.pads[g][solution.pad_sel[g]].net == n) rs.push_back(G.pads[g][solution.pad_sel[g]].po->core);
+  for (size_t i = 0; i < detail.landings.size(); ++i) {
+    const auto& L = detail.landings[i];
+    if (L.net == n && !L.access && solution.landing_on[i]) rs.push_back(G.via_pad(L.node, L.standing, detail.r));
+  }
+  return rs;
+}
+
+// the solution drawn into the cell, its Metal1 closed and checked
+void draw(const Detail& detail, const Solution& solution, CellLayout& c, RouteResult& res) {
+  const Grid& G = detail.G;
+  const GridRules& gr = G.gr;
+  const Template& t = *G.t;
+  const Rules& r = detail.r;
+  const int NN = static_cast<int>(G.nets.size()), T = G.T;
+  const double m1_b = static_cast<double>(r.nm("M1_b")), m1_d = r.um("M1_d") * 1e6;
+  for (int n = 0; n < NN; ++n)
+    for (const auto& shape : metal1(detail, solution, n)) c.net_m1[G.nets[n]].push_back(shape);
+  for (size_t g = 0; g < G.pads.size(); ++g) {
+    const auto& P = G.pads[g][solution.pad_sel[g]];
+    for (const auto& shape : poly_of(*P.po)) c.layers["GatPoly"].push_back(shape);
+    c.layers["Cont"].push_back(P.po->cont);
+  }
+  const i64 v1 = r.nm("V1_a");
+  for (int l = 0; l < detail.NL; ++l) {
+    const i64 x = G.m2x[l];
+    bool used = false;
+    for (int k = 1; k < T; ++k) {
+      int n = solution.via_net[l][k];
+      if (n < 0) continue;
+      Rect cut = rect_c(x, t.track_y(k), v1, v1);
+      c.layers["Via1"].push_back(cut);
+      c.net_via1[G.nets[n]].push_back(cut);
+    }
+    for (int k = 1; k < T; ++k) {
+      int n = solution.m2_net[l][k];
+      if (n < 0 || (k > 1 && solution.m2_net[l][k - 1] == n)) continue;
+      used = true;
+      int top = k;
+      while (top + 1 < T && solution.m2_net[l][top + 1] == n) ++top;
+      Rect s2{x - gr.m2_width / 2, t.track_y(k) - gr.m2_endcap, x + gr.m2_width / 2, t.track_y(top) + gr.m2_endcap};
+      c.layers["Metal2"].push_back(s2);
+      c.net_m2[G.nets[n]].push_back(s2);
+    }
+    c.metal2_lines += used;
+  }
+  const auto& accs = detail.accs;
+  for (size_t i = 0; i < accs.size(); ++i)
+    if (solution.acc_on[i]) res.access[G.nets[accs[i].net]].push_back({G.xs[G.col(accs[i].node)], t.track_y(G.trk(accs[i].node))});
+  for (auto& [n, pts] : res.access) {
+    std::sort(pts.begin(), pts.end());
+    c.label_at[n] = pts.front();
+  }
+  // Same-net notches (two wires side by side between tracks, a pad's endcap beside a wire of its
+  // own net) are filled: each net's Metal1 is closed by M1_b. Every other net keeps M1_b from both
+  // sides of such a gap, so a fill comes nearer only at a slot's mouth; that is refused here.
+  c.layers["Metal1"].clear();
+  for (auto& [net, rs] : c.net_m1) {
+    rs = close_gaps(rs, r.nm("M1_b"));
+    c.layers["Metal1"].insert(c.layers["Metal1"].end(), rs.begin(), rs.end());
+  }
+  for (auto a = c.net_m1.begin(); a != c.net_m1.end(); ++a)
+    for (auto b = std::next(a); b != c.net_m1.end(); ++b)
+      for (const auto& s1 : a->second)
+        for (const auto& s2 : b->second)
+          if (gap(s1, s2) < m1_b)
+            throw Error("route: Metal1 of " + a->first + " and " + b->first + " closer than M1_b after notch filling");
+  // Every piece of Metal1 and Metal2 must hold its minimum area; the clauses make it so, and a
+  // layout that breaks it is refused here rather than written.
+  const double mn_d = r.um("Mn_d") * 1e6;
+  for (const auto& [net, rs] : c.net_m1)
+    if (!pieces_hold(rs, m1_d)) throw Error("route: a Metal1 piece of " + net + " is below M1_d");
+  for (const auto& [net, rs] : c.net_m2)
+    for (const auto& s : rs)
+      if (static_cast<double>(s.w()) * static_cast<double>(s.h()) < mn_d) throw Error("route: a Metal2 piece of " + net + " is below Mn_d");
+}
+}  // namespace
+
+RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim,
+                  const RouteStep& step) {
+  RouteResult res;
+  res.info.stage = "route";
+  Grid G = build_grid(nl, c, t, r);
+  const int NN = static_cast<int>(G.nets.size());
+  res.count = count_gap(G, step.m2_lines);
+  if (res.count.refuted()) {
+    res.refuted = true;
+    res.info.status = "REFUTED_BY_COUNT";
+    return res;
+  }
+  const GridRules& gr = G.gr;
+
+  Detail detail(G, r, res.count);
+  CpModelBuilder& m = detail.m;
+  detail.one = m.TrueVar();
+  // per net: its tree and its access points hold (assumed true; a core names the failing nets)
+  detail.act.resize(NN);
+  for (int n = 0; n < NN; ++n) detail.act[n] = m.NewBoolVar();
+  add_ownership(detail);
+  add_strip_shapes(detail);
+  add_tracks(detail);
+  add_wire_rule(detail);
+  add_across(detail);
+  add_gate_contacts(detail);
+  add_metal2_lines(detail);
+  add_access_points(detail);
+  add_landings(detail);
+  add_via_area(detail);
+  add_access_lines(detail);
+  add_gap_cut(detail);
+  add_connectivity(detail);
+
+  // No objective: the search tries "not owned" first, so the first tree it proves carries no
+  // metal the constraints do not ask for.
+  m.AddDecisionStrategy(detail.decide, DecisionStrategyProto::CHOOSE_FIRST, DecisionStrategyProto::SELECT_MIN_VALUE);
+  // The flows prove a net unroutable through the LP relaxation: at CP-SAT's level 2 the C-element's
+  // Metal1-only step is refuted in a third of the deterministic time of the default level.
+  SolverLimits rl = lim;
+  rl.linearization = 2;
+  CpModelBuilder core_model = m;
+  for (const auto& a : detail.act) m.FixVariable(a, true);
+  auto resp = solve(m, rl, res.info);
+  if (resp.status() == CpSolverStatus::INFEASIBLE) {
+    if (step.m2_lines >= 0) return res;
+    // the last step: which nets fail together
+    core_model.AddAssumptions(detail.act);
+    res.core_info.stage = "route-core";
+    auto cr = solve(core_model, rl, res.core_info);
+    std::set<int> idx(cr.sufficient_assumptions_for_infeasibility().begin(), cr.sufficient_assumptions_for_infeasibility().end());
+    res.core_x0 = c.width;
+    res.core_x1 = 0;
+    for (int n = 0; n < NN; ++n) {
+      if (cr.status() == CpSolverStatus::INFEASIBLE && !idx.empty() && !idx.count(detail.act[n].index())) continue;
+      res.core.push_back(G.nets[n]);
+      for (const auto& T2 : c.terminals) {
+        if (T2.net != G.nets[n] || T2.kind == Terminal::Rail) continue;
+        res.core_x0 = std::min(res.core_x0, T2.x);
+        res.core_x1 = std::max(res.core_x1, T2.x);
+      }
+    }
+    return res;
+  }
+  if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
+    throw Error("route: solver status " + res.info.status + " (UNKNOWN or a hit limit is a failure); step " + step.name +
+                ", model " + std::to_string(res.info.variables) + " variables, " + std::to_string(res.info.constraints) +
+                " constraints, deterministic time " + std::to_string(res.info.deterministic_time));
+  // A satisfaction model has no objective: FEASIBLE and OPTIMAL mean the same, a proved solution.
+  res.feasible = true;
+
+  Solution solution = read_solution(detail, resp);
+  const double m1_d = r.um("M1_d") * 1e6;
+  prune(G, detail.hedges, detail.vedges, solution.node_net, solution.hnet, solution.vuse, solution.keep, solution.pad_sel,
+        solution.via_net, solution.m2_net, gr.via_reach_h + gr.node_reach + r.nm("M1_b"), [&](int n) {
+          std::vector<Rect> rs = metal1(detail, solution, n);
+          auto rail = c.net_m1.find(G.nets[n]);
+          if (rail != c.net_m1.end()) rs.insert(rs.end(), rail->second.begin(), rail->second.end());
+          return pieces_hold(rs, m1_d);
+        });
+  draw(detail, solution, c, res);
+  return res;
+}
+}  // namespace bx
