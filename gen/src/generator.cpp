@@ -5,8 +5,8 @@
 #include "generator.hpp"
 
 namespace bx {
-GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const Netlist& n) {
-  GenResult g;
+namespace {
+void place_and_route(const GenOptions& o, const Rules& r, const Template& t, const Netlist& n, GenResult& g) {
   if (o.primitive == "tap") {
     if (!n.devices.empty()) throw Error("tap: the tap's netlist holds no devices");
     CellLayout c;
@@ -18,13 +18,13 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
     frame_shapes(c, t, r, false);
     tap_primitive(c, t, r);
     g.layout = c;
-    return g;
+    return;
   }
   if (!o.primitive.empty()) throw Error("unknown primitive " + o.primitive);
-  // Each placement is routed step by step (no in-cell Metal2, two lines, every line); a step
-  // the gap count refutes is skipped with the count as its proof. When the last step is proved
-  // INFEASIBLE, the site lines over the nets that fail together (the whole cell when no core is
-  // found) return as a cut: the next placement holds more lanes there, at this width or wider.
+  // Each placement is routed step by step (no in-cell Metal2, jumpers, Metal2 trunks): trunks
+  // first, then the detail within them; a step the gap count refutes is skipped with the count
+  // as its proof. When the detail of a step is proved INFEASIBLE, the site lines over the nets
+  // that fail together return as a cut: the next placement holds more lanes there.
   std::vector<LaneCut> cuts;
   int first = 0, width = 0;
   for (int tried = 0;; ++tried) {
@@ -39,7 +39,7 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
               << p.info.variables << " variables, " << p.info.constraints << " constraints, deterministic time "
               << p.info.deterministic_time << "\n";
     g.placement = p;
-    if (o.place_only) return g;
+    if (o.place_only) return;
     if (first == 0) first = p.sites;
     if (p.sites - first > o.max_widen)
       throw Error("route: INFEASIBLE up to " + std::to_string(first + o.max_widen) + " sites");
@@ -49,19 +49,48 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
     for (const auto& step : route_steps()) {
       CellLayout cl = c;
       RouteResult rr = route(n, cl, t, r, o.route_limits, step);
-      rr.info.step = step.name;
-      rr.info.demand = rr.count.demand;
-      rr.info.lanes = rr.count.lanes;
-      rr.info.m2_lines = rr.count.m2_lines;
-      rr.info.crossings = rr.count.crossings;
-      rr.info.cover = rr.count.cover;
-      rr.info.m2_nets = rr.count.m2_nets;
+      auto count_into = [&](SolveInfo& info) {
+        info.step = step.name;
+        info.demand = rr.count.demand;
+        info.lanes = rr.count.lanes;
+        info.m2_lines = rr.count.m2_lines;
+        info.crossings = rr.count.crossings;
+        info.cover = rr.count.cover;
+        info.m2_nets = rr.count.m2_nets;
+      };
+      std::cerr << "bxgen: step " << step.name << ", gap " << rr.count.demand << " nets, " << rr.count.lanes << " lanes, "
+                << rr.count.m2_lines << " Metal2 lines, " << rr.count.crossings << " crossing pairs (" << rr.count.cover
+                << " nets must take Metal2, room for " << rr.count.m2_nets << ")\n";
+      if (rr.refuted) {
+        count_into(rr.info);
+        g.solves.push_back(rr.info);
+        std::cerr << "bxgen: route " << step.name << " REFUTED_BY_COUNT\n";
+        continue;
+      }
+      const TrunkPlan& tp = rr.trunks;
+      count_into(rr.trunks.info);
+      g.solves.push_back(tp.info);
+      g.trunks.push_back({step.name, tp});
+      std::cerr << "bxgen: trunks " << step.name << " " << tp.info.status << ", " << tp.info.variables << " variables, "
+                << tp.info.constraints << " constraints (" << tp.owned_booleans << " of " << tp.full_booleans
+                << " node literals), deterministic time " << tp.info.deterministic_time << ", Metal2 " << um_str(tp.metal2_nm)
+                << " um\n";
+      if (!tp.feasible) {
+        if (!tp.core.empty()) g.solves.push_back(tp.core_info);
+        std::cerr << "bxgen: trunks core " << tp.core_info.status << ":";
+        for (const auto& nn : tp.core) std::cerr << " " << nn;
+        std::cerr << " (tightest column x " << um_str(tp.core_x) << ")\n";
+        continue;
+      }
+      if (rr.undrawn) {
+        g.placement = p;
+        throw Error("route: step " + step.name + ": trunks OPTIMAL (Metal2 " + um_str(tp.metal2_nm) +
+                    " um), but the detail level draws no Metal2 trunk yet");
+      }
+      count_into(rr.info);
       g.solves.push_back(rr.info);
-      std::cerr << "bxgen: route " << step.name << " " << rr.info.status << ", gap " << rr.count.demand << " nets, "
-                << rr.count.lanes << " lanes, " << rr.count.m2_lines << " Metal2 lines, " << rr.count.crossings
-                << " crossing pairs (" << rr.count.cover << " nets must take Metal2, room for " << rr.count.m2_nets
-                << "), " << rr.info.variables << " variables, " << rr.info.constraints << " constraints, deterministic time "
-                << rr.info.deterministic_time << "\n";
+      std::cerr << "bxgen: detail " << step.name << " " << rr.info.status << ", " << rr.info.variables << " variables, "
+                << rr.info.constraints << " constraints, deterministic time " << rr.info.deterministic_time << "\n";
       if (!rr.core.empty()) {
         g.solves.push_back(rr.core_info);
         if (rr.core_info.status == "INFEASIBLE") {
@@ -69,7 +98,7 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
           cut.lo = std::min(line(rr.core_x0), p.sites - 1);
           cut.hi = std::min(line(rr.core_x1), p.sites - 1);
         }
-        std::cerr << "bxgen: route core " << rr.core_info.status << ":";
+        std::cerr << "bxgen: detail core " << rr.core_info.status << ":";
         for (const auto& nn : rr.core) std::cerr << " " << nn;
         std::cerr << " (x " << um_str(rr.core_x0) << " .. " << um_str(rr.core_x1) << ")\n";
       }
@@ -77,7 +106,8 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
         g.layout = cl;
         g.widened = p.sites - first;
         g.step = step.name;
-        return g;
+        g.blocked_lines = blocked_metal2_lines(cl, t, r);
+        return;
       }
     }
     for (int k : p.lanes) cut.lanes += k >= cut.lo && k <= cut.hi;
@@ -85,7 +115,53 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
   }
 }
 
-std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& n) {
+}  // namespace
+
+GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const Netlist& n) {
+  GenResult g;
+  try {
+    place_and_route(o, r, t, n, g);
+  } catch (const GenFailure&) {
+    throw;
+  } catch (const Error& e) {
+    throw GenFailure(e.what(), g);
+  }
+  return g;
+}
+
+namespace {
+std::string json_text(const std::string& in) {
+  std::string out = "\"";
+  for (char ch : in) {
+    if (ch == '"' || ch == '\\') out += '\\';
+    if (ch == '\n') { out += "\\n"; continue; }
+    out += ch;
+  }
+  return out + "\"";
+}
+}  // namespace
+
+i64 metal2_length(const CellLayout& c) {
+  i64 total = 0;
+  for (const auto& [net, rs] : c.net_m2)
+    for (const auto& m : rs) total += std::max(m.w(), m.h());
+  return total;
+}
+
+int blocked_metal2_lines(const CellLayout& c, const Template& t, const Rules& r) {
+  // a block-level Metal2 wire on a site line keeps Mn_b from in-cell Metal2
+  const i64 reach = r.nm("Mn_a") / 2 + r.nm("Mn_b");
+  int lines = 0;
+  for (i64 x = t.m2_x0; x < c.width; x += t.m2_pitch) {
+    bool blocked = false;
+    for (const auto& [net, rs] : c.net_m2)
+      for (const auto& m : rs) blocked = blocked || (m.x0 < x + reach && m.x1 > x - reach);
+    lines += blocked;
+  }
+  return lines;
+}
+
+std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& n, const std::string& error) {
   std::ostringstream s;
   double dtime = 0;
   for (const auto& v : g.solves) dtime += v.deterministic_time;
@@ -95,6 +171,7 @@ std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& 
     << ",\n  \"width_um\": " << um_str(g.layout.width ? g.layout.width : g.placement.width) << ",\n  \"height_um\": " << um_str(g.layout.height)
     << ",\n  \"transistors\": " << n.devices.size() << ",\n  \"widened\": " << g.widened
     << ",\n  \"metal2_step\": \"" << g.step << "\",\n  \"metal2_lines\": " << g.layout.metal2_lines
+    << ",\n  \"metal2_um\": " << um_str(metal2_length(g.layout)) << ",\n  \"metal2_blocked_lines\": " << g.blocked_lines
     << ",\n  \"deterministic_time\": " << dtime << ",\n  \"wall_s\": " << wall
     << ",\n  \"limits\": {\"place_max_deterministic_time\": " << o.place_limits.max_deterministic_time
     << ", \"place_max_conflicts\": " << o.place_limits.max_conflicts
@@ -117,7 +194,25 @@ std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& 
     s << (i ? ", " : "") << "{\"finger\": \"" << f.f.name << "\", \"x_um\": " << um_str(f.x)
       << ", \"flip\": " << (f.flip ? "true" : "false") << "}";
   }
-  s << "]\n}\n";
+  s << "],\n  \"trunks\": [";
+  for (size_t i = 0; i < g.trunks.size(); ++i) {
+    const auto& [step, tp] = g.trunks[i];
+    s << (i ? ",\n" : "\n") << "    {\"step\": \"" << step << "\", \"status\": \"" << tp.info.status
+      << "\", \"deterministic_time\": " << tp.info.deterministic_time << ", \"variables\": " << tp.info.variables
+      << ", \"constraints\": " << tp.info.constraints << ", \"columns\": " << tp.columns
+      << ", \"layer_tracks\": " << tp.layer_tracks << ", \"signal_nets\": " << tp.signal_nets
+      << ", \"node_literals_full\": " << tp.full_booleans << ", \"node_literals_made\": " << tp.owned_booleans
+      << ", \"metal2_um\": " << um_str(tp.metal2_nm);
+    if (!tp.feasible) {
+      s << ", \"core\": [";
+      for (size_t k = 0; k < tp.core.size(); ++k) s << (k ? ", " : "") << json_text(tp.core[k]);
+      s << "], \"core_x_um\": " << um_str(tp.core_x);
+    }
+    s << "}";
+  }
+  s << "\n  ]";
+  if (!error.empty()) s << ",\n  \"error\": " << json_text(error);
+  s << "\n}\n";
   return s.str();
 }
 }  // namespace bx

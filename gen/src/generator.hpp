@@ -9,6 +9,7 @@ struct GenOptions {
   std::string pdk_root, kit;  // the kit has no default: the Makefile passes PDK
   std::string template_path, cell_path, gds, lef, site_lef, report;
   std::string primitive;  // "" (transistors), "tap"
+  std::string failure_report;  // where a cell that does not route leaves its report
   SolverLimits place_limits, route_limits;
   int max_widen = 4;        // sites a cell may grow past its first placement
   int max_placements = 12;  // placements refused by the router before the cell fails
@@ -20,8 +21,19 @@ struct GenResult {
   std::vector<SolveInfo> solves;
   int widened = 0;
   std::string step;       // the Metal2 step that routed
+  int blocked_lines = 0;  // site lines whose block-level Metal2 the in-cell Metal2 blocks
+  std::vector<std::pair<std::string, TrunkPlan>> trunks;  // every trunk solve, by step
   double wall_s = 0;      // measured, never a limit
 };
+// A cell that does not route: the error and what was solved before it.
+struct GenFailure : Error {
+  GenFailure(const std::string& what, GenResult partial) : Error(what), partial(std::move(partial)) {}
+  GenResult partial;
+};
 GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const Netlist& n);
-std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& n);
+// In-cell Metal2: its length, and the site lines on which it blocks the block router's Metal2.
+i64 metal2_length(const CellLayout& c);
+int blocked_metal2_lines(const CellLayout& c, const Template& t, const Rules& r);
+// The report; `error` is the failure of a cell that did not route, empty otherwise.
+std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& n, const std::string& error = "");
 }  // namespace bx

@@ -14,7 +14,8 @@
 namespace {
 void usage() {
   std::cerr << "usage: bxgen --template T --cell NETLIST --gds OUT.gds --lef OUT.lef [--site-lef SITE.lef]\n"
-               "             [--report OUT.json] [--primitive tap] [--place-only] --kit KIT [--pdk-root DIR]\n"
+               "             [--report OUT.json] [--failure-report OUT.json] [--primitive tap] [--place-only]\n"
+               "             --kit KIT [--pdk-root DIR]\n"
                "             [--place-dtime N] [--route-dtime N] [--conflicts N] [--seed N]\n";
 }
 }  // namespace
@@ -36,6 +37,7 @@ int main(int argc, char** argv) {
     else if (a == "--report") o.report = val();
     else if (a == "--primitive") o.primitive = val();
     else if (a == "--place-only") o.place_only = true;
+    else if (a == "--failure-report") o.failure_report = val();
     else if (a == "--kit") o.kit = val();
     else if (a == "--pdk-root") o.pdk_root = val();
     else if (a == "--place-dtime") o.place_limits.max_deterministic_time = std::stod(val());
@@ -63,7 +65,19 @@ int main(int argc, char** argv) {
     }
     bx::Netlist n = bx::read_netlist(o.cell_path);
     auto start = std::chrono::steady_clock::now();
-    bx::GenResult g = bx::generate(o, r, t, n);
+    bx::GenResult g;
+    try {
+      g = bx::generate(o, r, t, n);
+    } catch (bx::GenFailure& failure) {
+      // only the failure's report, and only where one is asked for: no layout, no LEF
+      if (!o.failure_report.empty()) {
+        failure.partial.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::ofstream f(o.failure_report);
+        f << bx::report_json(o, failure.partial, n, failure.what());
+        if (!f) throw bx::Error("report: cannot write " + o.failure_report);
+      }
+      throw;
+    }
     g.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     if (o.place_only) {
       // Only the report: the placement's proof and model size (design review DR-6).

@@ -4,6 +4,7 @@
 // the grid builder derives from the rules; the track pitch carries the rest.
 #pragma once
 #include "shapes.hpp"
+#include "trunks.hpp"
 
 namespace bx {
 // What the grid's pitches carry by themselves, checked once per rule, and the sizes the local
@@ -22,10 +23,11 @@ struct GridRules {
 // Throws naming the rule a pitch does not carry.
 GridRules grid_rules(const Template& t, const Rules& r);
 
-// In-cell Metal2, step by step: none, two lines, one on every site line (-1).
+// In-cell Metal2, step by step: none; jumpers on every site line; jumpers and Metal2 trunks.
 struct RouteStep {
   std::string name;
-  int m2_lines = 0;
+  int m2_lines = 0;  // site lines that may carry Metal2: 0 or every one (-1)
+  Metal2Use metal2 = Metal2Use::None;
 };
 std::vector<RouteStep> route_steps();
 
@@ -34,9 +36,12 @@ std::vector<RouteStep> route_steps();
 // `crossings` counts the pairs of nets whose Metal1 must cross (crossing_pairs); in each pair one
 // net takes Metal2, so at least `cover` nets do (least_cover), and the step's lines hold Metal2 of
 // at most `m2_nets` nets (pieces_per_line a line). Without in-cell Metal2 one pair refutes a step.
+// Metal2 trunks let a net cross another's Metal1 along a track, so the cover bounds only the steps
+// whose Metal2 runs on the site lines alone.
 struct GapCount {
   int demand = 0, lanes = 0, m2_lines = 0, crossings = 0, cover = 0, m2_nets = 0;
-  bool refuted() const { return demand > lanes + m2_lines || cover > m2_nets; }
+  bool trunks = false;
+  bool refuted() const { return demand > lanes + m2_lines || (!trunks && cover > m2_nets); }
 };
 
 // Metal2 pieces of distinct nets that one site line of `tracks` nodes holds: a piece spans
@@ -59,8 +64,10 @@ std::vector<std::string> crossing_pairs(const CellLayout& c, const Netlist& n, c
 struct RouteResult {
   bool feasible = false;  // false on a proved INFEASIBLE or a step the count refutes
   bool refuted = false;
+  bool undrawn = false;   // trunks found in a step whose detail the router does not draw yet
   GapCount count;
-  SolveInfo info;
+  TrunkPlan trunks;       // level 5a, when the count does not refute the step
+  SolveInfo info;         // level 5b
   std::map<std::string, std::vector<std::pair<i64, i64>>> access;  // per port net
   // On INFEASIBLE: nets whose trees and access points together cannot be drawn (a second solve
   // under assumptions, one per net), and the x span of their terminals: the failing cut.

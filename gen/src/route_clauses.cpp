@@ -297,8 +297,7 @@ void add_metal2_lines(Detail& detail) {
     std::vector<BoolVar> all;
     for (int k = 1; k < T; ++k) {
       int v = G.id(i, k);
-      for (int n : G.cand[v]) {
-        if (G.supply[n]) continue;
+      for (int n : G.cand2[v]) {
         BoolVar b = m.NewBoolVar();
         own2[l][k].push_back({n, b, false});
         all.push_back(b);

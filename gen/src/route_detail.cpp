@@ -267,14 +267,30 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
                   const RouteStep& step) {
   RouteResult res;
   res.info.stage = "route";
-  Grid G = build_grid(nl, c, t, r);
-  const int NN = static_cast<int>(G.nets.size());
-  res.count = count_gap(G, step.m2_lines);
+  res.count = count_gap(build_grid(nl, c, t, r), step.m2_lines);
+  res.count.trunks = step.metal2 == Metal2Use::Tracks;
   if (res.count.refuted()) {
     res.refuted = true;
     res.info.status = "REFUTED_BY_COUNT";
     return res;
   }
+
+  // level 5a: where each net runs
+  TrunkRequest request;
+  request.metal2 = step.metal2;
+  res.trunks = assign_trunks(nl, c, t, r, lim, request);
+  if (!res.trunks.feasible) {
+    res.core = res.trunks.core;
+    return res;
+  }
+  if (step.metal2 == Metal2Use::Tracks) {
+    res.undrawn = true;
+    return res;
+  }
+
+  // level 5b: the detail, each net within its trunks
+  Grid G = build_grid(nl, c, t, r, &res.trunks);
+  const int NN = static_cast<int>(G.nets.size());
   const GridRules& gr = G.gr;
 
   Detail detail(G, r, res.count);

@@ -47,7 +47,9 @@ GridRules grid_rules(const Template& t, const Rules& r) {
   return g;
 }
 
-std::vector<RouteStep> route_steps() { return {{"none", 0}, {"two", 2}, {"all", -1}}; }
+std::vector<RouteStep> route_steps() {
+  return {{"none", 0, Metal2Use::None}, {"jumpers", -1, Metal2Use::Jumpers}, {"tracks", -1, Metal2Use::Tracks}};
+}
 
 namespace {
 bool contains(const std::vector<int>& v, int x) { return std::find(v.begin(), v.end(), x) != v.end(); }
@@ -69,7 +71,7 @@ bool clear_of_fixed(const Grid& G, const Rect& s, const std::string& net, const 
 }
 }  // namespace
 
-Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const Rules& r) {
+Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const Rules& r, const TrunkPlan* plan) {
   Grid G;
   G.nl = &nl;
   G.c = &c;
@@ -141,6 +143,15 @@ Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const
     span[n].second = std::max(span[n].second, T.x + 2 * t.site_w);
     if (T.kind == Terminal::GatePad && G.supply[n]) throw Error("route: a gate on " + T.net + " is not drawn; tie it through a cell");
   }
+  // the plan's neighbourhood of each net, a layer each
+  auto planned = [&](int n, int layer, int v) {
+    if (!plan || G.supply[n]) return true;
+    auto it = plan->nets.find(G.nets[n]);
+    if (it == plan->nets.end()) return false;
+    for (const auto& p : it->second.nodes)
+      if (p.layer == layer && std::llabs(p.x - G.xs[G.col(v)]) <= t.site_w && std::abs(p.track - G.trk(v)) <= 1) return true;
+    return false;
+  };
   // candidates: the nets a node may carry
   G.cand.assign(G.nodes(), {});
   const i64 pitch = G.gr.wire_pitch;
@@ -167,12 +178,20 @@ Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const
       } else if (G.xs[i] < span[n].first || G.xs[i] > span[n].second) {
         continue;
       }
+      if (!planned(n, 0, v)) continue;
       Needs needs;
       if (!clear_of_fixed(G, G.square(v), G.nets[n], r, needs)) continue;
       G.cand[v].push_back(n);
       if (!needs.empty()) G.cand_needs[{v, n}] = needs;
     }
   }
+  G.cand2.assign(G.nodes(), {});
+  for (int col : G.m2col)
+    for (int k = 1; k < G.T; ++k) {
+      const int v = G.id(col, k);
+      for (int n = 0; n < NN; ++n)
+        if (!G.supply[n] && (plan ? planned(n, 1, v) : G.has(v, n))) G.cand2[v].push_back(n);
+    }
   // Via1 and access points on the Metal2 lines
   G.via_ok.assign(G.nodes(), {});
   G.acc_ok.assign(G.nodes(), {});

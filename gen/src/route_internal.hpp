@@ -42,6 +42,7 @@ struct Grid {
   std::vector<int> fixed;                  // per node: net of the strip that covers it, or -1
   std::vector<int> fixed_strip;            // per node: the strip's terminal index, or -1
   std::vector<std::vector<int>> cand;      // per node: nets that may own it
+  std::vector<std::vector<int>> cand2;     // per node on a Metal2 line: nets that may own the Metal2 there
   std::map<std::pair<int, int>, Needs> cand_needs;  // (node, net): the strip shapes its square needs
   // per node on a Metal2 line: a Via1 a net may drop there, and an access point a port net may
   // take there
@@ -74,7 +75,9 @@ struct Grid {
   }
   i64 via_reach(bool standing) const { return standing ? gr.via_reach_v : gr.via_reach_h; }
 };
-Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const Rules& r);
+// With a trunk plan, each signal net may own only the nodes of its trunks and verticals, widened
+// by a site either way along the track and a track either way across it.
+Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const Rules& r, const TrunkPlan* plan = nullptr);
 GapCount count_gap(const Grid& G, int m2_lines);
 
 struct HEdge { int a, b; std::map<int, sat::BoolVar> use; };

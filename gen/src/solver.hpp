@@ -16,6 +16,8 @@ struct SolverLimits {
   long long max_conflicts = 2000000;
   int seed = 1;
   int linearization = -1;  // CP-SAT linearization_level; -1 keeps the solver's default
+  bool core_search = false;
+  int interleaved = 0;  // subsolvers interleaved on one thread (deterministic); 0: one worker  // minimise a sum of literals by unsatisfiable cores (CP-SAT optimize_with_core)
 };
 struct SolveInfo {
   std::string stage, status;

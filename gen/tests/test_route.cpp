@@ -61,8 +61,10 @@ void test_grid() {
   grid_rules(m2, r);
   // steps
   auto steps = route_steps();
-  check(steps.size() == 3 && steps[0].m2_lines == 0 && steps[1].m2_lines == 2 && steps[2].m2_lines == -1,
-        "Metal2 steps none, two, all");
+  check(steps.size() == 3 && steps[0].name == "none" && steps[0].m2_lines == 0 && steps[0].metal2 == Metal2Use::None &&
+            steps[1].name == "jumpers" && steps[1].m2_lines == -1 && steps[1].metal2 == Metal2Use::Jumpers &&
+            steps[2].name == "tracks" && steps[2].m2_lines == -1 && steps[2].metal2 == Metal2Use::Tracks,
+        "Metal2 steps none, jumpers, tracks");
   test_strip_shapes();
 }
 
@@ -236,6 +238,15 @@ void test_route_cells() {
       if (s.stage == "route" && s.step == "none")
         check(g == &c2 ? s.crossings >= 1 && s.status == "REFUTED_BY_COUNT" : s.crossings == 0 && s.status == "OPTIMAL",
               "step none and its crossing pairs: " + s.status + ", " + std::to_string(s.crossings));
+  // each drawn through both levels: trunks, then the detail within them, at the step that routed
+  for (const auto* g : {&inv, &tie, &c2}) {
+    bool trunks = false, detail = false;
+    for (const auto& s : g->solves) {
+      trunks = trunks || (s.stage == "trunks" && s.step == g->step && s.status == "OPTIMAL");
+      detail = detail || (s.stage == "route" && s.step == g->step && s.status == "OPTIMAL");
+    }
+    check(trunks && detail, "drawn through trunks and detail at step " + g->step);
+  }
   // every route solve of a drawn cell is proved or refuted, and the last one routed
   for (const auto* g : {&inv, &tie, &c2})
     for (const auto& s : g->solves)
