@@ -14,11 +14,6 @@ CpSolverResponse solve(const CpModelBuilder& m, const SolverLimits& lim, SolveIn
   p.set_max_number_of_conflicts(lim.max_conflicts);
   p.set_log_search_progress(false);
   if (lim.linearization >= 0) p.set_linearization_level(lim.linearization);
-  if (lim.core_search) p.set_optimize_with_core(true);
-  if (lim.interleaved > 0) {
-    p.set_num_workers(lim.interleaved);
-    p.set_interleave_search(true);
-  }
   Model model;
   model.Add(NewSatParameters(p));
   const CpModelProto proto = m.Build();
