@@ -2,6 +2,7 @@
 // rails and the boundary; the router adds Metal1 and Via1/Metal2.
 #pragma once
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 #include "geom.hpp"
@@ -38,7 +39,10 @@ struct CellLayout {
   std::map<std::string, std::pair<i64, i64>> label_at;   // label point per port net
   std::vector<Terminal> terminals;
   std::vector<i64> sd_columns;
-  std::map<std::string, std::vector<Rect>> net_m2;       // in-cell Metal2 per net (OBS)
+  std::map<std::string, std::vector<Rect>> net_m2;       // in-cell Metal2 per net
+  // Ports whose pin is their Metal2 (a cell with Metal2 trunks); every other port's pin is its
+  // Metal1. A Metal2 pin holds all of its net's Metal2, and its net's Metal1 is then OBS.
+  std::set<std::string> metal2_pins;
   std::map<std::string, std::vector<Rect>> net_via1;     // in-cell Via1 per net (OBS)
   int metal2_lines = 0;
   // Figures for the report and LEF.
