@@ -48,34 +48,32 @@ void write_gds(const CellLayout& c, const Rules& r, const std::string& path) {
   w.rec(0x03, 0x05, gds_real8(1e-3) + gds_real8(1e-9));  // UNITS: 1 nm
   w.rec(0x05, 0x02, date);                         // BGNSTR
   w.rec(0x06, 0x06, W::str(c.name));               // STRNAME
+  auto boundary = [&](const GdsLayer& L, const Rect& b) {
+    w.rec(0x08, 0x00, "");                         // BOUNDARY
+    w.rec(0x0d, 0x02, W::i16(L.layer));            // LAYER
+    w.rec(0x0e, 0x02, W::i16(L.datatype));         // DATATYPE
+    std::string xy;
+    long long pts[5][2] = {{b.x0, b.y0}, {b.x1, b.y0}, {b.x1, b.y1}, {b.x0, b.y1}, {b.x0, b.y0}};
+    for (auto& p : pts) xy += W::i32(p[0]) + W::i32(p[1]);
+    w.rec(0x10, 0x03, xy);                         // XY
+    w.rec(0x11, 0x00, "");                         // ENDEL
+  };
   for (const auto& [lname, rects] : c.layers) {
     GdsLayer L = r.layer(lname);
-    for (const auto& b : merge(rects)) {
-      w.rec(0x08, 0x00, "");                       // BOUNDARY
-      w.rec(0x0d, 0x02, W::i16(L.layer));          // LAYER
-      w.rec(0x0e, 0x02, W::i16(L.datatype));       // DATATYPE
-      std::string xy;
-      long long pts[5][2] = {{b.x0, b.y0}, {b.x1, b.y0}, {b.x1, b.y1}, {b.x0, b.y1}, {b.x0, b.y0}};
-      for (auto& p : pts) xy += W::i32(p[0]) + W::i32(p[1]);
-      w.rec(0x10, 0x03, xy);                       // XY
-      w.rec(0x11, 0x00, "");                       // ENDEL
-    }
+    for (const auto& b : merge(rects)) boundary(L, b);
   }
-  // Pins: the port nets' Metal1 on the pin purpose, and a label on the text purpose.
-  GdsLayer pin = r.layer("Metal1.pin"), txt = r.layer("Metal1.text");
+  // Pins: a port net's Metal1 (or all of its Metal2, for a Metal2 pin) on the pin purpose, and
+  // a label on the text purpose.
   for (const auto& [net, at] : c.label_at) {
-    auto it = c.net_m1.find(net);
-    if (it == c.net_m1.end()) continue;
-    for (const auto& b : merge(it->second)) {
-      w.rec(0x08, 0x00, "");
-      w.rec(0x0d, 0x02, W::i16(pin.layer));
-      w.rec(0x0e, 0x02, W::i16(pin.datatype));
-      std::string xy;
-      long long pts[5][2] = {{b.x0, b.y0}, {b.x1, b.y0}, {b.x1, b.y1}, {b.x0, b.y1}, {b.x0, b.y0}};
-      for (auto& p : pts) xy += W::i32(p[0]) + W::i32(p[1]);
-      w.rec(0x10, 0x03, xy);
-      w.rec(0x11, 0x00, "");
-    }
+    const bool on_metal2 = c.metal2_pins.count(net) != 0;
+    const auto& by_net = on_metal2 ? c.net_m2 : c.net_m1;
+    const std::string layer = on_metal2 ? "Metal2" : "Metal1";
+    GdsLayer pin = r.layer(layer + ".pin"), txt = r.layer(layer + ".text");
+    auto it = by_net.find(net);
+    if (on_metal2 && (it == by_net.end() || it->second.empty()))
+      throw Error("gds: port " + net + " is a Metal2 pin and has no Metal2");
+    if (it == by_net.end()) continue;
+    for (const auto& b : merge(it->second)) boundary(pin, b);
     w.rec(0x0c, 0x00, "");                         // TEXT
     w.rec(0x0d, 0x02, W::i16(txt.layer));
     w.rec(0x16, 0x02, W::i16(txt.datatype));       // TEXTTYPE

@@ -50,7 +50,11 @@ void write_lef(const CellLayout& c, const Netlist& n, const Template& t, const L
     << t.site_name << " ;\n";
   std::set<std::string> drives;
   for (const auto& d : n.devices) { drives.insert(d.d); drives.insert(d.s); }
+  auto metal2_pin = [&](const std::string& net) { return n.is_port(net) && c.metal2_pins.count(net) != 0; };
   for (const auto& p : n.ports) {
+    const bool on_metal2 = metal2_pin(p);
+    const std::string layer = on_metal2 ? "Metal2" : "Metal1";
+    const auto& by_net = on_metal2 ? c.net_m2 : c.net_m1;
     o << "  PIN " << p << "\n";
     if (n.is_supply(p)) {
       o << "    DIRECTION INOUT ;\n    USE " << (p == "VDD" ? "POWER" : "GROUND") << " ;\n    SHAPE ABUTMENT ;\n";
@@ -58,23 +62,26 @@ void write_lef(const CellLayout& c, const Netlist& n, const Template& t, const L
       bool out = drives.count(p) != 0;
       o << "    DIRECTION " << (out ? "OUTPUT" : "INPUT") << " ;\n    USE SIGNAL ;\n";
       auto g = c.gate_area_um2.find(p);
-      if (g != c.gate_area_um2.end() && !out) o << "    ANTENNAGATEAREA " << fmt4(g->second) << " LAYER Metal1 ;\n";
+      if (g != c.gate_area_um2.end() && !out) o << "    ANTENNAGATEAREA " << fmt4(g->second) << " LAYER " << layer << " ;\n";
       auto df = c.diff_area_um2.find(p);
-      if (df != c.diff_area_um2.end()) o << "    ANTENNADIFFAREA " << fmt4(df->second) << " LAYER Metal1 ;\n";
+      if (df != c.diff_area_um2.end()) o << "    ANTENNADIFFAREA " << fmt4(df->second) << " LAYER " << layer << " ;\n";
     }
-    auto it = c.net_m1.find(p);
-    if (it == c.net_m1.end() || it->second.empty()) throw Error("lef: port " + p + " has no Metal1");
-    o << "    PORT\n      LAYER Metal1 ;\n";
+    auto it = by_net.find(p);
+    if (it == by_net.end() || it->second.empty())
+      throw Error("lef: port " + p + (on_metal2 ? " is a Metal2 pin and has no Metal2" : " has no Metal1"));
+    o << "    PORT\n      LAYER " << layer << " ;\n";
     rects(o, it->second, "        ");
     o << "    END\n  END " << p << "\n";
   }
+  // A Metal2 pin's Metal1 is OBS: the block router reaches that pin on Metal2 only. In-cell
+  // Via1, and Metal2 that is no pin, are taken from the block router whatever their net.
   std::vector<Rect> obs;
   for (const auto& [net, rs] : c.net_m1)
-    if (!n.is_port(net)) obs.insert(obs.end(), rs.begin(), rs.end());
-  // in-cell Via1 and Metal2 are taken from the block router, whatever their net
+    if (!n.is_port(net) || metal2_pin(net)) obs.insert(obs.end(), rs.begin(), rs.end());
   std::vector<Rect> via1, m2;
   for (const auto& [net, rs] : c.net_via1) via1.insert(via1.end(), rs.begin(), rs.end());
-  for (const auto& [net, rs] : c.net_m2) m2.insert(m2.end(), rs.begin(), rs.end());
+  for (const auto& [net, rs] : c.net_m2)
+    if (!metal2_pin(net)) m2.insert(m2.end(), rs.begin(), rs.end());
   if (!obs.empty() || !via1.empty() || !m2.empty()) {
     o << "  OBS\n";
     if (!obs.empty()) {

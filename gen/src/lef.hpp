@@ -1,4 +1,4 @@
-// Stage 7b: LEF abstract with the template's SITE; pins and OBS from the merged Metal1.
+// Stage 7b: LEF abstract with the template's SITE; pins and OBS from the merged Metal1 and Metal2.
 #pragma once
 #include <string>
 #include "netlist.hpp"
