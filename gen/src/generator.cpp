@@ -3,6 +3,8 @@
 #include <iostream>
 #include <sstream>
 #include "generator.hpp"
+#include <fstream>
+#include <nlohmann/json.hpp>
 
 namespace bx {
 namespace {
@@ -33,6 +35,10 @@ void place_and_route(const GenOptions& o, const Rules& r, const Template& t, con
     PlaceRequest req;
     req.min_sites = width;
     req.cuts = cuts;
+    if (!o.fixed.empty()) {
+      if (tried > 0) throw Error("route: the given placement does not route");
+      req.fixed = &o.fixed;
+    }
     Placement p = place(n, t, r, o.place_limits, req);
     g.solves.push_back(p.info);
     std::cerr << "bxgen: place " << p.info.status << ", " << p.sites << " sites, " << p.lanes.size() << " lanes, "
@@ -81,11 +87,6 @@ void place_and_route(const GenOptions& o, const Rules& r, const Template& t, con
         for (const auto& nn : tp.core) std::cerr << " " << nn;
         std::cerr << " (tightest column x " << um_str(tp.core_x) << ")\n";
         continue;
-      }
-      if (rr.undrawn) {
-        g.placement = p;
-        throw Error("route: step " + step.name + ": trunks OPTIMAL (Metal2 " + um_str(tp.metal2_nm) +
-                    " um), but the detail level draws no Metal2 trunk yet");
       }
       count_into(rr.info);
       g.solves.push_back(rr.info);
@@ -140,6 +141,29 @@ std::string json_text(const std::string& in) {
   return out + "\"";
 }
 }  // namespace
+
+std::vector<PlacedFinger> placement_from_report(const std::string& path, const Netlist& n) {
+  std::ifstream f(path);
+  if (!f) throw Error("placement: cannot read " + path);
+  nlohmann::json j;
+  try {
+    f >> j;
+  } catch (const nlohmann::json::exception& e) {
+    throw Error("placement: garbled report " + path + ": " + e.what());
+  }
+  if (!j.contains("cell") || j["cell"] != n.name || !j.contains("placement") || !j["placement"].is_array())
+    throw Error("placement: " + path + " holds no placement of " + n.name);
+  std::map<std::string, std::pair<i64, bool>> at;
+  for (const auto& e : j["placement"]) at[e.at("finger").get<std::string>()] = {um_to_nm(e.at("x_um").get<double>()), e.at("flip").get<bool>()};
+  std::vector<PlacedFinger> out;
+  for (const auto& f : fingers_of(n)) {
+    auto it = at.find(f.name);
+    if (it == at.end()) throw Error("placement: " + path + " places no finger " + f.name);
+    out.push_back({f, it->second.first, it->second.second});
+  }
+  if (at.size() != out.size()) throw Error("placement: " + path + " places fingers the netlist lacks");
+  return out;
+}
 
 i64 metal2_length(const CellLayout& c) {
   i64 total = 0;

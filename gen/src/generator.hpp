@@ -10,6 +10,7 @@ struct GenOptions {
   std::string template_path, cell_path, gds, lef, site_lef, report;
   std::string primitive;  // "" (transistors), "tap"
   std::string failure_report;  // where a cell that does not route leaves its report
+  std::vector<PlacedFinger> fixed;  // a placement to route as given (proved by the placement model)
   SolverLimits place_limits, route_limits;
   int max_widen = 4;        // sites a cell may grow past its first placement
   int max_placements = 12;  // placements refused by the router before the cell fails
@@ -31,6 +32,8 @@ struct GenFailure : Error {
   GenResult partial;
 };
 GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const Netlist& n);
+// The placement a report holds, in fingers_of order; throws on a report that is not this cell's.
+std::vector<PlacedFinger> placement_from_report(const std::string& path, const Netlist& n);
 // In-cell Metal2: its length, and the site lines on which it blocks the block router's Metal2.
 i64 metal2_length(const CellLayout& c);
 int blocked_metal2_lines(const CellLayout& c, const Template& t, const Rules& r);

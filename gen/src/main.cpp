@@ -14,7 +14,8 @@
 namespace {
 void usage() {
   std::cerr << "usage: bxgen --template T --cell NETLIST --gds OUT.gds --lef OUT.lef [--site-lef SITE.lef]\n"
-               "             [--report OUT.json] [--failure-report OUT.json] [--primitive tap] [--place-only]\n"
+               "             [--report OUT.json] [--failure-report OUT.json] [--placement REPORT.json]\n"
+               "             [--primitive tap] [--place-only]\n"
                "             --kit KIT [--pdk-root DIR]\n"
                "             [--place-dtime N] [--route-dtime N] [--conflicts N] [--seed N]\n";
 }
@@ -22,6 +23,7 @@ void usage() {
 
 int main(int argc, char** argv) {
   bx::GenOptions o;
+  std::string placement;
   if (const char* p = std::getenv("PDK_ROOT")) o.pdk_root = p;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
@@ -38,6 +40,7 @@ int main(int argc, char** argv) {
     else if (a == "--primitive") o.primitive = val();
     else if (a == "--place-only") o.place_only = true;
     else if (a == "--failure-report") o.failure_report = val();
+    else if (a == "--placement") placement = val();
     else if (a == "--kit") o.kit = val();
     else if (a == "--pdk-root") o.pdk_root = val();
     else if (a == "--place-dtime") o.place_limits.max_deterministic_time = std::stod(val());
@@ -64,6 +67,7 @@ int main(int argc, char** argv) {
       return 0;
     }
     bx::Netlist n = bx::read_netlist(o.cell_path);
+    if (!placement.empty()) o.fixed = bx::placement_from_report(placement, n);
     auto start = std::chrono::steady_clock::now();
     bx::GenResult g;
     try {

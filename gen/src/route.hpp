@@ -64,7 +64,6 @@ std::vector<std::string> crossing_pairs(const CellLayout& c, const Netlist& n, c
 struct RouteResult {
   bool feasible = false;  // false on a proved INFEASIBLE or a step the count refutes
   bool refuted = false;
-  bool undrawn = false;   // trunks found in a step whose detail the router does not draw yet
   GapCount count;
   TrunkPlan trunks;       // level 5a, when the count does not refute the step
   SolveInfo info;         // level 5b

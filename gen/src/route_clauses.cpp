@@ -7,12 +7,15 @@
 namespace bx {
 using namespace operations_research::sat;
 
-Detail::Detail(const Grid& grid, const Rules& rules, const GapCount& count)
-    : G(grid), r(rules), lines(count.m2_lines), NL(count.m2_lines > 0 ? static_cast<int>(grid.m2col.size()) : 0),
-      lanes(count.lanes) {}
+Detail::Detail(const Grid& grid, const Rules& rules, const GapCount& count) : G(grid), r(rules), lanes(count.lanes) {}
 
 std::optional<BoolVar> Detail::own_of(int v, int n) const {
   for (const auto& o : own[v]) if (o.net == n) return o.v;
+  return std::nullopt;
+}
+
+std::optional<BoolVar> Detail::own2_of(int v, int n) const {
+  for (const auto& o : own2[v]) if (o.net == n) return o.v;
   return std::nullopt;
 }
 
@@ -161,9 +164,10 @@ void add_tracks(Detail& detail) {
       detail.hedge_at[{a, b}] = static_cast<int>(hedges.size());
       hedges.push_back(e);
     }
-  // Metal2 runs only across the tracks, so a net with terminals on both sides of a line between
-  // two columns crosses it on some track in Metal1 (a gate counts on a side when every place of
-  // its contact is there)
+  // Without Metal2 trunks, Metal2 runs only across the tracks, so a net with terminals on both
+  // sides of a line between two columns crosses it on some track in Metal1 (a gate counts on a
+  // side when every place of its contact is there)
+  if (G.metal2 == Metal2Use::Tracks) return;
   std::vector<std::vector<std::pair<i64, i64>>> ends(NN);  // per net: terminals' x extent
   for (const auto& T2 : G.c->terminals) {
     if (T2.kind == Terminal::Rail) continue;
@@ -278,127 +282,282 @@ void add_gate_contacts(Detail& detail) {
         }
 }
 
-// Metal2 on the site lines, Via1 between, access points for the ports
-void add_metal2_lines(Detail& detail) {
+// Metal2: a node layer of its own, with jumpers across the tracks where the net may stand one and
+// trunks along the inner tracks in the step that has them, and Via1 to Metal1
+void add_metal2(Detail& detail) {
   const Grid& G = detail.G;
   const GridRules& gr = G.gr;
+  const Rules& r = detail.r;
   CpModelBuilder& m = detail.m;
+  const int NV = G.nodes(), T = G.T;
   auto& own2 = detail.own2;
-  auto& via = detail.via;
-  auto& e2 = detail.e2;
-  const int T = G.T, NL = detail.NL, lines_all = static_cast<int>(G.m2col.size());
-  own2.assign(NL, std::vector<std::vector<Own>>(T));
-  via.assign(NL, std::vector<std::map<int, BoolVar>>(T));
-  e2.assign(NL, std::vector<std::map<int, BoolVar>>(T));
-  detail.line_used.resize(lines_all);
-  for (int l = 0; l < lines_all; ++l) detail.line_used[l] = l < NL ? m.NewBoolVar() : m.FalseVar();
-  for (int l = 0; l < NL; ++l) {
-    int i = G.m2col[l];
-    std::vector<BoolVar> all;
-    for (int k = 1; k < T; ++k) {
-      int v = G.id(i, k);
-      for (int n : G.cand2[v]) {
-        BoolVar b = m.NewBoolVar();
-        own2[l][k].push_back({n, b, false});
-        all.push_back(b);
-        std::vector<BoolVar> ways;
-        for (const auto& d : G.via_ok[v]) {
-          if (d.net != n) continue;
-          BoolVar w = m.NewBoolVar();
-          detail.hold(w, d.needs);
-          detail.landings.push_back({n, v, l, d.standing, false, w});
-          ways.push_back(w);
-        }
-        if (ways.empty()) continue;
-        BoolVar vb = m.NewBoolVar();
-        either(m, vb, ways);
-        m.AddAtMostOne(ways);
-        m.AddImplication(vb, b);
-        m.AddImplication(vb, *detail.own_of(v, n));
-        via[l][k][n] = vb;
+  own2.assign(NV, {});
+  detail.up2.assign(NV, {});
+  detail.right2.assign(NV, {});
+  detail.via.assign(NV, {});
+  detail.via_across.assign(NV, {});
+  if (G.metal2 == Metal2Use::None) return;
+  const i64 side = r.nm("Mn_b") / 2, W = G.c->width;
+  for (int v = 0; v < NV; ++v) {
+    for (int n : G.cand2[v]) {
+      BoolVar b = m.NewBoolVar();
+      own2[v].push_back({n, b, false});
+      detail.decide.push_back(b);
+      std::vector<BoolVar> ways;
+      for (const auto& d : G.via_ok[v]) {
+        if (d.net != n) continue;
+        BoolVar w = m.NewBoolVar();
+        detail.hold(w, d.needs);
+        detail.landings.push_back({n, v, d.standing, false, w});
+        ways.push_back(w);
       }
-      if (own2[l][k].size() > 1) {
-        std::vector<BoolVar> bs;
-        for (const auto& o : own2[l][k]) bs.push_back(o.v);
-        m.AddAtMostOne(bs);
-      }
+      if (ways.empty()) continue;
+      BoolVar vb = m.NewBoolVar();
+      either(m, vb, ways);
+      m.AddAtMostOne(ways);
+      m.AddImplication(vb, b);
+      m.AddImplication(vb, *detail.own_of(v, n));
+      detail.via[v][n] = vb;
+      // the Via1's Metal2 endcaps (M2.c1) lie across the tracks or along them; along them they
+      // must keep Mn_b/2 from the cell's sides
+      BoolVar across = m.NewBoolVar();
+      detail.via_across[v][n] = across;
+      const i64 x = G.xs[G.col(v)];
+      if (x - gr.m2_endcap < side || x + gr.m2_endcap > W - side) m.AddImplication(vb, across);
     }
-    either(m, detail.line_used[l], all);
-    if (all.empty()) continue;
-    auto o2 = [&](int k, int n) -> std::optional<BoolVar> {
-      if (k < 1 || k >= T) return std::nullopt;
-      for (const auto& o : own2[l][k]) if (o.net == n) return o.v;
-      return std::nullopt;
-    };
-    auto occ2 = [&](int k) {
-      LinearExpr e;
-      if (k >= 1 && k < T) for (const auto& o : own2[l][k]) e += o.v;
-      return e;
-    };
-    for (int k = 1; k + 1 < T; ++k)
-      for (const auto& o : own2[l][k]) {
-        auto up = o2(k + 1, o.net);
-        if (!up) continue;
-        BoolVar b = m.NewBoolVar();
-        m.AddBoolAnd({o.v, *up}).OnlyEnforceIf(b);
-        m.AddBoolOr({o.v.Not(), up->Not(), b});
-        e2[l][k][o.net] = b;
-      }
-    auto edge2 = [&](int k, int n) -> std::optional<BoolVar> {
-      if (k < 1 || k + 1 >= T) return std::nullopt;
-      auto it = e2[l][k].find(n);
-      if (it == e2[l][k].end()) return std::nullopt;
-      return it->second;
-    };
-    for (int k = 1; k < T; ++k)
-      for (const auto& o : own2[l][k]) {
-        // two nets on one line keep their ends Mn_b apart
-        for (int d = 1; d < gr.m2_line_sep; ++d) {
-          LinearExpr other = occ2(k + d);
-          if (auto same = o2(k + d, o.net)) other -= *same;
-          if (k + d < T) m.AddLessOrEqual(LinearExpr(o.v) + other, 1);
-        }
-        auto below = edge2(k - 1, o.net), above = edge2(k, o.net);
-        // no lone node, and each end carries a Via1
-        std::vector<BoolVar> ends = {o.v.Not()};
-        if (below) ends.push_back(*below);
-        if (above) ends.push_back(*above);
-        m.AddBoolOr(ends);
-        auto vit = via[l][k].find(o.net);
-        for (const auto& side : {below, above}) {
-          std::vector<BoolVar> cl = {o.v.Not()};
-          if (side) cl.push_back(*side);
-          if (vit != via[l][k].end()) cl.push_back(vit->second);
-          m.AddBoolOr(cl);
-        }
-        // a piece spans m2_min_span tracks (Mn_d)
-        if (gr.m2_min_span == 2 && above) {
-          std::vector<BoolVar> cl = {above->Not()};
-          if (below) cl.push_back(*below);
-          if (auto further = edge2(k + 1, o.net)) cl.push_back(*further);
-          m.AddBoolOr(cl);
-        }
-      }
-    // no Via1 on neighbouring tracks of one line: their Metal1 pads would leave a notch
-    for (int k = 1; k + 1 < T; ++k) {
-      LinearExpr pair;
-      for (auto& [n, b] : via[l][k]) pair += b;
-      for (auto& [n, b] : via[l][k + 1]) pair += b;
-      m.AddLessOrEqual(pair, 1);
+    if (own2[v].size() > 1) {
+      std::vector<BoolVar> bs;
+      for (const auto& o : own2[v]) bs.push_back(o.v);
+      m.AddAtMostOne(bs);
     }
   }
-  if (NL > 0 && detail.lines < lines_all) {
-    LinearExpr used;
-    for (int l = 0; l < NL; ++l) used += detail.line_used[l];
-    m.AddLessOrEqual(used, detail.lines);
+
+  // runs across the tracks and along them
+  for (int v = 0; v < NV; ++v) {
+    const int i = G.col(v), k = G.trk(v);
+    for (const auto& o : own2[v]) {
+      if (k + 1 < T && G.m2_vertical(i, o.net))
+        if (auto up = detail.own2_of(G.id(i, k + 1), o.net)) {
+          BoolVar u = m.NewBoolVar();
+          m.AddImplication(u, o.v);
+          m.AddImplication(u, *up);
+          detail.up2[v][o.net] = u;
+        }
+      if (i + 1 < G.nx && G.m2_horizontal(k))
+        if (auto right = detail.own2_of(G.id(i + 1, k), o.net)) {
+          BoolVar u = m.NewBoolVar();
+          m.AddImplication(u, o.v);
+          m.AddImplication(u, *right);
+          // two nodes of one net closer than the Metal2 pitch are joined, or they leave a notch
+          if (G.xs[i + 1] - G.xs[i] < G.m2_pitch) m.AddBoolOr({o.v.Not(), right->Not(), u});
+          detail.right2[v][o.net] = u;
+        }
+    }
+  }
+  auto occ2 = [&](int v) {
+    LinearExpr e;
+    for (const auto& o : own2[v]) e += o.v;
+    return e;
+  };
+  // nodes of one track closer than the Metal2 pitch: of one net, and joined along the track
+  for (int k = 1; k < T; ++k)
+    for (int i = 0; i < G.nx; ++i)
+      for (int j = i + 1; j < G.nx && G.xs[j] - G.xs[i] < G.m2_pitch; ++j) {
+        const int a = G.id(i, k), b = G.id(j, k);
+        if (own2[a].empty() || own2[b].empty()) continue;
+        for (const auto& oa : own2[a]) {
+          LinearExpr other = occ2(b);
+          auto same = detail.own2_of(b, oa.net);
+          if (same) other -= *same;
+          m.AddLessOrEqual(LinearExpr(oa.v) + other, 1);
+          if (!same) continue;
+          std::vector<BoolVar> run;
+          bool whole = true;
+          for (int q = i; q < j && whole; ++q) {
+            auto it = detail.right2[G.id(q, k)].find(oa.net);
+            if (it == detail.right2[G.id(q, k)].end()) whole = false;
+            else run.push_back(it->second);
+          }
+          if (!whole) {
+            m.AddBoolOr({oa.v.Not(), same->Not()});
+            continue;
+          }
+          for (const auto& u : run) m.AddBoolOr({oa.v.Not(), same->Not(), u});
+        }
+      }
+  // Via1 cuts of one track keep V1_b, whatever their nets
+  const i64 cut_pitch = r.nm("V1_a") + r.nm("V1_b");
+  for (int k = 1; k < T; ++k)
+    for (int i = 0; i < G.nx; ++i) {
+      LinearExpr cuts;
+      int count = 0;
+      for (int j = i; j < G.nx && G.xs[j] - G.xs[i] < cut_pitch; ++j)
+        for (auto& [n, b] : detail.via[G.id(j, k)]) {
+          cuts += b;
+          ++count;
+        }
+      if (count > 1) m.AddLessOrEqual(cuts, 1);
+    }
+  // no Via1 on neighbouring tracks of one column: their Metal1 pads would leave a notch
+  for (int v = 0; v + G.nx < NV; ++v) {
+    LinearExpr pair;
+    for (auto& [n, b] : detail.via[v]) pair += b;
+    for (auto& [n, b] : detail.via[v + G.nx]) pair += b;
+    m.AddLessOrEqual(pair, 1);
   }
 }
 
-// access points: room for a Via1 on a pin track of a Metal2 line without in-cell Metal2
+// Metal2 pins, in the step with Metal2 trunks: each port takes one on a site line over two tracks,
+// its ends reaching past them to hold Mn_d
+void add_pins2(Detail& detail) {
+  const Grid& G = detail.G;
+  const Rules& r = detail.r;
+  CpModelBuilder& m = detail.m;
+  if (G.metal2 != Metal2Use::Tracks) return;
+  const int NN = static_cast<int>(G.nets.size()), T = G.T;
+  for (int n = 0; n < NN; ++n) {
+    if (!G.port[n]) continue;
+    std::vector<BoolVar> pins;
+    for (int col : G.m2col)
+      for (int k = 1; k + 1 < T; ++k) {
+        const int v = G.id(col, k);
+        auto up = detail.up2[v].find(n);
+        if (up == detail.up2[v].end()) continue;
+        BoolVar p = m.NewBoolVar();
+        m.AddImplication(p, up->second);
+        pins.push_back(p);
+        detail.pins2.push_back({n, v, p});
+      }
+    if (pins.empty()) throw Error("route: port " + G.nets[n] + " has no place for a Metal2 pin");
+    m.AddExactlyOne(pins).OnlyEnforceIf(detail.act[n]);
+    m.AddAtMostOne(pins);
+  }
+}
+
+// Metal2 spacing beyond a wire's: a Via1's endcaps reach past its node across the tracks or along
+// them, and a pin's ends past its tracks and, for the block's Via2, 0.005 um beside it. Each such
+// shape keeps Mn_b from other nets' Metal2 on its own track and the next, corner to corner.
+void add_metal2_spacing(Detail& detail) {
+  const Grid& G = detail.G;
+  const GridRules& gr = G.gr;
+  const Rules& r = detail.r;
+  const Template& t = *G.t;
+  CpModelBuilder& m = detail.m;
+  if (G.metal2 == Metal2Use::None) return;
+  const int NV = G.nodes();
+  const i64 half = gr.m2_width / 2, cap = gr.m2_endcap, space = r.nm("Mn_b"), grid = r.nm("grid");
+  i64 pin_end = cap;
+  while (static_cast<double>(t.track_pitch + 2 * pin_end) * static_cast<double>(gr.m2_width) < r.um("Mn_d") * 1e6) pin_end += grid;
+  const i64 via2 = r.nm("grid");  // a Via2's Metal2 0.21 um across a 0.20 um pin
+  struct Shape { int net; BoolVar lit; i64 hx, up, down; bool wire; };
+  std::vector<std::vector<Shape>> at(NV);
+  for (int v = 0; v < NV; ++v) {
+    for (const auto& o : detail.own2[v]) at[v].push_back({o.net, o.v, half, half, half, true});
+    for (const auto& [n, vb] : detail.via[v]) {
+      const BoolVar across = detail.via_across[v].at(n);
+      BoolVar a = m.NewBoolVar(), l = m.NewBoolVar();
+      m.AddBoolAnd({vb, across}).OnlyEnforceIf(a);
+      m.AddBoolOr({vb.Not(), across.Not(), a});
+      m.AddBoolAnd({vb, across.Not()}).OnlyEnforceIf(l);
+      m.AddBoolOr({vb.Not(), across, l});
+      at[v].push_back({n, a, half, cap, cap, false});
+      at[v].push_back({n, l, cap, half, half, false});
+    }
+  }
+  for (const auto& p : detail.pins2) {
+    at[p.node].push_back({p.net, p.v, half + via2, half, pin_end, false});
+    at[p.node + G.nx].push_back({p.net, p.v, half + via2, pin_end, half, false});
+  }
+  auto need = [&](i64 hx, i64 dy) -> i64 {  // least centre distance in x at a distance dy across
+    if (dy >= space) return 0;
+    const double dx = std::sqrt(static_cast<double>(space * space - dy * dy));
+    return hx + static_cast<i64>(std::ceil(dx / static_cast<double>(grid) - 1e-9)) * grid;
+  };
+  const i64 reach = 2 * (cap + via2) + space;
+  for (int v = 0; v < NV; ++v) {
+    if (at[v].empty()) continue;
+    const int i = G.col(v), k = G.trk(v);
+    for (int j = 0; j < G.nx; ++j) {
+      const i64 d = std::llabs(G.xs[j] - G.xs[i]);
+      if (d >= reach) continue;
+      // the next track up
+      if (k + 1 < G.T)
+        for (const auto& f : at[v])
+          for (const auto& g : at[G.id(j, k + 1)]) {
+            if (f.net == g.net || (f.wire && g.wire)) continue;
+            if (d < need(f.hx + g.hx, t.track_pitch - f.up - g.down)) m.AddBoolOr({f.lit.Not(), g.lit.Not()});
+          }
+      // the same track, each pair once
+      if (j <= i) continue;
+      for (const auto& f : at[v])
+        for (const auto& g : at[G.id(j, k)]) {
+          if (f.net == g.net || (f.wire && g.wire)) continue;
+          if (d < f.hx + g.hx + space) m.AddBoolOr({f.lit.Not(), g.lit.Not()});
+        }
+    }
+  }
+}
+
+// Mn_d: each Metal2 node lies on a straight run that holds it, three nodes across the tracks or a
+// run along a track at least min_run long; a pin holds it by itself
+void add_metal2_area(Detail& detail) {
+  const Grid& G = detail.G;
+  const GridRules& gr = G.gr;
+  const Rules& r = detail.r;
+  CpModelBuilder& m = detail.m;
+  const int NV = G.nodes(), T = G.T;
+  const auto& own2 = detail.own2;
+  const double mn_d = r.um("Mn_d") * 1e6;
+  i64 min_run = 0;
+  while (static_cast<double>(min_run + gr.m2_width) * static_cast<double>(gr.m2_width) < mn_d) min_run += r.nm("grid");
+  std::map<std::pair<int, int>, std::vector<BoolVar>> pin_at;  // (node, net): the pins over it
+  for (const auto& p : detail.pins2) {
+    pin_at[{p.node, p.net}].push_back(p.v);
+    pin_at[{p.node + G.nx, p.net}].push_back(p.v);
+  }
+  auto all_of = [&](const std::vector<BoolVar>& lits) {
+    if (lits.size() == 1) return lits[0];
+    BoolVar w = m.NewBoolVar();
+    m.AddBoolAnd(lits).OnlyEnforceIf(w);
+    return w;
+  };
+  for (int v = 0; v < NV; ++v) {
+    const int i = G.col(v), k = G.trk(v);
+    for (const auto& o : own2[v]) {
+      std::vector<BoolVar> ways = {o.v.Not()};
+      for (int lo = k - 2; lo <= k; ++lo) {
+        if (lo < 1 || lo + 2 >= T) continue;
+        auto a = detail.up2[G.id(i, lo)].find(o.net), b = detail.up2[G.id(i, lo + 1)].find(o.net);
+        if (a == detail.up2[G.id(i, lo)].end() || b == detail.up2[G.id(i, lo + 1)].end()) continue;
+        ways.push_back(all_of({a->second, b->second}));
+      }
+      for (int p = i; p >= 0 && G.xs[i] - G.xs[p] < min_run + G.m2_pitch; --p) {
+        int q = std::max(p, i);
+        while (q < G.nx && G.xs[q] - G.xs[p] < min_run) ++q;
+        if (q >= G.nx || q < i) continue;
+        std::vector<BoolVar> run;
+        bool whole = true;
+        for (int e = p; e < q && whole; ++e) {
+          auto it = detail.right2[G.id(e, k)].find(o.net);
+          if (it == detail.right2[G.id(e, k)].end()) whole = false;
+          else run.push_back(it->second);
+        }
+        if (whole && !run.empty()) ways.push_back(all_of(run));
+      }
+      auto pin = pin_at.find({v, o.net});
+      if (pin != pin_at.end()) ways.insert(ways.end(), pin->second.begin(), pin->second.end());
+      m.AddBoolOr(ways);
+    }
+  }
+}
+
+// access points: room for a Via1 on a pin track of a site line, and for the block's minimum-area
+// Via1 Metal2 beside it, clear of in-cell Metal2 on the tracks it spans
 void add_access_points(Detail& detail) {
   const Grid& G = detail.G;
   CpModelBuilder& m = detail.m;
   const int lines_all = static_cast<int>(G.m2col.size());
+  const i64 window = access_clearance(detail.r);
   for (int l = 0; l < lines_all; ++l)
     for (int k = 1; k < G.T; ++k) {
       int a = G.id(G.m2col[l], k);
@@ -406,7 +565,7 @@ void add_access_points(Detail& detail) {
       for (const auto& d : G.acc_ok[a]) {
         BoolVar w = m.NewBoolVar();
         detail.hold(w, d.needs);
-        detail.landings.push_back({d.net, a, l, d.standing, true, w});
+        detail.landings.push_back({d.net, a, d.standing, true, w});
         ways[d.net].push_back(w);
       }
       for (auto& [n, ws] : ways) {
@@ -414,7 +573,13 @@ void add_access_points(Detail& detail) {
         either(m, b, ws);
         m.AddAtMostOne(ws);
         m.AddImplication(b, *detail.own_of(a, n));
-        m.AddImplication(b, detail.line_used[l].Not());
+        for (int j = 0; j < G.nx; ++j) {
+          if (std::llabs(G.xs[j] - G.xs[G.m2col[l]]) >= window) continue;
+          for (int kk = k - 1; kk <= k + 1; ++kk) {
+            if (kk < 1 || kk >= G.T) continue;
+            for (const auto& o : detail.own2[G.id(j, kk)]) m.AddBoolOr({b.Not(), o.v.Not()});
+          }
+        }
         detail.accs.push_back({n, a, l, b});
       }
     }
@@ -473,10 +638,9 @@ void add_via_area(Detail& detail) {
     if (e.b >= 0) across_at[{e.b, e.n}].push_back(e.u);
   }
   const double m1_d = r.um("M1_d") * 1e6;
-  for (int l = 0; l < detail.NL; ++l)
-    for (int k = 1; k < T; ++k)
-      for (auto& [n, b] : detail.via[l][k]) {
-        const int i = G.m2col[l], a0 = G.id(i, k);
+  for (int a0 = 0; a0 < G.nodes(); ++a0)
+      for (auto& [n, b] : detail.via[a0]) {
+        const int i = G.col(a0), k = G.trk(a0);
         if (G.big[a0]) continue;
         const i64 y = t.track_y(k), h = gr.node_reach;
         std::vector<Rect> pads;
@@ -551,11 +715,12 @@ void add_via_area(Detail& detail) {
       }
 }
 
-// each port's access points on two lines at least
+// each port's access points on two lines at least, where pins are Metal1
 void add_access_lines(Detail& detail) {
   const Grid& G = detail.G;
   CpModelBuilder& m = detail.m;
   const int NN = static_cast<int>(G.nets.size());
+  if (G.metal2 == Metal2Use::Tracks) return;
   for (int n = 0; n < NN; ++n) {
     if (!G.port[n]) continue;
     std::map<int, std::vector<BoolVar>> by_line;
@@ -585,9 +750,9 @@ void add_gap_cut(Detail& detail) {
     either(m, c1, in_m1);
     m1_crossings += c1;
     any.push_back(c1);
-    for (int l = 0; l < detail.NL; ++l) {
-      auto it = detail.e2[l][G.kc].find(n);
-      if (it != detail.e2[l][G.kc].end()) any.push_back(it->second);
+    for (int i = 0; i < G.nx; ++i) {
+      auto it = detail.up2[G.id(i, G.kc)].find(n);
+      if (it != detail.up2[G.id(i, G.kc)].end()) any.push_back(it->second);
     }
     m.AddBoolOr(any);
   }
@@ -599,20 +764,19 @@ void add_connectivity(Detail& detail) {
   const Grid& G = detail.G;
   CpModelBuilder& m = detail.m;
   const auto& pc = detail.pc;
-  const int NN = static_cast<int>(G.nets.size()), NV = G.nodes(), T = G.T, NL = detail.NL;
+  const int NN = static_cast<int>(G.nets.size()), NV = G.nodes();
   for (int n = 0; n < NN; ++n) {
     std::map<int, LinearExpr> demand;  // node key -> units it takes
-    // keys: M1 node v; Metal2 node 1e6 + l * T + k; gate g: 2e6 + g; rail: 3e6
-    auto key2 = [&](int l, int k) { return 1000000 + l * T + k; };
+    // keys: M1 node v; Metal2 node 1e6 + v; gate g: 2e6 + g; rail: 3e6
+    auto key2 = [&](int v) { return 1000000 + v; };
     int root = -1;
     for (int v = 0; v < NV; ++v)
       if (auto o = detail.own_of(v, n)) {
         demand[v] += *o;
         if (root < 0 && G.fixed[v] == n) root = v;
       }
-    for (int l = 0; l < NL; ++l)
-      for (int k = 1; k < T; ++k)
-        for (const auto& o : detail.own2[l][k]) if (o.net == n) demand[key2(l, k)] += o.v;
+    for (int v = 0; v < NV; ++v)
+      if (auto o = detail.own2_of(v, n)) demand[key2(v)] += *o;
     for (size_t g = 0; g < G.pads.size(); ++g)
       if (G.pads[g].front().net == n) {
         demand[2000000 + static_cast<int>(g)] += 1;
@@ -640,13 +804,14 @@ void add_connectivity(Detail& detail) {
     for (size_t g = 0; g < G.pads.size(); ++g)
       for (size_t q = 0; q < G.pads[g].size(); ++q)
         if (G.pads[g][q].net == n) arc(2000000 + static_cast<int>(g), G.pads[g][q].node, pc[g][q], false);
-    for (int l = 0; l < NL; ++l)
-      for (int k = 1; k < T; ++k) {
-        auto it = detail.e2[l][k].find(n);
-        if (it != detail.e2[l][k].end()) arc(key2(l, k), key2(l, k + 1), it->second, false);
-        auto vi = detail.via[l][k].find(n);
-        if (vi != detail.via[l][k].end()) arc(G.id(G.m2col[l], k), key2(l, k), vi->second, false);
-      }
+    for (int v = 0; v < NV; ++v) {
+      auto up = detail.up2[v].find(n);
+      if (up != detail.up2[v].end()) arc(key2(v), key2(v + G.nx), up->second, false);
+      auto right = detail.right2[v].find(n);
+      if (right != detail.right2[v].end()) arc(key2(v), key2(v + 1), right->second, false);
+      auto vi = detail.via[v].find(n);
+      if (vi != detail.via[v].end()) arc(v, key2(v), vi->second, false);
+    }
     LinearExpr total;
     for (auto& [v, d] : demand) if (v != root) total += d;
     for (auto& [v, d] : demand) {

@@ -1,4 +1,5 @@
 #include "route_internal.hpp"
+#include "lef.hpp"
 #include <algorithm>
 #include <functional>
 #include <map>
@@ -30,9 +31,10 @@ bool pieces_hold(const std::vector<Rect>& rs, double least) {
 // notch it opens between two wires of one net is filled by the closing that follows.
 void prune(const Grid& G, const std::vector<HEdge>& hedges, const std::vector<VEdge>& vedges,
            std::vector<int>& node_net, std::vector<int>& hnet, std::vector<char>& vuse, const std::vector<char>& keep,
-           const std::vector<int>& pad_sel, const std::vector<std::vector<int>>& via_net,
-           const std::vector<std::vector<int>>& m2_net, i64 loop_edge, const std::function<bool(int)>& area_ok) {
-  const int NV = G.nodes(), T = G.T, NL = static_cast<int>(via_net.size());
+           const std::vector<int>& pad_sel, const std::vector<int>& via_net, const std::vector<int>& m2_net,
+           const std::vector<int>& up2_net, const std::vector<int>& right2_net, i64 loop_edge,
+           const std::function<bool(int)>& area_ok) {
+  const int NV = G.nodes();
   std::vector<std::vector<int>> h_at(NV), v_at(NV);
   for (size_t e = 0; e < hedges.size(); ++e) {
     h_at[hedges[e].a].push_back(static_cast<int>(e));
@@ -57,13 +59,13 @@ void prune(const Grid& G, const std::vector<HEdge>& hedges, const std::vector<VE
       need.insert(gate + static_cast<int>(g));
       link(gate + static_cast<int>(g), P.node);
     }
-    for (int l = 0; l < NL; ++l)
-      for (int k = 1; k < T; ++k) {
-        if (m2_net[l][k] != n) continue;
-        need.insert(m2 + l * T + k);
-        if (k + 1 < T && m2_net[l][k + 1] == n) link(m2 + l * T + k, m2 + l * T + k + 1);
-        if (via_net[l][k] == n) link(G.id(G.m2col[l], k), m2 + l * T + k);
-      }
+    for (int v = 0; v < NV; ++v) {
+      if (m2_net[v] != n) continue;
+      need.insert(m2 + v);
+      if (up2_net[v] == n) link(m2 + v, m2 + v + G.nx);
+      if (right2_net[v] == n) link(m2 + v, m2 + v + 1);
+      if (via_net[v] == n) link(v, m2 + v);
+    }
     if (need.empty()) return true;
     int root = G.supply[n] ? rail : *need.begin();
     std::set<int> seen = {root};
@@ -116,13 +118,15 @@ void prune(const Grid& G, const std::vector<HEdge>& hedges, const std::vector<VE
 struct Solution {
   std::vector<int> node_net, hnet, pad_sel;
   std::vector<char> vuse, keep;
-  std::vector<std::vector<int>> via_net, m2_net;
+  std::vector<int> via_net, m2_net, up2_net, right2_net;  // per node: the net, or -1
+  std::vector<char> via_across;
+  std::vector<int> pin2;                                 // per Metal2 pin: taken
   std::vector<char> acc_on, landing_on, strip_along;
 };
 
 Solution read_solution(const Detail& detail, const CpSolverResponse& resp) {
   const Grid& G = detail.G;
-  const int NV = G.nodes(), T = G.T, NL = detail.NL;
+  const int NV = G.nodes();
   auto val = [&](const BoolVar& b) { return SolutionBooleanValue(resp, b); };
   Solution solution;
   solution.node_net.assign(NV, -1);
@@ -138,13 +142,23 @@ Solution read_solution(const Detail& detail, const CpSolverResponse& resp) {
   for (size_t g = 0; g < G.pads.size(); ++g)
     for (size_t q = 0; q < G.pads[g].size(); ++q)
       if (val(detail.pc[g][q])) { solution.pad_sel[g] = static_cast<int>(q); solution.keep[G.pads[g][q].node] = 1; }
-  solution.via_net.assign(NL, std::vector<int>(T, -1));
-  solution.m2_net.assign(NL, std::vector<int>(T, -1));
-  for (int l = 0; l < NL; ++l)
-    for (int k = 1; k < T; ++k) {
-      for (auto& [n, b] : detail.via[l][k]) if (val(b)) { solution.via_net[l][k] = n; solution.keep[G.id(G.m2col[l], k)] = 1; }
-      for (const auto& o : detail.own2[l][k]) if (val(o.v)) solution.m2_net[l][k] = o.net;
-    }
+  solution.via_net.assign(NV, -1);
+  solution.m2_net.assign(NV, -1);
+  solution.up2_net.assign(NV, -1);
+  solution.right2_net.assign(NV, -1);
+  solution.via_across.assign(NV, 0);
+  for (int v = 0; v < NV; ++v) {
+    for (auto& [n, b] : detail.via[v])
+      if (val(b)) {
+        solution.via_net[v] = n;
+        solution.via_across[v] = val(detail.via_across[v].at(n));
+        solution.keep[v] = 1;
+      }
+    for (const auto& o : detail.own2[v]) if (val(o.v)) solution.m2_net[v] = o.net;
+    for (auto& [n, b] : detail.up2[v]) if (val(b)) solution.up2_net[v] = n;
+    for (auto& [n, b] : detail.right2[v]) if (val(b)) solution.right2_net[v] = n;
+  }
+  for (const auto& p : detail.pins2) solution.pin2.push_back(val(p.v));
   solution.acc_on.assign(detail.accs.size(), 0);
   for (size_t i = 0; i < detail.accs.size(); ++i)
     if (val(detail.accs[i].v)) { solution.acc_on[i] = 1; solution.keep[detail.accs[i].node] = 1; }
@@ -199,7 +213,7 @@ void draw(const Detail& detail, const Solution& solution, CellLayout& c, RouteRe
   const GridRules& gr = G.gr;
   const Template& t = *G.t;
   const Rules& r = detail.r;
-  const int NN = static_cast<int>(G.nets.size()), T = G.T;
+  const int NN = static_cast<int>(G.nets.size());
   const double m1_b = static_cast<double>(r.nm("M1_b")), m1_d = r.um("M1_d") * 1e6;
   for (int n = 0; n < NN; ++n)
     for (const auto& shape : metal1(detail, solution, n)) c.net_m1[G.nets[n]].push_back(shape);
@@ -208,29 +222,39 @@ void draw(const Detail& detail, const Solution& solution, CellLayout& c, RouteRe
     for (const auto& shape : poly_of(*P.po)) c.layers["GatPoly"].push_back(shape);
     c.layers["Cont"].push_back(P.po->cont);
   }
-  const i64 v1 = r.nm("V1_a");
-  for (int l = 0; l < detail.NL; ++l) {
-    const i64 x = G.m2x[l];
-    bool used = false;
-    for (int k = 1; k < T; ++k) {
-      int n = solution.via_net[l][k];
-      if (n < 0) continue;
-      Rect cut = rect_c(x, t.track_y(k), v1, v1);
+  // Metal2: a wire's square at each node, wires between joined nodes, each Via1 with its endcaps
+  // across or along the tracks, and each pin reaching past its tracks to hold Mn_d
+  const i64 v1 = r.nm("V1_a"), w2 = gr.m2_width;
+  const double mn_d = r.um("Mn_d") * 1e6;
+  i64 pin_end = gr.m2_endcap;
+  while (static_cast<double>(t.track_pitch + 2 * pin_end) * static_cast<double>(w2) < mn_d) pin_end += r.nm("grid");
+  auto at = [&](int v) { return std::make_pair(G.xs[G.col(v)], t.track_y(G.trk(v))); };
+  std::set<int> lines_used;
+  for (int v = 0; v < G.nodes(); ++v) {
+    const int n = solution.m2_net[v];
+    if (n < 0) continue;
+    auto& m2 = c.net_m2[G.nets[n]];
+    const auto [x, y] = at(v);
+    m2.push_back(rect_c(x, y, w2, w2));
+    if (solution.up2_net[v] == n) m2.push_back({x - w2 / 2, y, x + w2 / 2, t.track_y(G.trk(v) + 1)});
+    if (solution.right2_net[v] == n) m2.push_back({x, y - w2 / 2, G.xs[G.col(v) + 1], y + w2 / 2});
+    if (solution.via_net[v] == n) {
+      const Rect cut = rect_c(x, y, v1, v1);
       c.layers["Via1"].push_back(cut);
       c.net_via1[G.nets[n]].push_back(cut);
+      m2.push_back(solution.via_across[v] ? rect_c(x, y, w2, 2 * gr.m2_endcap) : rect_c(x, y, 2 * gr.m2_endcap, w2));
     }
-    for (int k = 1; k < T; ++k) {
-      int n = solution.m2_net[l][k];
-      if (n < 0 || (k > 1 && solution.m2_net[l][k - 1] == n)) continue;
-      used = true;
-      int top = k;
-      while (top + 1 < T && solution.m2_net[l][top + 1] == n) ++top;
-      Rect s2{x - gr.m2_width / 2, t.track_y(k) - gr.m2_endcap, x + gr.m2_width / 2, t.track_y(top) + gr.m2_endcap};
-      c.layers["Metal2"].push_back(s2);
-      c.net_m2[G.nets[n]].push_back(s2);
-    }
-    c.metal2_lines += used;
+    if (G.site[G.col(v)]) lines_used.insert(G.col(v));
   }
+  for (size_t p = 0; p < detail.pins2.size(); ++p) {
+    if (!solution.pin2[p]) continue;
+    const auto& pin = detail.pins2[p];
+    const auto [x, y] = at(pin.node);
+    c.net_m2[G.nets[pin.net]].push_back({x - w2 / 2, y - pin_end, x + w2 / 2, t.track_y(G.trk(pin.node) + 1) + pin_end});
+    c.metal2_pins.insert(G.nets[pin.net]);
+    c.label_at[G.nets[pin.net]] = {x, (y + t.track_y(G.trk(pin.node) + 1)) / 2};
+  }
+  c.metal2_lines = static_cast<int>(lines_used.size());
   const auto& accs = detail.accs;
   for (size_t i = 0; i < accs.size(); ++i)
     if (solution.acc_on[i]) res.access[G.nets[accs[i].net]].push_back({G.xs[G.col(accs[i].node)], t.track_y(G.trk(accs[i].node))});
@@ -251,15 +275,29 @@ void draw(const Detail& detail, const Solution& solution, CellLayout& c, RouteRe
       for (const auto& s1 : a->second)
         for (const auto& s2 : b->second)
           if (gap(s1, s2) < m1_b)
-            throw Error("route: Metal1 of " + a->first + " and " + b->first + " closer than M1_b after notch filling");
+            throw Error("route: Metal1 of " + a->first + " and " + b->first + " closer than M1_b after notch filling (" +
+                        um_str(s1.x0) + "," + um_str(s1.y0) + " " + um_str(s1.x1) + "," + um_str(s1.y1) + " and " + um_str(s2.x0) +
+                        "," + um_str(s2.y0) + " " + um_str(s2.x1) + "," + um_str(s2.y1) + ")");
+  c.layers["Metal2"].clear();
+  const double m2_b = static_cast<double>(r.nm("Mn_b"));
+  for (auto& [net, rs] : c.net_m2) {
+    rs = close_gaps(rs, r.nm("Mn_b"));
+    c.layers["Metal2"].insert(c.layers["Metal2"].end(), rs.begin(), rs.end());
+  }
+  for (auto a = c.net_m2.begin(); a != c.net_m2.end(); ++a)
+    for (auto b = std::next(a); b != c.net_m2.end(); ++b)
+      for (const auto& s1 : a->second)
+        for (const auto& s2 : b->second)
+          if (gap(s1, s2) < m2_b)
+            throw Error("route: Metal2 of " + a->first + " and " + b->first + " closer than Mn_b after notch filling (" +
+                        um_str(s1.x0) + "," + um_str(s1.y0) + " " + um_str(s1.x1) + "," + um_str(s1.y1) + " and " + um_str(s2.x0) +
+                        "," + um_str(s2.y0) + " " + um_str(s2.x1) + "," + um_str(s2.y1) + ")");
   // Every piece of Metal1 and Metal2 must hold its minimum area; the clauses make it so, and a
   // layout that breaks it is refused here rather than written.
-  const double mn_d = r.um("Mn_d") * 1e6;
   for (const auto& [net, rs] : c.net_m1)
     if (!pieces_hold(rs, m1_d)) throw Error("route: a Metal1 piece of " + net + " is below M1_d");
   for (const auto& [net, rs] : c.net_m2)
-    for (const auto& s : rs)
-      if (static_cast<double>(s.w()) * static_cast<double>(s.h()) < mn_d) throw Error("route: a Metal2 piece of " + net + " is below Mn_d");
+    if (!pieces_hold(rs, mn_d)) throw Error("route: a Metal2 piece of " + net + " is below Mn_d");
 }
 }  // namespace
 
@@ -278,18 +316,14 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   // level 5a: where each net runs
   TrunkRequest request;
   request.metal2 = step.metal2;
+  request.diffusion_jumpers = true;
   res.trunks = assign_trunks(nl, c, t, r, lim, request);
   if (!res.trunks.feasible) {
     res.core = res.trunks.core;
     return res;
   }
-  if (step.metal2 == Metal2Use::Tracks) {
-    res.undrawn = true;
-    return res;
-  }
-
   // level 5b: the detail, each net within its trunks
-  Grid G = build_grid(nl, c, t, r, &res.trunks);
+  Grid G = build_grid(nl, c, t, r, &res.trunks, step.metal2);
   const int NN = static_cast<int>(G.nets.size());
   const GridRules& gr = G.gr;
 
@@ -305,7 +339,10 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   add_wire_rule(detail);
   add_across(detail);
   add_gate_contacts(detail);
-  add_metal2_lines(detail);
+  add_metal2(detail);
+  add_pins2(detail);
+  add_metal2_spacing(detail);
+  add_metal2_area(detail);
   add_access_points(detail);
   add_landings(detail);
   add_via_area(detail);
@@ -353,7 +390,7 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   Solution solution = read_solution(detail, resp);
   const double m1_d = r.um("M1_d") * 1e6;
   prune(G, detail.hedges, detail.vedges, solution.node_net, solution.hnet, solution.vuse, solution.keep, solution.pad_sel,
-        solution.via_net, solution.m2_net, gr.via_reach_h + gr.node_reach + r.nm("M1_b"), [&](int n) {
+        solution.via_net, solution.m2_net, solution.up2_net, solution.right2_net, gr.via_reach_h + gr.node_reach + r.nm("M1_b"), [&](int n) {
           std::vector<Rect> rs = metal1(detail, solution, n);
           auto rail = c.net_m1.find(G.nets[n]);
           if (rail != c.net_m1.end()) rs.insert(rs.end(), rail->second.begin(), rail->second.end());

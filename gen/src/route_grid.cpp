@@ -58,20 +58,16 @@ bool contains(const std::vector<int>& v, int x) { return std::find(v.begin(), v.
 // shapes of the strips in `needs`? A notch it leaves against its own net is filled when the
 // net's Metal1 is closed.
 bool clear_of_fixed(const Grid& G, const Rect& s, const std::string& net, const Rules& r, Needs& needs) {
-  const double sp = static_cast<double>(r.nm("M1_b"));
+  std::vector<std::pair<int, bool>> strips;
+  const bool clear = clears_fixed(*G.c, s, net, r.nm("M1_b"), &strips);
   needs.clear();
-  for (size_t k = 0; k < G.c->terminals.size(); ++k) {
-    const auto& T = G.c->terminals[k];
-    if (T.kind == Terminal::GatePad || T.net == net) continue;
-    const bool across = gap(s, T.m1) >= sp, along = T.m1_along.w() > 0 && gap(s, T.m1_along) >= sp;
-    if (!across && !along) return false;
-    if (T.m1_along.w() > 0 && across != along) needs.push_back({static_cast<int>(k), along});
-  }
-  return true;
+  for (const auto& [k, along] : strips) needs.push_back({k, along});
+  return clear;
 }
 }  // namespace
 
-Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const Rules& r, const TrunkPlan* plan) {
+Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const Rules& r, const TrunkPlan* plan,
+                Metal2Use metal2) {
   Grid G;
   G.nl = &nl;
   G.c = &c;
@@ -96,11 +92,15 @@ Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const
     auto it = std::lower_bound(G.xs.begin(), G.xs.end(), x);
     return (it != G.xs.end() && *it == x) ? static_cast<int>(it - G.xs.begin()) : -1;
   };
+  G.metal2 = metal2;
+  G.m2_pitch = G.gr.m2_width + r.nm("Mn_b");
+  G.site.assign(G.nx, 0);
   for (i64 x = t.m2_x0; x < W; x += t.m2_pitch) {
     int i = col_of(x);
     if (i < 0 || x - G.gr.m2_width / 2 < r.nm("Mn_b") / 2 || x + G.gr.m2_width / 2 > W - r.nm("Mn_b") / 2) continue;
     G.m2x.push_back(x);
     G.m2col.push_back(i);
+    G.site[i] = 1;
   }
   // nets
   std::set<std::string> names;
@@ -143,13 +143,13 @@ Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const
     span[n].second = std::max(span[n].second, T.x + 2 * t.site_w);
     if (T.kind == Terminal::GatePad && G.supply[n]) throw Error("route: a gate on " + T.net + " is not drawn; tie it through a cell");
   }
-  // the plan's neighbourhood of each net, a layer each
+  // the plan's neighbourhood of each net, a layer each: its nodes widened by a site along the track
   auto planned = [&](int n, int layer, int v) {
     if (!plan || G.supply[n]) return true;
     auto it = plan->nets.find(G.nets[n]);
     if (it == plan->nets.end()) return false;
     for (const auto& p : it->second.nodes)
-      if (p.layer == layer && std::llabs(p.x - G.xs[G.col(v)]) <= t.site_w && std::abs(p.track - G.trk(v)) <= 1) return true;
+      if (p.layer == layer && std::llabs(p.x - G.xs[G.col(v)]) <= t.site_w && p.track == G.trk(v)) return true;
     return false;
   };
   // candidates: the nets a node may carry
@@ -185,31 +185,49 @@ Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const
       if (!needs.empty()) G.cand_needs[{v, n}] = needs;
     }
   }
+  // Metal2: jumpers on the site lines and on a net's own strips; trunks along the inner tracks
+  if (metal2 != Metal2Use::None)
+    for (const auto& T : c.terminals)
+      if (T.kind == Terminal::Strip && !G.supply[G.net_id.at(T.net)]) G.jumper_at.insert({col_of(T.x), G.net_id.at(T.net)});
+  const i64 m2_side = G.gr.m2_width / 2 + r.nm("Mn_b") / 2;
   G.cand2.assign(G.nodes(), {});
-  for (int col : G.m2col)
-    for (int k = 1; k < G.T; ++k) {
-      const int v = G.id(col, k);
-      for (int n = 0; n < NN; ++n)
-        if (!G.supply[n] && (plan ? planned(n, 1, v) : G.has(v, n))) G.cand2[v].push_back(n);
+  for (int v = 0; v < G.nodes(); ++v) {
+    const int i = G.col(v), k = G.trk(v);
+    if (G.xs[i] < m2_side || G.xs[i] > W - m2_side) continue;
+    for (int n = 0; n < NN; ++n) {
+      if (G.supply[n] || (!G.m2_vertical(i, n) && !G.m2_horizontal(k))) continue;
+      if (plan ? planned(n, 1, v) : G.has(v, n)) G.cand2[v].push_back(n);
     }
-  // Via1 and access points on the Metal2 lines
+  }
+  // Via1 where a net may own both layers, and access points on the site lines
   G.via_ok.assign(G.nodes(), {});
   G.acc_ok.assign(G.nodes(), {});
-  for (size_t m = 0; m < G.m2col.size(); ++m)
-    for (int k = 1; k < G.T; ++k) {
-      int v = G.id(G.m2col[m], k);
-      for (int n : G.cand[v]) {
-        if (G.supply[n]) continue;
-        for (bool standing : {true, false}) {
-          if (standing && !G.can_stand(v)) continue;
-          const Rect vp = G.via_pad(v, standing, r);
-          Needs needs;
-          if (vp.x0 < r.nm("M1_b") / 2 || vp.x1 > W - r.nm("M1_b") / 2 || !clear_of_fixed(G, vp, G.nets[n], r, needs)) continue;
-          G.via_ok[v].push_back({n, standing, needs});
-          if (G.port[n] && contains(t.m1_tracks, k)) G.acc_ok[v].push_back({n, standing, needs});
-        }
+  for (int v = 0; v < G.nodes(); ++v)
+    for (int n : G.cand[v]) {
+      if (G.supply[n] || !std::binary_search(G.cand2[v].begin(), G.cand2[v].end(), n)) continue;
+      for (bool standing : {true, false}) {
+        if (standing && !G.can_stand(v)) continue;
+        const Rect vp = G.via_pad(v, standing, r);
+        Needs needs;
+        if (vp.x0 < r.nm("M1_b") / 2 || vp.x1 > W - r.nm("M1_b") / 2 || !clear_of_fixed(G, vp, G.nets[n], r, needs)) continue;
+        G.via_ok[v].push_back({n, standing, needs});
       }
     }
+  if (metal2 != Metal2Use::Tracks)
+    for (int col : G.m2col)
+      for (int k = 1; k < G.T; ++k) {
+        const int v = G.id(col, k);
+        for (int n : G.cand[v]) {
+          if (!G.port[n] || !contains(t.m1_tracks, k)) continue;
+          for (bool standing : {true, false}) {
+            if (standing && !G.can_stand(v)) continue;
+            const Rect vp = G.via_pad(v, standing, r);
+            Needs needs;
+            if (vp.x0 < r.nm("M1_b") / 2 || vp.x1 > W - r.nm("M1_b") / 2 || !clear_of_fixed(G, vp, G.nets[n], r, needs)) continue;
+            G.acc_ok[v].push_back({n, standing, needs});
+          }
+        }
+      }
   // GatPoly contact places on the grid
   for (size_t k = 0; k < c.terminals.size(); ++k) {
     const auto& T = c.terminals[k];

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -35,14 +36,18 @@ struct Grid {
   int T = 0, nx = 0;
   std::vector<i64> xs;
   std::vector<i64> m2x;
-  std::vector<int> m2col;  // node column of each Metal2 line
+  std::vector<int> m2col;  // node column of each site line that may carry Metal2
+  Metal2Use metal2 = Metal2Use::None;       // the step's in-cell Metal2
+  std::vector<char> site;                  // per column: a site line
+  std::set<std::pair<int, int>> jumper_at; // (column, net): a strip of the net, where its jumper may stand
+  i64 m2_pitch = 0;                        // least centre distance of two nets' Metal2 on one track
   std::vector<std::string> nets;
   std::map<std::string, int> net_id;
   std::vector<char> supply, port;
   std::vector<int> fixed;                  // per node: net of the strip that covers it, or -1
   std::vector<int> fixed_strip;            // per node: the strip's terminal index, or -1
   std::vector<std::vector<int>> cand;      // per node: nets that may own it
-  std::vector<std::vector<int>> cand2;     // per node on a Metal2 line: nets that may own the Metal2 there
+  std::vector<std::vector<int>> cand2;     // per node: nets that may own the Metal2 there
   std::map<std::pair<int, int>, Needs> cand_needs;  // (node, net): the strip shapes its square needs
   // per node on a Metal2 line: a Via1 a net may drop there, and an access point a port net may
   // take there
@@ -57,6 +62,8 @@ struct Grid {
   std::vector<int> crossing;               // nets that join the rows
 
   int id(int i, int k) const { return (k - 1) * nx + i; }
+  bool m2_vertical(int i, int n) const { return metal2 != Metal2Use::None && (site[i] || jumper_at.count({i, n})); }
+  bool m2_horizontal(int k) const { return metal2 == Metal2Use::Tracks && k >= 2 && k <= T - 2; }
   int col(int v) const { return v % nx; }
   int trk(int v) const { return v / nx + 1; }
   int nodes() const { return (T - 1) * nx; }
@@ -76,14 +83,15 @@ struct Grid {
   i64 via_reach(bool standing) const { return standing ? gr.via_reach_v : gr.via_reach_h; }
 };
 // With a trunk plan, each signal net may own only the nodes of its trunks and verticals, widened
-// by a site either way along the track and a track either way across it.
-Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const Rules& r, const TrunkPlan* plan = nullptr);
+// by a site either way along the track.
+Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const Rules& r, const TrunkPlan* plan = nullptr,
+                Metal2Use metal2 = Metal2Use::Jumpers);
 GapCount count_gap(const Grid& G, int m2_lines);
 
 struct HEdge { int a, b; std::map<int, sat::BoolVar> use; };
 struct VEdge { int a, b; int n; sat::BoolVar u; bool fixed; };  // b = -1 - net: the rail of that net
 // a Via1 or an access point in one orientation, on a Metal1 node
-struct Landing { int net, node, line; bool standing, access; sat::BoolVar v; };
+struct Landing { int net, node; bool standing, access; sat::BoolVar v; };
 // an access point a port net takes on a line
 struct Acc { int net, node, line; sat::BoolVar v; };
 
@@ -93,8 +101,6 @@ struct Detail {
   Detail(const Grid& grid, const Rules& rules, const GapCount& count);
   const Grid& G;
   const Rules& r;
-  int lines = 0;                                // Metal2 lines the step may use
-  int NL = 0;                                   // lines modelled: every line when the step uses any
   int lanes = 0;                                // Metal1 lanes across the gap
   sat::CpModelBuilder m;
   sat::BoolVar one;                             // owns the fixed metal
@@ -106,14 +112,16 @@ struct Detail {
   std::map<std::pair<int, int>, int> hedge_at;  // (a, b) -> index
   std::vector<VEdge> vedges;
   std::vector<std::vector<sat::BoolVar>> pc;    // per gate: a literal per contact place
-  std::vector<std::vector<std::vector<Own>>> own2;                // per line and track
-  std::vector<std::vector<std::map<int, sat::BoolVar>>> via;      // per line and track: net -> Via1
-  std::vector<std::vector<std::map<int, sat::BoolVar>>> e2;       // per line and track k: net -> (k, k + 1)
-  std::vector<sat::BoolVar> line_used;
+  std::vector<std::vector<Own>> own2;                            // per node: its Metal2
+  std::vector<std::map<int, sat::BoolVar>> up2, right2;          // per node: net -> Metal2 to the node above, to the right
+  std::vector<std::map<int, sat::BoolVar>> via, via_across;      // per node: net -> Via1; its Metal2 endcaps across the tracks
+  struct Pin2 { int net, node; sat::BoolVar v; };                // a Metal2 pin over a node and the one above
+  std::vector<Pin2> pins2;
   std::vector<Landing> landings;
   std::vector<Acc> accs;
 
   std::optional<sat::BoolVar> own_of(int v, int n) const;
+  std::optional<sat::BoolVar> own2_of(int v, int n) const;
   sat::LinearExpr occ(int v) const;
   void hold(const sat::BoolVar& lit, const Needs& needs);
 };
@@ -126,7 +134,10 @@ void add_tracks(Detail& detail);
 void add_wire_rule(Detail& detail);
 void add_across(Detail& detail);
 void add_gate_contacts(Detail& detail);
-void add_metal2_lines(Detail& detail);
+void add_metal2(Detail& detail);
+void add_pins2(Detail& detail);
+void add_metal2_spacing(Detail& detail);
+void add_metal2_area(Detail& detail);
 void add_access_points(Detail& detail);
 void add_landings(Detail& detail);
 void add_via_area(Detail& detail);

@@ -31,6 +31,20 @@ void frame_shapes(CellLayout& c, const Template& t, const Rules& r, bool wells) 
   add(c, "pSD", {0, t.psd_edge, c.width, t.psd_top});
 }
 
+bool clears_fixed(const CellLayout& c, const Rect& s, const std::string& net, i64 space,
+                  std::vector<std::pair<int, bool>>* needs) {
+  const double sp = static_cast<double>(space);
+  if (needs) needs->clear();
+  for (size_t k = 0; k < c.terminals.size(); ++k) {
+    const auto& T = c.terminals[k];
+    if (T.kind == Terminal::GatePad || T.net == net) continue;
+    const bool across = gap(s, T.m1) >= sp, along = T.m1_along.w() > 0 && gap(s, T.m1_along) >= sp;
+    if (!across && !along) return false;
+    if (needs && T.m1_along.w() > 0 && across != along) needs->push_back({static_cast<int>(k), along});
+  }
+  return true;
+}
+
 i64 tap_side(const Rules& r) { return std::max(r.nm("Act_b") / 2, r.nm("pSD_d")); }
 
 void tap_primitive(CellLayout& c, const Template& t, const Rules& r) {

@@ -62,6 +62,11 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
 void frame_shapes(CellLayout& c, const Template& t, const Rules& r, bool wells = true);
 // The tap primitive: an ntap (Activ in NWell, no pSD) on VDD and a ptap (Activ under pSD) on VSS.
 void tap_primitive(CellLayout& c, const Template& t, const Rules& r);
+// Does this Metal1 shape of `net` keep `space` from every fixed Metal1 of another net (strips and
+// rails) in one of each strip's shapes? Where only one of a strip's shapes leaves room, `needs`
+// receives the strip (a terminal index) and whether its endcaps must lie along the track.
+bool clears_fixed(const CellLayout& c, const Rect& s, const std::string& net, i64 space,
+                  std::vector<std::pair<int, bool>>* needs = nullptr);
 // Distance of the tap's Activ from its sides.
 i64 tap_side(const Rules& r);
 }  // namespace bx

@@ -111,12 +111,15 @@ struct Claim {
   std::vector<BoolVar> when;
   int node, net;
 };
+// Other nets' (and where own_too, the net's own) nodes of a layer and track within `reach` of x
+// stay empty while `holds` is true; every structure that asks for the same keepout implies it.
 struct Keepout {
-  std::vector<BoolVar> when;
+  BoolVar holds;
   int layer, track;
   i64 x, reach;
   int net;
   bool own_too;
+  i64 beyond = 0;  // nodes nearer than this are kept out by the spacing windows already
 };
 
 class Builder {
@@ -144,6 +147,8 @@ class Builder {
   std::vector<std::map<int, BoolVar>> own_;
   std::vector<Claim> claims_;
   std::vector<Keepout> keepouts_;
+  std::map<std::tuple<int, int, i64, i64, int, bool>, int> keepout_at_;
+  void keep_out(const std::vector<BoolVar>& when, int layer, int k, i64 x, i64 reach, int net, bool own_too, i64 beyond = 0);
   std::vector<BoolVar> act_;
   std::vector<Trunk> trunk_a_, trunk_b_;
   std::vector<BoolVar> split_;
@@ -178,6 +183,9 @@ class Builder {
   std::vector<int> vertical_columns(int col) const;
   void vertical(int net, const std::vector<std::pair<BoolVar, Trunk*>>& targets, const BoolVar& option, int from, int col);
   void claim(std::vector<BoolVar> when, int layer, int k, int col, int net);
+  void via_at(const std::vector<BoolVar>& when, int k, int col, int net, bool area = true);
+  std::map<std::pair<int, int>, bool> via_room_;  // (node, net): a Via1 pad fits
+  std::map<std::pair<int, int>, BoolVar> via_area_;  // (node, net): Metal1 enough for M1_d round a Via1
   void forbid(const std::vector<BoolVar>& when);
   BoolVar conj(const std::vector<BoolVar>& lits);
   void attach(Trunk& x, int main_index, const BoolVar& lit);
@@ -231,6 +239,9 @@ void Builder::vertical(int net, const std::vector<std::pair<BoolVar, Trunk*>>& t
     for (int k = from + 1; k < T_; ++k) claim({tau, option, x->ge[k]}, kM1, k, col, net);
     for (int k = 1; k < from; ++k) claim({tau, option, x->le[k]}, kM1, k, col, net);
     attach(*x, main_of_[col], conj({tau, option}));
+    const int i = main_of_[col];
+    if (req_.metal2 == Metal2Use::Tracks && i >= x->lo && i <= x->hi)
+      for (int k = 2; k < T_ - 1; ++k) via_at({tau, option, x->track[k], x->m2[i - x->lo]}, k, col, net, k == from);
   }
 }
 
@@ -253,6 +264,72 @@ void Builder::claim(std::vector<BoolVar> when, int layer, int k, int col, int ne
   clause.push_back(y);
   m_.AddBoolOr(clause);
   claims_.push_back({std::move(when), node(layer, k, col), net});
+}
+
+void Builder::keep_out(const std::vector<BoolVar>& when, int layer, int k, i64 x, i64 reach, int net, bool own_too, i64 beyond) {
+  if (k < 1 || k >= T_) return;
+  const auto key = std::make_tuple(layer, k, x, reach, net, own_too);
+  auto it = keepout_at_.find(key);
+  if (it == keepout_at_.end()) {
+    keepouts_.push_back({m_.NewBoolVar(), layer, k, x, reach, net, own_too, beyond});
+    it = keepout_at_.emplace(key, static_cast<int>(keepouts_.size()) - 1).first;
+  }
+  std::vector<BoolVar> clause = {keepouts_[it->second].holds};
+  for (const auto& w : when) clause.push_back(w.Not());
+  m_.AddBoolOr(clause);
+}
+
+// A structure that holds when `when` does puts a Via1 here: its Metal1 pad must clear every other
+// net's strip and the cell's sides in one of its two orientations, and other nets' Metal1 on the
+// track keeps the pad's reach from it.
+void Builder::via_at(const std::vector<BoolVar>& when, int k, int col, int net, bool area_check) {
+  if (k < 1 || k >= T_ || col < 0) {
+    forbid(when);
+    return;
+  }
+  const bool stands = k != 1 && k != T_ - 1;
+  const i64 x = xs_[col], y = t_.track_y(k), side = r_.nm("M1_b") / 2;
+  auto key = std::make_pair(node(kM1, k, col), net);
+  auto it = via_room_.find(key);
+  if (it == via_room_.end()) {
+    bool room = false;
+    for (bool standing : {true, false}) {
+      if (standing && !stands) continue;
+      const i64 w = standing ? via1_pad_short(r_) : via1_pad_long(r_), h = standing ? via1_pad_long(r_) : via1_pad_short(r_);
+      const Rect pad = rect_c(x, y, w, h);
+      room = room || (pad.x0 >= side && pad.x1 <= c_.width - side && clears_fixed(c_, pad, nets_[net].name, r_.nm("M1_b")));
+    }
+    it = via_room_.emplace(key, room).first;
+  }
+  if (!it->second) {
+    forbid(when);
+    return;
+  }
+  const i64 reach = (stands ? via1_pad_short(r_) : via1_pad_long(r_)) / 2 + r_.nm("M1_a") / 2 + r_.nm("M1_b");
+  keep_out(when, kM1, k, x, reach, net, false, r_.nm("M1_a") + r_.nm("M1_b"));
+  if (!area_check) return;
+  // M1_d: the pad's Metal1 joins a wire to the next track, or a run along its own of m1_run
+  auto area = via_area_.find(key);
+  if (area == via_area_.end()) {
+    const i64 m1_run = static_cast<i64>(std::ceil(r_.um("M1_d") * 1e6 / static_cast<double>(r_.nm("M1_a")))) - r_.nm("M1_a");
+    std::vector<BoolVar> ways;
+    for (int kk : {k - 1, k + 1})
+      if (kk >= 1 && kk < T_) ways.push_back(own(kM1, kk, col, net));
+    for (int left = col; left >= 0 && xs_[col] - xs_[left] < m1_run + t_.site_w; --left) {
+      int right = col;
+      while (right < static_cast<int>(xs_.size()) && xs_[right] - xs_[left] < m1_run) ++right;
+      if (right >= static_cast<int>(xs_.size())) continue;
+      ways.push_back(conj({own(kM1, k, left, net), own(kM1, k, right, net)}));
+    }
+    BoolVar enough = m_.NewBoolVar();
+    std::vector<BoolVar> clause = ways;
+    clause.push_back(enough.Not());
+    m_.AddBoolOr(clause);
+    area = via_area_.emplace(key, enough).first;
+  }
+  std::vector<BoolVar> clause = {area->second};
+  for (const auto& w : when) clause.push_back(w.Not());
+  m_.AddBoolOr(clause);
 }
 
 BoolVar Builder::conj(const std::vector<BoolVar>& all) {
@@ -415,8 +492,23 @@ Trunk Builder::make_trunk(int net, const BoolVar& exists) {
   return x;
 }
 
-// The trunk's nodes, a layer a column, and a Via1 where it changes layer.
+// The trunk's nodes, a layer a column, and a Via1 where it changes layer. A run of one layer
+// between two changes holds its minimum area by its length alone: M1_d over a Metal1 run, Mn_d
+// over a Metal2 run with a Via1's endcaps at each end.
 void Builder::trunk_claims(int net, Trunk& x) {
+  if (req_.metal2 == Metal2Use::Tracks) {
+    const i64 m1_run = static_cast<i64>(std::ceil(r_.um("M1_d") * 1e6 / static_cast<double>(r_.nm("M1_a")))) - r_.nm("M1_a");
+    const i64 cap = r_.nm("V1_a") / 2 + r_.nm("M2_c1");
+    const i64 m2_run = static_cast<i64>(std::ceil(r_.um("Mn_d") * 1e6 / static_cast<double>(r_.nm("Mn_a")))) - 2 * cap;
+    const int span = x.hi - x.lo + 1;
+    for (int i = 0; i + 1 < span; ++i)
+      for (int j = i + 1; j + 1 < span; ++j) {
+        const i64 run = xs_[mains_[x.lo + j]] - xs_[mains_[x.lo + i]];
+        if (run < m1_run) m_.AddBoolOr({x.cov[i].Not(), x.cov[j + 1].Not(), x.m2[i].Not(), x.m2[i + 1], x.m2[j], x.m2[j + 1].Not()});
+        if (run < m2_run) m_.AddBoolOr({x.cov[i].Not(), x.cov[j + 1].Not(), x.m2[i], x.m2[i + 1].Not(), x.m2[j].Not(), x.m2[j + 1]});
+        if (run >= std::max(m1_run, m2_run)) break;
+      }
+  }
   for (int i = 0; i <= x.hi - x.lo; ++i) {
     const int col = mains_[x.lo + i];
     for (int k = 1; k < T_; ++k) {
@@ -424,7 +516,11 @@ void Builder::trunk_claims(int net, Trunk& x) {
       if (req_.metal2 == Metal2Use::Tracks && k > 1 && k < T_ - 1) claim({x.track[k], x.cov[i], x.m2[i]}, kM2, k, col, net);
       if (req_.metal2 != Metal2Use::Tracks || i == x.hi - x.lo) continue;
       claim({x.track[k], x.cov[i], x.cov[i + 1], x.m2[i], x.m2[i + 1].Not()}, kM1, k, col, net);
-      if (k > 1 && k < T_ - 1) claim({x.track[k], x.cov[i], x.cov[i + 1], x.m2[i].Not(), x.m2[i + 1]}, kM2, k, col, net);
+      via_at({x.track[k], x.cov[i], x.cov[i + 1], x.m2[i], x.m2[i + 1].Not()}, k, col, net, false);
+      if (k > 1 && k < T_ - 1) {
+        claim({x.track[k], x.cov[i], x.cov[i + 1], x.m2[i].Not(), x.m2[i + 1]}, kM2, k, col, net);
+        via_at({x.track[k], x.cov[i], x.cov[i + 1], x.m2[i].Not(), x.m2[i + 1]}, k, col, net, false);
+      }
     }
   }
 }
@@ -461,14 +557,16 @@ void Builder::strip_options(int net, const StripTerm& s) {
     for (auto& [tau, x] : targets) {
       claim({tau, jumper}, kM1, rise, col, net);
       claim({tau, jumper}, kM2, rise, col, net);
+      via_at({tau, jumper}, rise, col, net, false);
       m_.AddImplication(conj({tau, jumper}), s.upper ? x->le[rise - 1] : x->ge[rise + 1]);
       for (int k = 1; k < T_; ++k) {
         if (s.upper ? k >= rise : k <= rise) continue;
         claim({tau, jumper, s.upper ? x->le[k] : x->ge[k]}, kM2, k, col, net);
         // the far end lands in a Via1 where the trunk is Metal1
-        keepouts_.push_back({{tau, jumper, x->track[k], x->m2[mi - x->lo].Not()}, kM2, s.upper ? k - 1 : k + 1, xs_[col], clear, net, false});
+        keep_out({tau, jumper, x->track[k], x->m2[mi - x->lo].Not()}, kM2, s.upper ? k - 1 : k + 1, xs_[col], clear, net, false);
+        via_at({tau, jumper, x->track[k], x->m2[mi - x->lo].Not()}, k, col, net);
       }
-      keepouts_.push_back({{tau, jumper}, kM2, s.upper ? rise + 1 : rise - 1, xs_[col], clear, net, false});
+      keep_out({tau, jumper}, kM2, s.upper ? rise + 1 : rise - 1, xs_[col], clear, net, false);
       attach(*x, mi, conj({tau, jumper}));
     }
   }
@@ -480,17 +578,22 @@ void Builder::strip_options(int net, const StripTerm& s) {
     BoolVar jumper = m_.NewBoolVar();
     options.push_back(jumper);
     for (auto& [tau, x] : targets) {
+      // the strip rises as well: its Metal1 and the Via1's pad alone fall short of M1_d
+      claim({tau, jumper}, kM1, s.upper ? s.lo - 1 : s.hi + 1, col, net);
       claim({tau, jumper}, kM1, own_track, static_cast<int>(line), net);
       claim({tau, jumper}, kM2, own_track, static_cast<int>(line), net);
+      via_at({tau, jumper}, own_track, static_cast<int>(line), net, false);
       const int lm = main_of_[line];
       m_.AddImplication(conj({tau, jumper}), s.upper ? x->le[own_track - 1] : x->ge[own_track + 1]);
       for (int k = 1; k < T_; ++k) {
         if (s.upper ? k >= own_track : k <= own_track) continue;
         claim({tau, jumper, s.upper ? x->le[k] : x->ge[k]}, kM2, k, static_cast<int>(line), net);
-        if (lm >= x->lo && lm <= x->hi)
-          keepouts_.push_back({{tau, jumper, x->track[k], x->m2[lm - x->lo].Not()}, kM2, s.upper ? k - 1 : k + 1, xs_[line], clear, net, false});
+        if (lm >= x->lo && lm <= x->hi) {
+          keep_out({tau, jumper, x->track[k], x->m2[lm - x->lo].Not()}, kM2, s.upper ? k - 1 : k + 1, xs_[line], clear, net, false);
+          via_at({tau, jumper, x->track[k], x->m2[lm - x->lo].Not()}, k, static_cast<int>(line), net);
+        }
       }
-      keepouts_.push_back({{tau, jumper}, kM2, s.upper ? own_track + 1 : own_track - 1, xs_[line], clear, net, false});
+      keep_out({tau, jumper}, kM2, s.upper ? own_track + 1 : own_track - 1, xs_[line], clear, net, false);
       attach(*x, lm, conj({tau, jumper}));
     }
   }
@@ -547,7 +650,7 @@ void Builder::pin_options(int net) {
             continue;
           }
           for (int kk = k - 1; kk <= k + 1; ++kk)
-            if (kk >= 1 && kk < T_) keepouts_.push_back({{a, x->track[k]}, kM2, kk, xs_[col], window, net, true});
+            if (kk >= 1 && kk < T_) keep_out({a, x->track[k]}, kM2, kk, xs_[col], window, net, true);
         }
       }
       m_.AddGreaterOrEqual(lines, 2).OnlyEnforceIf({act_[net], tau});
@@ -568,8 +671,9 @@ void Builder::pin_options(int net) {
         attach(*x, i, p);
         claim({p}, kM2, k, col, net);
         claim({p}, kM2, k + 1, col, net);
-        keepouts_.push_back({{p}, kM2, k - 1, xs_[col], clear, net, false});
-        keepouts_.push_back({{p}, kM2, k + 2, xs_[col], clear, net, false});
+        for (int kk : {k, k + 1}) via_at({p, x->track[kk], x->m2[i - x->lo].Not()}, kk, col, net);
+        keep_out({p}, kM2, k - 1, xs_[col], clear, net, false);
+        keep_out({p}, kM2, k + 2, xs_[col], clear, net, false);
       }
     }
   m_.AddExactlyOne(pins).OnlyEnforceIf(act_[net]);
@@ -598,10 +702,15 @@ void Builder::joint_options(int net) {
       for (int k = 1; k < T_; ++k) claim({j, a.le[k], b.ge[k]}, layer, k, col, net);
       attach(a, i, j);
       attach(b, i, j);
+      // a Via1 at each end where the joint's layer is not its trunk's
+      for (int k = 1; k < T_; ++k) {
+        via_at({j, a.track[k], layer == kM2 ? a.m2[i - a.lo].Not() : a.m2[i - a.lo]}, k, col, net, layer == kM2);
+        via_at({j, b.track[k], layer == kM2 ? b.m2[i - b.lo].Not() : b.m2[i - b.lo]}, k, col, net, layer == kM2);
+      }
       if (layer != kM2) continue;
       for (int k = 1; k < T_; ++k) {
-        keepouts_.push_back({{j, a.track[k], a.m2[i - a.lo].Not()}, kM2, k - 1, xs_[col], clear, net, false});
-        keepouts_.push_back({{j, b.track[k], b.m2[i - b.lo].Not()}, kM2, k + 1, xs_[col], clear, net, false});
+        keep_out({j, a.track[k], a.m2[i - a.lo].Not()}, kM2, k - 1, xs_[col], clear, net, false);
+        keep_out({j, b.track[k], b.m2[i - b.lo].Not()}, kM2, k + 1, xs_[col], clear, net, false);
       }
     }
     settle_groups_.push_back(here);
@@ -696,16 +805,13 @@ void Builder::spacing() {
 
 void Builder::post_keepouts() {
   for (const auto& ko : keepouts_) {
-    if (ko.track < 1 || ko.track >= T_) continue;
     for (size_t q = 0; q < xs_.size(); ++q) {
-      if (std::llabs(xs_[q] - ko.x) >= ko.reach) continue;
+      const i64 d = std::llabs(xs_[q] - ko.x);
+      if (d >= ko.reach || d < ko.beyond) continue;
       const int v = node(ko.layer, ko.track, static_cast<int>(q));
-      for (const auto& [n, y] : own_[v]) {
-        if (n == ko.net && !ko.own_too) continue;
-        std::vector<BoolVar> clause = {y.Not()};
-        for (const auto& w : ko.when) clause.push_back(w.Not());
-        m_.AddBoolOr(clause);
-      }
+      if (fixed_[v] >= 0 && (fixed_[v] != ko.net || ko.own_too)) m_.AddImplication(ko.holds, m_.FalseVar());
+      for (const auto& [n, y] : own_[v])
+        if (n != ko.net || ko.own_too) m_.AddBoolOr({ko.holds.Not(), y.Not()});
     }
   }
 }
