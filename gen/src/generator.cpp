@@ -25,18 +25,18 @@ void place_and_route(const GenOptions& o, const Rules& r, const Template& t, con
   if (!o.primitive.empty()) throw Error("unknown primitive " + o.primitive);
   // Each placement is routed step by step (no in-cell Metal2, jumpers, Metal2 trunks): trunks
   // first, then the detail within them; a step the gap count refutes is skipped with the count
-  // as its proof. When the detail of a step is proved INFEASIBLE, the site lines over the nets
-  // that fail together return as a cut: the next placement holds more lanes there.
+  // as its proof. A detail proved INFEASIBLE returns its core to the trunk level as a capacity
+  // cut, at most max_rounds times a step. When every step fails, the site lines over the nets
+  // that failed together return as a lane cut: the next placement holds more lanes there, at the
+  // same width at most per_width times, then a site wider, at most max_widen sites in all.
   std::vector<LaneCut> cuts;
-  int first = 0, width = 0;
-  for (int tried = 0;; ++tried) {
-    if (tried >= o.max_placements)
-      throw Error("route: INFEASIBLE on " + std::to_string(tried) + " placements");
+  int first = 0, width = 0, at_width = 0;
+  for (;;) {
     PlaceRequest req;
     req.min_sites = width;
     req.cuts = cuts;
     if (!o.fixed.empty()) {
-      if (tried > 0) throw Error("route: the given placement does not route");
+      if (first > 0) throw Error("route: the given placement does not route");
       req.fixed = &o.fixed;
     }
     Placement p = place(n, t, r, o.place_limits, req);
@@ -49,70 +49,94 @@ void place_and_route(const GenOptions& o, const Rules& r, const Template& t, con
     if (first == 0) first = p.sites;
     if (p.sites - first > o.max_widen)
       throw Error("route: INFEASIBLE up to " + std::to_string(first + o.max_widen) + " sites");
+    at_width = p.sites == width ? at_width + 1 : 1;
     width = p.sites;
     const CellLayout c = device_shapes(n, p, t, r);
     LaneCut cut{0, p.sites - 1, 0};
+    auto line = [&](i64 x) { return std::min(p.sites - 1, static_cast<int>(std::max<i64>(0, (x - t.m2_x0 + t.m2_pitch / 2) / t.m2_pitch))); };
     for (const auto& step : route_steps()) {
-      CellLayout cl = c;
-      RouteResult rr = route(n, cl, t, r, o.route_limits, step);
-      auto count_into = [&](SolveInfo& info) {
-        info.step = step.name;
-        info.demand = rr.count.demand;
-        info.lanes = rr.count.lanes;
-        info.m2_lines = rr.count.m2_lines;
-        info.crossings = rr.count.crossings;
-        info.cover = rr.count.cover;
-        info.m2_nets = rr.count.m2_nets;
-      };
-      std::cerr << "bxgen: step " << step.name << ", gap " << rr.count.demand << " nets, " << rr.count.lanes << " lanes, "
-                << rr.count.m2_lines << " Metal2 lines, " << rr.count.crossings << " crossing pairs (" << rr.count.cover
-                << " nets must take Metal2, room for " << rr.count.m2_nets << ")\n";
-      if (rr.refuted) {
+      std::vector<CapacityCut> capacity;
+      for (int round = 0; round <= o.max_rounds; ++round) {
+        CellLayout cl = c;
+        RouteResult rr = route(n, cl, t, r, o.route_limits, step, capacity);
+        auto count_into = [&](SolveInfo& info) {
+          info.step = step.name;
+          info.demand = rr.count.demand;
+          info.lanes = rr.count.lanes;
+          info.m2_lines = rr.count.m2_lines;
+          info.crossings = rr.count.crossings;
+          info.cover = rr.count.cover;
+          info.m2_nets = rr.count.m2_nets;
+        };
+        if (round == 0)
+          std::cerr << "bxgen: step " << step.name << ", gap " << rr.count.demand << " nets, " << rr.count.lanes << " lanes, "
+                    << rr.count.m2_lines << " Metal2 lines, " << rr.count.crossings << " crossing pairs (" << rr.count.cover
+                    << " nets must take Metal2, room for " << rr.count.m2_nets << ")\n";
+        if (rr.refuted) {
+          count_into(rr.info);
+          g.solves.push_back(rr.info);
+          std::cerr << "bxgen: route " << step.name << " REFUTED_BY_COUNT\n";
+          break;
+        }
+        const TrunkPlan& tp = rr.trunks;
+        count_into(rr.trunks.info);
+        g.solves.push_back(tp.info);
+        g.trunks.push_back({step.name, tp});
+        std::cerr << "bxgen: trunks " << step.name << " " << tp.info.status << ", round " << round << ", "
+                  << tp.info.variables << " variables, " << tp.info.constraints << " constraints (" << tp.owned_booleans
+                  << " of " << tp.full_booleans << " node literals), deterministic time " << tp.info.deterministic_time
+                  << ", Metal2 " << um_str(tp.metal2_nm) << " um\n";
+        if (!tp.feasible) {
+          if (!tp.core.empty()) {
+            g.solves.push_back(tp.core_info);
+            cut.lo = line(tp.core_x - t.site_w);
+            cut.hi = line(tp.core_x + t.site_w);
+          }
+          std::cerr << "bxgen: trunks core " << tp.core_info.status << ":";
+          for (const auto& nn : tp.core) std::cerr << " " << nn;
+          std::cerr << " (tightest column x " << um_str(tp.core_x) << ")\n";
+          break;
+        }
         count_into(rr.info);
         g.solves.push_back(rr.info);
-        std::cerr << "bxgen: route " << step.name << " REFUTED_BY_COUNT\n";
-        continue;
-      }
-      const TrunkPlan& tp = rr.trunks;
-      count_into(rr.trunks.info);
-      g.solves.push_back(tp.info);
-      g.trunks.push_back({step.name, tp});
-      std::cerr << "bxgen: trunks " << step.name << " " << tp.info.status << ", " << tp.info.variables << " variables, "
-                << tp.info.constraints << " constraints (" << tp.owned_booleans << " of " << tp.full_booleans
-                << " node literals), deterministic time " << tp.info.deterministic_time << ", Metal2 " << um_str(tp.metal2_nm)
-                << " um\n";
-      if (!tp.feasible) {
-        if (!tp.core.empty()) g.solves.push_back(tp.core_info);
-        std::cerr << "bxgen: trunks core " << tp.core_info.status << ":";
-        for (const auto& nn : tp.core) std::cerr << " " << nn;
-        std::cerr << " (tightest column x " << um_str(tp.core_x) << ")\n";
-        continue;
-      }
-      count_into(rr.info);
-      g.solves.push_back(rr.info);
-      std::cerr << "bxgen: detail " << step.name << " " << rr.info.status << ", " << rr.info.variables << " variables, "
-                << rr.info.constraints << " constraints, deterministic time " << rr.info.deterministic_time << "\n";
-      if (!rr.core.empty()) {
-        g.solves.push_back(rr.core_info);
-        if (rr.core_info.status == "INFEASIBLE") {
-          auto line = [&](i64 x) { return static_cast<int>(std::max<i64>(0, (x - t.m2_x0 + t.m2_pitch / 2) / t.m2_pitch)); };
-          cut.lo = std::min(line(rr.core_x0), p.sites - 1);
-          cut.hi = std::min(line(rr.core_x1), p.sites - 1);
+        std::cerr << "bxgen: detail " << step.name << " " << rr.info.status << ", " << rr.info.variables << " variables, "
+                  << rr.info.constraints << " constraints, deterministic time " << rr.info.deterministic_time << "\n";
+        if (rr.feasible) {
+          g.layout = cl;
+          g.widened = p.sites - first;
+          g.step = step.name;
+          g.rounds = round;
+          g.blocked_lines = blocked_metal2_lines(cl, t, r);
+          return;
         }
+        if (rr.core.empty()) break;
+        g.solves.push_back(rr.core_info);
         std::cerr << "bxgen: detail core " << rr.core_info.status << ":";
         for (const auto& nn : rr.core) std::cerr << " " << nn;
         std::cerr << " (x " << um_str(rr.core_x0) << " .. " << um_str(rr.core_x1) << ")\n";
-      }
-      if (rr.feasible) {
-        g.layout = cl;
-        g.widened = p.sites - first;
-        g.step = step.name;
-        g.blocked_lines = blocked_metal2_lines(cl, t, r);
-        return;
+        // a core of every net, or one the solver did not prove, names no place to add room
+        if (rr.core_info.status != "INFEASIBLE" || rr.core.size() < 2 || rr.core.size() >= tp.nets.size()) break;
+        cut.lo = line(rr.core_x0);
+        cut.hi = line(rr.core_x1);
+        if (round == o.max_rounds) break;
+        std::vector<std::string> routed;
+        for (const auto& nn : rr.core)
+          if (tp.nets.count(nn)) routed.push_back(nn);
+        if (routed.size() < 2) break;
+        const CapacityCut cc = cut_from_core(tp, routed);
+        capacity.push_back(cc);
+        std::cerr << "bxgen: capacity cut: at most " << cc.most << " of";
+        for (const auto& nn : cc.nets) std::cerr << " " << nn;
+        std::cerr << " on " << (cc.layer ? "Metal2" : "Metal1") << " at x " << um_str(cc.x) << "\n";
       }
     }
     for (int k : p.lanes) cut.lanes += k >= cut.lo && k <= cut.hi;
     cuts.push_back(cut);
+    if (at_width >= o.per_width) {
+      width = p.sites + 1;
+      at_width = 0;
+      cuts.clear();
+    }
   }
 }
 
@@ -195,7 +219,7 @@ std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& 
     << ",\n  \"width_um\": " << um_str(g.layout.width ? g.layout.width : g.placement.width) << ",\n  \"height_um\": " << um_str(g.layout.height)
     << ",\n  \"transistors\": " << n.devices.size() << ",\n  \"widened\": " << g.widened
     << ",\n  \"metal2_step\": \"" << g.step << "\",\n  \"metal2_lines\": " << g.layout.metal2_lines
-    << ",\n  \"metal2_um\": " << um_str(metal2_length(g.layout)) << ",\n  \"metal2_blocked_lines\": " << g.blocked_lines
+    << ",\n  \"metal2_um\": " << um_str(metal2_length(g.layout)) << ",\n  \"metal2_blocked_lines\": " << g.blocked_lines << ",\n  \"rounds\": " << g.rounds
     << ",\n  \"deterministic_time\": " << dtime << ",\n  \"wall_s\": " << wall
     << ",\n  \"limits\": {\"place_max_deterministic_time\": " << o.place_limits.max_deterministic_time
     << ", \"place_max_conflicts\": " << o.place_limits.max_conflicts

@@ -13,7 +13,8 @@ struct GenOptions {
   std::vector<PlacedFinger> fixed;  // a placement to route as given (proved by the placement model)
   SolverLimits place_limits, route_limits;
   int max_widen = 4;        // sites a cell may grow past its first placement
-  int max_placements = 12;  // placements refused by the router before the cell fails
+  int per_width = 2;        // placements tried at one width before it grows
+  int max_rounds = 3;       // detail cores returned to the trunk level at one step
   bool place_only = false;  // stop after the first placement (model size and proof, no layout)
 };
 struct GenResult {
@@ -23,6 +24,7 @@ struct GenResult {
   int widened = 0;
   std::string step;       // the Metal2 step that routed
   int blocked_lines = 0;  // site lines whose block-level Metal2 the in-cell Metal2 blocks
+  int rounds = 0;         // detail cores returned to the trunk level before the detail drew
   std::vector<std::pair<std::string, TrunkPlan>> trunks;  // every trunk solve, by step
   double wall_s = 0;      // measured, never a limit
 };

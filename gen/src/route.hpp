@@ -75,6 +75,7 @@ struct RouteResult {
   SolveInfo core_info;
 };
 GapCount gap_count(const Netlist& n, const CellLayout& c, const Template& t, const Rules& r, int m2_lines);
+// Level 5a then level 5b; `cuts` are the counts earlier detail cores returned to level 5a.
 RouteResult route(const Netlist& n, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim,
-                  const RouteStep& step);
+                  const RouteStep& step, const std::vector<CapacityCut>& cuts = {});
 }  // namespace bx

@@ -302,7 +302,7 @@ void draw(const Detail& detail, const Solution& solution, CellLayout& c, RouteRe
 }  // namespace
 
 RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim,
-                  const RouteStep& step) {
+                  const RouteStep& step, const std::vector<CapacityCut>& cuts) {
   RouteResult res;
   res.info.stage = "route";
   res.count = count_gap(build_grid(nl, c, t, r), step.m2_lines);
@@ -317,6 +317,7 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   TrunkRequest request;
   request.metal2 = step.metal2;
   request.diffusion_jumpers = true;
+  request.cuts = cuts;
   res.trunks = assign_trunks(nl, c, t, r, lim, request);
   if (!res.trunks.feasible) {
     res.core = res.trunks.core;
