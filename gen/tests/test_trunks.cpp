@@ -238,11 +238,71 @@ void test_capacity_cut() {
   throws([&] { cut_from_core(plan, {"a", "zz"}); }, "no trunk", "a core net without a trunk");
   throws([&] { cut_from_core(plan, {"d"}); }, "two nets", "a core of one net");
 }
+
+// A Metal1 pin's access lines keep in-cell Metal2 on the tracks beside the pin access_clearance
+// away, centre to centre (0.31 um from the Metal2's edge). Port p's gate stands on the site line at
+// 0.72 um, so its pin takes that line and one beside it; net b holds Metal2 on every track at
+// `dx` right of 0.72 um, which closes 1.20 um in either case.
+TrunkPlan access_window(const Template& t, const Rules& r, i64 dx) {
+  Hand h(t, r, 3);
+  h.gate("p", 720, {3, 4}, {0});
+  h.strip("b", 720 + dx, 1, 1);
+  CellLayout c = h.done();
+  TrunkRequest req;
+  req.metal2 = Metal2Use::Jumpers;
+  for (int k = 1; k < t.track_count; ++k) req.hold["b"].push_back({1, k, 720 + dx});
+  return assign_trunks(ports("p"), c, t, r, limits(), req);
+}
+
+void test_access_window() {
+  Rules r = kit();
+  Template t = bx336(r);
+  TrunkPlan near = access_window(t, r, 400), far = access_window(t, r, 410);
+  check(!near.feasible && near.info.status == "INFEASIBLE", "Metal2 0.30 um from the access line: refused, " + near.info.status);
+  check(far.feasible, "Metal2 0.31 um from the access line: accepted, " + far.info.status);
+  if (far.feasible) check(far.nets.at("p").access == std::vector<i64>({240, 720}), "p's access lines 0.24 and 0.72 um");
+}
+
+// Three nets cross a six-site cell. A detail core of the three returns as a cut of one fewer of
+// them on the layer and at the column where most of them run, and the next plan obeys it there.
+void test_cut_round() {
+  Rules r = kit();
+  Template t = bx336(r);
+  Hand h(t, r, 6);
+  h.strip("a", 300, 1, 1);
+  h.strip("a", 2580, 1, 1);
+  h.strip("b", 810, 1, 1);
+  h.strip("b", 2070, 1, 1);
+  h.strip("c", 300, 7, 7);
+  h.strip("c", 2580, 7, 7);
+  CellLayout c = h.done();
+  TrunkRequest req;
+  req.metal2 = Metal2Use::Tracks;
+  TrunkPlan first = assign_trunks(ports(""), c, t, r, limits(), req);
+  check(first.feasible, "three nets across: " + first.info.status);
+  if (!first.feasible) return;
+  auto count = [](const TrunkPlan& p, const CapacityCut& cut) {
+    int n = 0;
+    for (const auto& net : cut.nets) {
+      bool there = false;
+      for (const auto& node : p.nets.at(net).nodes) there = there || (node.layer == cut.layer && node.x == cut.x);
+      n += there;
+    }
+    return n;
+  };
+  const CapacityCut cut = cut_from_core(first, {"a", "b", "c"});
+  check(cut.nets.size() >= 2 && count(first, cut) == cut.most + 1, "the cut is one fewer than meet there");
+  req.cuts = {cut};
+  TrunkPlan next = assign_trunks(ports(""), c, t, r, limits(), req);
+  check(next.feasible, "with the cut: " + next.info.status);
+  if (next.feasible) check(count(next, cut) <= cut.most, "the next plan holds the cut: " + std::to_string(count(next, cut)));
+}
 }  // namespace
 
 int main(int argc, char** argv) {
   return run_groups(argc, argv, {{"trunk_columns", test_trunk_columns}, {"trunk_one_column", test_one_column},
                                  {"trunk_jog", test_jogged_contact}, {"trunk_line_end", test_line_end},
                                  {"trunk_dogleg", test_dogleg}, {"trunk_relaxation", test_relaxation},
-                                 {"trunk_cut", test_capacity_cut}});
+                                 {"trunk_cut", test_capacity_cut}, {"trunk_access_window", test_access_window},
+                                 {"trunk_cut_round", test_cut_round}});
 }
