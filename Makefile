@@ -57,7 +57,7 @@ include char/char.mk
 endif
 
 .DEFAULT_GOAL := all
-.PHONY: all gen cells gen-budget extract cdl views datasheets check-gates check-switch test clean FORCE
+.PHONY: all gen cells gen-budget gen-elastic extract cdl views datasheets check-gates check-switch test clean FORCE
 .DELETE_ON_ERROR:
 
 all: cells extract $(CHAR_TARGETS) cdl
@@ -141,6 +141,15 @@ datasheets: all $(COMPOSITE_OUT)
 	  $(COMPOSITES:%=--composite %) --out-dir $(DATASHEET_DIR) $(CELLS)
 	$(PYTHON) tools/datasheet.py --build $(BUILD) --corners $(CORNERS) \
 	  $(COMPOSITES:%=--composite %) --area doc/area.md $(CELLS)
+
+# Elastic runs of one cell's router levels, to see which clause families hold a level that fails:
+# make gen-elastic CELL=bx_ecdl_carry_x1 [ELASTIC_ARGS="--placement REPORT.json"]. Never in CI.
+gen-elastic: $(BXGEN)
+	@test -n "$(CELL)" || { echo "gen-elastic: name a cell with CELL=..." >&2; exit 1; }
+	@mkdir -p $(BUILD)/elastic
+	$(BXGEN) --kit $(PDK) --template $(TEMPLATE) --cell cells/$(CELL)/$(CELL).spice $(BXGEN_ARGS_$(CELL)) --elastic \
+	  --gds $(BUILD)/elastic/$(CELL).gds --lef $(BUILD)/elastic/$(CELL).lef --report $(BUILD)/elastic/$(CELL).json \
+	  --failure-report $(BUILD)/elastic/$(CELL).failed.json $(ELASTIC_ARGS)
 
 # own layout checks: rectangular gates, KLayout Python on every cell's GDS
 KLAYOUT ?= klayout

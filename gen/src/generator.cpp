@@ -58,7 +58,7 @@ void place_and_route(const GenOptions& o, const Rules& r, const Template& t, con
       std::vector<CapacityCut> capacity;
       for (int round = 0; round <= o.max_rounds; ++round) {
         CellLayout cl = c;
-        RouteResult rr = route(n, cl, t, r, o.route_limits, step, capacity);
+        RouteResult rr = route(n, cl, t, r, o.route_limits, step, capacity, o.elastic);
         auto count_into = [&](SolveInfo& info) {
           info.step = step.name;
           info.demand = rr.count.demand;
@@ -86,6 +86,15 @@ void place_and_route(const GenOptions& o, const Rules& r, const Template& t, con
                   << tp.info.variables << " variables, " << tp.info.constraints << " constraints (" << tp.owned_booleans
                   << " of " << tp.full_booleans << " node literals), deterministic time " << tp.info.deterministic_time
                   << ", Metal2 " << um_str(tp.metal2_nm) << " um\n";
+        auto note = [&](const std::string& level, const SolveInfo& info, const std::vector<std::string>& broken) {
+          if (info.stage.empty()) return;
+          g.solves.push_back(info);
+          g.elastic.push_back({step.name, level, info.status, broken});
+          std::cerr << "bxgen: elastic " << level << " " << step.name << " " << info.status << ", families let go:";
+          for (const auto& f : broken) std::cerr << " " << f;
+          std::cerr << "\n";
+        };
+        note("trunks", tp.elastic_info, tp.elastic_broken);
         if (!tp.feasible) {
           if (!tp.core.empty()) {
             g.solves.push_back(tp.core_info);
@@ -101,6 +110,8 @@ void place_and_route(const GenOptions& o, const Rules& r, const Template& t, con
         g.solves.push_back(rr.info);
         std::cerr << "bxgen: detail " << step.name << " " << rr.info.status << ", " << rr.info.variables << " variables, "
                   << rr.info.constraints << " constraints, deterministic time " << rr.info.deterministic_time << "\n";
+        note("detail", rr.elastic_info, rr.elastic_broken);
+        if (!rr.elastic_info.stage.empty()) g.elastic_layout = cl;
         if (rr.feasible) {
           g.layout = cl;
           g.widened = p.sites - first;
@@ -257,6 +268,15 @@ std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& 
       s << "], \"core_x_um\": " << um_str(tp.core_x);
     }
     s << "}";
+  }
+  s << "\n  ]";
+  s << ",\n  \"elastic\": [";
+  for (size_t i = 0; i < g.elastic.size(); ++i) {
+    const auto& e = g.elastic[i];
+    s << (i ? ",\n" : "\n") << "    {\"step\": \"" << e.step << "\", \"level\": \"" << e.level << "\", \"status\": \""
+      << e.status << "\", \"families_let_go\": [";
+    for (size_t k = 0; k < e.broken.size(); ++k) s << (k ? ", " : "") << json_text(e.broken[k]);
+    s << "]}";
   }
   s << "\n  ]";
   if (!error.empty()) s << ",\n  \"error\": " << json_text(error);

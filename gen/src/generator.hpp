@@ -11,6 +11,7 @@ struct GenOptions {
   std::string primitive;  // "" (transistors), "tap"
   std::string failure_report;  // where a cell that does not route leaves its report
   std::vector<PlacedFinger> fixed;  // a placement to route as given (proved by the placement model)
+  bool elastic = false;             // each level that fails is solved again elastic (make gen-elastic)
   SolverLimits place_limits, route_limits;
   int max_widen = 4;        // sites a cell may grow past its first placement
   int per_width = 2;        // placements tried at one width before it grows
@@ -25,6 +26,13 @@ struct GenResult {
   std::string step;       // the Metal2 step that routed
   int blocked_lines = 0;  // site lines whose block-level Metal2 the in-cell Metal2 blocks
   int rounds = 0;         // detail cores returned to the trunk level before the detail drew
+  // elastic runs of the levels that failed: the clause families each let go
+  struct Elastic {
+    std::string step, level, status;
+    std::vector<std::string> broken;
+  };
+  std::vector<Elastic> elastic;
+  CellLayout elastic_layout;  // the last elastic detail, drawn as its broken families leave it
   std::vector<std::pair<std::string, TrunkPlan>> trunks;  // every trunk solve, by step
   double wall_s = 0;      // measured, never a limit
 };

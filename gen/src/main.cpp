@@ -15,7 +15,7 @@ namespace {
 void usage() {
   std::cerr << "usage: bxgen --template T --cell NETLIST --gds OUT.gds --lef OUT.lef [--site-lef SITE.lef]\n"
                "             [--report OUT.json] [--failure-report OUT.json] [--placement REPORT.json]\n"
-               "             [--primitive tap] [--place-only]\n"
+               "             [--primitive tap] [--place-only] [--elastic]\n"
                "             --kit KIT [--pdk-root DIR]\n"
                "             [--place-dtime N] [--route-dtime N] [--conflicts N] [--seed N]\n";
 }
@@ -41,6 +41,7 @@ int main(int argc, char** argv) {
     else if (a == "--place-only") o.place_only = true;
     else if (a == "--failure-report") o.failure_report = val();
     else if (a == "--placement") placement = val();
+    else if (a == "--elastic") o.elastic = true;
     else if (a == "--kit") o.kit = val();
     else if (a == "--pdk-root") o.pdk_root = val();
     else if (a == "--place-dtime") o.place_limits.max_deterministic_time = std::stod(val());
@@ -80,6 +81,9 @@ int main(int argc, char** argv) {
         f << bx::report_json(o, failure.partial, n, failure.what());
         if (!f) throw bx::Error("report: cannot write " + o.failure_report);
       }
+      // an elastic run leaves the detail its broken families allow, for a look, never for use
+      if (o.elastic && !failure.partial.elastic_layout.name.empty() && !o.gds.empty())
+        bx::write_gds(failure.partial.elastic_layout, r, o.gds);
       throw;
     }
     g.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

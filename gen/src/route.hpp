@@ -73,9 +73,13 @@ struct RouteResult {
   std::vector<std::string> core;
   i64 core_x0 = 0, core_x1 = 0;
   SolveInfo core_info;
+  std::vector<std::string> elastic_broken;  // the detail's elastic run: the families let go
+  SolveInfo elastic_info;
 };
 GapCount gap_count(const Netlist& n, const CellLayout& c, const Template& t, const Rules& r, int m2_lines);
-// Level 5a then level 5b; `cuts` are the counts earlier detail cores returned to level 5a.
+// Level 5a then level 5b; `cuts` are the counts earlier detail cores returned to level 5a. With
+// `elastic`, a level that ends INFEASIBLE or UNKNOWN is solved again with each clause family
+// behind a literal; the families let go are reported, and a detail drawn as they leave it.
 RouteResult route(const Netlist& n, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim,
-                  const RouteStep& step, const std::vector<CapacityCut>& cuts = {});
+                  const RouteStep& step, const std::vector<CapacityCut>& cuts = {}, bool elastic = false);
 }  // namespace bx

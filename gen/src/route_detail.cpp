@@ -208,7 +208,7 @@ std::vector<Rect> metal1(const Detail& detail, const Solution& solution, int n) 
 }
 
 // the solution drawn into the cell, its Metal1 closed and checked
-void draw(const Detail& detail, const Solution& solution, CellLayout& c, RouteResult& res) {
+void draw(const Detail& detail, const Solution& solution, CellLayout& c, RouteResult& res, bool checked = true) {
   const Grid& G = detail.G;
   const GridRules& gr = G.gr;
   const Template& t = *G.t;
@@ -270,6 +270,12 @@ void draw(const Detail& detail, const Solution& solution, CellLayout& c, RouteRe
     rs = close_gaps(rs, r.nm("M1_b"));
     c.layers["Metal1"].insert(c.layers["Metal1"].end(), rs.begin(), rs.end());
   }
+  c.layers["Metal2"].clear();
+  for (auto& [net, rs] : c.net_m2) {
+    rs = close_gaps(rs, r.nm("Mn_b"));
+    c.layers["Metal2"].insert(c.layers["Metal2"].end(), rs.begin(), rs.end());
+  }
+  if (!checked) return;
   for (auto a = c.net_m1.begin(); a != c.net_m1.end(); ++a)
     for (auto b = std::next(a); b != c.net_m1.end(); ++b)
       for (const auto& s1 : a->second)
@@ -278,12 +284,7 @@ void draw(const Detail& detail, const Solution& solution, CellLayout& c, RouteRe
             throw Error("route: Metal1 of " + a->first + " and " + b->first + " closer than M1_b after notch filling (" +
                         um_str(s1.x0) + "," + um_str(s1.y0) + " " + um_str(s1.x1) + "," + um_str(s1.y1) + " and " + um_str(s2.x0) +
                         "," + um_str(s2.y0) + " " + um_str(s2.x1) + "," + um_str(s2.y1) + ")");
-  c.layers["Metal2"].clear();
   const double m2_b = static_cast<double>(r.nm("Mn_b"));
-  for (auto& [net, rs] : c.net_m2) {
-    rs = close_gaps(rs, r.nm("Mn_b"));
-    c.layers["Metal2"].insert(c.layers["Metal2"].end(), rs.begin(), rs.end());
-  }
   for (auto a = c.net_m2.begin(); a != c.net_m2.end(); ++a)
     for (auto b = std::next(a); b != c.net_m2.end(); ++b)
       for (const auto& s1 : a->second)
@@ -302,7 +303,7 @@ void draw(const Detail& detail, const Solution& solution, CellLayout& c, RouteRe
 }  // namespace
 
 RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rules& r, const SolverLimits& lim,
-                  const RouteStep& step, const std::vector<CapacityCut>& cuts) {
+                  const RouteStep& step, const std::vector<CapacityCut>& cuts, bool elastic) {
   RouteResult res;
   res.info.stage = "route";
   res.count = count_gap(build_grid(nl, c, t, r), step.m2_lines);
@@ -318,6 +319,7 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   request.metal2 = step.metal2;
   request.diffusion_jumpers = true;
   request.cuts = cuts;
+  request.elastic = elastic;
   res.trunks = assign_trunks(nl, c, t, r, lim, request);
   if (!res.trunks.feasible) {
     res.core = res.trunks.core;
@@ -334,22 +336,31 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   // per net: its tree and its access points hold (assumed true; a core names the failing nets)
   detail.act.resize(NN);
   for (int n = 0; n < NN; ++n) detail.act[n] = m.NewBoolVar();
-  add_ownership(detail);
-  add_strip_shapes(detail);
-  add_tracks(detail);
-  add_wire_rule(detail);
-  add_across(detail);
-  add_gate_contacts(detail);
-  add_metal2(detail);
-  add_pins2(detail);
-  add_metal2_spacing(detail);
-  add_metal2_area(detail);
-  add_access_points(detail);
-  add_landings(detail);
-  add_via_area(detail);
-  add_access_lines(detail);
-  add_gap_cut(detail);
-  add_connectivity(detail);
+  std::vector<ClauseFamily> families;
+  auto family = [&](const char* name, void (*add)(Detail&), int penalty = 1) {
+    const int first = m.Proto().constraints_size();
+    add(detail);
+    ClauseFamily f{name, {}, penalty};
+    for (int c = first; c < m.Proto().constraints_size(); ++c) f.constraints.push_back(c);
+    families.push_back(f);
+  };
+  // the model's own structure costs more to let go than any rule
+  family("ownership", add_ownership, 100);
+  family("strip shapes", add_strip_shapes);
+  family("Metal1 tracks", add_tracks);
+  family("Metal1 spacing", add_wire_rule);
+  family("Metal1 across", add_across);
+  family("gate contacts", add_gate_contacts);
+  family("Metal2", add_metal2);
+  family("Metal2 pins", add_pins2);
+  family("Metal2 spacing", add_metal2_spacing);
+  family("Mn_d", add_metal2_area);
+  family("access points", add_access_points);
+  family("landings", add_landings);
+  family("M1_d at Via1", add_via_area);
+  family("access lines", add_access_lines);
+  family("gap cut", add_gap_cut);
+  family("connectivity", add_connectivity, 100);
 
   // No objective: the search tries "not owned" first, so the first tree it proves carries no
   // metal the constraints do not ask for.
@@ -361,6 +372,14 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   CpModelBuilder core_model = m;
   for (const auto& a : detail.act) m.FixVariable(a, true);
   auto resp = solve(m, rl, res.info);
+  // the elastic run: the fewest families let go, and the layout they leave drawn unchecked
+  if (elastic && resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE) {
+    res.elastic_info.stage = "route-elastic";
+    auto er = solve_elastic(m, families, rl, res.elastic_info, res.elastic_broken);
+    if (er.status() == CpSolverStatus::OPTIMAL || er.status() == CpSolverStatus::FEASIBLE)
+      draw(detail, read_solution(detail, er), c, res, false);
+    return res;
+  }
   if (resp.status() == CpSolverStatus::INFEASIBLE) {
     if (step.m2_lines >= 0) return res;
     // the last step: which nets fail together

@@ -2,6 +2,7 @@
 // deterministic time and conflict count, never by seconds.
 #pragma once
 #include <string>
+#include <vector>
 #include "util.hpp"
 
 // cp_model.h takes seconds to compile: only the solving stages include it
@@ -28,7 +29,19 @@ struct SolveInfo {
   long long conflicts = 0;
   int variables = 0, constraints = 0;
 };
+// A family of clauses: the indices of its constraints in the model.
+struct ClauseFamily {
+  std::string name;
+  std::vector<int> constraints;
+  int penalty = 1;  // what letting it go costs: the rules one, the model's own structure more
+};
 // Solves; records status and model size in info. Never throws on status: callers decide.
 operations_research::sat::CpSolverResponse solve(const operations_research::sat::CpModelBuilder& m,
                                                   const SolverLimits& lim, SolveInfo& info);
+// The elastic model: each family's constraints hold only while a literal of its own does, and the
+// least penalty of families is let go (objective). `broken` receives the families let go. Throws on a
+// constraint kind that takes no enforcement literal.
+operations_research::sat::CpSolverResponse solve_elastic(const operations_research::sat::CpModelBuilder& m,
+                                                          const std::vector<ClauseFamily>& families, const SolverLimits& lim,
+                                                          SolveInfo& info, std::vector<std::string>& broken);
 }  // namespace bx

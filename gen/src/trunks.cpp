@@ -128,6 +128,7 @@ class Builder {
       : nl_(nl), c_(c), t_(t), r_(r), req_(req), T_(t.track_count) {}
 
   TrunkPlan run(const SolverLimits& lim);
+  void elastic(TrunkPlan& plan);
 
  private:
   const Netlist& nl_;
@@ -137,6 +138,7 @@ class Builder {
   const TrunkRequest& req_;
   const int T_;
   CpModelBuilder m_;
+  SolverLimits lim_;
 
   std::vector<i64> xs_;
   std::vector<char> site_;
@@ -146,6 +148,11 @@ class Builder {
   std::vector<int> fixed_;
   std::vector<std::map<int, BoolVar>> own_;
   std::vector<Claim> claims_;
+  std::map<std::string, std::vector<int>> tagged_;  // clause family: its constraints
+  void tag(const std::string& family) { tagged_[family].push_back(m_.Proto().constraints_size() - 1); }
+  void tag_since(const std::string& family, int first) {
+    for (int c = first; c < m_.Proto().constraints_size(); ++c) tagged_[family].push_back(c);
+  }
   std::vector<Keepout> keepouts_;
   std::map<std::tuple<int, int, i64, i64, int, bool>, int> keepout_at_;
   void keep_out(const std::vector<BoolVar>& when, int layer, int k, i64 x, i64 reach, int net, bool own_too, i64 beyond = 0);
@@ -263,6 +270,7 @@ void Builder::claim(std::vector<BoolVar> when, int layer, int k, int col, int ne
   for (const auto& w : when) clause.push_back(w.Not());
   clause.push_back(y);
   m_.AddBoolOr(clause);
+  tag("claims");
   claims_.push_back({std::move(when), node(layer, k, col), net});
 }
 
@@ -277,6 +285,7 @@ void Builder::keep_out(const std::vector<BoolVar>& when, int layer, int k, i64 x
   std::vector<BoolVar> clause = {keepouts_[it->second].holds};
   for (const auto& w : when) clause.push_back(w.Not());
   m_.AddBoolOr(clause);
+  tag("keepouts");
 }
 
 // A structure that holds when `when` does puts a Via1 here: its Metal1 pad must clear every other
@@ -330,6 +339,7 @@ void Builder::via_at(const std::vector<BoolVar>& when, int k, int col, int net, 
   std::vector<BoolVar> clause = {area->second};
   for (const auto& w : when) clause.push_back(w.Not());
   m_.AddBoolOr(clause);
+  tag("via area");
 }
 
 BoolVar Builder::conj(const std::vector<BoolVar>& all) {
@@ -855,6 +865,26 @@ void Builder::post_holds() {
   }
 }
 
+// Every constraint not tagged to a family belongs to the structure: trunk and option choices.
+void Builder::elastic(TrunkPlan& plan) {
+  std::vector<char> seen(m_.Proto().constraints_size(), 0);
+  // the model's own structure costs more to let go than any rule
+  const std::set<std::string> structural = {"claims", "holds", "ownership", "spans"};
+  std::vector<ClauseFamily> families;
+  for (const auto& [name, indices] : tagged_) {
+    families.push_back({name, indices, structural.count(name) ? 100 : 1});
+    for (int c : indices) seen[c] = 1;
+  }
+  ClauseFamily structure{"structure", {}, 100};
+  for (size_t c = 0; c < seen.size(); ++c)
+    if (!seen[c]) structure.constraints.push_back(static_cast<int>(c));
+  families.push_back(structure);
+  CpModelBuilder model = m_;
+  for (const auto& a : act_) model.FixVariable(a, true);
+  plan.elastic_info.stage = "trunks-elastic";
+  solve_elastic(model, families, lim_, plan.elastic_info, plan.elastic_broken);
+}
+
 TrunkPlan Builder::run(const SolverLimits& lim) {
   TrunkPlan plan;
   plan.info.stage = "trunks";
@@ -890,18 +920,32 @@ TrunkPlan Builder::run(const SolverLimits& lim) {
     for (const auto& g : nets_[n].gates) gate_options(n, g);
     if (nets_[n].port) pin_options(n);
   }
+  int first = m_.Proto().constraints_size();
   close_spans();
+  tag_since("spans", first);
+  first = m_.Proto().constraints_size();
   pad_clashes();
+  tag_since("gate contacts", first);
+  first = m_.Proto().constraints_size();
   post_holds();
+  tag_since("holds", first);
+  first = m_.Proto().constraints_size();
   for (size_t v = 0; v < own_.size(); ++v) {
     if (own_[v].size() < 2) continue;
     std::vector<BoolVar> ys;
     for (const auto& [n, y] : own_[v]) ys.push_back(y);
     m_.AddAtMostOne(ys);
   }
+  tag_since("ownership", first);
+  first = m_.Proto().constraints_size();
   spacing();
+  tag_since("spacing", first);
+  first = m_.Proto().constraints_size();
   post_keepouts();
+  tag_since("keepouts", first);
+  first = m_.Proto().constraints_size();
   post_cuts();
+  tag_since("cuts", first);
 
   LinearExpr metal2;
   for (size_t v = 0; v < own_.size(); ++v)
@@ -916,6 +960,7 @@ TrunkPlan Builder::run(const SolverLimits& lim) {
   // Where the nets run is a satisfaction problem, tried with Metal1 first; the Metal2 length is
   // then minimised with those choices kept. One model minimising Metal2 over every choice was
   // not proved optimal in 60 units on the sum.
+  lim_ = lim;
   const CpModelBuilder base = m_;
   for (int n = 0; n < NN; ++n) m_.FixVariable(act_[n], true);
   CpModelBuilder second = m_;
@@ -961,6 +1006,7 @@ TrunkPlan Builder::run(const SolverLimits& lim) {
     for (size_t i = 0; i < crossing.size(); ++i) if (crossing[i] > crossing[best]) best = static_cast<int>(i);
     plan.core_x = mains_.empty() ? 0 : xs_[mains_[best]];
     plan.core_layer = kM1;
+    if (req_.elastic) elastic(plan);
     return plan;
   }
   auto fail = [&](const SolveInfo& info) {
@@ -968,7 +1014,11 @@ TrunkPlan Builder::run(const SolverLimits& lim) {
                 " variables, " + std::to_string(info.constraints) + " constraints, deterministic time " +
                 std::to_string(info.deterministic_time));
   };
-  if (resp.status() != CpSolverStatus::OPTIMAL) fail(plan.info);
+  if (resp.status() != CpSolverStatus::OPTIMAL) {
+    if (!req_.elastic) fail(plan.info);
+    elastic(plan);
+    return plan;
+  }
   for (const auto& b : settle_) second.FixVariable(b, SolutionBooleanValue(resp, b));
   for (const auto& group : settle_groups_) {
     bool any = false;

@@ -36,6 +36,9 @@ struct TrunkRequest {
   std::vector<CapacityCut> cuts;
   // Nodes each net must own: a drawn cell read back, to show that the level admits it.
   std::map<std::string, std::vector<TrunkNode>> hold;
+  // A level that ends INFEASIBLE or UNKNOWN is solved again with each clause family behind a
+  // literal, and the fewest families let go are reported (make gen-elastic; never in CI).
+  bool elastic = false;
 };
 
 struct NetTrunks {
@@ -61,6 +64,9 @@ struct TrunkPlan {
   SolveInfo core_info;
   i64 core_x = 0;
   int core_layer = 0;
+  // the elastic run: the families let go
+  std::vector<std::string> elastic_broken;
+  SolveInfo elastic_info;
 };
 
 // Least distance in x from a Via1 at a Metal2 line end to another net's Metal2 on the next track.

@@ -150,6 +150,12 @@ void test_jogged_contact() {
   CellLayout fixed = jog_case(t, r, {0});
   TrunkPlan q = assign_trunks(n, fixed, t, r, limits(), {});
   check(!q.feasible, "with the contact on its column only: INFEASIBLE, " + q.info.status);
+  // the elastic run lets go of the spacing windows, and of nothing else
+  TrunkRequest elastic;
+  elastic.elastic = true;
+  TrunkPlan e = assign_trunks(n, fixed, t, r, limits(), elastic);
+  check(e.elastic_info.status == "OPTIMAL" && e.elastic_broken == std::vector<std::string>({"spacing"}),
+        "elastic: spacing alone let go, " + e.elastic_info.status);
 }
 
 // A Metal2 pin's ends keep other nets' Metal2 on the tracks beyond them line_end_clearance away.
