@@ -50,7 +50,7 @@ i64 tap_side(const Rules& r) { return std::max(r.nm("Act_b") / 2, r.nm("pSD_d"))
 void tap_primitive(CellLayout& c, const Template& t, const Rules& r) {
   const i64 g = r.nm("grid");
   const i64 a = r.nm("Cnt_a"), enc = r.nm("Cnt_c"), b = r.nm("Cnt_b");
-  // NWell over the top half; pSD only over the ptap (the tap carves its own).
+  // NWell over the top half; pSD over the ptap and along the top edge (the tap carves its own).
   i64 nw_ext = std::max<i64>(0, r.nm("NW_c") - r.nm("Act_b") / 2);
   add(c, "NWell", {-nw_ext, t.nwell_edge, c.width + nw_ext, t.nwell_top});
   auto tie = [&](const std::string& net, Rect act) {
@@ -68,10 +68,14 @@ void tap_primitive(CellLayout& c, const Template& t, const Rules& r) {
     c.net_m1[net].push_back(rail_join);
   };
   const i64 h = a + 2 * enc;
-  // ntap: Activ one contact tall, Act_b/2 below the top edge (the mirrored row's ntap is
-  // Act_b/2 above it); pSD_d from the neighbours' pSD, which reaches this cell's sides.
+  // A band of pSD along the top edge, pSD_a tall and reaching past the edge as far as every
+  // cell's: without it a neighbour's pSD would leave a sliver over the tap of the mirrored row.
+  // The ntap under it, Activ one contact tall, keeps pSD_d1 from the band and pSD_d from the
+  // neighbours' pSD, which reaches this cell's sides.
   i64 side = tap_side(r);
-  i64 top = t.height - r.nm("Act_b") / 2;
+  const i64 band = t.psd_top - r.nm("pSD_a");
+  add(c, "pSD", {0, band, c.width, t.psd_top});
+  i64 top = std::min(t.height - r.nm("Act_b") / 2, band - r.nm("pSD_d1"));
   tie("VDD", {side, top - h, c.width - side, top});
   // ptap under its own pSD, which keeps pSD_b/2 from every side of the cell, so that it clears
   // the pSD of a tap beside it or of the mirrored row's tap wherever that stands; it encloses
