@@ -981,14 +981,18 @@ TrunkPlan Builder::run(const SolverLimits& lim) {
       core.push_back(n);
     }
     // Presolve refutes some models before any assumption is tried and names every net; each
-    // net is then dropped in turn and kept only where the rest routes without it.
-    for (size_t i = 0; i < core.size();) {
+    // net is then dropped in turn, in a tenth of the limit, and kept unless the rest is proved
+    // INFEASIBLE without it.
+    const bool whole = static_cast<int>(core.size()) == plan.signal_nets;
+    SolverLimits trial_limits = lim;
+    trial_limits.max_deterministic_time = lim.max_deterministic_time / 10;
+    for (size_t i = 0; whole && i < core.size();) {
       CpModelBuilder trial = base;
       std::vector<BoolVar> rest;
       for (size_t j = 0; j < core.size(); ++j) if (j != i) rest.push_back(act_[core[j]]);
       for (const auto& a : rest) trial.FixVariable(a, true);
       SolveInfo info;
-      auto tr = solve(trial, lim, info);
+      auto tr = solve(trial, trial_limits, info);
       plan.core_info.deterministic_time += info.deterministic_time;
       if (tr.status() == CpSolverStatus::INFEASIBLE) core.erase(core.begin() + static_cast<long>(i));
       else ++i;
