@@ -1014,7 +1014,8 @@ TrunkPlan Builder::run(const SolverLimits& lim) {
     return plan;
   }
   auto fail = [&](const SolveInfo& info) {
-    throw Error("trunks: solver status " + info.status + " (only OPTIMAL is accepted); model " + std::to_string(info.variables) +
+    throw Error("trunks: solver status " + info.status + " (only OPTIMAL is accepted; a hit limit is a failure); model " +
+                std::to_string(info.variables) +
                 " variables, " + std::to_string(info.constraints) + " constraints, deterministic time " +
                 std::to_string(info.deterministic_time));
   };

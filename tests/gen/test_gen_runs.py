@@ -43,9 +43,10 @@ def test_placement_found_but_not_proved_fails(tmp_path):
 
 @pytest.mark.parametrize("cell", ["bx_inv_x1", "bx_tie_x1"])
 def test_route_limit_hit_fails(tmp_path, cell):
-    # Placement runs under its default limits and is proved; routing gets none.
+    # Placement runs under its default limits and is proved; routing gets none, so its first
+    # level, the trunks, stops unproved.
     msg = assert_fails_cleanly(run_bxgen(tmp_path, cell_netlist(cell), "--route-dtime", "0"),
-                               "route: solver status UNKNOWN")
+                               "trunks: solver status UNKNOWN")
     assert "a hit limit is a failure" in msg
 
 

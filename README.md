@@ -19,6 +19,10 @@ The kit is `PDK` under `PDK_ROOT` (`ihp-sg13g2` under `/opt/pdk`); `bxgen` takes
 `make GEN_PREBUILT=1 build/gds/CELL.gds build/lef/CELL.lef` redraws a cell with the `bxgen`
 already built and never runs CMake, for faults that patch only a cell netlist.
 
+`make gen-elastic CELL=...` (never in CI) solves each router level that fails for that cell again
+with every clause family behind a literal, and reports the families it had to let go; the detail
+it then draws goes to `build/elastic/`, for a look, never for use.
+
 `make views` copies the generated views from `build/` into the committed `lef/`, `lib/`,
 `verilog/`, `cdl/`; CI never runs it. `make clean` removes what `make` built (not the venv).
 `.ci/run` installs what the build uses, runs both commands, prints step times and
@@ -51,7 +55,7 @@ already built and never runs CMake, for faults that patch only a cell netlist.
 | path | holds |
 |---|---|
 | `template/bx336.toml` | the row template: height, site, tracks, rails, NWell and pSD lines, pin tracks |
-| `gen/` | the generator `bxgen` (C++17, CMake): kit rules, template check, netlist reader, CP-SAT placement and routing, GDS and LEF writers, unit tests |
+| `gen/` | the generator `bxgen` (C++17, CMake): kit rules, template check, netlist reader, CP-SAT placement, routing in two levels (trunks, then the detail within them), GDS and LEF writers, unit tests |
 | `cells/<cell>/` | one folder per cell: hand-written netlist (the schematic), `cell.toml` |
 | `char/` | the characteriser: ngspice benches on `build/extracted/`, writes Liberty and Verilog into `build/` |
 | `tools/` | own tools: `cdl.py` (CDL from the netlists), `check_gates.py` (rectangular gates, KLayout), `switch_level.py` (ECDL trees over every legal vector), `check_specify.py` (each Verilog delay is the Liberty entry it names), `datasheet.py` and `kit_bench.py` (datasheets, kit comparisons), `gen_cases.py` (generator cases of DR-6), `gen_budget.py` (the library's solver budget, DR-19) |
@@ -67,7 +71,7 @@ already built and never runs CMake, for faults that patch only a cell netlist.
 
 | figure | where | made by |
 |---|---|---|
-| cell width, solver status, model size, deterministic time, in-cell Metal2 lines, wall time | `build/gen/<cell>.json` | `make` (bxgen) |
+| cell width, solver status, model size, deterministic time, in-cell Metal2 (lines, length, blocked block-level tracks), the trunk level's size and core, wall time | `build/gen/<cell>.json` | `make` (bxgen) |
 | the library's deterministic solver time, fault rebuilds included | `build/gen/bx336_budget.json` | `make gen-budget` (part of `make test`) |
 | sign-off figures and verdict | `build/signoff/bx336/report.json` | `make test` (`signoff run`) |
 | step times of a CI run | `.ci/run` output | `.ci/run` |
