@@ -36,7 +36,7 @@ GEN_BUILD := $(BUILD)/gen-build
 BXGEN     := $(GEN_BUILD)/bxgen
 CMAKE_FLAGS ?= -DCMAKE_BUILD_TYPE=Release -DCMAKE_PREFIX_PATH=$(ORTOOLS_ROOT)
 # Deterministic solver time that the cells and every fault rebuild may spend together.
-GEN_BUDGET_DTIME := 150
+GEN_BUDGET_DTIME := 100
 
 # Cells drawn from a template primitive rather than from transistors.
 BXGEN_ARGS_bx_tap := --primitive tap

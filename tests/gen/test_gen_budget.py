@@ -17,7 +17,7 @@ FAULTS = BUDGET_CASES / "faults.toml"
 TOTAL = 9.625
 
 
-def run(tmp_path, reports, budget=150, faults=FAULTS):
+def run(tmp_path, reports, budget=100, faults=FAULTS):
     out = tmp_path / "budget.json"
     cmd = [sys.executable, str(GEN_BUDGET), "--budget", repr(budget), "--signoff", str(faults),
            "--out", str(out), *map(str, reports)]
@@ -36,7 +36,7 @@ def test_hand_computed_total(tmp_path):
     assert proc.returncode == 0, proc.stderr
     summary = json.loads(out.read_text())
     assert summary["total"] == TOTAL
-    assert summary["margin"] == 150 - TOTAL
+    assert summary["margin"] == 100 - TOTAL
     assert summary["within_budget"] is True
     assert {c["cell"]: (c["sites"], c["deterministic_time"]) for c in summary["cells"]} == {
         "bx_inv_x1": (3, 1.75), "bx_tie_x1": (4, 2.625), "bx_tap": (2, 0)}
@@ -47,6 +47,18 @@ def test_hand_computed_total(tmp_path):
         ("tree_cut_switch_level", [], 0)]
     assert "not re-run" in summary["note"]
     assert "9.625" in proc.stdout and "not re-run" in proc.stdout
+
+
+def test_trunk_and_detail_solves_all_count(tmp_path):
+    # bx_c2_x1 by hand: place 0.5, route none 0 (refuted by count), trunks jumpers 3.75,
+    # trunks-core 8.5, trunks tracks 6.25, route tracks 2.125, route-core 4.5, trunks tracks again 5,
+    # route tracks 1.375, so 32; its "trunks" entries repeat three of those solves and add nothing
+    proc, out = run(tmp_path, [*REPORTS, BUDGET_CASES / "bx_c2_x1.json"])
+    assert proc.returncode == 0, proc.stderr
+    summary = json.loads(out.read_text())
+    cell = [c for c in summary["cells"] if c["cell"] == "bx_c2_x1"][0]
+    assert (cell["sites"], cell["solves"], cell["deterministic_time"]) == (9, 9, 32)
+    assert summary["total"] == TOTAL + 32
 
 
 def test_two_faults_on_one_cell_count_twice(tmp_path):
