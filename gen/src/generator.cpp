@@ -159,6 +159,9 @@ GenResult generate(const GenOptions& o, const Rules& r, const Template& t, const
     place_and_route(o, r, t, n, g);
   } catch (const GenFailure&) {
     throw;
+  } catch (const SolveError& e) {
+    g.solves.push_back(e.info);
+    throw GenFailure(e.what(), g);
   } catch (const Error& e) {
     throw GenFailure(e.what(), g);
   }

@@ -572,9 +572,10 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
   const std::string size = "model " + std::to_string(p.info.variables) + " variables, " + std::to_string(p.info.constraints) +
                            " constraints, deterministic time " + std::to_string(p.info.deterministic_time);
   if (resp.status() == CpSolverStatus::INFEASIBLE)
-    throw Error("place: INFEASIBLE (proved) from " + std::to_string(lo_sites) + " to " + std::to_string(max_sites) + " sites; " + size);
+    throw SolveError("place: INFEASIBLE (proved) from " + std::to_string(lo_sites) + " to " + std::to_string(max_sites) + " sites; " + size,
+                     p.info);
   if (resp.status() != CpSolverStatus::OPTIMAL)
-    throw Error("place: solver status " + p.info.status + " (only OPTIMAL is accepted); " + size);
+    throw SolveError("place: solver status " + p.info.status + " (only OPTIMAL is accepted); " + size, p.info);
   p.sites = static_cast<int>(SolutionIntegerValue(resp, sites));
   p.width = p.sites * t.site_w;
   for (int i = 0; i < nf; ++i)

@@ -320,6 +320,8 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   request.diffusion_jumpers = true;
   request.cuts = cuts;
   request.elastic = elastic;
+  // only the last step's trunk core returns to the placement
+  request.core = step.metal2 == Metal2Use::Tracks;
   res.trunks = assign_trunks(nl, c, t, r, lim, request);
   if (!res.trunks.feasible) {
     res.core = res.trunks.core;
@@ -401,9 +403,10 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
     return res;
   }
   if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
-    throw Error("route: solver status " + res.info.status + " (UNKNOWN or a hit limit is a failure); step " + step.name +
-                ", model " + std::to_string(res.info.variables) + " variables, " + std::to_string(res.info.constraints) +
-                " constraints, deterministic time " + std::to_string(res.info.deterministic_time));
+    throw SolveError("route: solver status " + res.info.status + " (UNKNOWN or a hit limit is a failure); step " + step.name +
+                         ", model " + std::to_string(res.info.variables) + " variables, " + std::to_string(res.info.constraints) +
+                         " constraints, deterministic time " + std::to_string(res.info.deterministic_time),
+                     res.info);
   // A satisfaction model has no objective: FEASIBLE and OPTIMAL mean the same, a proved solution.
   res.feasible = true;
 

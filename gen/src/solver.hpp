@@ -35,6 +35,11 @@ struct ClauseFamily {
   std::vector<int> constraints;
   int penalty = 1;  // what letting it go costs: the rules one, the model's own structure more
 };
+// A solve that ended without the proof its stage needs: the error, and the solve for the report.
+struct SolveError : Error {
+  SolveError(const std::string& what, const SolveInfo& info) : Error(what), info(info) {}
+  SolveInfo info;
+};
 // Solves; records status and model size in info. Never throws on status: callers decide.
 operations_research::sat::CpSolverResponse solve(const operations_research::sat::CpModelBuilder& m,
                                                   const SolverLimits& lim, SolveInfo& info);

@@ -966,6 +966,10 @@ TrunkPlan Builder::run(const SolverLimits& lim) {
   CpModelBuilder second = m_;
   m_.AddDecisionStrategy(prefer_false_, DecisionStrategyProto::CHOOSE_FIRST, DecisionStrategyProto::SELECT_MIN_VALUE);
   auto resp = solve(m_, lim, plan.info);
+  if (resp.status() == CpSolverStatus::INFEASIBLE && !req_.core) {
+    if (req_.elastic) elastic(plan);
+    return plan;
+  }
   if (resp.status() == CpSolverStatus::INFEASIBLE) {
     std::vector<BoolVar> assume;
     for (int n = 0; n < NN; ++n) if (routed[n]) assume.push_back(act_[n]);
@@ -1014,10 +1018,10 @@ TrunkPlan Builder::run(const SolverLimits& lim) {
     return plan;
   }
   auto fail = [&](const SolveInfo& info) {
-    throw Error("trunks: solver status " + info.status + " (only OPTIMAL is accepted; a hit limit is a failure); model " +
+    throw SolveError("trunks: solver status " + info.status + " (only OPTIMAL is accepted; a hit limit is a failure); model " +
                 std::to_string(info.variables) +
                 " variables, " + std::to_string(info.constraints) + " constraints, deterministic time " +
-                std::to_string(info.deterministic_time));
+                std::to_string(info.deterministic_time), info);
   };
   if (resp.status() != CpSolverStatus::OPTIMAL) {
     if (!req_.elastic) fail(plan.info);

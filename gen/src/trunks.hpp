@@ -39,6 +39,7 @@ struct TrunkRequest {
   // A level that ends INFEASIBLE or UNKNOWN is solved again with each clause family behind a
   // literal, and the fewest families let go are reported (make gen-elastic; never in CI).
   bool elastic = false;
+  bool core = true;  // on INFEASIBLE, name the nets that fail together
 };
 
 struct NetTrunks {
