@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-Every finding of *Design review of the plan* (DR-1 to DR-14, three reviewers), of its review of
-the generator change (DR-15 to DR-19, one reviewer) and the four cases of the second review of
-the plan, in one table. "Failing case" is the reviewers' case, shortened; "fix" is what the plan
+Every finding of *Design review of the plan* (DR-1 to DR-14, three reviewers), of its reviews of
+the generator change (DR-15 to DR-19), of the router redesign (DR-20 to DR-24), of the split
+router (DR-25 to DR-29) and of Metal2 pins (DR-30 to DR-34), one reviewer each, and the four
+cases of the second review of the plan, in one table. "Failing case" is the reviewers' case, shortened; "fix" is what the plan
 and this repository do about it; "covered by" names the test or run that shows the fix now, or
 the build-order step (architecture §12) that will; "state" says what has run and what has not.
 A row names only what exists in this repository.
@@ -164,76 +165,219 @@ Figures cite *bx336 runs* by its section.
      - sum cell: contact columns 0.255 um apart where wires need 0.34 um; one of 19 site lines
        on a column, so no pin has two access points
      - high
-     - router of architecture §5 stage 5: Metal1 nodes at diffusion and gate columns and site
-       lines, same-track clauses between nets (0.34 um, Via1 reach 0.105 and 0.145 um); the y
-       pitch proved per rule by ``grid_rules()``
+     - the detail level (architecture §5 stage 5b): Metal1 nodes at diffusion and gate
+       columns, jogged contact places and site lines, same-track clauses between nets (0.34 um,
+       Via1 reach 0.105 and 0.145 um); the y pitch proved per rule by ``grid_rules()``; the
+       detail holds each net to its trunks widened by a site along the track
      - ctest ``grid`` (a pitch just below width plus spacing fails naming ``M1_b`` or
        ``Mn_b``, one at it passes); ``test_sum_routing_model_size`` in
        ``tests/gen/test_gen_cases.py``
-     - partly: the sum's step without in-cell Metal2 is refuted by its crossing pairs; its
-       first model built (two Metal2 lines) holds 28,472 variables and 109,340 constraints,
-       past both bounds, a listed miss (``spec:gen:sum_model_size``); the ECDL cells do not
-       route (``spec:gen:ecdl_route``)
+     - partly: the sum's detail model at step ``tracks`` holds 10,465 variables (below the
+       15,000 to 25,000 expected, a listed miss) and 38,592 constraints (inside 20,000 to
+       50,000)
    * - DR-16
      - Metal2 line ends and minimum area missing
      - two nets on one Metal2 line at adjacent tracks leave 0.13 um against ``Mn_b`` 0.21; a
        one-track jumper is below ``Mn_d``; ``M2.c1`` not in the rules JSON
      - high
-     - Metal2 on site lines, two nets on a line two tracks apart, a piece at least two tracks,
-       Via1 at each end, endcap from ``M2.c1`` read from the kit's DRC deck; ``M1_d`` and
+     - Metal2 a node layer of its own: nodes of one track closer than ``Mn_a + Mn_b`` are one
+       net and joined; each Via1's endcaps from ``M2.c1`` (read from the kit's DRC deck) lie
+       across or along the tracks; Via1 cuts of one track keep ``V1_b``; ``Mn_d`` by a
+       straight run of three nodes across the tracks or 0.52 um along one; ``M1_d`` and
        ``Mn_d`` checked on every drawn piece
      - ctest ``rules`` (a deck without ``M2.c1`` fails), ctest ``grid`` (0.145 um endcap);
-       signoff ``drc`` on ``bx_c2_x1``, which uses two in-cell Metal2 lines; kit DRC on the
-       ECDL cells: with their routing
-     - partly: ``bx_c2_x1`` passes ``drc`` (run of issue 10, 2026-12-21); the ECDL cells do
-       not route
+       signoff ``drc`` on ``bx_c2_x1`` (Metal2 jumpers); kit DRC on ``bx_ecdl_sum_x1`` (Metal2
+       trunks and pins) in a trial configuration
+     - partly: ``bx_c2_x1`` and the sum are clean; the carry is not drawn
+       (``spec:gen:ecdl_route``)
    * - DR-17
      - the gap bound and the Metal2 steps disagree
      - steps 0 and 2 are refuted by counting (5 > 2, 5 > 4), yet CP-SAT must prove them
      - medium
-     - steps none, two lines, all lines, each with its gap count; a refuted step is skipped
-       with status ``REFUTED_BY_COUNT``; the count is a cut in the router
-     - ctest ``route_cells`` (``gap_count`` on a hand-built two-net cell: none and one line
-       refuted, two lines not; a refuted step is not solved; the C-element's step none refuted
-       by its crossing pairs, the inverter's and the tie's routed with none), ctest
-       ``crossings`` (pairs of nets whose Metal1 must cross: a strip inside an arc and one
-       outside it on either side, one only inside; a strip on each side of a parting and its
-       mirror, both on one side; the least cover of the pairs by hand on five graphs, garbled
-       pairs refused; two Metal2 lines hold four nets, one net past refuted, at the room not);
-       the generator report names each solve's step, demand, lanes, lines, crossing pairs,
-       the nets that must take Metal2 and the room for them
-     - partly: the unit tests pass; step none is refuted by count on the C-element (one
-       pair), the sum (11) and the carry (13), and the carry's step two (five nets must take
-       Metal2, two lines hold four); neither ECDL cell has a routed step
+     - steps none, jumpers, tracks, each with its gap count; a refuted step is skipped with
+       status ``REFUTED_BY_COUNT``; the crossing pairs' cover bounds only the steps whose
+       Metal2 runs across the tracks alone
+     - ctest ``route_cells`` (``gap_count`` on a hand-built two-net cell; a refuted step is
+       not solved; the C-element's step none refuted by its crossing pairs, the inverter's and
+       the tie's routed with none; each cell drawn through both levels), ctest ``crossings``,
+       ctest ``grid`` (the three steps)
+     - covered by the unit tests; step none is refuted on the C-element and both ECDL cells
    * - DR-18
      - widening adds no lane
      - the 20-site optimum keeps the 19-site order plus an empty site; 15 route solves on the
        same two lanes
      - medium
-     - placement's gap bound (lanes plus the step's Metal2 lines against the nets joining the
-       rows), symmetry breaking, the diffusion-break bound; a failed core returns as a lane
-       cut
+     - a failed cell returns the site lines over its core (the last step's trunk core, or a
+       detail core) as a lane cut; two placements a width, then a site wider, four at most
      - ctest ``place_gap`` (demand one past the lanes refused, a lane to spare accepted, a
-       refused placement's successor adds a lane at the cut), ``place_stub`` (the cut bound
-       with a boxed strip's stub: a track to spare accepted, one past refused, the Metal2
-       escape at its reach and 5 nm beyond), ``place_symmetry``
-     - covered by the unit tests; the carry's fourth placement with three cuts is not proved
-       within 20 deterministic seconds, and no placement of either ECDL cell routes (*bx336
-       runs*, generator cases)
+       refused placement's successor adds a lane at the cut), ``place_stub``,
+       ``place_symmetry``
+     - covered by the unit tests; the carry fails on its first placement, whose trunk level
+       ends UNKNOWN (*bx336 runs*)
    * - DR-19
      - the generator budget does not hold
      - the carry's placement not OPTIMAL at its 20-unit limit; three generator builds in CI;
        38 min worst case for one cell against 5 min for all 12
      - medium
-     - ``GEN_BUDGET_DTIME`` and ``tools/gen_budget.py``: cells and fault rebuilds in
-       deterministic units; ``GEN_PREBUILT=1`` for netlist-only faults
+     - ``GEN_BUDGET_DTIME`` (now 100) and ``tools/gen_budget.py``: cells and fault rebuilds
+       in deterministic units; ``GEN_PREBUILT=1`` for netlist-only faults; the caps of DR-23
      - ``make gen-budget`` (part of ``make test``), ``tests/gen/test_gen_budget.py``;
        ``taskset -c 0,1 make cells`` from clean
-     - partly: 3.06 of 150 deterministic seconds for the four cells and the fault rebuild
-       (``make gen-budget`` in the CI run of commit cfd95eb; 3.82 before step none was refuted
-       by count);
-       ``make cells`` 82.4 s on two cores for four cells, about 60 s of it the generator's
-       build; the six central cells in 60 s not met (``spec:gen:six_cells_60s``)
+     - partly: see DR-23; the six central cells in 60 s not met (``spec:gen:six_cells_60s``)
+   * - DR-20
+     - the y pitch does not carry a Via1 at a Metal2 line end
+     - a jumper's Via1 endcap on track 3 ends 0.175 um from another net's Metal2 on track 4
+       against ``Mn_b`` 0.21; a line ending in a Via1 at x = 0.24 leaves 0.19 to an abutted
+       cell
+     - high
+     - the detail draws each Via1's Metal2 endcaps across or along the tracks (a choice of
+       the model) and keeps every endcap, pin end and wire ``Mn_b`` apart corner to corner on
+       its own track and the next (``add_metal2_spacing``); endcaps along the track keep
+       ``Mn_b``/2 from the cell's sides; the trunk level keeps other nets' Metal2 on the
+       track beyond a jumper's, joint's or pin's end ``line_end_clearance`` (0.32 um) away
+     - ctest ``trunk_line_end`` (0.32 um computed from the rules; a pin end 0.31 um from
+       Metal2 beyond it refused, 0.32 accepted); kit DRC and signoff ``abutment`` on
+       ``bx_ecdl_sum_x1`` in a trial configuration
+     - partly: the sum is clean in ``drc`` and ``abutment`` of the trial run (this issue's
+       session); the carry is not drawn (``spec:gen:ecdl_route``)
+   * - DR-21
+     - the pin access window holds no minimum-area Metal2
+     - in-cell Metal2 on tracks 3 and 5 crosses an access line on track 4, leaving the block
+       router a stub below ``Mn_d``
+     - high
+     - no in-cell Metal2 (the port's own included) on tracks k-1 to k+1 within
+       ``access_clearance`` (``Mn_a + Mn_b``, 0.41 um centre to centre, 0.31 um from the
+       Metal2's edge) of an access line, at both levels; in step ``tracks`` pins are Metal2
+       and have no access windows
+     - ctest ``trunk_access_window`` (Metal2 0.30 um from the access line refused, 0.31
+       accepted, at the trunk level); signoff ``routed`` on the slice: step 4
+     - partly: the unit test passes; no block yet
+   * - DR-22
+     - the core names every net with interleaved workers
+     - the sum's failing set of five nets came back as all fifteen
+     - high
+     - every solve on one worker; the core from assumptions, and where presolve names every
+       net each net dropped in turn (a tenth of the limit each) and kept unless the rest is
+       proved INFEASIBLE without it; a core of every net adds no cut
+     - ctest ``trunk_columns`` (two nets that cannot both pass a wall come back as exactly
+       those two); the generator report's cores
+     - covered by the unit test; the sum's last-step trunk level is OPTIMAL, so it names no
+       core; the carry's ends UNKNOWN
+   * - DR-23
+     - the generator budget cannot hold the ECDL loop
+     - four ECDL builds a CI run, each an OPTIMAL placement and a ``tracks`` solve: about 100
+       units
+     - medium
+     - ``GEN_BUDGET_DTIME`` 100; per cell two placements a width, four widenings, three detail
+       rounds a step; the trunk level names its core at the last step only; ``bxgen
+       --placement`` routes a placement already proved (the hint for fault rebuilds)
+     - ``make gen-budget`` in ``make test``; ``tests/gen/test_gen_budget.py`` (a report with
+       trunk, detail and core solves summed by hand)
+     - partly: the sum routes in 15.83 units from its placement (13.73 to place it); no ECDL
+       cell is in the library, so no fault rebuilds one yet
+   * - DR-24
+     - stage 4 credits the same Metal2 twice
+     - a jumper taken as a gap lane while the density count still credits its Metal2 tracks
+     - medium
+     - one count per column charging jumpers, windows and pins once (issue 17, build item 2)
+     - unit test on the count: not written
+     - not built (``spec:gen:density_count``)
+   * - DR-25
+     - pins and one-column nets are outside the trunk level
+     - ``bx_inv_x1``'s Y is one column in both rows and A one gate: no trunk, no vertical
+     - high
+     - every signal net gets a trunk (two where it splits, joined by one vertical) and every
+       port a pin: Metal1 on its trunk over two access lines, or in step ``tracks`` a Metal2
+       pin on a site line over two tracks
+     - ctest ``trunk_one_column`` (the inverter's A and Y each get a trunk and two access
+       lines on site lines); ctest ``route_cells`` (the four cells through both levels)
+     - covered by the unit tests
+   * - DR-26
+     - stage 4 credits tracks the trunk level does not offer
+     - A's gate column at 1.56 um under an empty PMOS row: the count fits six nets on tracks
+       2 to 7, the trunk level offers 2 to 6
+     - high
+     - the trunk level offers every track 1 to 7 wherever no other net's fixed metal or
+       spacing window closes it
+     - ctest ``trunk_columns`` (a net passes a wall on track 7 beside the empty PMOS row);
+       the count's side: with DR-24
+     - partly: the trunk level's side is covered; the placement count is not rewritten
+   * - DR-27
+     - the trunk level crosses the gap only at terminal columns
+     - a vertical at a diffusion column clears the next gate contact by 0.095 um;
+       ``bx_inv_x1`` would drop to a full-height Metal2 jumper
+     - high
+     - verticals at a terminal's column or at a site line within a site of it, reached along
+       the terminal's track (or its ``M1_d`` rise); each gate contact's three places are
+       choices of the level, and a jogged contact closes Metal1 round its own place only
+     - ctest ``trunk_jog`` (a net passes a gate column only with the contact jogged away;
+       with the contact on its column only, INFEASIBLE); ctest ``route_cells``
+       (``bx_inv_x1`` in step none at 3 sites)
+     - covered by the unit tests
+   * - DR-28
+     - the trunk level admits a Metal2 line end the detail refuses
+     - n01's jumper ends in a Via1 on track 3, S_N's Metal2 trunk on track 4 starts 0.175 um
+       from its endcap
+     - high
+     - the DR-20 clause at the trunk level: other nets' Metal2 on the track beyond a
+       jumper's, joint's or pin's end keeps ``line_end_clearance`` from its column
+     - ctest ``trunk_line_end`` (0.31 um refused, 0.32 accepted)
+     - covered by the unit test
+   * - DR-29
+     - nogoods exclude one assignment while the failure is a count; rounds unbudgeted
+     - every permutation of the sum's five-net core fails alike; 120 units for one cell
+     - high
+     - a detail core returns to the trunk level as a capacity cut at the column and on the
+       layer where most of its nets run (at most c - 1 of them there), at most three rounds a
+       step; every solve counts in the budget
+     - ctest ``trunk_cut`` (a core of three on Metal2 at one column returns as a Metal2 cut
+       of two there; ties to Metal1; a core net with no trunk and a core of one refused);
+       ``trunk_cut_round`` (the next plan holds the cut); ``make gen-budget``
+     - covered by the unit tests
+   * - DR-30
+     - the pin's own Metal2 as OBS leaves no Via2 access
+     - pin 0.20 x 0.71 um with its net's trunk as OBS: OpenROAD finds no Via2 access point
+     - high
+     - the LEF PIN holds all of a Metal2 pin's net's Metal2 and OBS only other nets'; the
+       port's Metal1 goes to OBS; the GDS puts the pin on ``Metal2.pin`` with its label on
+       ``Metal2.text``
+     - ctest ``lef_metal2_pin``, ``gds_metal2_pin``; signoff ``lef`` on ``bx_ecdl_sum_x1``
+       in a trial configuration; signoff ``routed`` on the slice: step 4
+     - partly: the unit tests pass and the sum's LEF passes ``lef`` in the trial run; no
+       block yet
+   * - DR-31
+     - pin line ends are outside the trunk level, and the cut cannot tighten them
+     - A's pin ends 0.175 um from B's Metal2 trunk on the next track
+     - high
+     - pin ends take the DR-28 clause at the trunk level; a core returns as a cut on the
+       layer where its nets meet
+     - ctest ``trunk_line_end``, ``trunk_cut``
+     - covered by the unit tests
+   * - DR-32
+     - stage 4 charges windows that ``tracks`` has not, and not the pins
+     - the sum's A pin takes tracks t, t+1 and bars t-1, t+2 where the count credits five
+     - medium
+     - with the density count of DR-24
+     - not written
+     - not built (``spec:gen:density_count``)
+   * - DR-33
+     - a two-position pin misses ``Mn_d``
+     - 0.20 x 0.71 um = 0.142 um2 against 0.144
+     - high
+     - a pin's ends reach past its tracks by what ``Mn_d`` needs over the track pitch
+       (0.15 um: pins 0.72 um long)
+     - kit DRC on ``bx_ecdl_sum_x1`` (ten Metal2 pins) in a trial configuration
+     - partly: the sum is clean; the carry is not drawn
+   * - DR-34
+     - the trunk level's stated size is ten times too small
+     - 53 columns x 15 nets x 10 layer-tracks = 8,000 literals, not a few hundred
+     - low
+     - the report gives the level's columns, layer-tracks, signal nets, the literals of the
+       full encoding and those the model makes
+     - ``test_sum_trunk_model_size`` in ``tests/gen/test_gen_cases.py``
+     - partly: the sum has 85 columns (every column, jogged contact places included), 14
+       layer-tracks and 15 nets, 17,850 literals in full, past twice the estimate (a listed
+       miss); 4,916 (step jumpers) and 7,035 (step tracks) made, within twice the 4,000
    * - case 1
      - a late carry rail lets the next bit enable with no carry-in
      - carry *i*'s CI, CI_N arrive after DI_N from carry *i-1*: the latch decides on offset
