@@ -129,6 +129,36 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     return G(gate_to_diff_edge(r, F[i].l) + (F[i].pmos ? std::max(r.nm("Act_b") / 2, r.nm("pSD_c")) : r.nm("Act_b") / 2));
   };
   const i64 site = G(t.site_w);
+  auto left = [&](int i, bool f) -> const std::string& { return f ? F[i].d : F[i].s; };
+  auto right = [&](int i, bool f) -> const std::string& { return f ? F[i].s : F[i].d; };
+
+  // Two fingers of one width that share an inner node stand at the uncontacted pitch: the column
+  // between them has no contact. thins[{i, j}] holds the flips of i, on the left, and of j that
+  // put an inner node between them; on that side a finger holds half that pitch (hold_of).
+  auto thin_of = [&](int i, int j) { return ceil_div(uncontacted_gate_pitch(r, F[i].l, F[j].l), g); };
+  std::map<std::pair<int, int>, std::vector<std::pair<bool, bool>>> thins;
+  std::vector<bool> thin_side(nf, false);
+  for (int i = 0; i < nf; ++i)
+    for (int j = 0; j < nf; ++j) {
+      if (i == j || F[i].pmos != F[j].pmos || F[i].w != F[j].w) continue;
+      for (bool fi : {false, true})
+        for (bool fj : {false, true})
+          if (right(i, fi) == left(j, fj) && inner_node(n, right(i, fi))) thins[{i, j}].push_back({fi, fj});
+      if (thins.count({i, j})) thin_side[i] = thin_side[j] = true;
+    }
+  auto hold_of = [&](int i) {
+    return thin_side[i] ? std::min(half_of(i), (F[i].l / 2 + gate_space(r) / 2) / g) : half_of(i);
+  };
+  // middle[i]: both diffusions of finger i are inner nodes (a stack of three or more)
+  std::vector<bool> middle(nf);
+  for (int i = 0; i < nf; ++i) middle[i] = F[i].d != F[i].s && inner_node(n, F[i].d) && inner_node(n, F[i].s);
+  // least distance of two fingers of one row
+  auto closest = [&](int i, int j) {
+    i64 d = pitch_of(i, j);
+    if (thins.count({i, j})) d = std::min(d, thin_of(i, j));
+    if (thins.count({j, i})) d = std::min(d, thin_of(j, i));
+    return d;
+  };
 
   // gate nets and columns
   std::map<std::string, std::pair<int, int>> gate_count;  // PMOS, NMOS fingers of each gate net
@@ -167,8 +197,6 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     flip.push_back(m.NewBoolVar());
     m.AddLessOrEqual(x[i] + e, site * sites);
   }
-  auto left = [&](int i, bool f) -> const std::string& { return f ? F[i].d : F[i].s; };
-  auto right = [&](int i, bool f) -> const std::string& { return f ? F[i].s : F[i].d; };
   auto lit = [&](int i, bool v) { return v ? BoolVar(flip[i]) : flip[i].Not(); };
   // One row: order, flips, diffusion sharing where the abutting terminals share a net.
   auto share_var = [&](int i, int j) {  // i on the left, j on the right
@@ -192,7 +220,76 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
   // order[{i, j}], i < j: finger i stands left of j, unless aligned[{i, j}]
   std::map<std::pair<int, int>, BoolVar> order, aligned;
   std::map<std::pair<int, int>, BoolVar> share;  // share[{i, j}]: i abuts j on its right
+  // a PMOS and an NMOS gate of two nets at apart_of, unless `apart` fails
+  auto keep_apart = [&](int i, int j, const std::vector<BoolVar>& apart) {
+    std::vector<BoolVar> on_right = apart, on_left = apart;
+    on_right.push_back(order.at({i, j}));
+    on_left.push_back(order.at({i, j}).Not());
+    m.AddGreaterOrEqual(x[j] - x[i], apart_of(i, j)).OnlyEnforceIf(on_right);
+    m.AddGreaterOrEqual(x[i] - x[j], apart_of(i, j)).OnlyEnforceIf(on_left);
+  };
+  // Two columns that each hold a PMOS and an NMOS gate are GatPoly lines across the gap, and
+  // their rows keep them apart. Only where both rows share inner nodes between them do they come
+  // closer than apart_of: at the uncontacted pitch, where each contact jogs away from the other
+  // line and, when l/2 + gate_pad_jog reaches half a pad, stands within its own line, Gat_b
+  // from the other. Such pairs wait in `across_lines` until the lone columns are known.
+  auto tucks = [&](int i) {
+    const i64 jog = gate_pad_jog(r, F[i].l);
+    return jog < gate_pad(r) / 2 + F[i].l / 2 && F[i].l / 2 + jog >= gate_pad(r) / 2;
+  };
+  auto crossed = [&](int i, int j) {
+    bool here = false, there = false;
+    for (int k = 0; k < nf; ++k) {
+      here = here || (F[k].pmos == F[i].pmos && F[k].g == F[j].g && (thins.count({i, k}) || thins.count({k, i})) && tucks(k));
+      there = there || (F[k].pmos == F[j].pmos && F[k].g == F[i].g && (thins.count({j, k}) || thins.count({k, j})) && tucks(k));
+    }
+    return here && there && tucks(i) && tucks(j);
+  };
+  std::vector<std::tuple<int, int, std::vector<BoolVar>>> across_lines;
   std::vector<LinearExpr> shared(2);  // diffusion columns shared in each row
+  std::map<std::pair<int, int>, BoolVar> thin;  // thin[{i, j}]: i abuts j across an inner node
+  std::vector<LinearExpr> thinned(2);
+  // i abuts j on its right at the contacted pitch, or at the uncontacted one across an inner node
+  auto abut = [&](int i, int j, const BoolVar& before, const BoolVar& sh) {
+    auto it = thins.find({i, j});
+    if (it == thins.end()) {
+      m.AddEquality(x[j] - x[i], pitch_of(i, j)).OnlyEnforceIf({before, sh});
+      return;
+    }
+    bool contacted = false;
+    for (bool fi : {false, true})
+      for (bool fj : {false, true}) contacted = contacted || (right(i, fi) == left(j, fj) && !inner_node(n, right(i, fi)));
+    if (!contacted) {
+      m.AddEquality(x[j] - x[i], thin_of(i, j)).OnlyEnforceIf({before, sh});
+      thin.emplace(std::make_pair(i, j), sh);
+      thinned[F[i].pmos] += sh;
+      return;
+    }
+    // an inner node under some flips and another net under others
+    BoolVar th = m.NewBoolVar();
+    m.AddImplication(th, sh);
+    for (bool fi : {false, true})
+      for (bool fj : {false, true}) {
+        if (right(i, fi) != left(j, fj)) continue;
+        const bool across = inner_node(n, right(i, fi));
+        m.AddEquality(x[j] - x[i], across ? thin_of(i, j) : pitch_of(i, j)).OnlyEnforceIf({before, sh, lit(i, fi), lit(j, fj)});
+        if (across) m.AddBoolOr({sh.Not(), lit(i, !fi), lit(j, !fj), th});
+        else m.AddBoolOr({th.Not(), lit(i, !fi), lit(j, !fj)});
+      }
+    thin.emplace(std::make_pair(i, j), th);
+    thinned[F[i].pmos] += th;
+  };
+  // Two fingers of one row that share no column stand a diffusion break apart, unless a column
+  // beside them is shared across an inner node: a finger then stands between them, and they
+  // keep only the least distance of the row. Such pairs wait in `broken_later` for the thin
+  // literals.
+  std::vector<std::tuple<int, int, BoolVar, BoolVar>> broken_later;
+  auto keep_broken = [&](int i, int j, const BoolVar& before, const BoolVar& sh) {
+    bool beside = false;
+    for (const auto& [key, flips] : thins) beside = beside || (key.first == i && key.second != j) || (key.second == j && key.first != i);
+    if (beside) broken_later.push_back({i, j, before, sh});
+    else m.AddGreaterOrEqual(x[j] - x[i], brk_of(i, j)).OnlyEnforceIf({before, sh.Not()});
+  };
   for (int i = 0; i < nf; ++i)
     for (int j = i + 1; j < nf; ++j) {
       if (F[i].pmos == F[j].pmos) {
@@ -202,10 +299,10 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
         shared[F[i].pmos] += sji;
         m.AddImplication(sij, b);
         m.AddImplication(sji, b.Not());
-        m.AddEquality(x[j] - x[i], pitch_of(i, j)).OnlyEnforceIf({b, sij});
-        m.AddGreaterOrEqual(x[j] - x[i], brk_of(i, j)).OnlyEnforceIf({b, sij.Not()});
-        m.AddEquality(x[i] - x[j], pitch_of(i, j)).OnlyEnforceIf({b.Not(), sji});
-        m.AddGreaterOrEqual(x[i] - x[j], brk_of(i, j)).OnlyEnforceIf({b.Not(), sji.Not()});
+        abut(i, j, b, sij);
+        keep_broken(i, j, b, sij);
+        abut(j, i, b.Not(), sji);
+        keep_broken(j, i, b.Not(), sji);
       } else {
         // A PMOS and an NMOS gate share a column only if they share a gate net; otherwise
         // their GatPoly pads in the gap clear Gat_b and the Metal1 over their contacts M1_b.
@@ -219,13 +316,17 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
           m.AddEquality(x[i], x[j]).OnlyEnforceIf(al);
           apart.push_back(al.Not());
         }
-        std::vector<BoolVar> on_right = apart, on_left = apart;
-        on_right.push_back(side);
-        on_left.push_back(side.Not());
-        m.AddGreaterOrEqual(x[j] - x[i], apart_of(i, j)).OnlyEnforceIf(on_right);
-        m.AddGreaterOrEqual(x[i] - x[j], apart_of(i, j)).OnlyEnforceIf(on_left);
+        if (crossed(i, j)) across_lines.push_back({i, j, apart});
+        else keep_apart(i, j, apart);
       }
     }
+  for (auto& [i, j, before, sh] : broken_later) {
+    std::vector<BoolVar> when = {before, sh.Not()};
+    for (const auto& [key, th] : thin)
+      if ((key.first == i && key.second != j) || (key.second == j && key.first != i)) when.push_back(th.Not());
+    m.AddGreaterOrEqual(x[j] - x[i], brk_of(i, j)).OnlyEnforceIf(when);
+    m.AddGreaterOrEqual(x[j] - x[i], closest(i, j)).OnlyEnforceIf({before, sh.Not()});
+  }
   for (auto& v : partners)
     if (!v.empty()) m.AddAtMostOne(v);
   // Aligning a PMOS and an NMOS gate of one net saves a column and a contact, but takes the
@@ -246,7 +347,21 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     abuts[i] = to_right;
     abuts[i].insert(abuts[i].end(), to_left.begin(), to_left.end());
   }
+  // Two aligned pairs stand as far apart in both rows: one pair shares a column where the other
+  // cannot stand that near without sharing one.
   auto pair_of = [&](int i, int j) { return aligned.at({std::min(i, j), std::max(i, j)}); };
+  auto shared_at = [&](int i, int j) {  // farthest i, on the left, stands from j when they share
+    bool contacted = !thins.count({i, j});
+    for (bool fi : {false, true})
+      for (bool fj : {false, true}) contacted = contacted || (right(i, fi) == left(j, fj) && !inner_node(n, right(i, fi)));
+    return contacted ? pitch_of(i, j) : thin_of(i, j);
+  };
+  auto unshared = [&](int i, int j) {  // least distance of i and j when they share none
+    i64 d = brk_of(i, j);
+    for (int c = 0; c < nf; ++c)
+      if (c != i && c != j && F[c].pmos == F[i].pmos) d = std::min(d, closest(i, c) + closest(c, j));
+    return d;
+  };
   for (int i = 0; i < nf; ++i)
     for (int j = 0; j < nf; ++j) {
       if (i == j || !F[i].pmos || !F[j].pmos) continue;
@@ -254,8 +369,8 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
         for (int b = 0; b < nf; ++b) {
           if (a == b || F[a].pmos || F[b].pmos || F[a].g != F[i].g || F[b].g != F[j].g) continue;
           BoolVar ia = pair_of(i, a), jb = pair_of(j, b);
-          m.AddBoolOr({ia.Not(), jb.Not(), share.at({i, j}).Not(), share.at({a, b})});
-          m.AddBoolOr({ia.Not(), jb.Not(), share.at({a, b}).Not(), share.at({i, j})});
+          if (shared_at(i, j) < unshared(a, b)) m.AddBoolOr({ia.Not(), jb.Not(), share.at({i, j}).Not(), share.at({a, b})});
+          if (shared_at(a, b) < unshared(i, j)) m.AddBoolOr({ia.Not(), jb.Not(), share.at({a, b}).Not(), share.at({i, j})});
         }
     }
   // lone columns
@@ -264,6 +379,12 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     alone.push_back(m.NewBoolVar());
     m.AddEquality(LinearExpr::Sum(partners[i]) + alone[i], 1);
   }
+  for (auto& [i, j, apart] : across_lines)
+    for (const BoolVar& single : {alone[i], alone[j]}) {
+      std::vector<BoolVar> when = apart;
+      when.push_back(single);
+      keep_apart(i, j, when);
+    }
 
   // Counted cut bound: at each gate column, the nets with terminals on both sides fit the
   // free tracks there, counted as the router draws them. A track that a strip within a wire
@@ -289,7 +410,48 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
   for (const auto& [net, c] : ends) leaves[net] = !n.is_supply(net) && (c > 2 || n.is_port(net) || gate_count.count(net));
   const i64 wire = G(r.nm("M1_a") + r.nm("M1_b"));
   std::vector<std::pair<int, int>> covers(nf);
-  for (int i = 0; i < nf; ++i) covers[i] = strip_tracks(t, r, F[i], lone_net(n, F[i].d) || lone_net(n, F[i].s));
+  for (int i = 0; i < nf; ++i) covers[i] = strip_tracks(t, r, F[i]);
+  // A diffusion column shared across an inner node has no strip. A finger whose strip toward a
+  // column is missing for that reason counts as before: its partner across the inner node stands
+  // nearer and covers the same tracks, unless the partner is the middle of a stack of three or
+  // more and has no strip either. Such a middle finger and its partners count their strips side
+  // by side, each while it stands. bare[j][side]: the literals that leave finger j's left (0) or
+  // right (1) column without a strip.
+  std::vector<std::array<std::vector<BoolVar>, 2>> bare(nf);
+  for (const auto& [key, th] : thin) {
+    bare[key.first][1].push_back(th);
+    bare[key.second][0].push_back(th);
+  }
+  std::vector<bool> side_by_side(nf);
+  for (const auto& [key, flips] : thins)
+    if (middle[key.first] || middle[key.second]) side_by_side[key.first] = side_by_side[key.second] = true;
+  auto strip_near = [&](int j, int k) {
+    std::vector<BoolVar> sides;
+    for (int side = 0; side < 2; ++side) {
+      BoolVar here = m.NewBoolVar();
+      std::vector<BoolVar> stands = {here};
+      if (j != k) {
+        const i64 at = side ? half_of(j) : -half_of(j);
+        BoolVar within = m.NewBoolVar(), on_right = m.NewBoolVar();
+        m.AddLessOrEqual(x[j] + at - x[k], wire - 1).OnlyEnforceIf(within);
+        m.AddLessOrEqual(x[k] - x[j] - at, wire - 1).OnlyEnforceIf(within);
+        m.AddGreaterOrEqual(x[j] + at - x[k], wire).OnlyEnforceIf({within.Not(), on_right});
+        m.AddGreaterOrEqual(x[k] - x[j] - at, wire).OnlyEnforceIf({within.Not(), on_right.Not()});
+        m.AddImplication(here, within);
+        stands.push_back(within.Not());
+      }
+      for (const auto& b : bare[j][side]) {
+        m.AddImplication(here, b.Not());
+        stands.push_back(b);
+      }
+      m.AddBoolOr(stands);
+      sides.push_back(here);
+    }
+    BoolVar b = m.NewBoolVar();
+    m.AddBoolOr(sides).OnlyEnforceIf(b);
+    for (const auto& here : sides) m.AddImplication(here, b);
+    return b;
+  };
   // A strip within escape_reach of a site line may leave through a Via1 on its own track and
   // Metal2, in a step with in-cell Metal2.
   const i64 escape = G(escape_reach(r));
@@ -323,6 +485,7 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     // near[j]: a strip of finger j stands within a wire pitch of column k
     std::vector<BoolVar> near(nf);
     for (int j = 0; j < nf; ++j) {
+      if (side_by_side[j]) { near[j] = strip_near(j, k); continue; }
       if (j == k) { near[j] = m.TrueVar(); continue; }
       const i64 reach = wire + half_of(j);
       BoolVar b = m.NewBoolVar(), on_right = m.NewBoolVar();
@@ -370,6 +533,33 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
       }
       m.AddBoolOr({on_left.Not(), on_right.Not(), across});
       count += across;
+    }
+    // A net also crosses the column where its strip on the column's own finger faces away from
+    // another of its terminals.
+    for (const std::string* side : {&F[k].d, &F[k].s}) {
+      const std::string& net = *side;
+      if (F[k].d == F[k].s || n.is_supply(net) || net == F[k].g) continue;
+      std::vector<int> others;
+      for (int i : net_fingers.at(net))
+        if (i != k) others.push_back(i);
+      if (others.empty()) continue;
+      const BoolVar on_right = lit(k, F[k].s == net);
+      BoolVar self = m.NewBoolVar();
+      for (int i : others)
+        for (bool to_left : {true, false}) {
+          std::vector<BoolVar> clause = {self, to_left ? on_right.Not() : on_right};
+          for (const auto& l : strictly(i, k, to_left)) clause.push_back(l.Not());
+          m.AddBoolOr(clause);
+        }
+      auto it = across_of.find(net);
+      if (it == across_of.end()) {
+        count += self;
+        continue;
+      }
+      BoolVar either = m.NewBoolVar();
+      m.AddImplication(self, either);
+      m.AddImplication(it->second, either);
+      count += LinearExpr(either) - LinearExpr(it->second);
     }
     m.AddLessOrEqual(count, capacity - 1);
     // The lines beside the gate. A strip that two fingers share is boxed on its track by the
@@ -468,19 +658,38 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     m.AddGreaterOrEqual(count, c.lanes + 1);
   }
 
-  // Redundant: each finger holds its gate and half of each neighbouring contact column, and
-  // no two of one row overlap. A lone column of the other row casts a shadow into the row
-  // (its least distance to a finger there, less that finger's half).
-  std::vector<i64> shadow(nf, 0);
+  // Redundant: each finger holds its gate and half of each neighbouring contact column (half
+  // the uncontacted pitch on a side it shares across an inner node), and no two of one row
+  // overlap. A lone column of the other row casts a shadow into the row (its least distance to a
+  // finger there, less that finger's half: `cast`); on a side it shares across an inner node the
+  // shadow keeps within the column's hold, as two such columns stand closer than they cast.
+  std::vector<i64> shadow(nf, 0), cast(nf, 0);
   for (int i = 0; i < nf; ++i) {
-    shadow[i] = half_of(i);
+    cast[i] = half_of(i);
     for (int j = 0; j < nf; ++j)
-      if (F[j].pmos != F[i].pmos) shadow[i] = std::min(shadow[i], apart_of(i, j) - half_of(j));
+      if (F[j].pmos != F[i].pmos) cast[i] = std::min(cast[i], apart_of(i, j) - half_of(j));
+    shadow[i] = std::min(cast[i], hold_of(i));
   }
+  // outer to each side of finger i, inner on a side it shares across an inner node
+  auto footprint = [&](int i, i64 outer, i64 inner) {
+    LinearExpr left_thin, right_thin;
+    for (const auto& [key, th] : thin) {
+      if (key.second == i) left_thin += th;
+      if (key.first == i) right_thin += th;
+    }
+    IntVar from = m.NewIntVar({0, max_sites * site}), to = m.NewIntVar({0, max_sites * site});
+    m.AddEquality(from, x[i] - outer + (outer - inner) * left_thin);
+    m.AddEquality(to, x[i] + outer - (outer - inner) * right_thin);
+    return std::make_tuple(from, m.NewIntVar({2 * inner, 2 * outer}), to);
+  };
   for (int row = 0; row < 2; ++row) {
     std::vector<IntervalVar> iv;
     for (int i = 0; i < nf; ++i) {
-      if (F[i].pmos == (row == 1))
+      const bool own = F[i].pmos == (row == 1);
+      if (thin_side[i] && (own || shadow[i] > 0)) {
+        auto [from, size, to] = own ? footprint(i, half_of(i), hold_of(i)) : footprint(i, cast[i], shadow[i]);
+        iv.push_back(own ? m.NewIntervalVar(from, size, to) : m.NewOptionalIntervalVar(from, size, to, alone[i]));
+      } else if (own)
         iv.push_back(m.NewFixedSizeIntervalVar(x[i] - half_of(i), 2 * half_of(i)));
       else if (shadow[i] > 0)
         iv.push_back(m.NewOptionalFixedSizeIntervalVar(x[i] - shadow[i], 2 * shadow[i], alone[i]));
@@ -488,8 +697,9 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     m.AddNoOverlap(iv);
   }
   // Redundant: the row's length from its spans, its two ends and its breaks (no fewer than
-  // its chains less one). The other row's shadows lie between the spans: a break holds one
-  // at no cost, each further one costs `cost`, and one at a cell end up to `reach` less.
+  // its chains less one), less `save` for each inner node shared. The other row's shadows lie
+  // between the spans: a break holds one at no cost, each further one costs `cost`, one at a
+  // cell end up to `reach` less, and two across an inner node `pitch` less the uncontacted one.
   for (int row = 0; row < 2; ++row) {
     std::vector<Finger> members;
     std::vector<int> idx;
@@ -505,13 +715,18 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     }
     const i64 extra = G(diffusion_break_pitch(r) - contacted_gate_pitch(r));
     LinearExpr breaks = count - 1 - shared[row];
-    m.AddGreaterOrEqual(site * LinearExpr(sites), spans + 2 * ends + extra * breaks);
+    i64 save = 0;
+    for (const auto& [key, flips] : thins)
+      if (F[key.first].pmos == (row == 1)) save = std::max(save, pitch_of(key.first, key.second) - thin_of(key.first, key.second));
+    LinearExpr length = spans + 2 * ends + extra * breaks;
+    if (save > 0) length -= save * thinned[row];
+    m.AddGreaterOrEqual(site * LinearExpr(sites), length);
     // other row's lone columns
     i64 least = -1, pitch = -1, reach = 0;
     LinearExpr lone;
     for (int i = 0; i < nf; ++i) {
-      if (F[i].pmos == (row == 1) || shadow[i] <= 0) continue;
-      least = least < 0 ? 2 * shadow[i] : std::min(least, 2 * shadow[i]);
+      if (F[i].pmos == (row == 1) || cast[i] <= 0) continue;
+      least = least < 0 ? 2 * cast[i] : std::min(least, 2 * cast[i]);
       lone += alone[i];
       for (int j = 0; j < nf; ++j)
         if (j != i && F[j].pmos == F[i].pmos) pitch = pitch < 0 ? pitch_of(i, j) : std::min(pitch, pitch_of(i, j));
@@ -521,8 +736,14 @@ Placement place(const Netlist& n, const Template& t, const Rules& r, const Solve
     const i64 cost = std::min(pitch, pitch + least - extra);
     if (cost <= 0) continue;
     for (int i = 0; i < nf; ++i)
-      if (F[i].pmos != (row == 1) && shadow[i] > 0) reach = std::max(reach, ends + cost - edge_of(i) - shadow[i]);
-    m.AddGreaterOrEqual(site * LinearExpr(sites), spans + 2 * ends - 2 * reach + cost * lone + (extra - cost) * breaks);
+      if (F[i].pmos != (row == 1) && cast[i] > 0) reach = std::max(reach, ends + cost - edge_of(i) - cast[i]);
+    i64 thin_least = pitch;
+    for (const auto& [key, flips] : thins)
+      if (F[key.first].pmos != (row == 1)) thin_least = std::min(thin_least, thin_of(key.first, key.second));
+    LinearExpr packed = spans + 2 * ends - 2 * reach + cost * lone + (extra - cost) * breaks;
+    if (save > 0) packed -= save * thinned[row];
+    if (thin_least < pitch) packed -= (pitch - thin_least) * thinned[row == 1 ? 0 : 1];
+    m.AddGreaterOrEqual(site * LinearExpr(sites), packed);
   }
 
   // interchangeable fingers in netlist order

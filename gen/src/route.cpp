@@ -174,7 +174,8 @@ Grid build_grid(const Netlist& nl, const CellLayout& c, const Template& t, const
     G.m2x.push_back(x);
     G.m2col.push_back(i);
   }
-  // nets
+  // Nets are those with a terminal: an inner node shared without a contact has none, and so
+  // nothing to route; it is neither a port nor a net that joins the rows.
   std::set<std::string> names;
   for (const auto& T : c.terminals) names.insert(T.net);
   for (const auto& p : nl.ports)

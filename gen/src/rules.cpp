@@ -90,6 +90,8 @@ i64 gate_to_diff_edge(const Rules& r, i64 l) { return l / 2 + r.nm("Cnt_f") + r.
 i64 diffusion_break_pitch(const Rules& r) { return 2 * gate_to_diff_edge(r) + r.nm("Act_b"); }
 i64 gate_pad(const Rules& r) { return r.nm("Cnt_a") + 2 * r.nm("Cnt_d"); }
 i64 gate_space(const Rules& r) { return r.nm("Gat_b"); }
+i64 uncontacted_gate_pitch(const Rules& r) { return uncontacted_gate_pitch(r, r.nm("Gat_a"), r.nm("Gat_a")); }
+i64 uncontacted_gate_pitch(const Rules& r, i64 l_left, i64 l_right) { return l_left / 2 + gate_space(r) + l_right / 2; }
 i64 gate_pad_pitch(const Rules& r) { return gate_pad(r) + gate_space(r); }
 i64 gate_contact_m1_pitch(const Rules& r) { return r.nm("Cnt_a") + r.nm("M1_b"); }
 i64 gate_pad_jog(const Rules& r, i64 l) {

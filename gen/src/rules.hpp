@@ -46,6 +46,10 @@ i64 gate_pad(const Rules& r);
 // GatPoly space between two gates: Gat_b. The placement's pad pitch and the router's GatPoly
 // conflicts both take it from here.
 i64 gate_space(const Rules& r);
+// Gate pitch across a diffusion with no contact, the inner node of a series stack: two gates
+// gate_space apart, l_left/2 + Gat_b + l_right/2; the first form for two gates of Gat_a.
+i64 uncontacted_gate_pitch(const Rules& r);
+i64 uncontacted_gate_pitch(const Rules& r, i64 l_left, i64 l_right);
 // Least gate-column distance at which two minimum GatPoly pads clear gate_space.
 i64 gate_pad_pitch(const Rules& r);
 // Least gate-column distance at which the Metal1 over two GatPoly contacts clears M1_b.

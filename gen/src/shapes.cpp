@@ -138,15 +138,13 @@ void grow_lone(const Template& t, const Rules& r, Rect& m1, bool upper, const st
 }
 }  // namespace
 
-std::pair<int, int> strip_tracks(const Template& t, const Rules& r, const Finger& f, bool lone) {
+std::pair<int, int> strip_tracks(const Template& t, const Rules& r, const Finger& f) {
   auto [y0, y1] = finger_activ_y(t, r, f);
   i64 first = 0;
-  Rect m1 = contact_column(t, r, 0, y0, y1, first);
-  if (lone) grow_lone(t, r, m1, f.pmos, "a lone net", 0);
-  return covered(t, r, m1);
+  return covered(t, r, contact_column(t, r, 0, y0, y1, first));
 }
 
-bool lone_net(const Netlist& n, const std::string& net) {
+bool inner_node(const Netlist& n, const std::string& net) {
   if (n.is_supply(net) || n.is_port(net)) return false;
   int diffusions = 0;
   for (const auto& d : n.devices) {
@@ -164,6 +162,23 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
   const i64 a = r.nm("Cnt_a"), enc = r.nm("Cnt_c"), b = r.nm("Cnt_b"), c1 = r.nm("M1_c1");
   const i64 gy = t.track_y(t.gate_track);
   auto act_y = [&](const Finger& f) { return finger_activ_y(t, r, f); };
+  // Neighbours in a row closer than a contacted pitch share an inner node: the column between
+  // them has no contact, and their Activ runs on between the gates.
+  std::set<std::pair<bool, i64>> bare;
+  std::vector<const PlacedFinger*> in_row;
+  for (const auto& pf : p.fingers) in_row.push_back(&pf);
+  std::sort(in_row.begin(), in_row.end(), [](const PlacedFinger* u, const PlacedFinger* v) {
+    return std::make_pair(u->f.pmos, u->x) < std::make_pair(v->f.pmos, v->x);
+  });
+  for (size_t k = 0; k + 1 < in_row.size(); ++k) {
+    const PlacedFinger &u = *in_row[k], &v = *in_row[k + 1];
+    const i64 half_u = gate_to_contact(r, u.f.l), half_v = gate_to_contact(r, v.f.l);
+    if (u.f.pmos != v.f.pmos || v.x - u.x >= half_u + half_v) continue;
+    if (u.right() != v.left() || !inner_node(n, u.right()) || v.x - u.x < uncontacted_gate_pitch(r, u.f.l, v.f.l))
+      throw Error("shapes: " + u.f.name + " and " + v.f.name + " stand closer than a contacted pitch but share no inner node");
+    bare.insert({u.f.pmos, u.x + half_u});
+    bare.insert({v.f.pmos, v.x - half_v});
+  }
   // Activ per finger (merged later), diffusion columns per row.
   struct Col { std::string net; i64 y0, y1; };
   std::map<std::pair<bool, i64>, Col> cols;
@@ -175,6 +190,7 @@ CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t
       i64 xc = side == 0 ? pf.x - half : pf.x + half;
       const std::string& net = side == 0 ? pf.left() : pf.right();
       auto key = std::make_pair(pf.f.pmos, xc);
+      if (bare.count(key)) continue;
       auto it = cols.find(key);
       if (it == cols.end()) cols[key] = {net, y0, y1};
       else {

@@ -47,11 +47,12 @@ struct CellLayout {
 };
 // A finger's Activ in y: against its rail, as near as a contact that clears the rail allows.
 std::pair<i64, i64> finger_activ_y(const Template& t, const Rules& r, const Finger& f);
-// The tracks a strip over one of the finger's diffusion columns covers (first, last); a lone
-// strip (its net's only metal) runs on until it holds M1_d.
-std::pair<int, int> strip_tracks(const Template& t, const Rules& r, const Finger& f, bool lone);
-// A net that joins two diffusions and nothing else: where they share a column, its strip is lone.
-bool lone_net(const Netlist& n, const std::string& net);
+// The tracks a strip over one of the finger's diffusion columns covers (first, last).
+std::pair<int, int> strip_tracks(const Template& t, const Rules& r, const Finger& f);
+// The inner node of a series stack: a net that joins two diffusions (fingers counted) and
+// nothing else. Where its two fingers share its column, the column has no contact and no Metal1,
+// and the gates stand at the uncontacted pitch.
+bool inner_node(const Netlist& n, const std::string& net);
 // Transistor shapes, terminals, wells, implants, rails, boundary.
 CellLayout device_shapes(const Netlist& n, const Placement& p, const Template& t, const Rules& r);
 // Rails and boundary alone (cells with no transistors).

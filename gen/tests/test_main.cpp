@@ -40,6 +40,9 @@ void test_rules() {
   check(via1_pad_short(r) == 210 && via1_pad_long(r) == 290, "Via1 pad 0.21 x 0.29");
   // 0.51 - Cnt_a / 2 0.08 - 0.29 / 2 - M1_b 0.18 = 0.105
   check(escape_reach(r) == 105, "Metal2 escape reach of a strip 0.105");
+  // Gat_a 0.13 + Gat_b 0.18 = 0.31; a 0.13 and a 0.80 gate: 0.065 + 0.18 + 0.40 = 0.645
+  check(uncontacted_gate_pitch(r) == 310, "uncontacted gate pitch 0.31");
+  check(uncontacted_gate_pitch(r, 130, 800) == 645, "uncontacted gate pitch of a short and a long gate 0.645");
   // Failures: each names what is wrong.
   throws([] { Rules::load(pdk(), "nokit"); }, "nokit", "a kit that is not there");
   throws([] { Rules::load("", "ihp-sg13g2"); }, "PDK_ROOT", "no PDK_ROOT");

@@ -1,7 +1,10 @@
 #include <chrono>
 #include <iostream>
+#include <set>
+#include "generator.hpp"
 #include "netlist.hpp"
 #include "place.hpp"
+#include "shapes.hpp"
 #include "template.hpp"
 #include "testkit.hpp"
 
@@ -219,11 +222,13 @@ void test_symmetry() {
   req.fixed = &swapped;
   throws([&] { place(inv2, t, r, lim, req); }, "INFEASIBLE", "inv2 swapped refused");
 
-  // fingers that differ in their gate are not ordered: B left of A, sharing Y and m
+  // fingers that differ in their gate are not ordered: B left of A, sharing Y. The inner node m
+  // would put XN1 and XN2 at the uncontacted pitch, closer than apart_of to the other P gate, so
+  // it is not shared here: XN2 under XP2, XN1 a diffusion break away.
   const Netlist nand2 = parse_netlist(kNand2);
-  const auto b_first = at(nand2, {{1230, true}, {720, false}, {1230, false}, {720, false}});
+  const auto b_first = at(nand2, {{1230, true}, {720, false}, {1740, false}, {720, false}});
   req.fixed = &b_first;
-  check(place(nand2, t, r, lim, req).sites == 4, "nand2 with XP2 left of XP1 accepted, 4 sites");
+  check(place(nand2, t, r, lim, req).sites == 5, "nand2 with XP2 left of XP1 accepted, 5 sites");
 }
 
 void test_cases() {
@@ -256,8 +261,111 @@ void test_cases() {
   Placement carry = run("bx_ecdl_carry_x1");
   check(carry.sites >= 17, "bx_ecdl_carry_x1 no narrower than its diffusion chains");
 }
+
+// The placed finger of a given name.
+const PlacedFinger& finger(const Placement& p, const std::string& name) {
+  for (const auto& f : p.fingers)
+    if (f.f.name == name) return f;
+  throw Error("test: no finger " + name);
+}
+
+bool overlaps(const Rect& a, const Rect& b) { return a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1; }
+
+// Two stacks across the inner nodes p1 and n1: each pair of gates 0.31 um apart (Gat_a 0.13 +
+// Gat_b 0.18), 0.18 um of Activ between the GatPoly lines with no Cont, no Metal1 and no
+// terminal over it, and a contact place for each gate (listed).
+void check_stacks(const Netlist& n, const Placement& p, const std::string& label) {
+  Rules r = kit();
+  Template t = bx336(r);
+  const CellLayout c = device_shapes(n, p, t, r);
+  std::set<i64> listed;
+  for (const auto& [a, b, net] : {std::make_tuple("XP1", "XP2", "p1"), std::make_tuple("XN1", "XN2", "n1")}) {
+    const PlacedFinger &u = finger(p, a), &v = finger(p, b);
+    const PlacedFinger& lo = u.x < v.x ? u : v;
+    const PlacedFinger& hi = u.x < v.x ? v : u;
+    check(hi.x - lo.x == 310, label + ": " + a + " and " + b + " 0.31 um apart");
+    const auto [y0, y1] = finger_activ_y(t, r, lo.f);
+    const Rect between{lo.x + lo.f.l / 2, y0, hi.x - hi.f.l / 2, y1};
+    check(between.w() == 180, label + ": 0.18 um of diffusion between the gates over " + net);
+    for (const char* layer : {"Cont", "Metal1"})
+      for (const auto& s : c.layers.count(layer) ? c.layers.at(layer) : std::vector<Rect>{})
+        check(!overlaps(s, between), label + ": no " + layer + " over " + net);
+    std::vector<Rect> activ = c.layers.at("Activ");
+    const long double drawn = area(activ);
+    activ.push_back(between);
+    check(area(activ) == drawn, label + ": Activ continuous over " + net);
+    for (const auto& term : c.terminals) {
+      check(term.net != net, label + ": " + net + " has no terminal");
+      if (term.kind != Terminal::GatePad || (term.x != lo.x && term.x != hi.x)) continue;
+      check(!term.pads.empty(), label + ": the gate of " + term.net + " at " + um_str(term.x) + " um has a contact place");
+      if (!listed.insert(term.x).second) continue;
+      std::cout << label << ": gate " << term.net << " at " << um_str(term.x) << " um, places (track, jog um):";
+      for (const auto& po : term.pads) std::cout << " (" << po.track << ", " << um_str(po.dx) << ")";
+      std::cout << "\n";
+    }
+  }
+}
+
+// The placer puts series_stack's stacks on two GatPoly lines across the gap; a fixed placement
+// puts them apart, each gate alone in its column. With fingers of two widths the stacks cannot
+// share, and p1 and n1 keep a contacted strip on each finger.
+void test_series() {
+  Rules r = kit();
+  Template t = bx336(r);
+  SolverLimits lim;
+  const Netlist stack = read_netlist("tests/cases/gen/series_stack.spice");
+  const Placement p = place(stack, t, r, lim);
+  check(finger(p, "XP1").x == finger(p, "XN1").x && finger(p, "XP2").x == finger(p, "XN2").x, "series_stack: A and B each one line across the gap");
+  check_stacks(stack, p, "series_stack");
+  // XN1 480 nm from XP2, the pad pitch: every gate alone in its column, 5 sites
+  const auto apart = at(stack, {{585, false}, {895, false}, {1375, false}, {1685, false}});
+  PlaceRequest req;
+  req.fixed = &apart;
+  const Placement q = place(stack, t, r, lim, req);
+  check(q.sites == 5, "series_stack with the stacks apart accepted, 5 sites");
+  check_stacks(stack, q, "series_stack apart");
+  // drawn whole: the router takes p1 and n1 as nets with nothing to route
+  GenOptions o;
+  o.place_limits = o.route_limits = lim;
+  const GenResult g = generate(o, r, t, stack);
+  check(!g.step.empty(), "series_stack routed");
+  for (const char* net : {"p1", "n1"}) check(!g.layout.net_m1.count(net), std::string(net) + " has no Metal1");
+  std::cout << "series_stack: " << g.placement.sites << " sites, step " << g.step << "\n";
+
+  // three fingers across n1 and n2: the middle one has no strip, and the three gates a place each
+  const Netlist three = read_netlist("tests/cases/gen/series_three.spice");
+  const Placement s3 = place(three, t, r, lim);
+  check(finger(s3, "XN2").x - finger(s3, "XN1").x == 310 && finger(s3, "XN3").x - finger(s3, "XN2").x == 310,
+        "series_three: gates 0.31 um apart");
+  int outer = 0;
+  for (const auto& term : device_shapes(three, s3, t, r).terminals) {
+    check(term.net != "n1" && term.net != "n2", "series_three: n1 and n2 have no terminal");
+    outer += term.kind == Terminal::Strip;
+    if (term.kind == Terminal::GatePad) check(!term.pads.empty(), "series_three: the gate of " + term.net + " has a contact place");
+  }
+  check(outer == 2, "series_three: strips of Y and VSS only");
+  check(!generate(o, r, t, three).step.empty(), "series_three routed");
+
+  const Netlist unequal = read_netlist("tests/cases/gen/series_unequal.spice");
+  const Placement w = place(unequal, t, r, lim);
+  const CellLayout d = device_shapes(unequal, w, t, r);
+  for (const auto& [a, b, net] : {std::make_tuple("XP1", "XP2", "p1"), std::make_tuple("XN1", "XN2", "n1")}) {
+    check(std::llabs(finger(w, a).x - finger(w, b).x) >= diffusion_break_pitch(r),
+          std::string("series_unequal: ") + a + " and " + b + " a diffusion break apart");
+    int strips = 0;
+    for (const auto& term : d.terminals) {
+      if (term.kind != Terminal::Strip || term.net != net) continue;
+      ++strips;
+      bool contacted = false;
+      for (const auto& s : d.layers.at("Cont")) contacted = contacted || overlaps(s, term.m1);
+      check(contacted, std::string("series_unequal: ") + net + " strip at " + um_str(term.x) + " um over a contact");
+    }
+    check(strips == 2, std::string("series_unequal: ") + net + ", a contacted strip on each finger");
+  }
+}
 }  // namespace
 
 int main(int argc, char** argv) {
-  return run_groups(argc, argv, {{"place_gap", test_gap}, {"place_stub", test_stub}, {"place_symmetry", test_symmetry}, {"place_cases", test_cases}});
+  return run_groups(argc, argv, {{"place_gap", test_gap}, {"place_stub", test_stub}, {"place_symmetry", test_symmetry},
+                                 {"place_cases", test_cases}, {"place_series", test_series}});
 }

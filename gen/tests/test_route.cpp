@@ -158,9 +158,10 @@ void test_crossings() {
   // its mirror image in the 2.88 um cell: b outside on the left
   auto left = drawn(arc, t, r, {{2370, false}, {840, true}, {1350, true}, {1860, true}});
   check(crossing_pairs(left, arc, t) == std::vector<std::string>({"a/b"}), "b outside on the left: a/b");
-  // without N4, b's one strip stays inside the arc: VSS N1 a N3 b N2 a
+  // without N4, b's one strip stays inside the arc: VSS N1 a N3 b N2 a (b a pin, so that N2 and
+  // N3 share a contacted column rather than an inner node)
   const Netlist inside = parse_netlist(R"(* b only inside the arc
-.subckt arc_in G1 G2 G3 VDD VSS
+.subckt arc_in G1 G2 G3 b VDD VSS
 XN1 a G1 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
 XN2 b G2 a VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
 XN3 a G3 b VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
