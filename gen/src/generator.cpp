@@ -101,9 +101,11 @@ void place_and_route(const GenOptions& o, const Rules& r, const Template& t, con
             cut.lo = line(tp.core_x - t.site_w);
             cut.hi = line(tp.core_x + t.site_w);
           }
-          std::cerr << "bxgen: trunks core " << tp.core_info.status << ":";
-          for (const auto& nn : tp.core) std::cerr << " " << nn;
-          std::cerr << " (tightest column x " << um_str(tp.core_x) << ")\n";
+          if (!tp.core.empty()) {
+            std::cerr << "bxgen: trunks core " << tp.core_info.status << ":";
+            for (const auto& nn : tp.core) std::cerr << " " << nn;
+            std::cerr << " (tightest column x " << um_str(tp.core_x) << ")\n";
+          }
           break;
         }
         count_into(rr.info);
