@@ -12,7 +12,9 @@ struct GenOptions {
   std::string failure_report;  // where a cell that does not route leaves its report
   std::vector<PlacedFinger> fixed;  // a placement to route as given (proved by the placement model)
   bool elastic = false;             // each level that fails is solved again elastic (make gen-elastic)
-  SolverLimits place_limits, route_limits;
+  SolverLimits place_limits;
+  // The trunk level of the ECDL sum at step tracks takes 30.7 units on its 20-site placement.
+  SolverLimits route_limits{40.0};
   int max_widen = 4;        // sites a cell may grow past its first placement
   int per_width = 2;        // placements tried at one width before it grows
   int max_rounds = 3;       // detail cores returned to the trunk level at one step

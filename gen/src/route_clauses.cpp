@@ -498,8 +498,8 @@ void add_metal2_spacing(Detail& detail) {
   }
 }
 
-// Mn_d: each Metal2 node lies on a straight run that holds it, three nodes across the tracks or a
-// run along a track at least min_run long; a pin holds it by itself
+// Mn_d: each Metal2 node lies on a straight run that holds it (three nodes across the tracks, a
+// run along a track at least min_run long, or a pin), or is joined to a node that does
 void add_metal2_area(Detail& detail) {
   const Grid& G = detail.G;
   const GridRules& gr = G.gr;
@@ -521,10 +521,12 @@ void add_metal2_area(Detail& detail) {
     m.AddBoolAnd(lits).OnlyEnforceIf(w);
     return w;
   };
+  // on[v][net]: the node lies on such a run
+  std::vector<std::map<int, BoolVar>> on(NV);
   for (int v = 0; v < NV; ++v) {
     const int i = G.col(v), k = G.trk(v);
     for (const auto& o : own2[v]) {
-      std::vector<BoolVar> ways = {o.v.Not()};
+      std::vector<BoolVar> ways;
       for (int lo = k - 2; lo <= k; ++lo) {
         if (lo < 1 || lo + 2 >= T) continue;
         auto a = detail.up2[G.id(i, lo)].find(o.net), b = detail.up2[G.id(i, lo + 1)].find(o.net);
@@ -546,6 +548,28 @@ void add_metal2_area(Detail& detail) {
       }
       auto pin = pin_at.find({v, o.net});
       if (pin != pin_at.end()) ways.insert(ways.end(), pin->second.begin(), pin->second.end());
+      BoolVar b = m.NewBoolVar();
+      ways.push_back(b.Not());
+      m.AddBoolOr(ways);
+      on[v][o.net] = b;
+    }
+  }
+  // each node on such a run, or joined to a node that is: a stub of one step off a run
+  auto joined = [&](const std::map<int, BoolVar>& edges, int n, int other) -> std::optional<BoolVar> {
+    auto e = edges.find(n);
+    if (e == edges.end()) return std::nullopt;
+    auto q = on[other].find(n);
+    if (q == on[other].end()) return std::nullopt;
+    return all_of({e->second, q->second});
+  };
+  for (int v = 0; v < NV; ++v) {
+    const int i = G.col(v), k = G.trk(v);
+    for (const auto& o : own2[v]) {
+      std::vector<BoolVar> ways = {o.v.Not(), on[v].at(o.net)};
+      if (k + 1 < T) if (auto w = joined(detail.up2[v], o.net, v + G.nx)) ways.push_back(*w);
+      if (k > 1) if (auto w = joined(detail.up2[v - G.nx], o.net, v - G.nx)) ways.push_back(*w);
+      if (i + 1 < G.nx) if (auto w = joined(detail.right2[v], o.net, v + 1)) ways.push_back(*w);
+      if (i > 0) if (auto w = joined(detail.right2[v - 1], o.net, v - 1)) ways.push_back(*w);
       m.AddBoolOr(ways);
     }
   }
