@@ -84,9 +84,9 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00302471;
-      rise_capacitance : 0.00302079;
-      fall_capacitance : 0.00302864;
+      capacitance : 0.00289706;
+      rise_capacitance : 0.0028933;
+      fall_capacitance : 0.00290083;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0272509, 0.0409574, 0.076696, 0.177929, 0.46331", \
-            "0.0443715, 0.0589705, 0.0947223, 0.196305, 0.481896", \
-            "0.0704323, 0.096822, 0.14019, 0.241815, 0.52763", \
-            "0.105925, 0.153463, 0.232537, 0.360949, 0.646685", \
-            "0.150045, 0.229733, 0.36952, 0.602757, 0.959386" \
+            "0.0268107, 0.0405076, 0.0761955, 0.177412, 0.462784", \
+            "0.0438164, 0.0585234, 0.0942618, 0.195799, 0.48138", \
+            "0.0696093, 0.0962336, 0.139757, 0.241339, 0.527128", \
+            "0.104739, 0.152553, 0.231906, 0.360507, 0.646208", \
+            "0.148295, 0.228409, 0.368587, 0.602132, 0.958942" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0195636, 0.0377111, 0.0879818, 0.232368, 0.640876", \
-            "0.0257592, 0.0403146, 0.0878388, 0.232392, 0.640857", \
-            "0.048346, 0.0632257, 0.0974179, 0.232403, 0.640878", \
-            "0.0900127, 0.117058, 0.160782, 0.259532, 0.640883", \
-            "0.166176, 0.215771, 0.296934, 0.425986, 0.708152" \
+            "0.0193465, 0.037308, 0.0876924, 0.232094, 0.640591", \
+            "0.0257457, 0.0401516, 0.0875936, 0.2321, 0.64058", \
+            "0.048152, 0.0630612, 0.0972093, 0.23212, 0.640591", \
+            "0.0896584, 0.116819, 0.160713, 0.259404, 0.640599", \
+            "0.165252, 0.215199, 0.296658, 0.425891, 0.707996" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0249666, 0.0365507, 0.0662259, 0.150691, 0.388966", \
-            "0.0418702, 0.054986, 0.0848806, 0.169647, 0.408047", \
-            "0.068458, 0.0925239, 0.131693, 0.216445, 0.454987", \
-            "0.107285, 0.150779, 0.2227, 0.338808, 0.577203", \
-            "0.161518, 0.235999, 0.364708, 0.577105, 0.898957" \
+            "0.0245526, 0.0361446, 0.0657964, 0.150253, 0.388521", \
+            "0.0413965, 0.0546138, 0.0844827, 0.169217, 0.407605", \
+            "0.0677364, 0.0920176, 0.131291, 0.21604, 0.454557", \
+            "0.106211, 0.149969, 0.222132, 0.338418, 0.576793", \
+            "0.159867, 0.234753, 0.363852, 0.576538, 0.898573" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.01545, 0.0297329, 0.0689176, 0.182011, 0.501941", \
-            "0.0222218, 0.032788, 0.0689564, 0.182035, 0.501965", \
-            "0.0434663, 0.0553336, 0.0802462, 0.182043, 0.501946", \
-            "0.0837235, 0.106475, 0.142479, 0.2144, 0.502019", \
-            "0.15956, 0.203442, 0.272402, 0.378647, 0.583271" \
+            "0.0150312, 0.0293898, 0.0686618, 0.181797, 0.501723", \
+            "0.0222006, 0.0326879, 0.0687554, 0.181806, 0.501742", \
+            "0.0433146, 0.0553434, 0.080137, 0.181837, 0.501728", \
+            "0.0833612, 0.106279, 0.142446, 0.21433, 0.5018", \
+            "0.158783, 0.202996, 0.272223, 0.378618, 0.583205" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00307285, 0.00321721, 0.00331161, 0.00336237, 0.00338278", \
-            "0.00300746, 0.00308109, 0.00320132, 0.0032983, 0.0033482", \
-            "0.00304821, 0.00306944, 0.00312038, 0.00323389, 0.00332439", \
-            "0.00330977, 0.00323949, 0.00318796, 0.00319434, 0.0032735", \
-            "0.00427007, 0.00403713, 0.00375722, 0.00349402, 0.00335308" \
+            "0.00299953, 0.00314177, 0.00323244, 0.00328093, 0.0033007", \
+            "0.00294399, 0.00301116, 0.00312669, 0.00321935, 0.00326612", \
+            "0.0029857, 0.00300557, 0.00305137, 0.00315915, 0.00324555", \
+            "0.0032506, 0.00317807, 0.0031236, 0.00312522, 0.00319898", \
+            "0.00421492, 0.0039789, 0.00369609, 0.00342966, 0.00328288" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000267695, -0.0001523, -7.93739e-05, -4.16738e-05, -2.66977e-05", \
-            "-0.000397833, -0.000306755, -0.000186666, -0.000100126, -5.93508e-05", \
-            "-0.000400845, -0.000370126, -0.000291195, -0.000175927, -9.72548e-05", \
-            "-0.000128348, -0.000197634, -0.000245584, -0.000219631, -0.000141318", \
-            "0.000872181, 0.000647244, 0.000363062, 9.26232e-05, -4.43794e-05" \
+            "-0.00027612, -0.000164128, -9.42499e-05, -5.81541e-05, -4.38326e-05", \
+            "-0.00039875, -0.00031251, -0.000197437, -0.000114747, -7.58044e-05", \
+            "-0.000397692, -0.000370125, -0.000296204, -0.000186818, -0.000112022", \
+            "-0.000122402, -0.000193857, -0.000245178, -0.000224808, -0.000152528", \
+            "0.000882019, 0.000654308, 0.000367246, 9.29558e-05, -4.9936e-05" \
           );
         }
       }
@@ -210,14 +210,14 @@ library (bx336_slow_1p08V_125C) {
     }
   }
   cell (bx_c2_x1) {
-    area : 14.5152;
-    cell_leakage_power : 877.876;
+    area : 12.9024;
+    cell_leakage_power : 877.829;
     leakage_power () {
-      value : 1208.32;
+      value : 1208.28;
       when : "!A&!B&!Q";
     }
     leakage_power () {
-      value : 1259.58;
+      value : 1259.35;
       when : "!A&B&!Q";
     }
     leakage_power () {
@@ -229,11 +229,11 @@ library (bx336_slow_1p08V_125C) {
       when : "A&!B&!Q";
     }
     leakage_power () {
-      value : 633.826;
+      value : 633.82;
       when : "A&!B&Q";
     }
     leakage_power () {
-      value : 364.846;
+      value : 364.844;
       when : "A&B&Q";
     }
     pg_pin (VDD) {
@@ -258,18 +258,18 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00250128;
-      rise_capacitance : 0.00257958;
-      fall_capacitance : 0.00242298;
+      capacitance : 0.00245446;
+      rise_capacitance : 0.00246024;
+      fall_capacitance : 0.00244869;
       max_transition : 1.1;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00249673;
-      rise_capacitance : 0.00249869;
-      fall_capacitance : 0.00249478;
+      capacitance : 0.00278825;
+      rise_capacitance : 0.00279982;
+      fall_capacitance : 0.00277669;
       max_transition : 1.1;
     }
     pin (Q) {
@@ -289,22 +289,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.20122, 0.223745, 0.2785, 0.425585, 0.831373", \
-            "0.220003, 0.242488, 0.297291, 0.444473, 0.850262", \
-            "0.261616, 0.283976, 0.338755, 0.486319, 0.892436", \
-            "0.362157, 0.384366, 0.438929, 0.586731, 0.993593", \
-            "0.559273, 0.583543, 0.640519, 0.789924, 1.19753" \
+            "0.21241, 0.23554, 0.291252, 0.439484, 0.846256", \
+            "0.229452, 0.252516, 0.308233, 0.456457, 0.86318", \
+            "0.269335, 0.292229, 0.347829, 0.496327, 0.903328", \
+            "0.369793, 0.392367, 0.447574, 0.596191, 1.00384", \
+            "0.570759, 0.595191, 0.652495, 0.80229, 1.21017" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0961179, 0.120722, 0.187921, 0.385319, 0.947048", \
-            "0.0961669, 0.120736, 0.187987, 0.385294, 0.94698", \
-            "0.0962867, 0.12074, 0.18801, 0.385271, 0.946952", \
-            "0.0994879, 0.123135, 0.188871, 0.385348, 0.946941", \
-            "0.12091, 0.141631, 0.201765, 0.391307, 0.948211" \
+            "0.0998578, 0.124129, 0.191146, 0.388136, 0.949663", \
+            "0.0997596, 0.124164, 0.191062, 0.388068, 0.949577", \
+            "0.0998958, 0.12416, 0.191115, 0.388037, 0.949536", \
+            "0.102804, 0.126259, 0.191843, 0.388088, 0.949497", \
+            "0.124264, 0.144613, 0.204751, 0.393914, 0.950616" \
           );
         }
       }
@@ -318,22 +318,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.32319, 0.352979, 0.420326, 0.587927, 1.03369", \
-            "0.339818, 0.369637, 0.437109, 0.604821, 1.05059", \
-            "0.378385, 0.408039, 0.475727, 0.644157, 1.09042", \
-            "0.49227, 0.521684, 0.589799, 0.760064, 1.20808", \
-            "0.798866, 0.831148, 0.904077, 1.07998, 1.53304" \
+            "0.350177, 0.381383, 0.451173, 0.621514, 1.06937", \
+            "0.366118, 0.397292, 0.46711, 0.637445, 1.08522", \
+            "0.404078, 0.435049, 0.504939, 0.67584, 1.124", \
+            "0.516955, 0.547481, 0.617515, 0.790137, 1.24002", \
+            "0.826367, 0.859309, 0.933305, 1.11063, 1.56512" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.119518, 0.141628, 0.200272, 0.369636, 0.853608", \
-            "0.119509, 0.141607, 0.20017, 0.369655, 0.853554", \
-            "0.11958, 0.141687, 0.200278, 0.369613, 0.853527", \
-            "0.119836, 0.141919, 0.20039, 0.369656, 0.853525", \
-            "0.131946, 0.152551, 0.20769, 0.371722, 0.853544" \
+            "0.127648, 0.149771, 0.208309, 0.37744, 0.860847", \
+            "0.127648, 0.14981, 0.208314, 0.377336, 0.860745", \
+            "0.127665, 0.149766, 0.208272, 0.377326, 0.860687", \
+            "0.127807, 0.149969, 0.208436, 0.377321, 0.860649", \
+            "0.139014, 0.159697, 0.214713, 0.378863, 0.860655" \
           );
         }
       }
@@ -347,22 +347,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.198998, 0.221564, 0.276401, 0.423385, 0.829111", \
-            "0.215736, 0.238285, 0.293155, 0.440307, 0.845964", \
-            "0.257707, 0.279993, 0.334773, 0.48244, 0.888601", \
-            "0.365009, 0.387008, 0.441266, 0.588955, 0.995984", \
-            "0.568729, 0.592725, 0.648755, 0.797282, 1.20489" \
+            "0.216136, 0.239347, 0.295239, 0.443403, 0.849887", \
+            "0.232534, 0.255682, 0.311624, 0.459932, 0.866366", \
+            "0.27405, 0.296901, 0.352604, 0.501306, 0.908221", \
+            "0.382859, 0.405235, 0.460303, 0.608973, 1.0168", \
+            "0.595383, 0.619777, 0.676392, 0.825404, 1.23315" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0960967, 0.120791, 0.188016, 0.38543, 0.947203", \
-            "0.0961874, 0.120683, 0.187968, 0.385313, 0.947067", \
-            "0.0962318, 0.120843, 0.187946, 0.385283, 0.946973", \
-            "0.100449, 0.123659, 0.189021, 0.385344, 0.946923", \
-            "0.126803, 0.145385, 0.203169, 0.391948, 0.948625" \
+            "0.0998334, 0.124236, 0.191142, 0.388187, 0.949697", \
+            "0.0997409, 0.124143, 0.191088, 0.388094, 0.949649", \
+            "0.0997699, 0.12424, 0.191067, 0.388046, 0.949555", \
+            "0.103094, 0.126325, 0.191776, 0.388051, 0.949487", \
+            "0.131278, 0.149729, 0.206836, 0.394594, 0.950896" \
           );
         }
       }
@@ -376,22 +376,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.324023, 0.353882, 0.421173, 0.588564, 1.03433", \
-            "0.339292, 0.36916, 0.436618, 0.604116, 1.04983", \
-            "0.381812, 0.411393, 0.479081, 0.647581, 1.09392", \
-            "0.514995, 0.544156, 0.611997, 0.782413, 1.23092", \
-            "0.88774, 0.919158, 0.990116, 1.16422, 1.61672" \
+            "0.354533, 0.385877, 0.455768, 0.625884, 1.07353", \
+            "0.369071, 0.400418, 0.470435, 0.640599, 1.08808", \
+            "0.410406, 0.441359, 0.511362, 0.6824, 1.13042", \
+            "0.541061, 0.571379, 0.641179, 0.814023, 1.26434", \
+            "0.915932, 0.947732, 1.01961, 1.19549, 1.64961" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.119461, 0.141573, 0.20024, 0.369603, 0.85354", \
-            "0.119473, 0.141579, 0.200181, 0.369639, 0.853532", \
-            "0.119444, 0.141605, 0.200239, 0.369642, 0.853524", \
-            "0.119764, 0.141898, 0.200428, 0.36964, 0.853522", \
-            "0.129547, 0.149524, 0.204577, 0.370343, 0.853526" \
+            "0.127818, 0.14994, 0.208452, 0.377493, 0.860923", \
+            "0.127747, 0.149848, 0.208354, 0.377424, 0.860843", \
+            "0.12768, 0.149826, 0.208325, 0.377309, 0.860715", \
+            "0.127759, 0.149916, 0.208403, 0.377322, 0.860604", \
+            "0.135994, 0.1562, 0.211476, 0.377821, 0.86059" \
           );
         }
       }
@@ -402,11 +402,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00901976, 0.009265, 0.00968361, 0.0103849, 0.0118985", \
-            "0.00896347, 0.00920663, 0.00963053, 0.0103444, 0.0118606", \
-            "0.00893689, 0.00916264, 0.00958568, 0.01034, 0.0118929", \
-            "0.00909081, 0.00929405, 0.00970618, 0.0105149, 0.0121615", \
-            "0.0098556, 0.0100403, 0.0104349, 0.0112687, 0.0130289" \
+            "0.00945388, 0.00972994, 0.0102038, 0.0109766, 0.0125605", \
+            "0.0094044, 0.00967405, 0.0101456, 0.0109218, 0.0125054", \
+            "0.00934009, 0.00958816, 0.0100509, 0.0108601, 0.0124782", \
+            "0.00946432, 0.00968026, 0.0101181, 0.0109692, 0.0126723", \
+            "0.0102308, 0.0104242, 0.0108353, 0.0116955, 0.0134943" \
           );
         }
       }
@@ -417,11 +417,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0165688, 0.0172232, 0.0185367, 0.0212818, 0.0279178", \
-            "0.0165117, 0.0171665, 0.0184858, 0.0212392, 0.0278793", \
-            "0.0166034, 0.0172409, 0.0185618, 0.0213579, 0.0280376", \
-            "0.0176656, 0.0182632, 0.0195698, 0.0224646, 0.0292815", \
-            "0.0217411, 0.0223627, 0.0237385, 0.026814, 0.0339202" \
+            "0.0179429, 0.0186473, 0.0200626, 0.0229305, 0.0296563", \
+            "0.0178957, 0.0185996, 0.0200162, 0.0228856, 0.0296099", \
+            "0.0179934, 0.0186773, 0.0200853, 0.022985, 0.029741", \
+            "0.0190166, 0.0196502, 0.0210239, 0.0240072, 0.0308933", \
+            "0.0230945, 0.0237406, 0.0251573, 0.028292, 0.0354472" \
           );
         }
       }
@@ -432,11 +432,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00953708, 0.00978877, 0.0102102, 0.0108953, 0.0123942", \
-            "0.00948515, 0.00973213, 0.0101638, 0.0108712, 0.0123693", \
-            "0.00939548, 0.00961384, 0.0100375, 0.0108093, 0.0123702", \
-            "0.00954331, 0.0097351, 0.010135, 0.0109524, 0.0126312", \
-            "0.0104375, 0.0106126, 0.0109918, 0.0118095, 0.0135796" \
+            "0.00998847, 0.0102754, 0.0107651, 0.011529, 0.0130778", \
+            "0.00994543, 0.0102262, 0.0107221, 0.0115049, 0.0130529", \
+            "0.00986732, 0.0101147, 0.0105869, 0.0114215, 0.0130312", \
+            "0.0100027, 0.0102139, 0.0106493, 0.0115196, 0.0132522", \
+            "0.0108986, 0.011088, 0.0114945, 0.0123561, 0.0141769" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0162754, 0.0169329, 0.0182408, 0.02096, 0.0275783", \
-            "0.0162214, 0.0168797, 0.0181982, 0.0209274, 0.0275442", \
-            "0.0163437, 0.0169743, 0.0182892, 0.0210788, 0.0277467", \
-            "0.0176964, 0.0182758, 0.0195537, 0.0224367, 0.0292687", \
-            "0.02295, 0.0235503, 0.0248719, 0.0278644, 0.0349217" \
+            "0.0177969, 0.0185104, 0.019934, 0.0227871, 0.0294902", \
+            "0.0177171, 0.0184305, 0.0198622, 0.0227223, 0.0294188", \
+            "0.0177891, 0.0184718, 0.0198858, 0.0227956, 0.0295395", \
+            "0.0190343, 0.0196526, 0.0210031, 0.0239894, 0.0309041", \
+            "0.0242671, 0.0248851, 0.0262447, 0.0293066, 0.0364405" \
           );
         }
       }

@@ -84,9 +84,9 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0031412;
-      rise_capacitance : 0.00313688;
-      fall_capacitance : 0.00314551;
+      capacitance : 0.0030136;
+      rise_capacitance : 0.00300947;
+      fall_capacitance : 0.00301772;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0197777, 0.0287226, 0.0514641, 0.116236, 0.298424", \
-            "0.032866, 0.0455482, 0.0688914, 0.1337, 0.316074", \
-            "0.0496192, 0.0719001, 0.109107, 0.177173, 0.359633", \
-            "0.071039, 0.107878, 0.172693, 0.282261, 0.473225", \
-            "0.0961543, 0.154077, 0.260113, 0.449557, 0.752591" \
+            "0.0195138, 0.0284452, 0.0511664, 0.11591, 0.298092", \
+            "0.0324487, 0.0452455, 0.0686029, 0.133393, 0.315746", \
+            "0.0490108, 0.0714513, 0.108777, 0.176888, 0.35932", \
+            "0.0701913, 0.107242, 0.172223, 0.281934, 0.472936", \
+            "0.094932, 0.153153, 0.259449, 0.449096, 0.752271" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0142684, 0.0244098, 0.0568207, 0.150128, 0.414487", \
-            "0.0236075, 0.0311339, 0.0578782, 0.150211, 0.414468", \
-            "0.0411831, 0.0542769, 0.0773859, 0.153342, 0.414466", \
-            "0.072494, 0.096324, 0.136327, 0.204787, 0.421705", \
-            "0.132353, 0.171981, 0.242014, 0.360028, 0.551967" \
+            "0.0141712, 0.0241104, 0.0566064, 0.149929, 0.4143", \
+            "0.02359, 0.0310358, 0.0577706, 0.150025, 0.414289", \
+            "0.0409913, 0.054112, 0.0773268, 0.153204, 0.414286", \
+            "0.0720914, 0.0960637, 0.136183, 0.204703, 0.421555", \
+            "0.131608, 0.171512, 0.241713, 0.359896, 0.551894" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0181483, 0.0251359, 0.0429312, 0.0934784, 0.235938", \
-            "0.0309983, 0.0420326, 0.0612631, 0.11194, 0.254489", \
-            "0.0491217, 0.0688829, 0.101702, 0.157638, 0.300214", \
-            "0.07456, 0.10828, 0.166472, 0.262827, 0.419433", \
-            "0.109646, 0.16439, 0.262501, 0.433002, 0.69957" \
+            "0.0179309, 0.0248875, 0.0426719, 0.093215, 0.235673", \
+            "0.0306526, 0.0417562, 0.0610313, 0.11169, 0.254229", \
+            "0.0485768, 0.0684811, 0.101409, 0.157406, 0.299962", \
+            "0.0737434, 0.107705, 0.166068, 0.262541, 0.419198", \
+            "0.108514, 0.163522, 0.261892, 0.432592, 0.699293" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0107764, 0.0186277, 0.0417962, 0.109665, 0.302479", \
-            "0.0206637, 0.0250107, 0.043399, 0.109703, 0.302522", \
-            "0.0364835, 0.0465797, 0.0643161, 0.11474, 0.302511", \
-            "0.0669919, 0.0868062, 0.118635, 0.17055, 0.315056", \
-            "0.127285, 0.162014, 0.220378, 0.314105, 0.458099" \
+            "0.010773, 0.0184713, 0.0416585, 0.109518, 0.302351", \
+            "0.0206433, 0.0249668, 0.0433455, 0.109575, 0.302388", \
+            "0.0363176, 0.0464937, 0.0643033, 0.114657, 0.302379", \
+            "0.0666217, 0.0866057, 0.118526, 0.170512, 0.314973", \
+            "0.126677, 0.161584, 0.220164, 0.314021, 0.458082" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00375592, 0.00390549, 0.00409626, 0.00419886, 0.0042441", \
-            "0.00386911, 0.00378456, 0.00392094, 0.00407274, 0.0041661", \
-            "0.00400303, 0.00396305, 0.00392345, 0.00400865, 0.00413129", \
-            "0.00485349, 0.00463899, 0.00439251, 0.00419103, 0.00414567", \
-            "0.00753452, 0.00702922, 0.00631882, 0.0054979, 0.00480562" \
+            "0.00367686, 0.00381438, 0.0040011, 0.00409974, 0.0041421", \
+            "0.00379528, 0.00370457, 0.0038331, 0.00397806, 0.0040677", \
+            "0.00392697, 0.00388551, 0.00384269, 0.00392069, 0.00403649", \
+            "0.00478338, 0.00456607, 0.00431607, 0.00410991, 0.00405687", \
+            "0.00747076, 0.00696094, 0.00624634, 0.00542146, 0.00472402" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000524566, -0.000393876, -0.000255436, -0.000182124, -0.000151589", \
-            "-0.000606575, -0.000561825, -0.000418107, -0.000280213, -0.000205363", \
-            "-0.000474847, -0.000508005, -0.000485136, -0.000374319, -0.000261795", \
-            "0.000351176, 0.000136635, -9.61453e-05, -0.000250842, -0.000258414", \
-            "0.00301328, 0.00249435, 0.00176656, 0.000958018, 0.000330928" \
+            "-0.000529933, -0.000405486, -0.000271955, -0.00020167, -0.000172436", \
+            "-0.000604004, -0.000564381, -0.000427826, -0.000296249, -0.000224821", \
+            "-0.00046931, -0.000504956, -0.000487271, -0.000384211, -0.000278084", \
+            "0.000362406, 0.000144048, -9.25949e-05, -0.000253203, -0.00026878", \
+            "0.00303046, 0.00250696, 0.00177458, 0.000961503, 0.000328138" \
           );
         }
       }
@@ -210,7 +210,7 @@ library (bx336_typ_1p20V_25C) {
     }
   }
   cell (bx_c2_x1) {
-    area : 14.5152;
+    area : 12.9024;
     cell_leakage_power : 232.241;
     leakage_power () {
       value : 191.962;
@@ -258,18 +258,18 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00259084;
-      rise_capacitance : 0.0026711;
-      fall_capacitance : 0.00251058;
+      capacitance : 0.00253611;
+      rise_capacitance : 0.00254023;
+      fall_capacitance : 0.002532;
       max_transition : 1.1;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00258134;
-      rise_capacitance : 0.00257783;
-      fall_capacitance : 0.00258485;
+      capacitance : 0.00286967;
+      rise_capacitance : 0.00287569;
+      fall_capacitance : 0.00286366;
       max_transition : 1.1;
     }
     pin (Q) {
@@ -289,22 +289,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.126579, 0.140918, 0.176029, 0.270158, 0.529482", \
-            "0.143454, 0.157795, 0.19288, 0.287167, 0.546579", \
-            "0.180898, 0.195078, 0.230088, 0.32468, 0.584502", \
-            "0.259432, 0.273992, 0.309398, 0.404153, 0.664255", \
-            "0.395601, 0.412369, 0.450529, 0.547338, 0.809739" \
+            "0.132355, 0.14712, 0.182735, 0.277526, 0.537393", \
+            "0.147737, 0.162397, 0.198012, 0.29287, 0.55279", \
+            "0.184811, 0.199241, 0.234748, 0.329855, 0.590158", \
+            "0.264505, 0.27929, 0.31497, 0.410105, 0.670595", \
+            "0.404998, 0.421708, 0.459838, 0.556753, 0.819182" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0631612, 0.0791602, 0.122644, 0.250309, 0.613807", \
-            "0.0633904, 0.0792247, 0.122665, 0.250317, 0.613783", \
-            "0.0636874, 0.0792413, 0.122635, 0.250333, 0.613775", \
-            "0.0710556, 0.0855188, 0.126416, 0.251371, 0.613795", \
-            "0.09265, 0.104622, 0.140332, 0.258732, 0.617383" \
+            "0.0655529, 0.0810786, 0.124385, 0.251966, 0.61532", \
+            "0.065424, 0.0811909, 0.12447, 0.251906, 0.615287", \
+            "0.0658304, 0.0814966, 0.124602, 0.251932, 0.615259", \
+            "0.0732894, 0.0872953, 0.128048, 0.252952, 0.61526", \
+            "0.0946566, 0.106454, 0.142016, 0.260391, 0.618784" \
           );
         }
       }
@@ -318,22 +318,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.224667, 0.245012, 0.290851, 0.402456, 0.693828", \
-            "0.239434, 0.259757, 0.305699, 0.417509, 0.709006", \
-            "0.278691, 0.298788, 0.344846, 0.457588, 0.749859", \
-            "0.398998, 0.419116, 0.465635, 0.580069, 0.874465", \
-            "0.698554, 0.722401, 0.776131, 0.901574, 1.20607" \
+            "0.24286, 0.264117, 0.311721, 0.425461, 0.718505", \
+            "0.257062, 0.278275, 0.325902, 0.439776, 0.732868", \
+            "0.295793, 0.316763, 0.364377, 0.479078, 0.772904", \
+            "0.415512, 0.436253, 0.483994, 0.600219, 0.896166", \
+            "0.718328, 0.74254, 0.796977, 0.923255, 1.2283" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0816287, 0.0955128, 0.13175, 0.235953, 0.532736", \
-            "0.0816314, 0.0955143, 0.131808, 0.235935, 0.532733", \
-            "0.0817664, 0.0955523, 0.131833, 0.235967, 0.53272", \
-            "0.0826516, 0.0962156, 0.132166, 0.236006, 0.532711", \
-            "0.0950019, 0.108091, 0.142323, 0.241833, 0.533073" \
+            "0.0872374, 0.101084, 0.137475, 0.241359, 0.537844", \
+            "0.0872739, 0.101016, 0.137434, 0.241323, 0.537802", \
+            "0.0871419, 0.101173, 0.137385, 0.241387, 0.537764", \
+            "0.087718, 0.101578, 0.137743, 0.241384, 0.53778", \
+            "0.100273, 0.113352, 0.147727, 0.246777, 0.538013" \
           );
         }
       }
@@ -347,22 +347,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.124695, 0.139096, 0.174176, 0.268191, 0.527402", \
-            "0.14115, 0.155414, 0.190546, 0.28477, 0.544078", \
-            "0.182232, 0.196298, 0.231236, 0.325851, 0.585742", \
-            "0.267411, 0.281664, 0.316578, 0.411124, 0.671178", \
-            "0.411115, 0.428033, 0.46571, 0.561451, 0.82362" \
+            "0.134581, 0.149373, 0.185144, 0.279914, 0.539634", \
+            "0.150774, 0.165425, 0.201187, 0.296139, 0.555934", \
+            "0.191803, 0.206215, 0.241699, 0.336947, 0.597329", \
+            "0.28055, 0.295037, 0.330391, 0.425273, 0.685805", \
+            "0.431238, 0.448436, 0.486547, 0.582536, 0.844642" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0632834, 0.0790557, 0.122581, 0.250371, 0.613861", \
-            "0.0632043, 0.0792281, 0.122674, 0.250284, 0.613812", \
-            "0.0637081, 0.0794134, 0.122702, 0.250323, 0.613785", \
-            "0.0726445, 0.0864038, 0.126745, 0.251642, 0.613781", \
-            "0.0984267, 0.108905, 0.142031, 0.258896, 0.617789" \
+            "0.0654302, 0.0812246, 0.124523, 0.251965, 0.615365", \
+            "0.0654333, 0.0812706, 0.124526, 0.251951, 0.615313", \
+            "0.0656632, 0.0814263, 0.124568, 0.251888, 0.615273", \
+            "0.074956, 0.0884912, 0.128586, 0.253037, 0.615257", \
+            "0.102484, 0.112821, 0.145375, 0.261079, 0.619176" \
           );
         }
       }
@@ -376,22 +376,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.224906, 0.245275, 0.291036, 0.402377, 0.693682", \
-            "0.240393, 0.26072, 0.306636, 0.418269, 0.709655", \
-            "0.286855, 0.306845, 0.352804, 0.465601, 0.75799", \
-            "0.432969, 0.452715, 0.498659, 0.612724, 0.907292", \
-            "0.813903, 0.837033, 0.88881, 1.01009, 1.31101" \
+            "0.245322, 0.266692, 0.314363, 0.427949, 0.720839", \
+            "0.260025, 0.28133, 0.329067, 0.442876, 0.735752", \
+            "0.305243, 0.326132, 0.373694, 0.488528, 0.782408", \
+            "0.449561, 0.470019, 0.5173, 0.63325, 0.929461", \
+            "0.834048, 0.857451, 0.909692, 1.03157, 1.33343" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0816314, 0.0955121, 0.131746, 0.235951, 0.532725", \
-            "0.0817034, 0.0955002, 0.131841, 0.235938, 0.53273", \
-            "0.0818, 0.0956098, 0.131893, 0.235951, 0.532709", \
-            "0.0820853, 0.0958786, 0.132083, 0.236005, 0.532726", \
-            "0.092833, 0.105378, 0.138934, 0.238271, 0.532742" \
+            "0.0873731, 0.101078, 0.137437, 0.241449, 0.537925", \
+            "0.0872916, 0.10111, 0.13737, 0.241411, 0.537848", \
+            "0.0871815, 0.101163, 0.137372, 0.241391, 0.537761", \
+            "0.0874743, 0.1012, 0.13756, 0.241429, 0.537746", \
+            "0.0978224, 0.110567, 0.143956, 0.243263, 0.537801" \
           );
         }
       }
@@ -402,11 +402,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0113347, 0.0116592, 0.0122324, 0.0131929, 0.0152399", \
-            "0.0112848, 0.0115995, 0.0121616, 0.013152, 0.0152182", \
-            "0.0112578, 0.0115413, 0.012104, 0.0131655, 0.0153202", \
-            "0.0117225, 0.0119743, 0.0124956, 0.0136095, 0.0159069", \
-            "0.013268, 0.0134804, 0.0139747, 0.0150831, 0.0175075" \
+            "0.0118553, 0.012206, 0.0128377, 0.0138707, 0.0159899", \
+            "0.0117753, 0.0121275, 0.012751, 0.013807, 0.015943", \
+            "0.0117712, 0.012069, 0.0126754, 0.0137962, 0.0160186", \
+            "0.0122341, 0.0125017, 0.0130525, 0.0142082, 0.0165633", \
+            "0.0138448, 0.0140671, 0.0145695, 0.0156975, 0.0181579" \
           );
         }
       }
@@ -417,11 +417,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0224833, 0.0234665, 0.0255166, 0.029861, 0.040206", \
-            "0.0224655, 0.0234431, 0.0254982, 0.0298656, 0.0402289", \
-            "0.0230829, 0.0240163, 0.0260564, 0.0305153, 0.0409876", \
-            "0.0266393, 0.0275192, 0.0295185, 0.0340993, 0.0448365", \
-            "0.0366226, 0.0376228, 0.0398706, 0.0449479, 0.0564336" \
+            "0.0243264, 0.0253657, 0.0275516, 0.032085, 0.0425735", \
+            "0.0243185, 0.0253531, 0.0275375, 0.0320832, 0.0425814", \
+            "0.0249089, 0.0258968, 0.0280489, 0.0326677, 0.0432673", \
+            "0.0283829, 0.029306, 0.0313847, 0.0360965, 0.0469548", \
+            "0.0384549, 0.039475, 0.0417662, 0.0469237, 0.0584774" \
           );
         }
       }
@@ -432,11 +432,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0120402, 0.0123724, 0.0129399, 0.0138678, 0.0158854", \
-            "0.0119606, 0.0122724, 0.0128428, 0.0138291, 0.0158722", \
-            "0.0118953, 0.012163, 0.0127166, 0.0137974, 0.0159742", \
-            "0.0124375, 0.0126742, 0.0131753, 0.0142748, 0.0166017", \
-            "0.0142831, 0.014482, 0.0149449, 0.0160099, 0.0184135" \
+            "0.0125878, 0.012955, 0.0136098, 0.0146383, 0.0167206", \
+            "0.0125077, 0.0128648, 0.0135139, 0.0145892, 0.0166942", \
+            "0.0124658, 0.012758, 0.0133701, 0.0145296, 0.0167734", \
+            "0.0130191, 0.0132572, 0.0137989, 0.0149614, 0.0173577", \
+            "0.0148726, 0.0150826, 0.0155707, 0.0166862, 0.0191539" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.022102, 0.0230884, 0.0251299, 0.0294343, 0.039745", \
-            "0.0220955, 0.0230726, 0.0251256, 0.029466, 0.0397911", \
-            "0.0228738, 0.0237974, 0.0258166, 0.0302698, 0.0407345", \
-            "0.0272915, 0.028137, 0.030069, 0.0345862, 0.0453195", \
-            "0.040183, 0.041141, 0.0432839, 0.048143, 0.0593368" \
+            "0.0241137, 0.0251638, 0.0273616, 0.0318757, 0.0423315", \
+            "0.0240352, 0.0250802, 0.0272823, 0.0318232, 0.0422861", \
+            "0.0247133, 0.0256914, 0.0278326, 0.0324622, 0.0430648", \
+            "0.0289555, 0.0298461, 0.031866, 0.0365298, 0.0474123", \
+            "0.0419562, 0.0429203, 0.045109, 0.0500364, 0.0613282" \
           );
         }
       }

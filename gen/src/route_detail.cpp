@@ -322,7 +322,12 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
   request.elastic = elastic;
   // only the last step's trunk core returns to the placement
   request.core = step.metal2 == Metal2Use::Tracks;
-  res.trunks = assign_trunks(nl, c, t, r, lim, request);
+  try {
+    res.trunks = assign_trunks(nl, c, t, r, lim, request);
+  } catch (SolveError& e) {
+    e.info.step = step.name;
+    throw;
+  }
   if (!res.trunks.feasible) {
     res.core = res.trunks.core;
     return res;
@@ -402,6 +407,7 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
     }
     return res;
   }
+  res.info.step = step.name;
   if (resp.status() != CpSolverStatus::OPTIMAL && resp.status() != CpSolverStatus::FEASIBLE)
     throw SolveError("route: solver status " + res.info.status + " (UNKNOWN or a hit limit is a failure); step " + step.name +
                          ", model " + std::to_string(res.info.variables) + " variables, " + std::to_string(res.info.constraints) +

@@ -19,18 +19,19 @@ ALL = CELL_CASES + PLANNED
 KNOWN_PLACE_MISSES = {
     "ecdl_carry": (r"^place: INFEASIBLE \(proved\) from 1 to 44 sites",
                    "the counted cut bound refuses every order of the planned carry (28 transistors, four "
-                   "finger widths) from 1 to 44 sites: 6,159 variables, 29,384 constraints, proved in 0.92 "
+                   "finger widths) from 1 to 44 sites: 6,241 variables, 29,652 constraints, proved in 2.93 "
                    "deterministic units"),
     "ecdl_sum": (r"^place: solver status FEASIBLE \(only OPTIMAL is accepted\)",
-                 "the planned sum's placement is found but not proved within the 20-unit limit: 3,723 "
-                 "variables, 14,414 constraints, 20.10 deterministic units"),
+                 "the planned sum's placement is found but not proved within the 20-unit limit: 3,776 "
+                 "variables, 14,691 constraints, 20.00 deterministic units"),
 }
 KNOWN_ROUTE_MISSES = {
-    "bx_ecdl_carry_x1": (r"^trunks: solver status UNKNOWN \(only OPTIMAL is accepted\)",
-                         "placed in 23 sites (1.87 units), step none refuted by its 13 crossing pairs; the trunk "
-                         "level is INFEASIBLE at step jumpers (5.15 units, 6,029 of 23,744 node literals; core "
-                         "CO_N CO e1 A_N START_N in 41.37 units) and ends UNKNOWN at step tracks at the 20-unit "
-                         "limit (39,149 variables, 239,730 constraints)"),
+    "bx_ecdl_carry_x1": (r"^trunks: solver status UNKNOWN \(only OPTIMAL is accepted",
+                         "its first placement, 22 sites (13.16 units), has step none refuted and the trunk level "
+                         "INFEASIBLE at steps jumpers (0.23) and tracks (0.33; core CO CO_N B A START_N, 7.18); "
+                         "its second, 22 sites with that core's lane cut (3.29), is INFEASIBLE at step jumpers "
+                         "(5.04) and ends UNKNOWN at step tracks at the 40-unit limit (38,719 variables, 241,619 "
+                         "constraints)"),
     "ecdl_carry": (KNOWN_PLACE_MISSES["ecdl_carry"][0], "placement refused, as above"),
     "ecdl_sum": (KNOWN_PLACE_MISSES["ecdl_sum"][0], "placement not proved, as above"),
 }
@@ -40,17 +41,17 @@ SUM_VARIABLES = (15000, 25000)
 SUM_CONSTRAINTS = (20000, 50000)
 KNOWN_SIZE_MISSES = {
     "variables": "the sum's detail model at step tracks, drawn within its trunks on its 20-site placement, "
-                 "holds 10,465 variables, below 15,000 (and 38,592 constraints, inside 20,000 to 50,000)",
+                 "holds 12,027 variables, below 15,000 (and 40,223 constraints, inside 20,000 to 50,000)",
 }
 
 # The sum's trunk model: node literals for every net on every column and layer-track, and those
 # made once each net is pruned to its columns; each within a factor of two of its estimate.
 TRUNK_LITERALS = {"node_literals_full": 8000, "node_literals_made": 4000}
-FULL_COUNT = ("17,850 node literals in full, past 16,000: 85 columns (every column, jogged contact places "
+FULL_COUNT = ("19,740 node literals in full, past 16,000: 94 columns (every column, jogged contact places "
               "included) by 14 layer-tracks by 15 signal nets")
 KNOWN_TRUNK_MISSES = {
-    ("jumpers", "node_literals_full"): FULL_COUNT + " (4,916 made, inside)",
-    ("tracks", "node_literals_full"): FULL_COUNT + " (7,035 made, inside)",
+    ("jumpers", "node_literals_full"): FULL_COUNT + " (5,488 made, inside)",
+    ("tracks", "node_literals_full"): FULL_COUNT + " (7,953 made, inside)",
 }
 
 

@@ -3,13 +3,13 @@
 
 # Area against the kit
 
-bx336 rows are 3.36 um high (bx336_site, 0.48 um wide); sg13g2_stdcell rows are 3.78 um. Our area is the LEF `SIZE` (equal to the Liberty `area` of `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 01:55 UTC); the kit's is its typ_1p20V_25C Liberty `area`, checked against its LEF `SIZE`.
+bx336 rows are 3.36 um high (bx336_site, 0.48 um wide); sg13g2_stdcell rows are 3.78 um. Our area is the LEF `SIZE` (equal to the Liberty `area` of `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 20:49 UTC); the kit's is its typ_1p20V_25C Liberty `area`, checked against its LEF `SIZE`.
 
 | cell | W x H (um) | area (um2) | kit equivalent | kit W x H (um) | kit area (um2) | ratio | note |
 |---|---|---|---|---|---|---|---|
 | bx_inv_x1 | 1.44 x 3.36 | 4.8384 | sg13g2_inv_1 | 1.44 x 3.78 | 5.4432 | 0.889 | same width; height only (3.36/3.78 = 0.889) |
 | bx_tie_x1 | 1.92 x 3.36 | 6.4512 | sg13g2_tiehi + sg13g2_tielo | 1.92 x 3.78 + 1.92 x 3.78 | 14.5152 | 0.444 | 2 kit cells summed |
 | bx_tap | 0.96 x 3.36 | 3.2256 | none | — | — | — | no kit equivalent (`compare = []`) |
-| bx_c2_x1 | 4.32 x 3.36 | 14.5152 | sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 | 1.92 x 3.78 + 2.40 x 3.78 + 1.92 x 3.78 | 23.5872 | 0.615 | 3 kit cells summed: the same function built from kit cells (`benches/c2_kit.sp`) |
+| bx_c2_x1 | 3.84 x 3.36 | 12.9024 | sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 | 1.92 x 3.78 + 2.40 x 3.78 + 1.92 x 3.78 | 23.5872 | 0.547 | 3 kit cells summed: the same function built from kit cells (`benches/c2_kit.sp`) |
 
 Ratio = bx336 area / kit area; below 1 is smaller.

@@ -29,14 +29,14 @@ placement of both ECDL cells in `place_cases`), pytest 550 s, and the `faults` c
 
 ## Area against the kit
 
-From *bx336 area* (written by `make datasheets`, make run of 2026-12-21 00:19 UTC):
+From *bx336 area* (written by `make datasheets`, make run of 2026-12-21 20:49 UTC):
 
 | cell | bx336 (um2) | kit equivalent (um2) | ratio |
 |---|---|---|---|
 | bx_inv_x1 | 4.8384 (1.44 x 3.36) | sg13g2_inv_1: 5.4432 (1.44 x 3.78) | 0.889 |
 | bx_tie_x1 | 6.4512 (1.92 x 3.36) | sg13g2_tiehi + sg13g2_tielo: 14.5152 | 0.444 |
 | bx_tap | 3.2256 (0.96 x 3.36) | none: kit cells tie their wells in the rails | — |
-| bx_c2_x1 | 14.5152 (4.32 x 3.36) | sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1: 23.5872 | 0.615 |
+| bx_c2_x1 | 12.9024 (3.84 x 3.36; 14.5152 at 4.32 before its series nodes lost their contacts) | sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1: 23.5872 | 0.547 |
 
 ## Generator cases (design review DR-6)
 
@@ -187,3 +187,43 @@ The generator budget (`make gen-budget` in `make test` of the working tree at co
 (counted at the clean tie's figure, the patched solve is not re-run), total 3.82 of 150. In the CI
 run of commit cfd95eb (2026-12-21 11:32 UTC, a clean clone), where the C-element's step none is
 refuted by count, the total is 3.06 of 150, bx_c2_x1 2.47 of it.
+
+## Two-level router (issues 17 and 18, 2026-12-21)
+
+Routing is now two CP-SAT levels (architecture §5 stage 5): the trunk level chooses for each net
+a lower and an upper trunk, its verticals, its contact places and its pin; the detail level draws
+each net within its trunks widened by a site along the track. Steps are none, jumpers and tracks.
+Series inner nodes have no contact (the series-node change), which makes `bx_c2_x1` one site
+narrower.
+
+The four library cells, `make views` on commit b5781f8 (reports `build/gen/<cell>.json`, bxgen
+defaults: placement 20, routing 40 deterministic units a solve):
+
+| cell | sites | step | trunk level (variables, constraints, units) | detail (variables, constraints, units) | in-cell Metal2 | site lines it blocks |
+|---|---|---|---|---|---|---|
+| bx_inv_x1 | 3 | none | OPTIMAL 460, 1,748, 0.009 | OPTIMAL 254, 696, 0.010 | 0 | 0 |
+| bx_tie_x1 | 4 | none | OPTIMAL 1,077, 4,724, 0.067 | OPTIMAL 467, 1,582, 0.014 | 0 | 0 |
+| bx_c2_x1 | 8 (was 9) | jumpers (none refuted by its one crossing pair) | OPTIMAL 2,710, 10,128, 0.119 | OPTIMAL 1,427, 3,824, 0.065 | 9.15 um | 5 |
+| bx_tap | 2 | primitive | — | — | 0 | 0 |
+
+The ECDL cells, `tools/gen_cases.py --kit ihp-sg13g2 --json --jobs 4` at bxgen's defaults,
+2026-12-21 20:46 UTC (commit b5781f8):
+
+| cell | placement | step none | trunks, jumpers | trunks, tracks | detail, tracks | total |
+|---|---|---|---|---|---|---|
+| bx_ecdl_sum_x1 | 20 sites, OPTIMAL, 14.79 units | refuted (10 crossing pairs) | INFEASIBLE, 6.74 (28,276 variables, 131,743 constraints) | OPTIMAL, 30.68 (36,251, 224,654; 7,953 of 19,740 node literals; Metal2 27.49 um) | OPTIMAL, 2.94 (12,027, 40,223) | 55.16 units |
+| bx_ecdl_carry_x1, 1st | 22 sites, 13.16 | refuted | INFEASIBLE, 0.23 | INFEASIBLE, 0.33; core CO CO_N B A START_N at x 5.375 um (7.18) | — | |
+| bx_ecdl_carry_x1, 2nd | 22 sites, 3.29 | refuted | INFEASIBLE, 5.04 | UNKNOWN at the 40-unit limit (38,719, 241,619): the cell fails | — | 69.37 units |
+
+The sum's trunk level at step tracks first ended UNKNOWN at the former 20-unit routing limit on
+this placement; a run with `--route-dtime 100` found it OPTIMAL in 30.68 units, so the routing
+limit is now 40. Before the series-node change the sum placed differently (20 sites) and routed
+at step tracks in 15.83 units of routing (a run of about 19:40 UTC, `--placement` from that placement).
+
+The sum in a trial sign-off configuration (the library's `[library]` with `bx_ecdl_sum_x1`
+added, written outside the repository), `signoff run TRIAL --only drc,lvs,abutment` and
+`--only lef`, on the layout of the `--route-dtime 100` run above (same solves as the default
+run), 2026-12-21 about 20:50 UTC: drc 5 of 5, lvs 10 of 10, abutment 1 of 1, lef 15 of 15, all
+passed. The first trial runs found what the router then learnt: merged Via1 cuts (V1.a, M2.c1)
+before the cut pitch clause, Metal2 endcap corners before `add_metal2_spacing`, and a pSD sliver
+over a tap in the mirrored row before the tap's band of pSD (abutment pSD.a).

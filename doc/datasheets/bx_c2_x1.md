@@ -40,9 +40,9 @@ Port order, direction and use from `build/lef/bx_c2_x1.lef`; function from `cell
 
 | | width x height (um) | area (um2) | sites | transistors |
 |---|---|---|---|---|
-| bx_c2_x1 | 4.32 x 3.36 | 14.5152 | 9 of bx336_site (0.48 um) | 8 |
+| bx_c2_x1 | 3.84 x 3.36 | 12.9024 | 8 of bx336_site (0.48 um) | 8 |
 | kit composite `c2_kit`: sg13g2_nand2_1 + sg13g2_o21ai_1 + sg13g2_nand2_1 | 1.92 x 3.78 + 2.40 x 3.78 + 1.92 x 3.78 | 23.5872 | 4 + 5 + 4 = 13 of CoreSite (0.48 um) | 4 + 6 + 4 = 14 |
-| ratio bx_c2_x1 / kit composite | | 0.615 | | 0.571 |
+| ratio bx_c2_x1 / kit composite | | 0.547 | | 0.571 |
 
 Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transistors counted in `build/extracted/bx_c2_x1.spice` (extracted by `signoff extract`). Kit: size from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, area from its typ_1p20V_25C Liberty, transistors counted in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl`.
 
@@ -50,34 +50,34 @@ Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transist
 
 | figure | unit | bx_c2_x1 typ_1p20V_25C | bx_c2_x1 slow_1p08V_125C |
 |---|---|---|---|
-| input capacitance, A | fF | 2.59 | 2.5 |
-| input capacitance, B | fF | 2.58 | 2.5 |
+| input capacitance, A | fF | 2.54 | 2.45 |
+| input capacitance, B | fF | 2.87 | 2.79 |
 | leakage, A=0, B=0, Q=0 | pW | 192 | 1208 |
-| leakage, A=0, B=1, Q=0 | pW | 188 | 1260 |
+| leakage, A=0, B=1, Q=0 | pW | 188 | 1259 |
 | leakage, A=0, B=1, Q=1 | pW | 285 | 531 |
 | leakage, A=1, B=0, Q=0 | pW | 205 | 1270 |
 | leakage, A=1, B=0, Q=1 | pW | 266 | 634 |
 | leakage, A=1, B=1, Q=1 | pW | 258 | 365 |
 | leakage, cell (`cell_leakage_power`) | pW | 232 | 878 |
-| delay, Q rise (A → Q, when B) | ps | 230 | 339 |
-| transition, Q rise (A → Q, when B) | ps | 123 | 188 |
-| delay, Q fall (A → Q, when !B) | ps | 345 | 476 |
-| transition, Q fall (A → Q, when !B) | ps | 132 | 200 |
-| delay, Q rise (B → Q, when A) | ps | 231 | 335 |
-| transition, Q rise (B → Q, when A) | ps | 123 | 188 |
-| delay, Q fall (B → Q, when !A) | ps | 353 | 479 |
-| transition, Q fall (B → Q, when !A) | ps | 132 | 200 |
-| internal energy, Q rise (A → Q, when B) | fJ | 12.1 | 9.59 |
-| internal energy, Q fall (A → Q, when !B) | fJ | 26.1 | 18.6 |
-| internal energy, Q rise (B → Q, when A) | fJ | 12.7 | 10 |
-| internal energy, Q fall (B → Q, when !A) | fJ | 25.8 | 18.3 |
-| internal energy, Q rise + fall (A → Q) | fJ | 38.2 | 28.1 |
-| internal energy, Q rise + fall (B → Q) | fJ | 38.5 | 28.3 |
+| delay, Q rise (A → Q, when B) | ps | 235 | 348 |
+| transition, Q rise (A → Q, when B) | ps | 125 | 191 |
+| delay, Q fall (A → Q, when !B) | ps | 364 | 505 |
+| transition, Q fall (A → Q, when !B) | ps | 137 | 208 |
+| delay, Q rise (B → Q, when A) | ps | 242 | 353 |
+| transition, Q rise (B → Q, when A) | ps | 125 | 191 |
+| delay, Q fall (B → Q, when !A) | ps | 374 | 511 |
+| transition, Q fall (B → Q, when !A) | ps | 137 | 208 |
+| internal energy, Q rise (A → Q, when B) | fJ | 12.7 | 10.1 |
+| internal energy, Q fall (A → Q, when !B) | fJ | 28 | 20.1 |
+| internal energy, Q rise (B → Q, when A) | fJ | 13.4 | 10.6 |
+| internal energy, Q fall (B → Q, when !A) | fJ | 27.8 | 19.9 |
+| internal energy, Q rise + fall (A → Q) | fJ | 40.7 | 30.1 |
+| internal energy, Q rise + fall (B → Q) | fJ | 41.2 | 30.5 |
 
 | source | what |
 |---|---|
-| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 01:55 UTC; 12 ngspice run(s), 20.96 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
-| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 01:56 UTC; 12 ngspice run(s), 23.71 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
+| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 20:49 UTC; 12 ngspice run(s), 9.64 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
+| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 20:49 UTC; 12 ngspice run(s), 8.55 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
 
 Delay is input 50 % to output 50 %, transition the output's 20-80 % time, in both libraries. Internal energy is the Liberty `internal_power` entry (pJ in the file, fJ here). bx336 defines it as the energy drawn from VDD over the output edge less leakage and, on a rising output, less C_load·VDD² (the Liberty's header); the kit's file does not state its definition, so the split between the rise and fall entries may differ: compare the rise + fall row.
 
@@ -89,19 +89,19 @@ Every table value is a grid entry (picked, not interpolated).
 
 | figure | unit | bx_c2_x1 typ_1p20V_25C | kit composite typ_1p20V_25C | bx_c2_x1 slow_1p08V_125C | kit composite slow_1p08V_125C |
 |---|---|---|---|---|---|
-| area | um2 | 14.5152 | 23.5872 | 14.5152 | 23.5872 |
+| area | um2 | 12.9024 | 23.5872 | 12.9024 | 23.5872 |
 | transistors |  | 8 | 14 | 8 | 14 |
-| delay, Q rise (A → Q, when B) | ps | 230 | 159 | 339 | 225 |
-| delay, Q fall (A → Q, when !B) | ps | 345 | 255 | 476 | 378 |
-| transition, Q rise (A → Q, when B) | ps | 123 | 80.2 | 188 | 120 |
-| transition, Q fall (A → Q, when !B) | ps | 132 | 102 | 200 | 165 |
-| energy per A rise + fall cycle (from VDD, less C_load·VDD²) | fJ | 38.2 | 31.3 | 28.1 | 24.9 |
+| delay, Q rise (A → Q, when B) | ps | 235 | 159 | 348 | 225 |
+| delay, Q fall (A → Q, when !B) | ps | 364 | 255 | 505 | 378 |
+| transition, Q rise (A → Q, when B) | ps | 125 | 80.2 | 191 | 120 |
+| transition, Q fall (A → Q, when !B) | ps | 137 | 102 | 208 | 165 |
+| energy per A rise + fall cycle (from VDD, less C_load·VDD²) | fJ | 40.7 | 31.3 | 30.1 | 24.9 |
 
 | source | what |
 |---|---|
 | bx_c2_x1 | area from `build/lef/bx_c2_x1.lef`, transistors from `build/extracted/bx_c2_x1.spice`, figures from the Liberty above (extracted netlist, wiring capacitance included) |
-| kit composite, typ_1p20V_25C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 02:00 UTC (`build/benches/c2_kit/typ_1p20V_25C.json`, deck and log in `build/benches/c2_kit/typ_1p20V_25C`); ngspice-45, mos_tt, 1.2 V, 25 C; 1 ngspice run(s), 1.51 CPU s |
-| kit composite, slow_1p08V_125C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 02:00 UTC (`build/benches/c2_kit/slow_1p08V_125C.json`, deck and log in `build/benches/c2_kit/slow_1p08V_125C`); ngspice-45, mos_ss, 1.08 V, 125 C; 1 ngspice run(s), 1.05 CPU s |
+| kit composite, typ_1p20V_25C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 20:49 UTC (`build/benches/c2_kit/typ_1p20V_25C.json`, deck and log in `build/benches/c2_kit/typ_1p20V_25C`); ngspice-45, mos_tt, 1.2 V, 25 C; 1 ngspice run(s), 0.67 CPU s |
+| kit composite, slow_1p08V_125C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 20:49 UTC (`build/benches/c2_kit/slow_1p08V_125C.json`, deck and log in `build/benches/c2_kit/slow_1p08V_125C`); ngspice-45, mos_ss, 1.08 V, 125 C; 1 ngspice run(s), 0.64 CPU s |
 | kit composite, area and transistors | summed over the instances: `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, the kit's typ_1p20V_25C Liberty `area`, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` |
 
 The kit cells are simulated from their schematic SPICE (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`): no layout parasitics and no wire between the cells, which favours them. bx_c2_x1's figures come from its extracted netlist. Energy: bx_c2_x1's is the Liberty's internal energy of the two arcs summed (VDD over each edge's window, less leakage and, on the rising output, C_load·VDD²); the composite's is VDD times the charge from VDD over the two windows, less C_load·VDD² once, leakage not subtracted. Energy drawn while the side input moves is in neither.
