@@ -279,9 +279,18 @@ Figures cite *bx336 runs* by its section.
      - stage 4 credits the same Metal2 twice
      - a jumper taken as a gap lane while the density count still credits its Metal2 tracks
      - medium
-     - one count per column charging jumpers, windows and pins once (issue 17, build item 2)
-     - unit test on the count: not written
-     - not built (``spec:gen:density_count``)
+     - stage 4's density count on the placed cell, one count per column of the trunk level:
+       the nets across the column and its gates' nets matched to the nodes they may use in the
+       step; a jumper's Metal2 and its Via1 end's bar, a Metal2 pin's tracks and bars and a
+       Metal1 pin's window charged as nodes, each once; in step ``tracks`` each port's pin on
+       a site line with Metal2 left for it. A step it refutes is skipped, and its tightest
+       column returns to the placement as a lane cut
+     - ctest ``density_jumper_once`` (a jumper over tracks 2 to 6 refused, 3 to 6 accepted,
+       the same jumper twice charged once, its Via1 end's bar refused); ``density_capacity``,
+       ``density_pins_nowhere``, ``density_rise``, ``density_tightest``, ``density_errors``,
+       ``density_library``
+     - partly: the count on the placed cell is built and tested; the placement model's own
+       bound is the cut bound of issue 10 and charges no Metal2 (``spec:gen:density_count``)
    * - DR-25
      - pins and one-column nets are outside the trunk level
      - ``bx_inv_x1``'s Y is one column in both rows and A one gate: no trunk, no vertical
@@ -300,8 +309,12 @@ Figures cite *bx336 runs* by its section.
      - the trunk level offers every track 1 to 7 wherever no other net's fixed metal or
        spacing window closes it
      - ctest ``trunk_columns`` (a net passes a wall on track 7 beside the empty PMOS row);
-       the count's side: with DR-24
-     - partly: the trunk level's side is covered; the placement count is not rewritten
+       ctest ``density_capacity`` (the count passes two nets over tracks 6 and 7 and the trunk
+       level assigns them; one net more is refused by both); ``density_supply_track`` (a track
+       a VDD strip holds within a wire pitch is not counted)
+     - partly: the count on the placed cell and the trunk level agree on the tested cases; the
+       placement model's bound still credits a track a supply strip holds
+       (``spec:gen:place_supply_track``)
    * - DR-27
      - the trunk level crosses the gap only at terminal columns
      - a vertical at a diffusion column clears the next gate contact by 0.095 um;
@@ -357,9 +370,12 @@ Figures cite *bx336 runs* by its section.
      - stage 4 charges windows that ``tracks`` has not, and not the pins
      - the sum's A pin takes tracks t, t+1 and bars t-1, t+2 where the count credits five
      - medium
-     - with the density count of DR-24
-     - not written
-     - not built (``spec:gen:density_count``)
+     - with the density count of DR-24: a Metal2 pin's two tracks and the tracks its ends bar
+       charged at its column; pins without a column assigned by the count to site lines with
+       Metal2 left (one node beyond the net's own where it runs there, two where it does not)
+     - ctest ``density_pin_column`` (two nets pass beside a pin on tracks 3-4, a third is
+       refused; without the pin three pass); ``density_pins_nowhere``
+     - covered by the unit tests on the count on the placed cell
    * - DR-33
      - a two-position pin misses ``Mn_d``
      - 0.20 x 0.71 um = 0.142 um2 against 0.144

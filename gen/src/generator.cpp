@@ -24,8 +24,9 @@ void place_and_route(const GenOptions& o, const Rules& r, const Template& t, con
   }
   if (!o.primitive.empty()) throw Error("unknown primitive " + o.primitive);
   // Each placement is routed step by step (no in-cell Metal2, jumpers, Metal2 trunks): trunks
-  // first, then the detail within them; a step the gap count refutes is skipped with the count
-  // as its proof. A detail proved INFEASIBLE returns its core to the trunk level as a capacity
+  // first, then the detail within them; a step the gap count or the density count refutes is
+  // skipped with the count as its proof, and a density refusal's tightest column returns as a
+  // lane cut. A detail proved INFEASIBLE returns its core to the trunk level as a capacity
   // cut, at most max_rounds times a step. When every step fails, the site lines over the nets
   // that failed together return as a lane cut: the next placement holds more lanes there, at the
   // same width at most per_width times, then a site wider, at most max_widen sites in all.
@@ -72,11 +73,26 @@ void place_and_route(const GenOptions& o, const Rules& r, const Template& t, con
           std::cerr << "bxgen: step " << step.name << ", gap " << rr.count.demand << " nets, " << rr.count.lanes << " lanes, "
                     << rr.count.m2_lines << " Metal2 lines, " << rr.count.crossings << " crossing pairs (" << rr.count.cover
                     << " nets must take Metal2, room for " << rr.count.m2_nets << ")\n";
+        if (!rr.density.pins_info.stage.empty()) g.solves.push_back(rr.density.pins_info);
         if (rr.refuted) {
           count_into(rr.info);
           g.solves.push_back(rr.info);
-          std::cerr << "bxgen: route " << step.name << " REFUTED_BY_COUNT\n";
+          std::cerr << "bxgen: route " << step.name << " REFUTED_BY_COUNT";
+          if (rr.density.refused) {
+            std::cerr << " (density: " << rr.density.reason << ")";
+            const i64 x = rr.density.columns[rr.density.tightest].x;
+            cut.lo = line(x - t.site_w);
+            cut.hi = line(x + t.site_w);
+            g.density.push_back({step.name, rr.density});
+          }
+          std::cerr << "\n";
           break;
+        }
+        if (!rr.density.columns.empty()) {
+          const auto& tc = rr.density.columns[rr.density.tightest];
+          std::cerr << "bxgen: density " << step.name << ": tightest column x " << um_str(tc.x) << " um, " << tc.nets.size()
+                    << " nets, slack " << tc.slack << "\n";
+          g.density.push_back({step.name, rr.density});
         }
         const TrunkPlan& tp = rr.trunks;
         count_into(rr.trunks.info);
@@ -272,6 +288,18 @@ std::string report_json(const GenOptions& o, const GenResult& g, const Netlist& 
       for (size_t k = 0; k < tp.core.size(); ++k) s << (k ? ", " : "") << json_text(tp.core[k]);
       s << "], \"core_x_um\": " << um_str(tp.core_x);
     }
+    s << "}";
+  }
+  s << "\n  ]";
+  s << ",\n  \"density\": [";
+  for (size_t i = 0; i < g.density.size(); ++i) {
+    const auto& [step, dc] = g.density[i];
+    const auto& tc = dc.columns.at(dc.tightest);
+    s << (i ? ",\n" : "\n") << "    {\"step\": \"" << step << "\", \"refused\": " << (dc.refused ? "true" : "false")
+      << ", \"columns\": " << dc.columns.size() << ", \"tightest_x_um\": " << um_str(tc.x) << ", \"tightest_nets\": "
+      << tc.nets.size() << ", \"tightest_slack\": " << tc.slack << ", \"pins\": " << dc.pins
+      << ", \"pins_fit\": " << (dc.pins_fit ? "true" : "false");
+    if (dc.refused) s << ", \"reason\": " << json_text(dc.reason);
     s << "}";
   }
   s << "\n  ]";

@@ -36,6 +36,7 @@ struct GenResult {
   std::vector<Elastic> elastic;
   CellLayout elastic_layout;  // the last elastic detail, drawn as its broken families leave it
   std::vector<std::pair<std::string, TrunkPlan>> trunks;  // every trunk solve, by step
+  std::vector<std::pair<std::string, DensityCount>> density;  // every density count, by step
   double wall_s = 0;      // measured, never a limit
 };
 // A cell that does not route: the error and what was solved before it.

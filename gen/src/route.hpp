@@ -3,6 +3,7 @@
 // every node it owns). Spacing along a track and across the gap comes from local clauses that
 // the grid builder derives from the rules; the track pitch carries the rest.
 #pragma once
+#include "density.hpp"
 #include "shapes.hpp"
 #include "trunks.hpp"
 
@@ -65,6 +66,7 @@ struct RouteResult {
   bool feasible = false;  // false on a proved INFEASIBLE or a step the count refutes
   bool refuted = false;
   GapCount count;
+  DensityCount density;   // stage 4's count of the step, when the gap count does not refute it
   TrunkPlan trunks;       // level 5a, when the count does not refute the step
   SolveInfo info;         // level 5b
   std::map<std::string, std::vector<std::pair<i64, i64>>> access;  // per port net

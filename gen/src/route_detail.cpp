@@ -313,6 +313,13 @@ RouteResult route(const Netlist& nl, CellLayout& c, const Template& t, const Rul
     res.info.status = "REFUTED_BY_COUNT";
     return res;
   }
+  // stage 4's density count of the step, a relaxation of level 5a
+  res.density = count_density(nl, c, t, r, step.metal2, {}, lim);
+  if (res.density.refused) {
+    res.refuted = true;
+    res.info.status = "REFUTED_BY_COUNT";
+    return res;
+  }
 
   // level 5a: where each net runs
   TrunkRequest request;

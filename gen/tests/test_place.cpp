@@ -128,18 +128,23 @@ XD4 VSS c4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends stub
 )";
 
+// kStub without c4 (XC4, XD4): four nets cross XK's column
+std::string stub_four() {
+  std::string text = kStub;
+  for (const std::string dev : {"XC4", "XD4"}) {
+    const size_t at_dev = text.find(dev + " ");
+    text.erase(at_dev, text.find('\n', at_dev) + 1 - at_dev);
+  }
+  return text;
+}
+
 void test_stub() {
   Rules r = kit();
   Template t = bx336(r);
   SolverLimits lim;
   // XK's column, no PMOS near: tracks 2..7 less its contact leave 5 for c0..c4 and X's stub
   const Netlist full = parse_netlist(kStub);
-  std::string four_text = kStub;
-  for (const std::string dev : {"XC4", "XD4"}) {
-    const size_t at_dev = four_text.find(dev + " ");
-    four_text.erase(at_dev, four_text.find('\n', at_dev) + 1 - at_dev);
-  }
-  const Netlist four = parse_netlist(four_text);
+  const Netlist four = parse_netlist(stub_four());
   // every finger its own chain a diffusion break (1020 nm) apart, but XL and XK abutting (510)
   auto row = [&](const Netlist& n, i64 shift) {
     std::vector<std::pair<i64, bool>> where;
@@ -363,9 +368,59 @@ void test_series() {
     check(strips == 2, std::string("series_unequal: ") + net + ", a contacted strip on each finger");
   }
 }
+// XK's column with c0..c3 and X's stub fills tracks 2 to 7 when no PMOS strip stands near it
+// (place_stub). XP, a PMOS finger of gate c1 alone in its row, stands 0.48 um to XK's right, so
+// its left strip lies within a wire pitch of XK's column and takes track 7 there. That track
+// carries only the strip's own net: a signal net (Z) may pass on it, VDD, which drops to its
+// rail, may not, and neither may Z when XP's VDD strip is the one that faces XK. The netlist is
+// kStub without c4, with XP (drain Z or VDD, gate c1, source VDD). Measured on the
+// placement model as it stands (2026-12-21): both refusals are listed misses.
+void test_supply_pass() {
+  Rules r = kit();
+  Template t = bx336(r);
+  SolverLimits lim;
+  auto try_place = [&](const std::string& drain, bool drain_left) {
+    std::string text = stub_four();
+    text.replace(text.find("c4 G VSS"), 8, "G Z VDD VSS");
+    text.insert(text.find(".ends"), "XP " + drain + " c1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1\n");
+    const Netlist n = parse_netlist(text);
+    std::vector<std::pair<i64, bool>> where;
+    i64 x = 510;
+    for (const auto& f : fingers_of(n)) {
+      if (f.name == "XP") {
+        where.push_back({5100 + 480, drain_left});  // XK stands at 5100 nm
+        continue;
+      }
+      where.push_back({x, f.name == "XK"});
+      x += f.name == "XL" ? 510 : 1020;
+    }
+    const auto fixed = at(n, where);
+    PlaceRequest req;
+    req.m2_lines = 0;
+    req.fixed = &fixed;
+    return place(n, t, r, lim, req).sites;
+  };
+  check(try_place("Z", true) == 21, "Z's strip faces XK: Z may pass on track 7, accepted");
+  // The placement's bound still credits the track to any strip's net (signoff/pending,
+  // spec:gen:place_supply_track): listed misses, reported and not failed. Stage 4's density
+  // count on the placed cell does not credit it (ctest density_supply_track).
+  for (const auto& [drain, left, what] : {std::make_tuple("Z", false, "XP's VDD strip faces XK"),
+                                          std::make_tuple("VDD", true, "both of XP's strips on VDD")}) {
+    bool refused = false;
+    try {
+      try_place(drain, left);
+    } catch (const Error& e) {
+      refused = std::string(e.what()).find("INFEASIBLE") != std::string::npos;
+      check(refused, std::string(what) + ": refused, but not INFEASIBLE: " + e.what());
+    }
+    if (refused) std::cerr << "WARNING: " << what << " is a listed miss but the placement now refuses it; take it off the list\n";
+    else std::cerr << "listed miss: " << what << ": the placement credits track 7 beside XK to a net that cannot use it\n";
+  }
+}
 }  // namespace
 
 int main(int argc, char** argv) {
   return run_groups(argc, argv, {{"place_gap", test_gap}, {"place_stub", test_stub}, {"place_symmetry", test_symmetry},
-                                 {"place_cases", test_cases}, {"place_series", test_series}});
+                                 {"place_cases", test_cases}, {"place_series", test_series},
+                                 {"place_supply_pass", test_supply_pass}});
 }

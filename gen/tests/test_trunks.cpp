@@ -3,6 +3,7 @@
 #include "route.hpp"
 #include "shapes.hpp"
 #include "template.hpp"
+#include "handcell.hpp"
 #include "testkit.hpp"
 #include "trunks.hpp"
 
@@ -10,50 +11,6 @@ using namespace bx;
 using namespace bxtest;
 
 namespace {
-// A cell drawn for one case: strips on given tracks, gates with contact places, the rails.
-struct Hand {
-  const Template& t;
-  const Rules& r;
-  CellLayout c;
-  Hand(const Template& tt, const Rules& rr, int sites) : t(tt), r(rr) {
-    c.name = "hand";
-    c.width = sites * t.site_w;
-    c.height = t.height;
-  }
-  void strip(const std::string& net, i64 x, int lo, int hi) {
-    Terminal s{net, {x - 80, t.track_y(lo) - 80, x + 80, t.track_y(hi) + 80}, x, Terminal::Strip};
-    s.track_lo = lo;
-    s.track_hi = hi;
-    c.terminals.push_back(s);
-    c.sd_columns.push_back(x);
-  }
-  void gate(const std::string& net, i64 x, const std::vector<int>& tracks, const std::vector<i64>& jogs) {
-    Terminal g{net, {}, x, Terminal::GatePad};
-    for (int k : tracks)
-      for (i64 dx : jogs) {
-        Terminal::PadOption po;
-        po.track = k;
-        po.dx = dx;
-        po.poly = rect_c(x + dx, t.track_y(k), gate_pad(r), gate_pad(r));
-        po.cont = rect_c(x + dx, t.track_y(k), 160, 160);
-        po.core = rect_c(x + dx, t.track_y(k), 160, 260);
-        g.pads.push_back(po);
-      }
-    c.terminals.push_back(g);
-  }
-  CellLayout done() {
-    frame_shapes(c, t, r, true);
-    return c;
-  }
-};
-
-Netlist ports(const std::string& list) { return parse_netlist(".subckt hand " + list + " VDD VSS\n.ends\n"); }
-
-SolverLimits limits() {
-  SolverLimits lim;
-  lim.max_deterministic_time = 20;
-  return lim;
-}
 
 // nodes of one net on one layer and track, at columns x0..x1
 std::vector<TrunkNode> run(int layer, int track, const std::vector<i64>& xs) {
@@ -62,26 +19,13 @@ std::vector<TrunkNode> run(int layer, int track, const std::vector<i64>& xs) {
   return out;
 }
 
-// A wall: net w holds Metal1 on tracks 2 to 6 over its strip at 1.20 um. Net a joins strips at
-// 0.30 and 2.10 um, so it must pass the wall on track 7, beside the empty PMOS row; so must net b,
-// from 0.72 to 1.68 um, where it is drawn.
-CellLayout wall(const Template& t, const Rules& r, bool second) {
-  Hand h(t, r, 5);
-  h.strip("w", 1200, 1, 1);
-  h.strip("a", 300, 1, 1);
-  h.strip("a", 2100, 1, 1);
-  if (second) {
-    h.strip("b", 720, 1, 1);
-    h.strip("b", 1680, 1, 1);
-  }
-  return h.done();
-}
-
+// A wall (handcell.hpp) of w's strip on track 1 alone; the test holds w's Metal1 on tracks 2 to 6
+// over it, so a must pass on track 7, beside the empty PMOS row, and so must b where it is drawn.
 void test_trunk_columns() {
   Rules r = kit();
   Template t = bx336(r);
   Netlist n = ports("");
-  CellLayout c = wall(t, r, false);
+  CellLayout c = wall(t, r, 1, false);
   TrunkRequest req;
   for (int k = 2; k <= 6; ++k) req.hold["w"].push_back({0, k, 1200});
   TrunkPlan p = assign_trunks(n, c, t, r, limits(), req);
@@ -91,7 +35,7 @@ void test_trunk_columns() {
     for (const auto& node : p.nets.at("a").nodes) over = over || (node.layer == 0 && node.track == 7 && node.x == 1200);
   check(over, "a passes the wall on track 7, beside the empty PMOS row");
   // the same with a second net that must pass: the two fail together, and nothing else does
-  CellLayout c2 = wall(t, r, true);
+  CellLayout c2 = wall(t, r, 1, true);
   TrunkPlan q = assign_trunks(n, c2, t, r, limits(), req);
   check(!q.feasible && q.info.status == "INFEASIBLE", "two nets over one free track: INFEASIBLE");
   std::vector<std::string> core = q.core;

@@ -27,11 +27,12 @@ KNOWN_PLACE_MISSES = {
 }
 KNOWN_ROUTE_MISSES = {
     "bx_ecdl_carry_x1": (r"^trunks: solver status UNKNOWN \(only OPTIMAL is accepted",
-                         "its first placement, 22 sites (13.16 units), has step none refuted and the trunk level "
-                         "INFEASIBLE at steps jumpers (0.23) and tracks (0.33; core CO CO_N B A START_N, 7.18); "
-                         "its second, 22 sites with that core's lane cut (3.29), is INFEASIBLE at step jumpers "
-                         "(5.04) and ends UNKNOWN at step tracks at the 40-unit limit (38,719 variables, 241,619 "
-                         "constraints)"),
+                         "its first placement, 22 sites (13.16 units), has step none refuted by the gap count, "
+                         "step jumpers by the density count (six nets at x 2.31 um, five Metal1 nodes) and the "
+                         "trunk level INFEASIBLE at step tracks (0.33; core CO CO_N B A START_N, 7.18); its "
+                         "second, 22 sites with that core's lane cut (3.29), has step jumpers refuted by the "
+                         "density count (x 2.28 um) and ends UNKNOWN at step tracks at the 40-unit limit "
+                         "(38,719 variables, 241,619 constraints)"),
     "ecdl_carry": (KNOWN_PLACE_MISSES["ecdl_carry"][0], "placement refused, as above"),
     "ecdl_sum": (KNOWN_PLACE_MISSES["ecdl_sum"][0], "placement not proved, as above"),
 }
@@ -50,7 +51,6 @@ TRUNK_LITERALS = {"node_literals_full": 8000, "node_literals_made": 4000}
 FULL_COUNT = ("19,740 node literals in full, past 16,000: 94 columns (every column, jogged contact places "
               "included) by 14 layer-tracks by 15 signal nets")
 KNOWN_TRUNK_MISSES = {
-    ("jumpers", "node_literals_full"): FULL_COUNT + " (5,488 made, inside)",
     ("tracks", "node_literals_full"): FULL_COUNT + " (7,953 made, inside)",
 }
 

@@ -55,7 +55,7 @@ it then draws goes to `build/elastic/`, for a look, never for use.
 | path | holds |
 |---|---|
 | `template/bx336.toml` | the row template: height, site, tracks, rails, NWell and pSD lines, pin tracks |
-| `gen/` | the generator `bxgen` (C++17, CMake): kit rules, template check, netlist reader, CP-SAT placement, routing in two levels (trunks, then the detail within them), GDS and LEF writers, unit tests |
+| `gen/` | the generator `bxgen` (C++17, CMake): kit rules, template check, netlist reader, CP-SAT placement, a density count per column of the placed cell and step, routing in two levels (trunks, then the detail within them), GDS and LEF writers, unit tests |
 | `cells/<cell>/` | one folder per cell: hand-written netlist (the schematic), `cell.toml` |
 | `char/` | the characteriser: ngspice benches on `build/extracted/`, writes Liberty and Verilog into `build/` |
 | `tools/` | own tools: `cdl.py` (CDL from the netlists), `check_gates.py` (rectangular gates, KLayout), `switch_level.py` (ECDL trees over every legal vector), `check_specify.py` (each Verilog delay is the Liberty entry it names), `datasheet.py` and `kit_bench.py` (datasheets, kit comparisons), `gen_cases.py` (generator cases of DR-6), `gen_budget.py` (the library's solver budget, DR-19) |

@@ -21,6 +21,7 @@ its copy, then rebuilds one cell and runs the kit's DRC), `drc` 37 s, `abutment`
 | the same on a clean clone of commit 76e2b89, 8 cores shared with a three-core generator job, 2026-12-21 02:17-02:35 UTC | 0 s | 3 s | 33 s | 95 s | 974 s | 1105 s |
 | the same on a clean clone of commit 8897a38, 8 cores, 2026-12-21 03:27-03:41 UTC | 0 s | 2 s | 34 s | 68 s | 756 s | 860 s |
 | `env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=$PDK_ROOT PDK=$PDK bash .ci/run` (the machine's PDK names another kit; the Makefile sets its own) on a clean clone of commit 0e9d74e, 8 cores, with up to three one-core generator jobs beside it for its last 10 minutes, 2026-12-21 07:04-07:20 UTC | 1 s | 2 s | 40 s | 91 s | 829 s | 963 s |
+| the same on a clean clone of commit 652d15a, 8 cores, one one-core generator job beside it, 2026-12-21 21:00-21:09 UTC | 0 s | 1 s | 14 s | 25 s | 474 s | 514 s |
 
 Of the 760 s of `make test` at a46d3a8: pytest 605 s (of which the DR-6 generator cases take
 about 560 s), ctest 6 s, `signoff run` about 150 s. At 76e2b89: ctest 152 s (most of it the
@@ -227,3 +228,35 @@ run), 2026-12-21 about 20:50 UTC: drc 5 of 5, lvs 10 of 10, abutment 1 of 1, lef
 passed. The first trial runs found what the router then learnt: merged Via1 cuts (V1.a, M2.c1)
 before the cut pitch clause, Metal2 endcap corners before `add_metal2_spacing`, and a pSD sliver
 over a tap in the mirrored row before the tap's band of pSD (abutment pSD.a).
+
+## Density count (issue 17, 2026-12-21)
+
+Stage 4's density count runs on each placed cell before the trunk level, once a step (design
+review DR-24, DR-26, DR-32). At every column of the trunk level it matches the nets across the
+column, and the nets of the gates standing there, to the nodes each may use in the step: Metal1
+tracks 1 to 7 that no other net's strip holds within a wire pitch (a supply's track is no net's),
+a strip's `M1_d` rise where its own tracks are closed on both sides, and in step `tracks` Metal2
+tracks 2 to 6 less what jumpers, pins and windows already placed take. In step `tracks` every
+port's pin must also find a site line with Metal2 left for it. A step it refutes is skipped, as
+the gap count's are, and its tightest column returns to the placement as a lane cut.
+
+bxgen at the default limits on the working tree of the density-count change (the same solves as
+its commit), 2026-12-21 about 21:10-21:20 UTC, reports written outside the repository:
+
+| cell | placement | step jumpers | step tracks: count | trunks, tracks | detail, tracks | total |
+|---|---|---|---|---|---|---|
+| bx_ecdl_sum_x1 | 20 sites, 14.79 units | refuted by the count: six nets at x 5.255 um, five Metal1 nodes (was the trunk level, INFEASIBLE in 6.74) | passes: tightest x 5.255 um, slack 4; ten pins placed (0.00 units) | OPTIMAL, 30.68 | OPTIMAL, 2.94 | 48.42 units, drawn |
+| bx_ecdl_carry_x1, 1st | 22 sites, 13.16 | refuted: six nets at x 2.31 um (was 0.23) | passes: slack 4 at x 2.31 um; eleven pins | INFEASIBLE, 0.33; core CO CO_N B A START_N (7.18) | — | |
+| bx_ecdl_carry_x1, 2nd | 22 sites, 3.29 | refuted: x 2.28 um (was 5.04) | — | UNKNOWN at 40 | — | 64.10 units, fails |
+
+The carry's second placement with `--route-dtime 200` (the same binary before the count was
+added, 2026-12-21 21:01-21:08 UTC): the trunk level at step tracks is INFEASIBLE, proved in
+77.65 units, with a core of 19 nets at x 2.025 um. The three library cells drawn by the
+generator keep their GDS byte for byte (compared with `cmp` against `make` of commit 652d15a);
+the count passes `bx_inv_x1` and `bx_tie_x1` at step none and `bx_c2_x1` at step jumpers.
+
+The placement's own bound was not rewritten: crediting only a signal strip's track at a gate
+column (the supply-only track of issue 17) moved the sum to a placement of 20 sites and 3 lanes
+(18.39 units) on which the trunk level at step tracks ended UNKNOWN at 40 units, so that change
+is not in; `signoff/pending` holds it as `spec:gen:place_supply_track`.
+
