@@ -31,7 +31,7 @@ MID = 2  # the grid point for the side-state search, pin capacitance and the Ver
 # Thresholds (the kit's): delay at 50 %, slew 20-80 %; a straight ramp lasts slew / 0.6.
 SLEW_LO, SLEW_HI = 0.2, 0.8
 RAMP_PER_SLEW = 1.0 / (SLEW_HI - SLEW_LO)
-TMAX_PS = 10  # maximum time step
+TMAX_PS = 1  # maximum time step
 
 SUPPLIES = ("VDD", "VSS")
 

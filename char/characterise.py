@@ -92,11 +92,11 @@ class Deck:
             read.append((port, name, volts))
         return read
 
-    def finish(self, tstop_ns):
+    def finish(self, tstop_ns, step_ps=bc.TMAX_PS):
         if self.nodesets:
             self.lines.append(".nodeset " + " ".join(self.nodesets))
         # 0.1 ns past the last measure: a FIND exactly at the stop time can fall outside it
-        self.lines.append(f".tran {bc.TMAX_PS}p {tstop_ns + 0.1:.6g}n 0 {bc.TMAX_PS}p")
+        self.lines.append(f".tran {step_ps:g}p {tstop_ns + 0.1:.6g}n 0 {step_ps:g}p")
         return self.lines + bc.CONTROL
 
 

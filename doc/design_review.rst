@@ -123,9 +123,12 @@ Figures cite *bx336 runs* by its section.
      - characterisation run count
      - the carry's 48 legal side states swept at 5x5: about 900 runs a corner
      - medium
-     - the slowest side state found at one point, only it swept; 10 ps step
-     - runs and CPU seconds per cell in the characteriser's report: step 3
-     - not built
+     - the slowest side state found at one point, only it swept; 1 ps step, because at 10 ps
+       the fastest transitions of ``bx_inv_x1`` came out up to 2.5 ps high, past S-28's bar
+     - runs and CPU seconds per cell in the characteriser's report: step 3;
+       ``tests/char/test_char_step.py``
+     - partly: the step, at 7 to 8 times the CPU of 10 ps (make run of 2026-12-22 03:56 UTC);
+       the ECDL cells are not characterised yet
    * - DR-11
      - ``ecdl_margin`` cannot show the offset budget
      - "all 30 samples right" bounds failure to a few percent, not the 5 sigma a chain needs

@@ -84,9 +84,9 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00289706;
-      rise_capacitance : 0.0028933;
-      fall_capacitance : 0.00290083;
+      capacitance : 0.00290095;
+      rise_capacitance : 0.00290068;
+      fall_capacitance : 0.00290123;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0268107, 0.0405076, 0.0761955, 0.177412, 0.462784", \
-            "0.0438164, 0.0585234, 0.0942618, 0.195799, 0.48138", \
-            "0.0696093, 0.0962336, 0.139757, 0.241339, 0.527128", \
-            "0.104739, 0.152553, 0.231906, 0.360507, 0.646208", \
-            "0.148295, 0.228409, 0.368587, 0.602132, 0.958942" \
+            "0.0270916, 0.0409819, 0.0766934, 0.177969, 0.463371", \
+            "0.0439773, 0.0585974, 0.0944202, 0.195995, 0.48159", \
+            "0.0697647, 0.0963728, 0.139786, 0.241386, 0.527205", \
+            "0.104779, 0.152633, 0.231966, 0.360503, 0.646231", \
+            "0.148305, 0.228422, 0.368601, 0.602156, 0.95894" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0193465, 0.037308, 0.0876924, 0.232094, 0.640591", \
-            "0.0257457, 0.0401516, 0.0875936, 0.2321, 0.64058", \
-            "0.048152, 0.0630612, 0.0972093, 0.23212, 0.640591", \
-            "0.0896584, 0.116819, 0.160713, 0.259404, 0.640599", \
-            "0.165252, 0.215199, 0.296658, 0.425891, 0.707996" \
+            "0.0183375, 0.0371815, 0.0874615, 0.232019, 0.640566", \
+            "0.0247182, 0.0390821, 0.0874626, 0.232018, 0.640566", \
+            "0.0475699, 0.0624492, 0.0969764, 0.232019, 0.640566", \
+            "0.0893077, 0.116528, 0.160405, 0.259243, 0.640566", \
+            "0.165042, 0.215021, 0.296546, 0.425798, 0.70795" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0245526, 0.0361446, 0.0657964, 0.150253, 0.388521", \
-            "0.0413965, 0.0546138, 0.0844827, 0.169217, 0.407605", \
-            "0.0677364, 0.0920176, 0.131291, 0.21604, 0.454557", \
-            "0.106211, 0.149969, 0.222132, 0.338418, 0.576793", \
-            "0.159867, 0.234753, 0.363852, 0.576538, 0.898573" \
+            "0.0249605, 0.0365606, 0.0663263, 0.150842, 0.389122", \
+            "0.0417971, 0.0547462, 0.0846567, 0.169407, 0.407819", \
+            "0.0679858, 0.0920987, 0.131349, 0.216097, 0.454632", \
+            "0.106279, 0.150077, 0.222206, 0.338467, 0.576816", \
+            "0.159914, 0.23481, 0.363898, 0.576563, 0.898581" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0150312, 0.0293898, 0.0686618, 0.181797, 0.501723", \
-            "0.0222006, 0.0326879, 0.0687554, 0.181806, 0.501742", \
-            "0.0433146, 0.0553434, 0.080137, 0.181837, 0.501728", \
-            "0.0833612, 0.106279, 0.142446, 0.21433, 0.5018", \
-            "0.158783, 0.202996, 0.272223, 0.378618, 0.583205" \
+            "0.0143369, 0.0290962, 0.0684776, 0.181702, 0.501701", \
+            "0.0212117, 0.0315299, 0.0684776, 0.181702, 0.501701", \
+            "0.0424491, 0.0546552, 0.0798057, 0.181715, 0.501701", \
+            "0.0829764, 0.106006, 0.142156, 0.214161, 0.501745", \
+            "0.158665, 0.202866, 0.272103, 0.378525, 0.583169" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00299953, 0.00314177, 0.00323244, 0.00328093, 0.0033007", \
-            "0.00294399, 0.00301116, 0.00312669, 0.00321935, 0.00326612", \
-            "0.0029857, 0.00300557, 0.00305137, 0.00315915, 0.00324555", \
-            "0.0032506, 0.00317807, 0.0031236, 0.00312522, 0.00319898", \
-            "0.00421492, 0.0039789, 0.00369609, 0.00342966, 0.00328288" \
+            "0.00306538, 0.00316766, 0.00325069, 0.00329627, 0.00331474", \
+            "0.00296858, 0.00304558, 0.00315563, 0.00324905, 0.00329744", \
+            "0.0029869, 0.0030027, 0.00306357, 0.00317006, 0.00325743", \
+            "0.00324959, 0.00317754, 0.00312133, 0.00312878, 0.0032033", \
+            "0.004215, 0.00397891, 0.00369609, 0.00342933, 0.00328504" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.00027612, -0.000164128, -9.42499e-05, -5.81541e-05, -4.38326e-05", \
-            "-0.00039875, -0.00031251, -0.000197437, -0.000114747, -7.58044e-05", \
-            "-0.000397692, -0.000370125, -0.000296204, -0.000186818, -0.000112022", \
-            "-0.000122402, -0.000193857, -0.000245178, -0.000224808, -0.000152528", \
-            "0.000882019, 0.000654308, 0.000367246, 9.29558e-05, -4.9936e-05" \
+            "-0.000289653, -0.000189721, -0.000117339, -8.01572e-05, -6.55075e-05", \
+            "-0.000408455, -0.000317337, -0.000204515, -0.000121677, -8.27203e-05", \
+            "-0.000400483, -0.000375911, -0.00029898, -0.00018955, -0.000114745", \
+            "-0.000124316, -0.000195436, -0.000246706, -0.000225924, -0.000153592", \
+            "0.000881799, 0.00065411, 0.000367016, 9.27081e-05, -5.02113e-05" \
           );
         }
       }
@@ -173,7 +173,7 @@ library (bx336_slow_1p08V_125C) {
   }
   cell (bx_tie_x1) {
     area : 6.4512;
-    cell_leakage_power : 4.42222;
+    cell_leakage_power : 4.42223;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -258,18 +258,18 @@ library (bx336_slow_1p08V_125C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00245446;
-      rise_capacitance : 0.00246024;
-      fall_capacitance : 0.00244869;
+      capacitance : 0.00245726;
+      rise_capacitance : 0.00246012;
+      fall_capacitance : 0.00245441;
       max_transition : 1.1;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00278825;
-      rise_capacitance : 0.00279982;
-      fall_capacitance : 0.00277669;
+      capacitance : 0.00279153;
+      rise_capacitance : 0.00280037;
+      fall_capacitance : 0.00278269;
       max_transition : 1.1;
     }
     pin (Q) {
@@ -289,22 +289,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.21241, 0.23554, 0.291252, 0.439484, 0.846256", \
-            "0.229452, 0.252516, 0.308233, 0.456457, 0.86318", \
-            "0.269335, 0.292229, 0.347829, 0.496327, 0.903328", \
-            "0.369793, 0.392367, 0.447574, 0.596191, 1.00384", \
-            "0.570759, 0.595191, 0.652495, 0.80229, 1.21017" \
+            "0.212941, 0.23607, 0.291812, 0.440048, 0.846827", \
+            "0.229456, 0.252549, 0.308277, 0.456516, 0.863238", \
+            "0.269275, 0.292173, 0.3478, 0.496299, 0.903305", \
+            "0.369741, 0.392329, 0.447544, 0.596175, 1.00383", \
+            "0.570777, 0.595229, 0.65253, 0.802327, 1.21022" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0998578, 0.124129, 0.191146, 0.388136, 0.949663", \
-            "0.0997596, 0.124164, 0.191062, 0.388068, 0.949577", \
-            "0.0998958, 0.12416, 0.191115, 0.388037, 0.949536", \
-            "0.102804, 0.126259, 0.191843, 0.388088, 0.949497", \
-            "0.124264, 0.144613, 0.204751, 0.393914, 0.950616" \
+            "0.0996121, 0.124013, 0.191034, 0.388091, 0.949643", \
+            "0.0995758, 0.123975, 0.190981, 0.388018, 0.949563", \
+            "0.0996439, 0.124041, 0.191, 0.387987, 0.949512", \
+            "0.102589, 0.126026, 0.191724, 0.388035, 0.949484", \
+            "0.123932, 0.144417, 0.20458, 0.393847, 0.950601" \
           );
         }
       }
@@ -318,22 +318,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.350177, 0.381383, 0.451173, 0.621514, 1.06937", \
-            "0.366118, 0.397292, 0.46711, 0.637445, 1.08522", \
-            "0.404078, 0.435049, 0.504939, 0.67584, 1.124", \
-            "0.516955, 0.547481, 0.617515, 0.790137, 1.24002", \
-            "0.826367, 0.859309, 0.933305, 1.11063, 1.56512" \
+            "0.350838, 0.382075, 0.451879, 0.622219, 1.07008", \
+            "0.366287, 0.397506, 0.467325, 0.63764, 1.08539", \
+            "0.404196, 0.435197, 0.50508, 0.675958, 1.1241", \
+            "0.517049, 0.547612, 0.617639, 0.790241, 1.24011", \
+            "0.826514, 0.859463, 0.933442, 1.11073, 1.56519" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.127648, 0.149771, 0.208309, 0.37744, 0.860847", \
-            "0.127648, 0.14981, 0.208314, 0.377336, 0.860745", \
-            "0.127665, 0.149766, 0.208272, 0.377326, 0.860687", \
-            "0.127807, 0.149969, 0.208436, 0.377321, 0.860649", \
-            "0.139014, 0.159697, 0.214713, 0.378863, 0.860655" \
+            "0.127445, 0.149643, 0.208231, 0.377375, 0.860833", \
+            "0.127384, 0.149578, 0.208155, 0.377278, 0.86072", \
+            "0.127373, 0.149573, 0.208145, 0.377235, 0.860648", \
+            "0.127512, 0.149732, 0.20827, 0.377247, 0.860608", \
+            "0.138787, 0.159495, 0.214558, 0.378787, 0.860613" \
           );
         }
       }
@@ -347,22 +347,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.216136, 0.239347, 0.295239, 0.443403, 0.849887", \
-            "0.232534, 0.255682, 0.311624, 0.459932, 0.866366", \
-            "0.27405, 0.296901, 0.352604, 0.501306, 0.908221", \
-            "0.382859, 0.405235, 0.460303, 0.608973, 1.0168", \
-            "0.595383, 0.619777, 0.676392, 0.825404, 1.23315" \
+            "0.216502, 0.239738, 0.295644, 0.443829, 0.850313", \
+            "0.232619, 0.255801, 0.311742, 0.460065, 0.866507", \
+            "0.274009, 0.296892, 0.352593, 0.501309, 0.908237", \
+            "0.382817, 0.405202, 0.460256, 0.60894, 1.01678", \
+            "0.595399, 0.619789, 0.676387, 0.825389, 1.23313" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0998334, 0.124236, 0.191142, 0.388187, 0.949697", \
-            "0.0997409, 0.124143, 0.191088, 0.388094, 0.949649", \
-            "0.0997699, 0.12424, 0.191067, 0.388046, 0.949555", \
-            "0.103094, 0.126325, 0.191776, 0.388051, 0.949487", \
-            "0.131278, 0.149729, 0.206836, 0.394594, 0.950896" \
+            "0.0996519, 0.124047, 0.191071, 0.388138, 0.949682", \
+            "0.0996067, 0.124004, 0.191016, 0.38808, 0.949634", \
+            "0.099657, 0.124055, 0.191013, 0.388008, 0.949547", \
+            "0.102851, 0.126148, 0.191721, 0.388028, 0.949469", \
+            "0.13108, 0.1494, 0.206673, 0.394568, 0.950869" \
           );
         }
       }
@@ -376,22 +376,22 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.354533, 0.385877, 0.455768, 0.625884, 1.07353", \
-            "0.369071, 0.400418, 0.470435, 0.640599, 1.08808", \
-            "0.410406, 0.441359, 0.511362, 0.6824, 1.13042", \
-            "0.541061, 0.571379, 0.641179, 0.814023, 1.26434", \
-            "0.915932, 0.947732, 1.01961, 1.19549, 1.64961" \
+            "0.355089, 0.386472, 0.45637, 0.626469, 1.07409", \
+            "0.36936, 0.400742, 0.47076, 0.640909, 1.08837", \
+            "0.410573, 0.441565, 0.511564, 0.682581, 1.13059", \
+            "0.541144, 0.571492, 0.641281, 0.814099, 1.2644", \
+            "0.915993, 0.947794, 1.01963, 1.19549, 1.64959" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.127818, 0.14994, 0.208452, 0.377493, 0.860923", \
-            "0.127747, 0.149848, 0.208354, 0.377424, 0.860843", \
-            "0.12768, 0.149826, 0.208325, 0.377309, 0.860715", \
-            "0.127759, 0.149916, 0.208403, 0.377322, 0.860604", \
-            "0.135994, 0.1562, 0.211476, 0.377821, 0.86059" \
+            "0.127502, 0.149697, 0.208285, 0.377436, 0.860888", \
+            "0.127427, 0.149621, 0.208203, 0.377346, 0.860804", \
+            "0.12738, 0.149582, 0.208156, 0.377252, 0.860677", \
+            "0.127475, 0.149708, 0.208263, 0.377236, 0.860584", \
+            "0.135726, 0.155954, 0.211371, 0.377771, 0.860563" \
           );
         }
       }
@@ -402,11 +402,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00945388, 0.00972994, 0.0102038, 0.0109766, 0.0125605", \
-            "0.0094044, 0.00967405, 0.0101456, 0.0109218, 0.0125054", \
-            "0.00934009, 0.00958816, 0.0100509, 0.0108601, 0.0124782", \
-            "0.00946432, 0.00968026, 0.0101181, 0.0109692, 0.0126723", \
-            "0.0102308, 0.0104242, 0.0108353, 0.0116955, 0.0134943" \
+            "0.0094536, 0.00972994, 0.0102032, 0.0109757, 0.0125594", \
+            "0.00939743, 0.00966984, 0.0101432, 0.0109199, 0.0125032", \
+            "0.0093354, 0.00958417, 0.0100466, 0.0108555, 0.0124739", \
+            "0.00946305, 0.00968091, 0.0101192, 0.0109705, 0.0126734", \
+            "0.0102291, 0.0104247, 0.0108363, 0.0116972, 0.0134965" \
           );
         }
       }
@@ -417,11 +417,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0179429, 0.0186473, 0.0200626, 0.0229305, 0.0296563", \
-            "0.0178957, 0.0185996, 0.0200162, 0.0228856, 0.0296099", \
-            "0.0179934, 0.0186773, 0.0200853, 0.022985, 0.029741", \
-            "0.0190166, 0.0196502, 0.0210239, 0.0240072, 0.0308933", \
-            "0.0230945, 0.0237406, 0.0251573, 0.028292, 0.0354472" \
+            "0.0179461, 0.0186536, 0.0200701, 0.0229381, 0.0296638", \
+            "0.0179053, 0.0186116, 0.0200296, 0.022899, 0.0296229", \
+            "0.0179961, 0.0186829, 0.0200918, 0.0229913, 0.0297468", \
+            "0.0190167, 0.0196531, 0.0210278, 0.0240106, 0.0308965", \
+            "0.0230976, 0.0237456, 0.025162, 0.0282955, 0.03545" \
           );
         }
       }
@@ -432,11 +432,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00998847, 0.0102754, 0.0107651, 0.011529, 0.0130778", \
-            "0.00994543, 0.0102262, 0.0107221, 0.0115049, 0.0130529", \
-            "0.00986732, 0.0101147, 0.0105869, 0.0114215, 0.0130312", \
-            "0.0100027, 0.0102139, 0.0106493, 0.0115196, 0.0132522", \
-            "0.0108986, 0.011088, 0.0114945, 0.0123561, 0.0141769" \
+            "0.00998555, 0.0102733, 0.0107638, 0.0115281, 0.0130767", \
+            "0.0099451, 0.0102274, 0.0107239, 0.0115072, 0.0130551", \
+            "0.00986451, 0.0101123, 0.0105842, 0.0114186, 0.0130279", \
+            "0.0100036, 0.0102145, 0.0106501, 0.0115207, 0.0132533", \
+            "0.0108972, 0.0110878, 0.0114941, 0.0123561, 0.0141769" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (bx336_slow_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0177969, 0.0185104, 0.019934, 0.0227871, 0.0294902", \
-            "0.0177171, 0.0184305, 0.0198622, 0.0227223, 0.0294188", \
-            "0.0177891, 0.0184718, 0.0198858, 0.0227956, 0.0295395", \
-            "0.0190343, 0.0196526, 0.0210031, 0.0239894, 0.0309041", \
-            "0.0242671, 0.0248851, 0.0262447, 0.0293066, 0.0364405" \
+            "0.0177986, 0.0185151, 0.0199405, 0.0227932, 0.0294953", \
+            "0.0177264, 0.0184426, 0.0198762, 0.0227372, 0.0294337", \
+            "0.0177934, 0.0184789, 0.0198938, 0.0228036, 0.0295474", \
+            "0.0190342, 0.019655, 0.0210064, 0.0239922, 0.0309066", \
+            "0.02427, 0.0248877, 0.0262466, 0.0293076, 0.0364409" \
           );
         }
       }

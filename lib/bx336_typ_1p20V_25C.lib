@@ -84,9 +84,9 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0030136;
-      rise_capacitance : 0.00300947;
-      fall_capacitance : 0.00301772;
+      capacitance : 0.00301813;
+      rise_capacitance : 0.00301777;
+      fall_capacitance : 0.00301849;
       max_transition : 1.1;
     }
     pin (Y) {
@@ -103,44 +103,44 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0195138, 0.0284452, 0.0511664, 0.11591, 0.298092", \
-            "0.0324487, 0.0452455, 0.0686029, 0.133393, 0.315746", \
-            "0.0490108, 0.0714513, 0.108777, 0.176888, 0.35932", \
-            "0.0701913, 0.107242, 0.172223, 0.281934, 0.472936", \
-            "0.094932, 0.153153, 0.259449, 0.449096, 0.752271" \
+            "0.019886, 0.028732, 0.051633, 0.116388, 0.298611", \
+            "0.0327297, 0.0452907, 0.0686293, 0.133542, 0.315935", \
+            "0.049197, 0.0715046, 0.108858, 0.176912, 0.359381", \
+            "0.0703112, 0.107317, 0.172286, 0.281967, 0.472944", \
+            "0.0949817, 0.153202, 0.259471, 0.449109, 0.752283" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0141712, 0.0241104, 0.0566064, 0.149929, 0.4143", \
-            "0.02359, 0.0310358, 0.0577706, 0.150025, 0.414289", \
-            "0.0409913, 0.054112, 0.0773268, 0.153204, 0.414286", \
-            "0.0720914, 0.0960637, 0.136183, 0.204703, 0.421555", \
-            "0.131608, 0.171512, 0.241713, 0.359896, 0.551894" \
+            "0.0121824, 0.0238241, 0.056356, 0.14989, 0.41425", \
+            "0.0217728, 0.0298567, 0.057164, 0.14989, 0.41425", \
+            "0.0398013, 0.0534134, 0.0767254, 0.152937, 0.41425", \
+            "0.0715019, 0.0956241, 0.135901, 0.204507, 0.421445", \
+            "0.13134, 0.171301, 0.241527, 0.359776, 0.551789" \
           );
         }
         cell_fall (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0179309, 0.0248875, 0.0426719, 0.093215, 0.235673", \
-            "0.0306526, 0.0417562, 0.0610313, 0.11169, 0.254229", \
-            "0.0485768, 0.0684811, 0.101409, 0.157406, 0.299962", \
-            "0.0737434, 0.107705, 0.166068, 0.262541, 0.419198", \
-            "0.108514, 0.163522, 0.261892, 0.432592, 0.699293" \
+            "0.0183224, 0.0252789, 0.0431594, 0.0937529, 0.236231", \
+            "0.0311573, 0.0421052, 0.0611245, 0.111844, 0.254427", \
+            "0.0488452, 0.0687008, 0.101473, 0.157448, 0.300025", \
+            "0.0738298, 0.107809, 0.166123, 0.262595, 0.419206", \
+            "0.108536, 0.163591, 0.261943, 0.432631, 0.699307" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.010773, 0.0184713, 0.0416585, 0.109518, 0.302351", \
-            "0.0206433, 0.0249668, 0.0433455, 0.109575, 0.302388", \
-            "0.0363176, 0.0464937, 0.0643033, 0.114657, 0.302379", \
-            "0.0666217, 0.0866057, 0.118526, 0.170512, 0.314973", \
-            "0.126677, 0.161584, 0.220164, 0.314021, 0.458082" \
+            "0.00922705, 0.0173977, 0.0411344, 0.109394, 0.302316", \
+            "0.0181421, 0.0241434, 0.042584, 0.109393, 0.302315", \
+            "0.0351386, 0.0458725, 0.063649, 0.11446, 0.302316", \
+            "0.0663495, 0.0862879, 0.118244, 0.170333, 0.314866", \
+            "0.126387, 0.16144, 0.219989, 0.313897, 0.458014" \
           );
         }
       }
@@ -150,22 +150,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.00367686, 0.00381438, 0.0040011, 0.00409974, 0.0041421", \
-            "0.00379528, 0.00370457, 0.0038331, 0.00397806, 0.0040677", \
-            "0.00392697, 0.00388551, 0.00384269, 0.00392069, 0.00403649", \
-            "0.00478338, 0.00456607, 0.00431607, 0.00410991, 0.00405687", \
-            "0.00747076, 0.00696094, 0.00624634, 0.00542146, 0.00472402" \
+            "0.00376118, 0.00389158, 0.00402954, 0.00411978, 0.0041601", \
+            "0.00371826, 0.00377075, 0.00388794, 0.00403098, 0.0041217", \
+            "0.00392851, 0.00387697, 0.00386405, 0.00393989, 0.00405689", \
+            "0.00478355, 0.00456459, 0.00431427, 0.00411303, 0.00406407", \
+            "0.00747061, 0.00696082, 0.00624598, 0.00542098, 0.00472522" \
           );
         }
         fall_power (bx336_energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "-0.000529933, -0.000405486, -0.000271955, -0.00020167, -0.000172436", \
-            "-0.000604004, -0.000564381, -0.000427826, -0.000296249, -0.000224821", \
-            "-0.00046931, -0.000504956, -0.000487271, -0.000384211, -0.000278084", \
-            "0.000362406, 0.000144048, -9.25949e-05, -0.000253203, -0.00026878", \
-            "0.00303046, 0.00250696, 0.00177458, 0.000961503, 0.000328138" \
+            "-0.000566603, -0.000426222, -0.000302018, -0.000230682, -0.000200728", \
+            "-0.000653259, -0.000575417, -0.000437187, -0.000304785, -0.000232673", \
+            "-0.000472274, -0.000509871, -0.000491852, -0.000388369, -0.000281799", \
+            "0.000359558, 0.00014118, -9.49739e-05, -0.000255179, -0.000270298", \
+            "0.00302985, 0.00250629, 0.0017739, 0.000960803, 0.000327509" \
           );
         }
       }
@@ -258,18 +258,18 @@ library (bx336_typ_1p20V_25C) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00253611;
-      rise_capacitance : 0.00254023;
-      fall_capacitance : 0.002532;
+      capacitance : 0.00253953;
+      rise_capacitance : 0.00254086;
+      fall_capacitance : 0.0025382;
       max_transition : 1.1;
     }
     pin (B) {
       direction : "input";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00286967;
-      rise_capacitance : 0.00287569;
-      fall_capacitance : 0.00286366;
+      capacitance : 0.00287396;
+      rise_capacitance : 0.00287808;
+      fall_capacitance : 0.00286983;
       max_transition : 1.1;
     }
     pin (Q) {
@@ -289,22 +289,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.132355, 0.14712, 0.182735, 0.277526, 0.537393", \
-            "0.147737, 0.162397, 0.198012, 0.29287, 0.55279", \
-            "0.184811, 0.199241, 0.234748, 0.329855, 0.590158", \
-            "0.264505, 0.27929, 0.31497, 0.410105, 0.670595", \
-            "0.404998, 0.421708, 0.459838, 0.556753, 0.819182" \
+            "0.132538, 0.14727, 0.182929, 0.277724, 0.537604", \
+            "0.147695, 0.162363, 0.197998, 0.292877, 0.552799", \
+            "0.184721, 0.199191, 0.234696, 0.329839, 0.590155", \
+            "0.264468, 0.279231, 0.314933, 0.410055, 0.670562", \
+            "0.405076, 0.421765, 0.459851, 0.556756, 0.819191" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0655529, 0.0810786, 0.124385, 0.251966, 0.61532", \
-            "0.065424, 0.0811909, 0.12447, 0.251906, 0.615287", \
-            "0.0658304, 0.0814966, 0.124602, 0.251932, 0.615259", \
-            "0.0732894, 0.0872953, 0.128048, 0.252952, 0.61526", \
-            "0.0946566, 0.106454, 0.142016, 0.260391, 0.618784" \
+            "0.0652173, 0.0809882, 0.124358, 0.251897, 0.615297", \
+            "0.0652204, 0.0809896, 0.124344, 0.251863, 0.615252", \
+            "0.0654954, 0.081194, 0.124426, 0.251861, 0.615234", \
+            "0.0728342, 0.0870813, 0.127944, 0.252864, 0.615234", \
+            "0.0942934, 0.106025, 0.141683, 0.26032, 0.618746" \
           );
         }
       }
@@ -318,22 +318,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.24286, 0.264117, 0.311721, 0.425461, 0.718505", \
-            "0.257062, 0.278275, 0.325902, 0.439776, 0.732868", \
-            "0.295793, 0.316763, 0.364377, 0.479078, 0.772904", \
-            "0.415512, 0.436253, 0.483994, 0.600219, 0.896166", \
-            "0.718328, 0.74254, 0.796977, 0.923255, 1.2283" \
+            "0.243315, 0.264558, 0.312113, 0.425849, 0.718883", \
+            "0.257277, 0.278473, 0.326049, 0.439903, 0.732964", \
+            "0.29599, 0.316919, 0.364506, 0.47917, 0.772979", \
+            "0.415674, 0.436405, 0.484112, 0.600313, 0.896238", \
+            "0.718539, 0.742802, 0.79714, 0.92335, 1.22836" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0872374, 0.101084, 0.137475, 0.241359, 0.537844", \
-            "0.0872739, 0.101016, 0.137434, 0.241323, 0.537802", \
-            "0.0871419, 0.101173, 0.137385, 0.241387, 0.537764", \
-            "0.087718, 0.101578, 0.137743, 0.241384, 0.53778", \
-            "0.100273, 0.113352, 0.147727, 0.246777, 0.538013" \
+            "0.0869361, 0.100835, 0.137211, 0.241282, 0.537806", \
+            "0.0869096, 0.100809, 0.137181, 0.241237, 0.537743", \
+            "0.0869163, 0.100823, 0.137198, 0.24123, 0.537717", \
+            "0.0874518, 0.101247, 0.13746, 0.241295, 0.537709", \
+            "0.0999065, 0.113095, 0.147422, 0.246609, 0.537967" \
           );
         }
       }
@@ -347,22 +347,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.134581, 0.149373, 0.185144, 0.279914, 0.539634", \
-            "0.150774, 0.165425, 0.201187, 0.296139, 0.555934", \
-            "0.191803, 0.206215, 0.241699, 0.336947, 0.597329", \
-            "0.28055, 0.295037, 0.330391, 0.425273, 0.685805", \
-            "0.431238, 0.448436, 0.486547, 0.582536, 0.844642" \
+            "0.134888, 0.149695, 0.185487, 0.280293, 0.540014", \
+            "0.150789, 0.165489, 0.201237, 0.296221, 0.55602", \
+            "0.191735, 0.206169, 0.241669, 0.336953, 0.597352", \
+            "0.280512, 0.294995, 0.330318, 0.425229, 0.685767", \
+            "0.431334, 0.44849, 0.486557, 0.582517, 0.844627" \
           );
         }
         rise_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0654302, 0.0812246, 0.124523, 0.251965, 0.615365", \
-            "0.0654333, 0.0812706, 0.124526, 0.251951, 0.615313", \
-            "0.0656632, 0.0814263, 0.124568, 0.251888, 0.615273", \
-            "0.074956, 0.0884912, 0.128586, 0.253037, 0.615257", \
-            "0.102484, 0.112821, 0.145375, 0.261079, 0.619176" \
+            "0.0652407, 0.0810084, 0.124381, 0.251931, 0.615328", \
+            "0.065225, 0.0809947, 0.124351, 0.251885, 0.615283", \
+            "0.0654817, 0.0811928, 0.124427, 0.25186, 0.615234", \
+            "0.0744279, 0.0880444, 0.128317, 0.252986, 0.615226", \
+            "0.10219, 0.112485, 0.145065, 0.26094, 0.61916" \
           );
         }
       }
@@ -376,22 +376,22 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.245322, 0.266692, 0.314363, 0.427949, 0.720839", \
-            "0.260025, 0.28133, 0.329067, 0.442876, 0.735752", \
-            "0.305243, 0.326132, 0.373694, 0.488528, 0.782408", \
-            "0.449561, 0.470019, 0.5173, 0.63325, 0.929461", \
-            "0.834048, 0.857451, 0.909692, 1.03157, 1.33343" \
+            "0.245886, 0.267224, 0.314849, 0.428409, 0.721266", \
+            "0.260365, 0.281629, 0.329323, 0.443102, 0.735954", \
+            "0.305491, 0.326339, 0.373865, 0.488656, 0.782521", \
+            "0.44975, 0.470175, 0.517402, 0.633323, 0.929517", \
+            "0.83429, 0.857598, 0.909783, 1.03162, 1.33345" \
           );
         }
         fall_transition (bx336_delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0873731, 0.101078, 0.137437, 0.241449, 0.537925", \
-            "0.0872916, 0.10111, 0.13737, 0.241411, 0.537848", \
-            "0.0871815, 0.101163, 0.137372, 0.241391, 0.537761", \
-            "0.0874743, 0.1012, 0.13756, 0.241429, 0.537746", \
-            "0.0978224, 0.110567, 0.143956, 0.243263, 0.537801" \
+            "0.0869753, 0.100875, 0.137253, 0.24133, 0.537854", \
+            "0.0869206, 0.100821, 0.137193, 0.241258, 0.537776", \
+            "0.0869132, 0.100823, 0.137198, 0.241229, 0.537714", \
+            "0.087083, 0.101006, 0.137351, 0.24127, 0.537699", \
+            "0.0975551, 0.110196, 0.143674, 0.243083, 0.537733" \
           );
         }
       }
@@ -402,11 +402,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0118553, 0.012206, 0.0128377, 0.0138707, 0.0159899", \
-            "0.0117753, 0.0121275, 0.012751, 0.013807, 0.015943", \
-            "0.0117712, 0.012069, 0.0126754, 0.0137962, 0.0160186", \
-            "0.0122341, 0.0125017, 0.0130525, 0.0142082, 0.0165633", \
-            "0.0138448, 0.0140671, 0.0145695, 0.0156975, 0.0181579" \
+            "0.0118491, 0.0122082, 0.0128358, 0.0138683, 0.0159863", \
+            "0.0117849, 0.0121285, 0.0127522, 0.013807, 0.0159406", \
+            "0.0117785, 0.0120819, 0.0126857, 0.0138065, 0.0160282", \
+            "0.0122335, 0.0124954, 0.0130531, 0.0142074, 0.0165621", \
+            "0.0138445, 0.0140655, 0.0145698, 0.0156975, 0.0181579" \
           );
         }
       }
@@ -417,11 +417,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0243264, 0.0253657, 0.0275516, 0.032085, 0.0425735", \
-            "0.0243185, 0.0253531, 0.0275375, 0.0320832, 0.0425814", \
-            "0.0249089, 0.0258968, 0.0280489, 0.0326677, 0.0432673", \
-            "0.0283829, 0.029306, 0.0313847, 0.0360965, 0.0469548", \
-            "0.0384549, 0.039475, 0.0417662, 0.0469237, 0.0584774" \
+            "0.0243332, 0.0253747, 0.0275618, 0.032095, 0.0425828", \
+            "0.0243341, 0.025368, 0.0275528, 0.0320995, 0.0425971", \
+            "0.0249157, 0.0259042, 0.0280569, 0.0326761, 0.0432753", \
+            "0.0283921, 0.0293131, 0.0313905, 0.0361017, 0.0469593", \
+            "0.0384638, 0.0394843, 0.041774, 0.04693, 0.0584817" \
           );
         }
       }
@@ -432,11 +432,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0125878, 0.012955, 0.0136098, 0.0146383, 0.0167206", \
-            "0.0125077, 0.0128648, 0.0135139, 0.0145892, 0.0166942", \
-            "0.0124658, 0.012758, 0.0133701, 0.0145296, 0.0167734", \
-            "0.0130191, 0.0132572, 0.0137989, 0.0149614, 0.0173577", \
-            "0.0148726, 0.0150826, 0.0155707, 0.0166862, 0.0191539" \
+            "0.0125755, 0.0129506, 0.0136058, 0.0146354, 0.0167146", \
+            "0.0125113, 0.0128625, 0.0135116, 0.0145878, 0.0166918", \
+            "0.0124706, 0.0127678, 0.0133744, 0.0145316, 0.0167746", \
+            "0.013003, 0.013253, 0.0137987, 0.01496, 0.0173565", \
+            "0.0148717, 0.0150808, 0.0155708, 0.0166856, 0.0191527" \
           );
         }
       }
@@ -447,11 +447,11 @@ library (bx336_typ_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.42, 1.1");
           index_2 ("0.001, 0.004, 0.012, 0.035, 0.1");
           values ( \
-            "0.0241137, 0.0251638, 0.0273616, 0.0318757, 0.0423315", \
-            "0.0240352, 0.0250802, 0.0272823, 0.0318232, 0.0422861", \
-            "0.0247133, 0.0256914, 0.0278326, 0.0324622, 0.0430648", \
-            "0.0289555, 0.0298461, 0.031866, 0.0365298, 0.0474123", \
-            "0.0419562, 0.0429203, 0.045109, 0.0500364, 0.0613282" \
+            "0.0241159, 0.0251681, 0.0273674, 0.0318808, 0.042334", \
+            "0.024057, 0.0250989, 0.0273008, 0.0318432, 0.042306", \
+            "0.0247242, 0.025703, 0.027844, 0.0324733, 0.0430756", \
+            "0.0289618, 0.029851, 0.0318711, 0.0365344, 0.0474162", \
+            "0.0419572, 0.0429329, 0.0451157, 0.05004, 0.0613301" \
           );
         }
       }

@@ -12,8 +12,8 @@ module bx_c2_x1 (A, B, Q);
     IQ = (A & B) | (IQ & ~(~A & ~B));
   assign Q = IQ;
   specify
-    (A => Q) = (0.234748, 0.364377);  // rise: cell_rise when "B"; fall: cell_fall when "!B"
-    (B => Q) = (0.241699, 0.373694);  // rise: cell_rise when "A"; fall: cell_fall when "!A"
+    (A => Q) = (0.234696, 0.364506);  // rise: cell_rise when "B"; fall: cell_fall when "!B"
+    (B => Q) = (0.241669, 0.373865);  // rise: cell_rise when "A"; fall: cell_fall when "!A"
   endspecify
 endmodule
 `endcelldefine

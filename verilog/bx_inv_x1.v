@@ -8,7 +8,7 @@ module bx_inv_x1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.108777, 0.101409);  // negative_unate; (rise, fall) of Y
+    (A => Y) = (0.108858, 0.101473);  // negative_unate; (rise, fall) of Y
   endspecify
 endmodule
 `endcelldefine

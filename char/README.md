@@ -25,8 +25,11 @@ Python 3 standard library only; ngspice 45 and `$PDK_ROOT/ihp-sg13g2`.
 | `slow_1p08V_125C` | `cornerMOSlv.lib mos_ss` | 1.08 V | 125 C |
 
 Every deck: the kit's `.spiceinit` beside it, `PDK=ihp-sg13g2`, `set num_threads=1`, maximum
-step 10 ps, one ngspice per worker (`--jobs`, default `nproc`). A deck carries several copies of
-the cell, each with its own VDD source, input sources and load.
+step 1 ps, one ngspice per worker (`--jobs`, default `nproc`). A deck carries several copies of
+the cell, each with its own VDD source, input sources and load. The fastest output edges last 9
+to 20 ps, and their 20-80 % crossings are interpolated between time points, so the step is kept
+well below them. `tests/char/test_char_step.py` runs one sweep deck of `bx_inv_x1` at this step
+and at a tenth of it and holds the two within 5 % or 2 ps.
 
 | deck | copies | runs per cell |
 |---|---|---|

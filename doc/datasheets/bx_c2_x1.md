@@ -50,7 +50,7 @@ Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transist
 
 | figure | unit | bx_c2_x1 typ_1p20V_25C | bx_c2_x1 slow_1p08V_125C |
 |---|---|---|---|
-| input capacitance, A | fF | 2.54 | 2.45 |
+| input capacitance, A | fF | 2.54 | 2.46 |
 | input capacitance, B | fF | 2.87 | 2.79 |
 | leakage, A=0, B=0, Q=0 | pW | 192 | 1208 |
 | leakage, A=0, B=1, Q=0 | pW | 188 | 1259 |
@@ -60,15 +60,15 @@ Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transist
 | leakage, A=1, B=1, Q=1 | pW | 258 | 365 |
 | leakage, cell (`cell_leakage_power`) | pW | 232 | 878 |
 | delay, Q rise (A → Q, when B) | ps | 235 | 348 |
-| transition, Q rise (A → Q, when B) | ps | 125 | 191 |
-| delay, Q fall (A → Q, when !B) | ps | 364 | 505 |
+| transition, Q rise (A → Q, when B) | ps | 124 | 191 |
+| delay, Q fall (A → Q, when !B) | ps | 365 | 505 |
 | transition, Q fall (A → Q, when !B) | ps | 137 | 208 |
 | delay, Q rise (B → Q, when A) | ps | 242 | 353 |
-| transition, Q rise (B → Q, when A) | ps | 125 | 191 |
-| delay, Q fall (B → Q, when !A) | ps | 374 | 511 |
+| transition, Q rise (B → Q, when A) | ps | 124 | 191 |
+| delay, Q fall (B → Q, when !A) | ps | 374 | 512 |
 | transition, Q fall (B → Q, when !A) | ps | 137 | 208 |
-| internal energy, Q rise (A → Q, when B) | fJ | 12.7 | 10.1 |
-| internal energy, Q fall (A → Q, when !B) | fJ | 28 | 20.1 |
+| internal energy, Q rise (A → Q, when B) | fJ | 12.7 | 10 |
+| internal energy, Q fall (A → Q, when !B) | fJ | 28.1 | 20.1 |
 | internal energy, Q rise (B → Q, when A) | fJ | 13.4 | 10.6 |
 | internal energy, Q fall (B → Q, when !A) | fJ | 27.8 | 19.9 |
 | internal energy, Q rise + fall (A → Q) | fJ | 40.7 | 30.1 |
@@ -76,8 +76,8 @@ Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transist
 
 | source | what |
 |---|---|
-| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 20:49 UTC; 12 ngspice run(s), 9.64 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
-| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 20:49 UTC; 12 ngspice run(s), 8.55 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
+| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-22 03:56 UTC; 12 ngspice run(s), 78.12 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
+| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-22 03:56 UTC; 12 ngspice run(s), 79.72 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
 
 Delay is input 50 % to output 50 %, transition the output's 20-80 % time, in both libraries. Internal energy is the Liberty `internal_power` entry (pJ in the file, fJ here). bx336 defines it as the energy drawn from VDD over the output edge less leakage and, on a rising output, less C_load·VDD² (the Liberty's header); the kit's file does not state its definition, so the split between the rise and fall entries may differ: compare the rise + fall row.
 
@@ -92,16 +92,16 @@ Every table value is a grid entry (picked, not interpolated).
 | area | um2 | 12.9024 | 23.5872 | 12.9024 | 23.5872 |
 | transistors |  | 8 | 14 | 8 | 14 |
 | delay, Q rise (A → Q, when B) | ps | 235 | 159 | 348 | 225 |
-| delay, Q fall (A → Q, when !B) | ps | 364 | 255 | 505 | 378 |
-| transition, Q rise (A → Q, when B) | ps | 125 | 80.2 | 191 | 120 |
+| delay, Q fall (A → Q, when !B) | ps | 365 | 255 | 505 | 378 |
+| transition, Q rise (A → Q, when B) | ps | 124 | 80.2 | 191 | 120 |
 | transition, Q fall (A → Q, when !B) | ps | 137 | 102 | 208 | 165 |
 | energy per A rise + fall cycle (from VDD, less C_load·VDD²) | fJ | 40.7 | 31.3 | 30.1 | 24.9 |
 
 | source | what |
 |---|---|
 | bx_c2_x1 | area from `build/lef/bx_c2_x1.lef`, transistors from `build/extracted/bx_c2_x1.spice`, figures from the Liberty above (extracted netlist, wiring capacitance included) |
-| kit composite, typ_1p20V_25C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 20:49 UTC (`build/benches/c2_kit/typ_1p20V_25C.json`, deck and log in `build/benches/c2_kit/typ_1p20V_25C`); ngspice-45, mos_tt, 1.2 V, 25 C; 1 ngspice run(s), 0.67 CPU s |
-| kit composite, slow_1p08V_125C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-21 20:49 UTC (`build/benches/c2_kit/slow_1p08V_125C.json`, deck and log in `build/benches/c2_kit/slow_1p08V_125C`); ngspice-45, mos_ss, 1.08 V, 125 C; 1 ngspice run(s), 0.64 CPU s |
+| kit composite, typ_1p20V_25C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-22 03:58 UTC (`build/benches/c2_kit/typ_1p20V_25C.json`, deck and log in `build/benches/c2_kit/typ_1p20V_25C`); ngspice-45, mos_tt, 1.2 V, 25 C; 1 ngspice run(s), 0.76 CPU s |
+| kit composite, slow_1p08V_125C | `benches/c2_kit.sp` by `tools/kit_bench.py`, run of 2026-12-22 03:58 UTC (`build/benches/c2_kit/slow_1p08V_125C.json`, deck and log in `build/benches/c2_kit/slow_1p08V_125C`); ngspice-45, mos_ss, 1.08 V, 125 C; 1 ngspice run(s), 0.95 CPU s |
 | kit composite, area and transistors | summed over the instances: `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, the kit's typ_1p20V_25C Liberty `area`, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` |
 
 The kit cells are simulated from their schematic SPICE (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`): no layout parasitics and no wire between the cells, which favours them. bx_c2_x1's figures come from its extracted netlist. Energy: bx_c2_x1's is the Liberty's internal energy of the two arcs summed (VDD over each edge's window, less leakage and, on the rising output, C_load·VDD²); the composite's is VDD times the charge from VDD over the two windows, less C_load·VDD² once, leakage not subtracted. Energy drawn while the side input moves is in neither.

@@ -38,22 +38,22 @@ Ours: size from `build/lef/bx_inv_x1.lef` (equal to the Liberty `area`), transis
 
 | figure | unit | bx_inv_x1 typ_1p20V_25C | kit typ_1p20V_25C | bx_inv_x1 slow_1p08V_125C | kit slow_1p08V_125C |
 |---|---|---|---|---|---|
-| input capacitance, A | fF | 3.01 | 2.87 | 2.9 | 2.7 |
+| input capacitance, A | fF | 3.02 | 2.87 | 2.9 | 2.7 |
 | leakage, A=0 | pW | 37.1 | 43.5 | 132 | 135 |
 | leakage, A=1 | pW | 77.7 | 82.5 | 467 | 478 |
 | leakage, cell (`cell_leakage_power`) | pW | 57.4 | 63 | 299 | 307 |
 | delay, Y rise (A → Y) | ps | 109 | 100 | 140 | 137 |
 | delay, Y fall (A → Y) | ps | 101 | 96.2 | 131 | 132 |
-| transition, Y rise (A → Y) | ps | 77.3 | 81.1 | 97.2 | 109 |
-| transition, Y fall (A → Y) | ps | 64.3 | 69 | 80.1 | 93.8 |
-| internal energy, Y rise (A → Y) | fJ | 3.84 | 1.67 | 3.05 | 1.3 |
-| internal energy, Y fall (A → Y) | fJ | -0.487 | 1.64 | -0.296 | 1.31 |
-| internal energy, Y rise + fall (A → Y) | fJ | 3.36 | 3.31 | 2.76 | 2.61 |
+| transition, Y rise (A → Y) | ps | 76.7 | 81.1 | 97 | 109 |
+| transition, Y fall (A → Y) | ps | 63.6 | 69 | 79.8 | 93.8 |
+| internal energy, Y rise (A → Y) | fJ | 3.86 | 1.67 | 3.06 | 1.3 |
+| internal energy, Y fall (A → Y) | fJ | -0.492 | 1.64 | -0.299 | 1.31 |
+| internal energy, Y rise + fall (A → Y) | fJ | 3.37 | 3.31 | 2.76 | 2.61 |
 
 | source | what |
 |---|---|
-| bx_inv_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-21 20:49 UTC; 7 ngspice run(s), 1.64 CPU s (`build/char/bx_inv_x1/typ_1p20V_25C.json`) |
-| bx_inv_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-21 20:49 UTC; 7 ngspice run(s), 1.58 CPU s (`build/char/bx_inv_x1/slow_1p08V_125C.json`) |
+| bx_inv_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-22 03:56 UTC; 7 ngspice run(s), 11.47 CPU s (`build/char/bx_inv_x1/typ_1p20V_25C.json`) |
+| bx_inv_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-22 03:56 UTC; 7 ngspice run(s), 11.69 CPU s (`build/char/bx_inv_x1/slow_1p08V_125C.json`) |
 | kit, typ_1p20V_25C | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, as shipped (the kit's own characterisation, not rerun here) |
 | kit, slow_1p08V_125C | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, as shipped (the kit's own characterisation, not rerun here) |
 
