@@ -589,7 +589,8 @@ def page(inp, c):
             f"; the same function from kit cells: {' + '.join(comp['cells'])} (`{comp['deck']}`)"
     if kind == "sequential":
         func += f"; {toml['statetable']['node']} by the statetable below"
-    L.append(f"| | |\n|---|---|\n| kind | {kind} |\n| function | {func} |\n"
+    use = f"| use | {toml['description']} |\n" if "description" in toml else ""
+    L.append(f"| | |\n|---|---|\n| kind | {kind} |\n{use}| function | {func} |\n"
              f"| kit cell(s) beside it | {kits} |\n")
     L.append(f"![layout of {name}]({name}.png)\n")
     L.append(f"Layout from `build/gds/{name}.gds` (bxgen), drawn with the kit's "

@@ -7,6 +7,11 @@ high (8 tracks of 0.42 um) on a 0.48 um site, denser than sg13g2_stdcell's 3.78 
 layout comes from our own generator, every Liberty figure from our own ngspice runs, and
 `signoff` judges the library.
 
+Cells carry no well or substrate tie: every row needs `bx_tap` at both ends and within the kit's
+latch-up distance (LU.a, LU.b) of every device. sg13g2_stdcell ties its wells in the rails, so
+its rows need no tap cell; bx336 rows without `bx_tap` leave each NWell and the substrate
+floating. The tap spacing itself is set with the block flow (build-order step 4).
+
 ## Two commands
 
 | command | what it does |

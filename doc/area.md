@@ -3,7 +3,7 @@
 
 # Area against the kit
 
-bx336 rows are 3.36 um high (bx336_site, 0.48 um wide); sg13g2_stdcell rows are 3.78 um. Our area is the LEF `SIZE` (equal to the Liberty `area` of `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-22 03:56 UTC); the kit's is its typ_1p20V_25C Liberty `area`, checked against its LEF `SIZE`.
+bx336 rows are 3.36 um high (bx336_site, 0.48 um wide); sg13g2_stdcell rows are 3.78 um. Our area is the LEF `SIZE` (equal to the Liberty `area` of `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-22 04:00 UTC); the kit's is its typ_1p20V_25C Liberty `area`, checked against its LEF `SIZE`.
 
 | cell | W x H (um) | area (um2) | kit equivalent | kit W x H (um) | kit area (um2) | ratio | note |
 |---|---|---|---|---|---|---|---|

@@ -76,8 +76,8 @@ Ours: size from `build/lef/bx_c2_x1.lef` (equal to the Liberty `area`), transist
 
 | source | what |
 |---|---|
-| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-22 03:56 UTC; 12 ngspice run(s), 78.12 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
-| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-22 03:56 UTC; 12 ngspice run(s), 79.72 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
+| bx_c2_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-22 04:00 UTC; 12 ngspice run(s), 78.12 CPU s (`build/char/bx_c2_x1/typ_1p20V_25C.json`) |
+| bx_c2_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-22 04:00 UTC; 12 ngspice run(s), 79.72 CPU s (`build/char/bx_c2_x1/slow_1p08V_125C.json`) |
 
 Delay is input 50 % to output 50 %, transition the output's 20-80 % time, in both libraries. Internal energy is the Liberty `internal_power` entry (pJ in the file, fJ here). bx336 defines it as the energy drawn from VDD over the output edge less leakage and, on a rising output, less C_load·VDD² (the Liberty's header); the kit's file does not state its definition, so the split between the rise and fall entries may differ: compare the rise + fall row.
 

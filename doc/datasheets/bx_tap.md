@@ -6,6 +6,7 @@
 | | |
 |---|---|
 | kind | physical |
+| use | the well and substrate tie of a bx336 row: cells carry none, so every row needs bx_tap at both ends and within the kit's latch-up distance (LU.a, LU.b) of every device |
 | function | none (no logic) |
 | kit cell(s) beside it | none (`compare = []` in cell.toml) |
 
@@ -38,8 +39,8 @@ Ours: size from `build/lef/bx_tap.lef` (equal to the Liberty `area`), transistor
 
 | source | what |
 |---|---|
-| bx_tap, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-22 03:56 UTC; 0 ngspice run(s), 0 CPU s (`build/char/bx_tap/typ_1p20V_25C.json`) |
-| bx_tap, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-22 03:56 UTC; 0 ngspice run(s), 0 CPU s (`build/char/bx_tap/slow_1p08V_125C.json`) |
+| bx_tap, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-22 04:00 UTC; 0 ngspice run(s), 0 CPU s (`build/char/bx_tap/typ_1p20V_25C.json`) |
+| bx_tap, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-22 04:00 UTC; 0 ngspice run(s), 0 CPU s (`build/char/bx_tap/slow_1p08V_125C.json`) |
 
 ## Not measured
 

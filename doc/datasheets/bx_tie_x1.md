@@ -43,8 +43,8 @@ Ours: size from `build/lef/bx_tie_x1.lef` (equal to the Liberty `area`), transis
 
 | source | what |
 |---|---|
-| bx_tie_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-22 03:56 UTC; 1 ngspice run(s), 0.14 CPU s (`build/char/bx_tie_x1/typ_1p20V_25C.json`) |
-| bx_tie_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-22 03:56 UTC; 1 ngspice run(s), 0.22 CPU s (`build/char/bx_tie_x1/slow_1p08V_125C.json`) |
+| bx_tie_x1, typ_1p20V_25C | `build/lib/bx336_typ_1p20V_25C.lib`, make run of 2026-12-22 04:00 UTC; 1 ngspice run(s), 0.14 CPU s (`build/char/bx_tie_x1/typ_1p20V_25C.json`) |
+| bx_tie_x1, slow_1p08V_125C | `build/lib/bx336_slow_1p08V_125C.lib`, make run of 2026-12-22 04:00 UTC; 1 ngspice run(s), 0.22 CPU s (`build/char/bx_tie_x1/slow_1p08V_125C.json`) |
 | kit, typ_1p20V_25C | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, as shipped (the kit's own characterisation, not rerun here) |
 | kit, slow_1p08V_125C | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib`, as shipped (the kit's own characterisation, not rerun here) |
 
