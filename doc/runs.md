@@ -23,13 +23,16 @@ its copy, then rebuilds one cell and runs the kit's DRC), `drc` 37 s, `abutment`
 | `env -i PATH=$PATH HOME=$(mktemp -d) PDK_ROOT=$PDK_ROOT PDK=$PDK bash .ci/run` (the machine's PDK names another kit; the Makefile sets its own) on a clean clone of commit 0e9d74e, 8 cores, with up to three one-core generator jobs beside it for its last 10 minutes, 2026-12-21 07:04-07:20 UTC | 1 s | 2 s | 40 s | 91 s | 829 s | 963 s |
 | the same on a clean clone of commit 652d15a, 8 cores, one one-core generator job beside it, 2026-12-21 21:00-21:09 UTC | 0 s | 1 s | 14 s | 25 s | 474 s | 514 s |
 | the same on a clean clone of commit ac71444 (the density count), 8 cores, 2026-12-21 21:27-21:36 UTC | 0 s | 1 s | 14 s | 25 s | 475 s | 515 s |
+| the same on a clean clone of commit 65c5b38 (characteriser step 1 ps), 8 cores, 2026-12-22 04:00-04:11 UTC | 0 s | 1 s | 17 s | 60 s | 547 s | 625 s |
 
 Of the 760 s of `make test` at a46d3a8: pytest 605 s (of which the DR-6 generator cases take
 about 560 s), ctest 6 s, `signoff run` about 150 s. At 76e2b89: ctest 152 s (most of it the
 placement of both ECDL cells in `place_cases`), pytest 550 s, and the `faults` check of
 `signoff run` 243 s. At ac71444: ctest 36 of 36, pytest 250 passed in 302 s, `signoff run`
-SIGNOFF OPEN (12 passed, `faults` 3 of 3 in 86 s; open: routed). `.ci/run` was not run on a
-two-core machine.
+SIGNOFF OPEN (12 passed, `faults` 3 of 3 in 86 s; open: routed). At 65c5b38, with every deck of
+the characteriser at a 1 ps step: ctest 36 of 36, pytest 253 passed in 358 s, `signoff run`
+SIGNOFF OPEN (12 passed, `arcs` 54 of 54, `faults` 3 of 3 in 90 s; open: routed). `.ci/run` was
+not run on a two-core machine.
 
 ## Area against the kit
 
