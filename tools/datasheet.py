@@ -589,7 +589,7 @@ def page(inp, c):
             f"; the same function from kit cells: {' + '.join(comp['cells'])} (`{comp['deck']}`)"
     if kind == "sequential":
         func += f"; {toml['statetable']['node']} by the statetable below"
-    use = f"| use | {toml['description']} |\n" if "description" in toml else ""
+    use = f"| use | {toml['use']} |\n" if "use" in toml else ""
     L.append(f"| | |\n|---|---|\n| kind | {kind} |\n{use}| function | {func} |\n"
              f"| kit cell(s) beside it | {kits} |\n")
     L.append(f"![layout of {name}]({name}.png)\n")

@@ -36,12 +36,15 @@ def sweep_deck(netlist):
 
 
 def figures(measures, tags):
-    """(load index, output edge, figure) -> ps."""
+    """(load index, output edge, figure) -> ps, read as the characteriser reads them."""
+    vdd = bc.CORNERS[CORNER]["vdd"]
     out = {}
     for k, names in enumerate(tags):
-        for tag, edge, _ in names.values():
-            out[(k, edge, "delay")] = measures[f"d_{tag}"] * 1e12
-            out[(k, edge, "transition")] = measures[f"s_{tag}"] * 1e12
+        for tag, edge, window in names.values():
+            e = ch.read_edge(measures, vdd, tag, edge, window, bc.LOADS_PF[k], 0.0,
+                             f"load {bc.LOADS_PF[k]:g} pF")
+            out[(k, edge, "delay")] = e["delay_ns"] * 1e3
+            out[(k, edge, "transition")] = e["transition_ns"] * 1e3
     return out
 
 
@@ -56,7 +59,7 @@ class Bar(unittest.TestCase):
         self.assertFalse(agree(100.0, 105.3))
 
     def test_figures_refuse_a_missing_measure(self):
-        deck, _, tags = sweep_deck(ROOT / "tests/cases/bx_inv_x1.spice")
+        _, _, tags = sweep_deck(ROOT / "tests/cases/bx_inv_x1.spice")
         with self.assertRaises(KeyError):
             figures({}, tags)
 
